@@ -1,0 +1,107 @@
+"""Running ngspice in batch and reading the tagged lines that our decks echo."""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class NgspiceError(Exception):
+    pass
+
+
+@dataclass
+class Point:
+    condition: tuple[float, float]
+    tag: tuple[str, ...]
+    values: dict[str, float | None]
+
+
+_NUMBER = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
+
+
+def parse_number(text: str, where: str) -> float:
+    if not _NUMBER.match(text):
+        raise NgspiceError(f"{where}: not a number: {text!r}")
+    return float(text)
+
+
+def parse_results(text: str, keys: tuple[str, ...], source: str = "results") -> list[Point]:
+    """Reads C (condition), R (point) and E (end) lines and nothing else.
+
+    A key echoed with no value is a measurement that ngspice could not make; it is
+    returned as None and the caller decides what that means for the point. A line
+    of any other form, a missing key, an extra key or a missing end line fails.
+    """
+    points: list[Point] = []
+    condition: tuple[float, float] | None = None
+    ended = False
+    for number, line in enumerate(text.splitlines(), 1):
+        where = f"{source}:{number}"
+        if ended:
+            raise NgspiceError(f"{where}: line after the end mark: {line!r}")
+        fields = line.split()
+        if not fields:
+            raise NgspiceError(f"{where}: empty line")
+        kind = fields[0]
+        if kind == "E" and len(fields) == 1:
+            ended = True
+        elif kind == "C":
+            pairs = dict(_pair(f, where) for f in fields[1:])
+            if set(pairs) != {"temp", "vdd"} or len(fields) != 3:
+                raise NgspiceError(f"{where}: condition line needs temp and vdd: {line!r}")
+            condition = (parse_number(pairs["temp"], where), parse_number(pairs["vdd"], where))
+        elif kind == "R":
+            if condition is None:
+                raise NgspiceError(f"{where}: point before any condition line")
+            tag = tuple(f for f in fields[1:] if "=" not in f)
+            pairs = [_pair(f, where) for f in fields[1:] if "=" in f]
+            names = [name for name, _ in pairs]
+            if tuple(names) != keys:
+                raise NgspiceError(f"{where}: expected keys {keys}, got {tuple(names)}")
+            values = {name: (parse_number(value, where) if value else None) for name, value in pairs}
+            points.append(Point(condition, tag, values))
+        else:
+            raise NgspiceError(f"{where}: unrecognised line {line!r}")
+    if not ended:
+        raise NgspiceError(f"{source}: no end mark, the session stopped early")
+    return points
+
+
+def _pair(field: str, where: str) -> tuple[str, str]:
+    if "=" not in field:
+        raise NgspiceError(f"{where}: expected name=value, got {field!r}")
+    name, value = field.split("=", 1)
+    return name, value
+
+
+def spiceinit() -> str:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NgspiceError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A/libs.tech/combined/spinit"
+    if not path.is_file():
+        raise NgspiceError(f"missing {path}")
+    return path.read_text()
+
+
+def run(deck: Path, folder: Path, timeout: float | None = None) -> subprocess.CompletedProcess:
+    """Runs one batch session in its own folder, with the kit's init file beside the deck."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise NgspiceError("ngspice is not on PATH")
+    (folder / ".spiceinit").write_text(spiceinit())
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(
+        [exe, "-b", deck.name], cwd=folder, capture_output=True, text=True,
+        timeout=timeout, env=env,
+    )
+    (folder / "ngspice.out").write_text(result.stdout)
+    (folder / "ngspice.err").write_text(result.stderr)
+    if result.returncode != 0:
+        raise NgspiceError(f"ngspice exited {result.returncode} on {folder / deck.name}: {result.stderr[-2000:]}")
+    return result

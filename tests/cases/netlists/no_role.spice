@@ -1,0 +1,6 @@
+* inverter whose port EN is both a gate and an NMOS channel: fits no pin role
+.subckt badpin A EN VGND VNB VPB VPWR Y
+X0 Y A EN VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 EN EN VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
