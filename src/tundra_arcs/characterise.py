@@ -15,6 +15,8 @@ import hashlib
 import json
 import os
 import time
+import tomllib
+from bisect import bisect_right
 from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
@@ -28,14 +30,15 @@ from .recognise import recognise
 
 DECKS = Path(__file__).parent / "decks"
 KIT = "sky130_fd_sc_hd"
-KEYS = ("tries", "t50", "t20", "t80", "vstart", "vend", "q")
+KEYS = ("tries", "win", "t50", "t20", "t80", "vstart", "vend", "q")
 
 # deck settings
 START = 20e-12          # input edge start
 FIRST_SPAN = 300e-12    # window guess for the first point of an edge
 RAIL_MARGIN = 0.02      # settled when the output is this close to a rail
 RETRIES = 3
-STEPS = 2000            # output points a window
+STEPS = 1000            # least output points a window
+ROUNDS = 3              # sessions a task, the first on the kit grid
 
 
 class CharacteriseError(Exception):
@@ -64,12 +67,15 @@ def subckt_text(cell_name: str) -> str:
 
 @dataclass
 class Edge:
-    """One output edge of one sensitised state, over the whole grid."""
+    """One output edge of one sensitised state."""
     state: object
     input_edge: str
     output_edge: str
-    slews: tuple[float, ...]
-    loads: tuple[float, ...]
+
+    @property
+    def pair(self) -> tuple[str, str, str]:
+        """Edges of one pin pair and output edge share a grid, so their worst state can be taken."""
+        return (self.state.related_pin, self.state.pin, self.output_edge)
 
 
 @dataclass
@@ -82,6 +88,7 @@ class Task:
     folder: Path
     results: Path
     edges: list[Edge] = field(default_factory=list)
+    grids: dict = field(default_factory=dict)
 
     @property
     def conditions(self) -> list[Condition]:
@@ -101,6 +108,8 @@ def full(cell: str) -> str:
 
 
 def output_edge(input_edge: str, sense: str) -> str:
+    if input_edge not in ("rise", "fall"):
+        raise CharacteriseError(f"not an edge: {input_edge!r}")
     if sense == "positive_unate":
         return input_edge
     if sense == "negative_unate":
@@ -123,9 +132,9 @@ def plan(cell: str, process: str, temperatures, supplies, grid_corner: str, buil
     for state in states:
         if state.timing_type != "combinational":
             continue
-        slews, loads = kit_cell.grid(state.related_pin, state.pin)
         for edge in ("rise", "fall"):
-            task.edges.append(Edge(state, edge, output_edge(edge, state.timing_sense), slews, loads))
+            task.edges.append(Edge(state, edge, output_edge(edge, state.timing_sense)))
+            task.grids.setdefault(task.edges[-1].pair, kit_cell.grid(state.related_pin, state.pin))
     if not task.edges:
         raise CharacteriseError(f"{name}: no combinational arc to characterise")
     return task
@@ -142,17 +151,22 @@ def _pwl(level_from: int, level_to: int, ramp: float) -> str:
     return f"[ 0 {level_from} {START:.6g} {level_from} {START + ramp:.6g} {level_to} ]"
 
 
-def render(task: Task) -> str:
-    header = kitlib.read_header(task.grid_corner)
+def _check_thresholds(header: kitlib.KitHeader) -> None:
     if header.output_threshold_pct_rise != header.output_threshold_pct_fall or \
             header.input_threshold_pct_rise != header.input_threshold_pct_fall or \
             header.slew_lower_threshold_pct_rise != header.slew_lower_threshold_pct_fall or \
             header.slew_upper_threshold_pct_rise != header.slew_upper_threshold_pct_fall:
-        raise CharacteriseError(f"{task.grid_corner}: rise and fall thresholds differ, which the deck does not handle")
+        raise CharacteriseError(f"{header.corner}: rise and fall thresholds differ, which the deck does not handle")
 
-    recognised = recognise(read_cell(task.cell, kit=KIT))
+
+def render(task: Task, points: list[tuple[int, float, float]]) -> str:
+    """The session deck for a list of (edge index, slew, load) points, in that order."""
+    header = kitlib.read_header(task.grid_corner)
+    _check_thresholds(header)
+    cell = read_cell(task.cell, kit=KIT)
+    recognised = recognise(cell)
     roles = {recognised.power: "vpwr", recognised.nwell: "vpb", recognised.ground: "vgnd", recognised.pwell: "vnb"}
-    ports = [roles.get(port, port.lower()) for port in read_cell(task.cell, kit=KIT).ports]
+    ports = [roles.get(port, port.lower()) for port in cell.ports]
 
     inputs = []
     for pin in recognised.inputs:
@@ -163,10 +177,6 @@ def render(task: Task) -> str:
             f"vi{node} {node}_d {node} 0",
         ]
     loads = [f"c{pin.lower()} {pin.lower()} 0 1f" for pin in recognised.outputs]
-
-    body = []
-    for index, edge in enumerate(task.edges):
-        body += _edge_body(index, edge, recognised, header, task)
 
     return DeckTemplate((DECKS / "characterise.sp").read_text()).substitute(
         cell=task.cell, process=task.process, models=models_path(), netlist="cell.spice",
@@ -179,68 +189,89 @@ def render(task: Task) -> str:
         slew_lower=f"{header.slew_lower_threshold_pct_rise / 100:g}",
         slew_upper=f"{header.slew_upper_threshold_pct_rise / 100:g}",
         rail_margin=f"{RAIL_MARGIN:g}", results="results.txt",
-        body="\n".join("    " + line for line in body),
+        body="\n".join("    " + line for line in _body(task, points, header)),
     )
 
 
-def _edge_body(index: int, edge: Edge, recognised, header, task: Task) -> list[str]:
-    state = edge.state
-    pin = state.related_pin.lower()
-    out = state.pin.lower()
-    start, end = (0, 1) if edge.input_edge == "rise" else (1, 0)
-    lines = [f"* {state.related_pin} to {state.pin} {edge.output_edge} when {state.when or '1'}"]
-    for side, value in state.side:
-        lines.append(f"alter @v{side.lower()}_n[pwl] = [ 0 {value} 1 {value} ]")
-    lines.append(f"let span = {FIRST_SPAN:.6g}")
-    lines.append(f"let rowspan = {FIRST_SPAN:.6g}")
-
-    for i, slew in enumerate(edge.slews):
+def _body(task: Task, points, header) -> list[str]:
+    lines: list[str] = []
+    edge_index = slew_now = load_now = None
+    for number, (index, slew, load) in enumerate(points):
+        edge = task.edges[index]
+        state = edge.state
+        pin = state.related_pin.lower()
+        out = state.pin.lower()
         ramp = _ramp(header, slew)
-        lines.append(f"alter @v{pin}_n[pwl] = {_pwl(start, end, ramp)}")
+        if index != edge_index:
+            lines.append(f"* {state.related_pin} to {state.pin} {edge.output_edge} when {state.when or '1'}")
+            for side, value in state.side:
+                lines.append(f"alter @v{side.lower()}_n[pwl] = [ 0 {value} 1 {value} ]")
+            lines += [f"let span = {FIRST_SPAN:.6g}", f"let rowspan = {FIRST_SPAN:.6g}"]
+            edge_index, slew_now, load_now = index, None, None
+        new_row = slew != slew_now
+        if new_row:
+            start, end = (0, 1) if edge.input_edge == "rise" else (1, 0)
+            lines += [f"alter @v{pin}_n[pwl] = {_pwl(start, end, ramp)}", "let span = rowspan"]
+            slew_now, load_now = slew, None
+        ratio = 1.0 if load_now is None else max(1.0, load / load_now)
+        load_now = load
         input_cross = START + ramp * header.input_threshold_pct_rise / 100
-        for j, load in enumerate(edge.loads):
-            ratio = 1.0 if j == 0 else max(1.0, load / edge.loads[j - 1])
-            if j == 0:
-                lines.append("let span = rowspan")
-            lines += [
-                f"alter c{out} = {load * 1e-12:.6g}",
-                f"let win = {START + ramp:.6g} + {4 * ratio:.6g}*span + 50p",
-                "let tries = 0",
-                f"while tries < {RETRIES + 1}",
-                f"  let tstep = win/{STEPS}",
-                "  tran $&tstep $&win",
-                "  let t50 = -1",
-                "  let t20 = -1",
-                "  let t80 = -1",
-                "  let q = 0",
-                f"  meas tran t50 when v({out})=$&th_out cross=1 td={START:.6g}",
-                f"  meas tran t20 when v({out})=$&th_lo cross=1 td={START:.6g}",
-                f"  meas tran t80 when v({out})=$&th_hi cross=1 td={START:.6g}",
-                f"  meas tran q integ i(vi{pin}) from=0 to=$&win",
-                f"  let vstart = v({out})[0]",
-                f"  let vend = v({out})[length(v({out}))-1]",
-                "  if (t50 > 0) & (t20 > 0) & (t80 > 0) & ((vend < rail_lo) | (vend > rail_hi))",
-                "    break",
-                "  end",
-                "  let win = win*4",
-                "  let tries = tries + 1",
-                "end",
-                f'echo "R {index} {i} {j} tries=$&tries t50=$&t50 t20=$&t20 t80=$&t80 '
-                f'vstart=$&vstart vend=$&vend q=$&q" >> results.txt',
-                "if (t50 > 0) & (t20 > 0) & (t80 > 0)",
-                f"  let span = t50 - {input_cross:.6g} + abs(t80 - t20)",
-                "end",
-            ]
-            if j == 0:
-                lines.append("let rowspan = span")
-            lines.append("destroy all")
+        lines += [
+            f"alter c{out} = {load * 1e-12:.6g}",
+            f"let win = {START + ramp:.6g} + {4 * ratio:.6g}*span + 50p",
+            "let tries = 0",
+            f"while tries < {RETRIES + 1}",
+            f"  let tstep = win/{STEPS}",
+            "  tran $&tstep $&win",
+            "  let t50 = -1",
+            "  let t20 = -1",
+            "  let t80 = -1",
+            "  let q = 0",
+            f"  meas tran t50 when v({out})=$&th_out cross=1 td={START:.6g}",
+            f"  meas tran t20 when v({out})=$&th_lo cross=1 td={START:.6g}",
+            f"  meas tran t80 when v({out})=$&th_hi cross=1 td={START:.6g}",
+            f"  meas tran q integ i(vi{pin}) from=0 to=$&win",
+            f"  let vstart = v({out})[0]",
+            f"  let vend = v({out})[length(v({out}))-1]",
+            "  if (t50 > 0) & (t20 > 0) & (t80 > 0) & ((vend < rail_lo) | (vend > rail_hi))",
+            "    break",
+            "  end",
+            "  let win = win*4",
+            "  let tries = tries + 1",
+            "end",
+            f'echo "R {number} tries=$&tries win=$&win t50=$&t50 t20=$&t20 t80=$&t80 '
+            f'vstart=$&vstart vend=$&vend q=$&q" >> results.txt',
+            "if (t50 > 0) & (t20 > 0) & (t80 > 0)",
+            f"  let span = t50 - {input_cross:.6g} + abs(t80 - t20)",
+            "end",
+        ]
+        if new_row:
+            lines.append("let rowspan = span")
+        lines.append("destroy all")
     return lines
 
 
-def inputs_hash(task: Task, deck: str, netlist: str) -> str:
+def limits(root: Path = Path(".")) -> tuple[float, float]:
+    """The specification's arc bound (percent, ps), from the locked limits file."""
+    path = root / "signoff" / "tundra.limits.toml"
+    if not path.is_file():
+        raise CharacteriseError(f"missing {path}, which holds the arc bound")
+    table = tomllib.loads(path.read_text()).get("limits", {})
+    if "arc_error_pct" not in table or "arc_error_ps" not in table:
+        raise CharacteriseError(f"{path} lacks arc_error_pct or arc_error_ps")
+    return float(table["arc_error_pct"]), float(table["arc_error_ps"])
+
+
+def inputs_hash(task: Task, netlist: str) -> str:
     digest = hashlib.sha256()
     models = models_path()
-    for part in (deck, netlist, str(models), str(models.stat().st_size), ngspice.spiceinit()):
+    template = (DECKS / "characterise.sp").read_text()
+    plan_text = json.dumps([task.cell, task.process, task.temperatures, task.supplies, task.grid_corner,
+                            sorted((list(k), [list(a) for a in v]) for k, v in task.grids.items()),
+                            [(e.pair, e.state.when, e.input_edge) for e in task.edges],
+                            START, FIRST_SPAN, RAIL_MARGIN, RETRIES, STEPS, ROUNDS, limits()])
+    for part in (template, Path(__file__).read_text(), netlist, str(models),
+                 str(models.stat().st_size), ngspice.spiceinit(), plan_text):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()
@@ -250,53 +281,200 @@ def result_path(build_results: Path, condition: Condition, cell: str) -> Path:
     return build_results / condition.name / f"{short(cell)}.json"
 
 
+def _key(value: float) -> str:
+    return f"{value:.9g}"
+
+
+def centres(values) -> list[float]:
+    return [(a + b) / 2 for a, b in zip(values, values[1:])]
+
+
+def session(task: Task, points: list[tuple[int, float, float]], folder: Path) -> tuple[dict, int, float]:
+    """Runs one ngspice session over the points at every condition of the task."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in ("results.txt", "ngspice.out", "ngspice.err"):
+        (folder / old).unlink(missing_ok=True)
+    (folder / "cell.spice").write_text(subckt_text(task.cell))
+    (folder / "characterise.sp").write_text(render(task, points))
+    started = time.monotonic()
+    ngspice.run(folder / "characterise.sp", folder)
+    seconds = time.monotonic() - started
+    results = folder / "results.txt"
+    text = results.read_text() if results.exists() else ""
+    parsed = ngspice.parse_results(text, KEYS, source=str(results))
+
+    expected = len(points) * len(task.conditions)
+    if len(parsed) != expected:
+        raise CharacteriseError(f"{task.name}: {len(parsed)} points reported, {expected} expected")
+    values = {}
+    order = iter(parsed)
+    for condition in task.conditions:
+        for number, (index, slew, load) in enumerate(points):
+            point = next(order)
+            if point.condition != (condition.temperature, condition.voltage) or point.tag != (str(number),):
+                raise CharacteriseError(f"{task.name}: point {point.tag} at {point.condition} out of order, "
+                                        f"expected {number} at {condition.name}")
+            values[(condition, index, _key(slew), _key(load))] = point.values
+    transients = sum(int(p.values["tries"]) + 1 for p in parsed)
+    return values, transients, seconds
+
+
+def measure(values: dict, edge: Edge, slew: float, condition: Condition, header) -> tuple[dict | None, dict | None]:
+    """Delay and transition in ns of one point, or the miss it is."""
+    outcome = judge(values, edge.output_edge, condition.voltage)
+    if outcome is not None:
+        return None, outcome
+    input_cross = START + _ramp(header, slew) * header.input_threshold_pct_rise / 100
+    return {
+        "delay": (values["t50"] - input_cross) * 1e9,
+        "transition": abs(values["t80"] - values["t20"]) * 1e9 / header.slew_derate_from_library,
+        "charge": abs(values["q"]),
+    }, None
+
+
+def bilinear(table, slews, loads, slew: float, load: float) -> float:
+    """Linear in both axes inside the grid; outside it is an error, never an extrapolation."""
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise CharacteriseError(f"({slew}, {load}) lies outside the table")
+    i = max(0, min(len(slews) - 2, bisect_right(slews, slew) - 1))
+    j = max(0, min(len(loads) - 2, bisect_right(loads, load) - 1))
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j]
+            + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
+
+
+def error_ratio(table_value: float, simulated: float, bound: tuple[float, float]) -> float:
+    """Error of a table value against a simulation, as a share of the allowed error."""
+    percent, picoseconds = bound
+    allowed = max(abs(simulated) * percent / 100, picoseconds * 1e-3)
+    return abs(table_value - simulated) / allowed
+
+
 def run_task(task: Task, force: bool = False) -> dict:
-    """Runs the task's session unless every result table exists with the same input hash."""
-    deck = render(task)
+    """Characterises the task's edges, refining its grids where the centre of a grid cell needs it.
+
+    Round one runs the kit's grid and the centre of every grid cell. A centre whose
+    interpolated delay or transition is off by more than half the bound splits its
+    slew and load intervals, and the next round runs the new points only. Skipped
+    when every result table exists with the same input hash.
+    """
     netlist = subckt_text(task.cell)
-    digest = inputs_hash(task, deck, netlist)
+    digest = inputs_hash(task, netlist)
     paths = [result_path(task.results, c, task.cell) for c in task.conditions]
     if not force and all(_hash_of(p) == digest for p in paths):
-        return {"task": task.name, "skipped": True, "transients": 0, "seconds": 0.0}
-
-    task.folder.mkdir(parents=True, exist_ok=True)
-    for old in ("results.txt", "ngspice.out", "ngspice.err"):
-        (task.folder / old).unlink(missing_ok=True)
-    (task.folder / "cell.spice").write_text(netlist)
-    (task.folder / "characterise.sp").write_text(deck)
-    started = time.monotonic()
-    ngspice.run(task.folder / "characterise.sp", task.folder)
-    seconds = time.monotonic() - started
-    text = (task.folder / "results.txt").read_text() if (task.folder / "results.txt").exists() else ""
-    points = ngspice.parse_results(text, KEYS, source=str(task.folder / "results.txt"))
+        return {"task": task.name, "skipped": True, "transients": 0, "seconds": 0.0, "sessions": 0}
 
     header = kitlib.read_header(task.grid_corner)
-    tables = build_tables(task, points, header)
-    transients = sum(int(p.values["tries"] or 0) + 1 for p in points)
-    for condition, table in tables.items():
-        table.update(hash=digest, transients_session=transients, seconds_session=round(seconds, 2))
+    bound = limits()
+    grids = {pair: (list(s), list(l)) for pair, (s, l) in task.grids.items()}
+    known: dict = {}
+    transients = 0
+    seconds = 0.0
+    sessions = 0
+    for round_number in range(ROUNDS):
+        wanted = []
+        for index, edge in enumerate(task.edges):
+            slews, loads = grids[edge.pair]
+            for slew in sorted(set(slews) | set(centres(slews))):
+                for load in sorted(set(loads) | set(centres(loads))):
+                    on_grid = slew in slews and load in loads
+                    centre = slew not in slews and load not in loads
+                    if (on_grid or centre) and (task.conditions[0], index, _key(slew), _key(load)) not in known:
+                        wanted.append((index, slew, load))
+        if wanted:
+            values, count, spent = session(task, wanted, task.folder / f"round{round_number + 1}")
+            known.update(values)
+            transients += count
+            seconds += spent
+            sessions += 1
+        split = _splits(task, grids, known, header, bound)
+        if not split or round_number == ROUNDS - 1:
+            break
+        for pair, (slew_cuts, load_cuts) in split.items():
+            slews, loads = grids[pair]
+            grids[pair] = (sorted(set(slews) | slew_cuts), sorted(set(loads) | load_cuts))
+
+    for condition in task.conditions:
+        table = _condition_table(task, condition, grids, known, header, bound)
+        table.update(hash=digest, transients_task=transients, seconds_task=round(seconds, 2), sessions=sessions)
         _write_atomic(result_path(task.results, condition, task.cell), table)
-    return {"task": task.name, "skipped": False, "transients": transients, "seconds": seconds}
+    return {"task": task.name, "skipped": False, "transients": transients, "seconds": seconds, "sessions": sessions}
 
 
-def build_tables(task: Task, points, header) -> dict[Condition, dict]:
-    expected = len(task.conditions) * sum(len(e.slews) * len(e.loads) for e in task.edges)
-    if len(points) != expected:
-        raise CharacteriseError(f"{task.name}: {len(points)} points reported, {expected} expected")
-    by_condition: dict[Condition, dict] = {}
-    iterator = iter(points)
-    for temperature in task.temperatures:
-        for supply in task.supplies:
-            condition = Condition(task.process, temperature, supply)
-            by_condition[condition] = _condition_table(task, condition, iterator, header)
-    return by_condition
+def _edge_tables(task, index, condition, grids, known, header):
+    edge = task.edges[index]
+    slews, loads = grids[edge.pair]
+
+    def point(slew, load):
+        return measure(known[(condition, index, _key(slew), _key(load))], edge, slew, condition, header)
+
+    return edge, slews, loads, point
 
 
-def _condition_table(task: Task, condition: Condition, points, header) -> dict:
+def _splits(task: Task, grids, known, header, bound) -> dict:
+    """Slew and load intervals to split, by pin pair, where a cell centre misses half the bound."""
+    split: dict = {}
+    for condition in task.conditions:
+        for index in range(len(task.edges)):
+            edge, slews, loads, point = _edge_tables(task, index, condition, grids, known, header)
+            measured = [[point(a, b)[0] for b in loads] for a in slews]
+            for i in range(len(slews) - 1):
+                for j in range(len(loads) - 1):
+                    corners = [measured[a][b] for a in (i, i + 1) for b in (j, j + 1)]
+                    middle, _ = point((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+                    if middle is None or any(c is None for c in corners):
+                        continue
+                    for key in ("delay", "transition"):
+                        table = [[corners[0][key], corners[1][key]], [corners[2][key], corners[3][key]]]
+                        guess = bilinear(table, slews[i:i + 2], loads[j:j + 2], (slews[i] + slews[i + 1]) / 2,
+                                         (loads[j] + loads[j + 1]) / 2)
+                        if error_ratio(guess, middle[key], bound) > 0.5:
+                            table = [[None if m is None else m[key] for m in row] for row in measured]
+                            cuts = split.setdefault(edge.pair, (set(), set()))
+                            if bend(table, slews, i, j, axis=0) >= bend(table, slews, j, i, axis=1, other=loads):
+                                cuts[0].add((slews[i] + slews[i + 1]) / 2)
+                            else:
+                                cuts[1].add((loads[j] + loads[j + 1]) / 2)
+    return split
+
+
+def bend(table, values, i: int, j: int, axis: int, other=None) -> float:
+    """How far the cell's interval i along one axis departs from a straight line.
+
+    The second divided difference over three neighbouring grid points, times the
+    interval's width squared, is what linear interpolation misses at its middle (over 8).
+    It is averaged over the cell's two lines (j and j + 1) of the other axis, and a
+    line with a missed point adds nothing.
+    """
+    grid = values if axis == 0 else other
+    n = len(grid)
+    if n < 3:
+        return 0.0
+    first = min(max(i - 1, 0), n - 3)
+    width = grid[i + 1] - grid[i]
+    total = 0.0
+    for line in (j, j + 1):
+        if axis == 0:
+            y = [table[first + k][line] for k in range(3)]
+        else:
+            y = [table[line][first + k] for k in range(3)]
+        if None in y:
+            continue
+        x = grid[first:first + 3]
+        slope_left = (y[1] - y[0]) / (x[1] - x[0])
+        slope_right = (y[2] - y[1]) / (x[2] - x[1])
+        total += abs(2 * (slope_right - slope_left) / (x[2] - x[0])) * width * width / 8
+    return total / 2
+
+
+def _condition_table(task: Task, condition: Condition, grids, known, header, bound) -> dict:
     states: dict[str, dict] = {}
     misses = []
     charges: dict[str, dict[str, list[float]]] = {}
-    for index, edge in enumerate(task.edges):
+    worst_centre = {}
+    for index in range(len(task.edges)):
+        edge, slews, loads, point = _edge_tables(task, index, condition, grids, known, header)
         state = edge.state
         key = f"{state.related_pin}->{state.pin} {state.timing_sense} {state.when or '1'}"
         record = states.setdefault(key, {
@@ -305,53 +483,71 @@ def _condition_table(task: Task, condition: Condition, points, header) -> dict:
             "when": state.when, "sdf_cond": state.sdf_cond,
             "side": {pin: value for pin, value in state.side}, "edges": {},
         })
-        delay = [[None] * len(edge.loads) for _ in edge.slews]
-        transition = [[None] * len(edge.loads) for _ in edge.slews]
-        tries = [[0] * len(edge.loads) for _ in edge.slews]
-        for i, slew in enumerate(edge.slews):
-            input_cross = START + _ramp(header, slew) * header.input_threshold_pct_rise / 100
-            for j, load in enumerate(edge.loads):
-                point = next(points)
-                if point.condition != (condition.temperature, condition.voltage) or \
-                        point.tag != (str(index), str(i), str(j)):
-                    raise CharacteriseError(
-                        f"{task.name}: point {point.tag} at {point.condition} out of order, "
-                        f"expected {(index, i, j)} at {condition.name}")
-                outcome = judge(point.values, edge.output_edge, condition.voltage)
-                tries[i][j] = int(point.values["tries"])
-                if outcome is not None:
-                    misses.append({"arc": key, "edge": edge.output_edge, "slew": slew, "load": load, **outcome})
+        delay = [[None] * len(loads) for _ in slews]
+        transition = [[None] * len(loads) for _ in slews]
+        tries = [[0] * len(loads) for _ in slews]
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                values = known[(condition, index, _key(slew), _key(load))]
+                tries[i][j] = int(values["tries"])
+                measured, miss = point(slew, load)
+                if miss is not None:
+                    misses.append({"arc": key, "edge": edge.output_edge, "slew": slew, "load": load, **miss})
                     continue
-                values = point.values
-                delay[i][j] = (values["t50"] - input_cross) * 1e9
-                transition[i][j] = abs(values["t80"] - values["t20"]) * 1e9 / header.slew_derate_from_library
+                delay[i][j] = measured["delay"]
+                transition[i][j] = measured["transition"]
                 if i == 0 and j == 0:
-                    charge = abs(values["q"]) / condition.voltage * 1e12
+                    charge = measured["charge"] / condition.voltage * 1e12
                     charges.setdefault(state.related_pin, {}).setdefault(edge.input_edge, []).append(charge)
+
+        # interpolation error at the cell centres of the final grid
+        worst = 0.0
+        for i in range(len(slews) - 1):
+            for j in range(len(loads) - 1):
+                centre_key = (condition, index, _key((slews[i] + slews[i + 1]) / 2), _key((loads[j] + loads[j + 1]) / 2))
+                if centre_key not in known:
+                    continue
+                middle, _ = point((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+                corners = [delay[i][j], delay[i + 1][j], delay[i][j + 1], delay[i + 1][j + 1]]
+                if middle is None or any(c is None for c in corners):
+                    continue
+                for name, table in (("delay", delay), ("transition", transition)):
+                    guess = bilinear(table, slews, loads, (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+                    ratio = error_ratio(guess, middle[name], bound)
+                    worst = max(worst, ratio)
+                    if ratio > 1:
+                        misses.append({"arc": key, "edge": edge.output_edge, "slew": (slews[i] + slews[i + 1]) / 2,
+                                       "load": (loads[j] + loads[j + 1]) / 2, "why": f"{name} between points off by "
+                                       f"{abs(guess - middle[name]) * 1e3:.2f} ps", "swing_v": None, "direction": None})
+        worst_centre[f"{key} {edge.output_edge}"] = round(worst, 3)
         record["edges"][edge.output_edge] = {
-            "slews": list(edge.slews), "loads": list(edge.loads),
+            "slews": list(slews), "loads": list(loads),
             "delay": delay, "transition": transition, "tries": tries,
         }
     capacitance = {
         pin: {edge: sum(values) / len(values) for edge, values in by_edge.items()}
         for pin, by_edge in charges.items()
     }
+    added = {f"{a}->{b} {e}": {"slews": [s for s in grids[(a, b, e)][0] if s not in task.grids[(a, b, e)][0]],
+                               "loads": [l for l in grids[(a, b, e)][1] if l not in task.grids[(a, b, e)][1]]}
+             for (a, b, e) in grids}
     return {
         "cell": task.cell, "condition": condition.name, "process": condition.process,
         "temperature": condition.temperature, "voltage": condition.voltage,
         "grid_corner": task.grid_corner, "states": list(states.values()),
-        "capacitance": capacitance, "misses": misses,
+        "capacitance": capacitance, "misses": misses, "added_points": added,
+        "centre_error_ratio": worst_centre,
     }
 
 
 def judge(values: dict, expected_edge: str, vdd: float) -> dict | None:
     """None when the point switched the expected way and settled, else the miss it is."""
-    for name in ("tries", "vstart", "vend"):
-        if values[name] is None:
+    for name in KEYS:
+        if values.get(name) is None:
             raise CharacteriseError(f"ngspice gave no {name}, which every point must have")
     swing = values["vend"] - values["vstart"]
     direction = "rise" if swing > 0 else "fall"
-    crossed = all(values[name] is not None and values[name] > 0 for name in ("t50", "t20", "t80"))
+    crossed = all(values[name] > 0 for name in ("t50", "t20", "t80"))
     at_rail = min(values["vend"], vdd - values["vend"]) < RAIL_MARGIN * vdd
     if abs(swing) < 0.5 * vdd:
         return {"why": "did not switch", "swing_v": round(abs(swing), 4), "direction": direction}

@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d{2,3})C_(\d)v(\d{2})$")
+_NAME = re.compile(r"(tt|ss|ff|sf|fs)_(n?)(\d{2,3})C_(\d)v(\d{2})")
 
 
 class ConditionError(ValueError):
@@ -31,9 +31,12 @@ class Condition:
 
 
 def parse(name: str) -> Condition:
-    match = _NAME.match(name)
+    match = _NAME.fullmatch(name)
     if not match:
         raise ConditionError(f"not a condition name: {name!r} (expected e.g. tt_025C_1v80)")
     process, negative, temperature, volts, hundredths = match.groups()
     value = float(temperature) * (-1 if negative else 1)
-    return Condition(process, value, int(volts) + int(hundredths) / 100)
+    condition = Condition(process, value, int(volts) + int(hundredths) / 100)
+    if condition.name != name:
+        raise ConditionError(f"not a condition name in the kit's form: {name!r} (it reads as {condition.name})")
+    return condition

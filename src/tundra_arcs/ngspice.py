@@ -33,9 +33,9 @@ def parse_number(text: str, where: str) -> float:
 def parse_results(text: str, keys: tuple[str, ...], source: str = "results") -> list[Point]:
     """Reads C (condition), R (point) and E (end) lines and nothing else.
 
-    A key echoed with no value is a measurement that ngspice could not make; it is
-    returned as None and the caller decides what that means for the point. A line
-    of any other form, a missing key, an extra key or a missing end line fails.
+    A crossing that the deck expects may be absent is preset to -1 there, so an
+    empty value is a measurement that failed unexpectedly and fails here, as do a
+    line of any other form, a missing or extra key and a missing end line.
     """
     points: list[Point] = []
     condition: tuple[float, float] | None = None
@@ -63,13 +63,27 @@ def parse_results(text: str, keys: tuple[str, ...], source: str = "results") -> 
             names = [name for name, _ in pairs]
             if tuple(names) != keys:
                 raise NgspiceError(f"{where}: expected keys {keys}, got {tuple(names)}")
-            values = {name: (parse_number(value, where) if value else None) for name, value in pairs}
+            for name, value in pairs:
+                if not value:
+                    raise NgspiceError(f"{where}: no value for {name}, its measurement failed")
+            values = {name: parse_number(value, where) for name, value in pairs}
             points.append(Point(condition, tag, values))
         else:
             raise NgspiceError(f"{where}: unrecognised line {line!r}")
     if not ended:
         raise NgspiceError(f"{source}: no end mark, the session stopped early")
     return points
+
+
+# the crossings that a point which does not switch leaves unmeasured (preset to -1)
+_EXPECTED_ERROR = re.compile(r"^Error: measure\s+t(50|20|80)\s+when\(WHEN\) : out of interval$")
+
+
+def check_errors(text: str, source: str = "ngspice.err") -> None:
+    """Fails on any message on ngspice's error stream but a crossing the deck allows to miss."""
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.strip() and not _EXPECTED_ERROR.match(line.strip()):
+            raise NgspiceError(f"{source}:{number}: {line.strip()}")
 
 
 def _pair(field: str, where: str) -> tuple[str, str]:
@@ -104,4 +118,5 @@ def run(deck: Path, folder: Path, timeout: float | None = None) -> subprocess.Co
     (folder / "ngspice.err").write_text(result.stderr)
     if result.returncode != 0:
         raise NgspiceError(f"ngspice exited {result.returncode} on {folder / deck.name}: {result.stderr[-2000:]}")
+    check_errors(result.stderr, str(folder / "ngspice.err"))
     return result

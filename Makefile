@@ -1,0 +1,39 @@
+# Usual jobs of tundra-arcs. Every target runs the package from this tree's src/,
+# so a copy of the tree (signoff's fault runs) uses its own code and decks.
+PYTHON ?= python3
+RUN = PYTHONPATH=src $(PYTHON) -m tundra_arcs.cli
+SET ?= ci
+
+.PHONY: all setup lib discover test bench signoff ci samples report clean
+
+all: setup lib
+
+setup:
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+
+lib:
+	$(RUN) run
+
+discover:
+	$(RUN) discover clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 ebufn_2
+
+report:
+	PYTHONPATH=src $(PYTHON) tools/write_arcs_report.py
+
+samples: lib
+	cp build/lib/tt_025C_1v80/tundra_tt_025C_1v80.lib lib/samples/
+
+test: setup
+	PYTHONPATH=src $(PYTHON) -m pytest -q
+
+bench:
+	PYTHONPATH=src $(PYTHON) tools/bench.py
+
+signoff:
+	signoff run signoff/tundra.toml -D set=$(SET)
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build

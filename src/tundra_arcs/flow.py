@@ -1,0 +1,80 @@
+"""The main job: characterise the built cells at the chosen conditions and write Liberty."""
+
+from __future__ import annotations
+
+import json
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import characterise, kitlib, liberty
+from .conditions import Condition, parse
+from .netlist import read_cell
+from .recognise import recognise
+
+# cells whose arcs are characterised in this release; the other four are only recognised
+CELLS = ("sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__xnor2_1")
+CI_CONDITIONS = ("tt_025C_1v80", "ff_n40C_1v95")
+
+
+def workers() -> int:
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def _run(task: characterise.Task) -> dict:
+    return characterise.run_task(task)
+
+
+def characterise_all(cells, conditions: list[Condition], build: Path, jobs: int | None = None) -> list[dict]:
+    tasks = characterise.tasks_for(cells, conditions, build)
+    jobs = min(jobs or workers(), len(tasks))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(_run, tasks))
+
+
+def write_libraries(cells, conditions: list[Condition], build: Path) -> dict[str, list[dict]]:
+    """Writes each condition's library from the complete tables and returns the misses by condition."""
+    recognised = {characterise.full(c): recognise(read_cell(characterise.full(c))) for c in cells}
+    areas = {name: kitlib.read_area(name) for name in recognised}
+    misses: dict[str, list[dict]] = {}
+    for condition in conditions:
+        tables = []
+        left_out = []
+        for cell in recognised:
+            table = liberty.read_table(characterise.result_path(build / "results", condition, cell))
+            if liberty.complete(table):
+                tables.append(table)
+            else:
+                left_out += [{"cell": cell, **miss} for miss in table["misses"]]
+        misses[condition.name] = left_out
+        folder = build / "lib" / condition.name
+        folder.mkdir(parents=True, exist_ok=True)
+        header = kitlib.read_header(condition.name)
+        text = liberty.library(condition, tables, header, recognised, areas)
+        (folder / f"tundra_{condition.name}.lib").write_text(text)
+        (folder / "misses.json").write_text(json.dumps(left_out, indent=1) + "\n")
+    return misses
+
+
+def run(cells=CELLS, conditions=CI_CONDITIONS, build: Path = Path("build"), jobs: int | None = None) -> int:
+    parsed = [parse(c) if isinstance(c, str) else c for c in conditions]
+    started = time.monotonic()
+    reports = characterise_all(cells, parsed, build, jobs)
+    wall = time.monotonic() - started
+    transients = sum(r["transients"] for r in reports)
+    cpu = sum(r["seconds"] for r in reports)
+    for report in reports:
+        state = "reused" if report["skipped"] else f"{report['transients']} transients in {report['sessions']} sessions, {report['seconds']:.1f} s"
+        print(f"characterise {report['task']}: {state}")
+    if cpu > 0:
+        print(f"characterise: {transients} transients, {cpu:.1f} s in sessions, {wall:.1f} s wall, "
+              f"{transients / cpu:.2f} transients per second per core")
+
+    misses = write_libraries(cells, parsed, build)
+    for condition, rows in misses.items():
+        print(f"write build/lib/{condition}/tundra_{condition}.lib: {len(rows)} missed points")
+        for row in rows:
+            print(f"  miss {row['cell']} {row['arc']} {row['edge']} at slew {row['slew']} ns, "
+                  f"load {row['load']} pF: {row['why']}, swing {row['swing_v']} V {row['direction']}")
+    return 0

@@ -1,0 +1,219 @@
+"""Liberty writer, one library a condition, from our own result tables.
+
+A cell goes into a condition's library only when every state and edge of it has a
+value at every grid point. One missed edge leaves the whole cell out, because the
+remaining groups would give a default (worst-state) arc that is faster than the
+cell really is.
+"""
+
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from . import kitlib
+from .conditions import Condition
+
+TABLE_NAMES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+class LibertyError(Exception):
+    pass
+
+
+def _number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def _index(values) -> str:
+    return '"' + ", ".join(_number(v) for v in values) + '"'
+
+
+def _table(name: str, template: str, slews, loads, values, indent: str) -> list[str]:
+    rows = [", ".join(_number(v) for v in row) for row in values]
+    lines = [f"{indent}{name} (\"{template}\") {{",
+             f"{indent}  index_1 ({_index(slews)});",
+             f"{indent}  index_2 ({_index(loads)});",
+             f"{indent}  values ( \\"]
+    for k, row in enumerate(rows):
+        end = ", \\" if k < len(rows) - 1 else " \\"
+        lines.append(f'{indent}    "{row}"{end}')
+    lines += [f"{indent}  );", f"{indent}}}"]
+    return lines
+
+
+def complete(table: dict) -> bool:
+    """True when the result table has no miss and no empty point."""
+    if table["misses"]:
+        return False
+    for state in table["states"]:
+        for edge in state["edges"].values():
+            for key in ("delay", "transition"):
+                if any(v is None for row in edge[key] for v in row):
+                    return False
+    return True
+
+
+def worst(states: list[dict], edge: str, key: str) -> list[list[float]]:
+    """Point by point, the largest value over the states (the slowest side state)."""
+    tables = [s["edges"][edge][key] for s in states]
+    shapes = {(len(t), len(t[0])) for t in tables}
+    if len(shapes) != 1:
+        raise LibertyError(f"states of one arc have different grids: {shapes}")
+    rows, columns = shapes.pop()
+    return [[max(t[i][j] for t in tables) for j in range(columns)] for i in range(rows)]
+
+
+def _template_name(slews, loads, templates: dict) -> str:
+    key = (tuple(slews), tuple(loads))
+    if key not in templates:
+        templates[key] = f"tundra_delay_{len(templates) + 1}"
+    return templates[key]
+
+
+def _timing(related: str, sense: str, timing_type: str, when: str | None, sdf_cond: str | None,
+            edges: dict, templates: dict) -> list[str]:
+    lines = ["      timing () {",
+             f'        related_pin : "{related}";',
+             f"        timing_sense : {sense};",
+             f"        timing_type : {timing_type};"]
+    if when:
+        lines += [f'        when : "{when}";', f'        sdf_cond : "{sdf_cond}";']
+    for edge in ("rise", "fall"):
+        if edge not in edges:
+            raise LibertyError(f"arc {related} ({sense}, when {when}) lacks its {edge} edge")
+        data = edges[edge]
+        template = _template_name(data["slews"], data["loads"], templates)
+        delay_name, transition_name = TABLE_NAMES[edge]
+        lines += _table(delay_name, template, data["slews"], data["loads"], data["delay"], "        ")
+        lines += _table(transition_name, template, data["slews"], data["loads"], data["transition"], "        ")
+    lines.append("      }")
+    return lines
+
+
+def cell_group(table: dict, recognised, area: float, templates: dict) -> list[str]:
+    cell = table["cell"]
+    lines = [f'  cell ("{cell}") {{', f"    area : {_number(area)};"]
+    for name, kind in ((recognised.power, "primary_power"), (recognised.ground, "primary_ground"),
+                       (recognised.nwell, "nwell"), (recognised.pwell, "pwell")):
+        lines += [f'    pg_pin ("{name}") {{', f'      pg_type : {kind};', f'      voltage_name : "{name}";']
+        if kind in ("nwell", "pwell"):
+            lines.append("      physical_connection : device_layer;")
+        if kind == "primary_power":
+            lines.append(f'      related_bias_pin : "{recognised.nwell}";')
+        if kind == "primary_ground":
+            lines.append(f'      related_bias_pin : "{recognised.pwell}";')
+        lines.append("    }")
+
+    for pin in recognised.inputs:
+        if pin not in table["capacitance"]:
+            raise LibertyError(f"{cell}: no measured capacitance for input {pin}")
+        charge = table["capacitance"][pin]
+        rise, fall = charge["rise"], charge["fall"]
+        lines += [f'    pin ("{pin}") {{', "      direction : input;",
+                  f"      capacitance : {_number((rise + fall) / 2)};",
+                  f"      rise_capacitance : {_number(rise)};",
+                  f"      fall_capacitance : {_number(fall)};",
+                  f'      related_power_pin : "{recognised.power}";',
+                  f'      related_ground_pin : "{recognised.ground}";',
+                  "    }"]
+
+    for pin in recognised.outputs:
+        lines += [f'    pin ("{pin}") {{', "      direction : output;",
+                  f'      function : "{recognised.functions[pin]}";',
+                  f'      related_power_pin : "{recognised.power}";',
+                  f'      related_ground_pin : "{recognised.ground}";']
+        if recognised.three_state.get(pin):
+            lines.append(f'      three_state : "{recognised.three_state[pin]}";')
+        states = [s for s in table["states"] if s["pin"] == pin]
+        groups: dict[tuple, list[dict]] = {}
+        for state in states:
+            groups.setdefault((state["related_pin"], state["timing_sense"], state["timing_type"]), []).append(state)
+            if state["when"]:
+                lines += _timing(state["related_pin"], state["timing_sense"], state["timing_type"],
+                                 state["when"], state["sdf_cond"], state["edges"], templates)
+        for (related, sense, timing_type), members in groups.items():
+            edges = {}
+            for edge in ("rise", "fall"):
+                first = members[0]["edges"][edge]
+                edges[edge] = {"slews": first["slews"], "loads": first["loads"],
+                               "delay": worst(members, edge, "delay"),
+                               "transition": worst(members, edge, "transition")}
+            lines += _timing(related, sense, timing_type, None, None, edges, templates)
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def library(condition: Condition, tables: list[dict], header: kitlib.KitHeader, recognised: dict,
+            areas: dict) -> str:
+    """Text of one condition's library from its cells' result tables (all complete)."""
+    templates: dict = {}
+    cells: list[str] = []
+    for table in tables:
+        if not complete(table):
+            raise LibertyError(f"{table['cell']} at {condition.name} has misses and must be left out")
+        if table["condition"] != condition.name:
+            raise LibertyError(f"{table['cell']}: table of {table['condition']} given for {condition.name}")
+        cells += cell_group(table, recognised[table["cell"]], areas[table["cell"]], templates)
+
+    name = f"tundra_{condition.name}"
+    scale, unit = header.capacitive_load_unit
+    lines = [
+        "/* Generated by tundra-arcs (tundra-arcs write) from its own ngspice runs of the kit's",
+        "   cell netlists with the sky130 combined device models. Do not edit; rebuild instead.",
+        "   Delays run from the input's 50% point to the output's 50% point and transitions",
+        "   are 20% to 80% times, under a linear input ramp from rail to rail. Pin capacitance",
+        "   is the charge the input draws over a full switching edge divided by the supply. */",
+        f'library ("{name}") {{',
+        '  technology ("cmos");',
+        "  delay_model : table_lookup;",
+        f'  time_unit : "{header.time_unit}";',
+        f'  voltage_unit : "{header.voltage_unit}";',
+        f'  current_unit : "{header.current_unit}";',
+        f'  leakage_power_unit : "{header.leakage_power_unit}";',
+        '  pulling_resistance_unit : "1kohm";',
+        f"  capacitive_load_unit ({_number(scale)}, {unit});",
+        f"  input_threshold_pct_rise : {_number(header.input_threshold_pct_rise)};",
+        f"  input_threshold_pct_fall : {_number(header.input_threshold_pct_fall)};",
+        f"  output_threshold_pct_rise : {_number(header.output_threshold_pct_rise)};",
+        f"  output_threshold_pct_fall : {_number(header.output_threshold_pct_fall)};",
+        f"  slew_lower_threshold_pct_rise : {_number(header.slew_lower_threshold_pct_rise)};",
+        f"  slew_lower_threshold_pct_fall : {_number(header.slew_lower_threshold_pct_fall)};",
+        f"  slew_upper_threshold_pct_rise : {_number(header.slew_upper_threshold_pct_rise)};",
+        f"  slew_upper_threshold_pct_fall : {_number(header.slew_upper_threshold_pct_fall)};",
+        f"  slew_derate_from_library : {_number(header.slew_derate_from_library)};",
+        "  default_max_transition : 1.5;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {_number(condition.temperature)};",
+        f"  nom_voltage : {_number(condition.voltage)};",
+        f'  operating_conditions ("{condition.name}") {{',
+        "    process : 1;",
+        f"    temperature : {_number(condition.temperature)};",
+        f"    voltage : {_number(condition.voltage)};",
+        "  }",
+        f'  default_operating_conditions : "{condition.name}";',
+        f'  voltage_map ("VPWR", {_number(condition.voltage)});',
+        f'  voltage_map ("VPB", {_number(condition.voltage)});',
+        '  voltage_map ("VGND", 0);',
+        '  voltage_map ("VNB", 0);',
+    ]
+    for (slews, loads), template in templates.items():
+        lines += [f'  lu_table_template ("{template}") {{',
+                  "    variable_1 : input_net_transition;",
+                  "    variable_2 : total_output_net_capacitance;",
+                  f"    index_1 ({_index(slews)});",
+                  f"    index_2 ({_index(loads)});",
+                  "  }"]
+    lines += cells
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def read_table(path: Path) -> dict:
+    if not path.is_file():
+        raise LibertyError(f"missing result table {path}")
+    try:
+        return json.loads(path.read_text())
+    except ValueError as error:
+        raise LibertyError(f"{path}: {error}") from error

@@ -1,0 +1,164 @@
+"""Point judging, edge senses, interpolation, error ratio and interval splitting."""
+
+from types import SimpleNamespace
+
+import pytest
+
+from tundra_arcs import characterise
+from tundra_arcs.characterise import (CharacteriseError, Edge, Task, bend, bilinear, centres, error_ratio, judge,
+                                      output_edge)
+from tundra_arcs.conditions import Condition
+
+VDD = 1.8
+BOUND = (5, 2)
+RISE = dict(tries=0, win=1e-9, t50=80e-12, t20=73e-12, t80=90e-12, vstart=0.0, vend=1.8, q=7e-15)
+FALL = dict(RISE, vstart=1.8, vend=0.0)
+
+
+def test_clean_points_pass():
+    assert judge(RISE, "rise", VDD) is None
+    assert judge(FALL, "fall", VDD) is None
+
+
+def test_swing_around_half_the_supply():
+    short = judge(dict(RISE, vstart=0.901), "rise", VDD)
+
+    assert short == {"why": "did not switch", "swing_v": 0.899, "direction": "rise"}
+    assert judge(dict(RISE, vstart=0.899), "rise", VDD) is None
+
+
+@pytest.mark.parametrize("values, expected, direction", [(RISE, "fall", "rise"), (FALL, "rise", "fall")])
+def test_wrong_way(values, expected, direction):
+    assert judge(values, expected, VDD) == {"why": "switched the wrong way", "swing_v": 1.8, "direction": direction}
+
+
+def test_unsettled_points():
+    assert judge(dict(RISE, t80=-1), "rise", VDD)["why"] == "did not settle"
+    assert judge(dict(FALL, t20=-1), "fall", VDD)["why"] == "did not settle"
+
+    # rail margin is 2% of 1.8 V, so 36 mV
+    assert judge(dict(RISE, vend=1.8 - 0.037), "rise", VDD)["why"] == "did not settle"
+    assert judge(dict(RISE, vend=1.8 - 0.035), "rise", VDD) is None
+    assert judge(dict(FALL, vend=0.037), "fall", VDD)["why"] == "did not settle"
+    assert judge(dict(FALL, vend=0.035), "fall", VDD) is None
+
+
+def test_missing_value_raises():
+    partial = {k: v for k, v in RISE.items() if k != "q"}
+
+    with pytest.raises(CharacteriseError, match="no q"):
+        judge(partial, "rise", VDD)
+    with pytest.raises(CharacteriseError, match="no vend"):
+        judge(dict(RISE, vend=None), "rise", VDD)
+
+
+def test_output_edge():
+    assert output_edge("rise", "positive_unate") == "rise"
+    assert output_edge("fall", "positive_unate") == "fall"
+    assert output_edge("rise", "negative_unate") == "fall"
+    assert output_edge("fall", "negative_unate") == "rise"
+
+    for sense in ("non_unate", "", "positive"):
+        with pytest.raises(CharacteriseError):
+            output_edge("rise", sense)
+
+
+def test_output_edge_garbled_edge_raises():
+    with pytest.raises(CharacteriseError):
+        output_edge("up", "negative_unate")
+
+
+SLEWS, LOADS = [0.1, 0.2, 0.4], [1.0, 2.0, 5.0]
+TABLE = [[-1.0, 0.0, 3.0], [2.0, -4.0, 0.0], [5.0, 7.0, -2.0]]
+
+
+def test_bilinear():
+    assert bilinear(TABLE, SLEWS, LOADS, 0.15, 1.5) == pytest.approx((-1 + 0 + 2 - 4) / 4)
+    assert bilinear(TABLE, SLEWS, LOADS, 0.3, 3.5) == pytest.approx((-4 + 0 + 7 - 2) / 4)
+    assert bilinear(TABLE, SLEWS, LOADS, 0.25, 4.25) == pytest.approx(
+        0.75 * 0.25 * -4 + 0.25 * 0.25 * 7 + 0.75 * 0.75 * 0 + 0.25 * 0.75 * -2)
+
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            assert bilinear(TABLE, SLEWS, LOADS, slew, load) == pytest.approx(TABLE[i][j])
+
+    for slew, load in ((0.09, 1.0), (0.41, 1.0), (0.1, 0.9), (0.1, 5.1)):
+        with pytest.raises(CharacteriseError, match="outside"):
+            bilinear(TABLE, SLEWS, LOADS, slew, load)
+
+
+def test_error_ratio_limits():
+    # 5% of 1 ns is 50 ps, above the 2 ps floor
+    assert error_ratio(1.0501, 1.0, BOUND) > 1 > error_ratio(1.0499, 1.0, BOUND)
+    assert error_ratio(0.9499, 1.0, BOUND) > 1 > error_ratio(0.9501, 1.0, BOUND)
+
+    # 5% of 20 ps is 1 ps, so the 2 ps floor applies
+    assert error_ratio(0.02201, 0.02, BOUND) > 1 > error_ratio(0.02199, 0.02, BOUND)
+    assert error_ratio(0.01799, 0.02, BOUND) > 1 > error_ratio(0.01801, 0.02, BOUND)
+
+    with pytest.raises(ValueError):
+        error_ratio(1.0, 1.0, (5,))
+
+
+GRID = [0.0, 1.0, 2.0, 3.0]
+
+
+def test_bend_picks_the_curved_axis():
+    curved_slew = [[s * s + l for l in GRID] for s in GRID]
+    curved_load = [[s + l * l for l in GRID] for s in GRID]
+
+    assert bend(curved_slew, GRID, 1, 1, axis=0) == pytest.approx(0.25)
+    assert bend(curved_slew, GRID, 1, 1, axis=1, other=GRID) == pytest.approx(0.0)
+    assert bend(curved_load, GRID, 1, 1, axis=1, other=GRID) == pytest.approx(0.25)
+    assert bend(curved_load, GRID, 1, 1, axis=0) == pytest.approx(0.0)
+
+    with pytest.raises(TypeError):
+        bend(curved_load, GRID, 1, 1, axis=1)
+
+
+def test_centres():
+    assert centres([0.01, 0.03, 0.07]) == pytest.approx([0.02, 0.05])
+    assert centres([0.01]) == []
+
+
+# fake task for the splitter, one A to Y rising edge at tt 25 C 1.8 V
+HEADER = SimpleNamespace(slew_lower_threshold_pct_rise=20, slew_upper_threshold_pct_rise=80,
+                         input_threshold_pct_rise=50, slew_derate_from_library=1.0)
+CORNER = Condition("tt", 25.0, 1.8)
+SPLIT_SLEWS, SPLIT_LOADS = [0.1, 0.2, 0.3, 0.4], [0.01, 0.02, 0.03]
+
+
+def curved_in_slew(s, l):
+    return 0.1 + 50 * (s - 0.25) ** 2 + 2 * l
+
+
+def _split(delay, tmp_path, miss=None):
+    edge = Edge(SimpleNamespace(related_pin="A", pin="Y"), "rise", "rise")
+    task = Task("sky130_fd_sc_hd__buf_1", "tt", (25.0,), (1.8,), "tt_025C_1v80", tmp_path, tmp_path, [edge])
+    known = {}
+    for slew in SPLIT_SLEWS + centres(SPLIT_SLEWS):
+        for load in SPLIT_LOADS + centres(SPLIT_LOADS):
+            cross = characterise.START + characterise._ramp(HEADER, slew) / 2
+            t50 = cross + delay(slew, load) * 1e-9
+            values = dict(RISE, t50=t50, t20=t50 - 5e-12, t80=t50 + 5e-12)
+            if (slew, load) == miss:
+                values["vend"] = 0.5
+            known[(CORNER, 0, characterise._key(slew), characterise._key(load))] = values
+    grids = {edge.pair: (SPLIT_SLEWS, SPLIT_LOADS)}
+    return characterise._splits(task, grids, known, HEADER, BOUND).get(edge.pair)
+
+
+def test_splits_pick_the_curved_axis(tmp_path):
+    slew_cuts, load_cuts = _split(curved_in_slew, tmp_path)
+    assert sorted(slew_cuts) == pytest.approx([0.15, 0.25, 0.35]) and load_cuts == set()
+
+    slew_cuts, load_cuts = _split(lambda s, l: 0.1 + 2 * s + 5000 * l * l, tmp_path)
+    assert slew_cuts == set() and sorted(load_cuts) == pytest.approx([0.015, 0.025])
+
+    assert _split(lambda s, l: 0.1 + 2 * s + 3 * l, tmp_path) is None
+
+
+def test_splits_survive_a_miss_elsewhere_on_the_grid(tmp_path):
+    slew_cuts, _ = _split(curved_in_slew, tmp_path, miss=(0.4, 0.03))
+
+    assert any(cut == pytest.approx(0.15) for cut in slew_cuts)

@@ -1,0 +1,74 @@
+"""Reading the tagged result lines and the error stream of a session."""
+
+from pathlib import Path
+
+import pytest
+
+from tundra_arcs.characterise import KEYS
+from tundra_arcs.ngspice import NgspiceError, check_errors, parse_results
+
+CASES = Path(__file__).parent / "cases" / "results"
+
+
+def read(name: str) -> str:
+    return (CASES / name).read_text()
+
+
+def test_good_file_parses():
+    points = parse_results(read("good.txt"), KEYS)
+
+    assert [p.tag for p in points] == [("0",), ("1",)]
+    assert all(p.condition == (25.0, 1.8) for p in points)
+    assert points[0].values["t50"] == pytest.approx(8.07007e-11)
+    assert points[0].values["q"] == pytest.approx(6.8684e-15)
+    assert points[1].values["t50"] == -1
+    assert list(points[1].values) == list(KEYS)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing_value.txt", "no value for t50"),
+    ("unknown_line.txt", "unrecognised line"),
+    ("after_end.txt", "after the end mark"),
+    ("no_end.txt", "no end mark"),
+    ("missing_key.txt", "expected keys"),
+    ("extra_key.txt", "expected keys"),
+    ("garbled_number.txt", "not a number"),
+    ("point_before_condition.txt", "before any condition"),
+    ("garbled_condition.txt", "needs temp and vdd"),
+])
+def test_bad_file_fails(name, message):
+    with pytest.raises(NgspiceError, match=message):
+        parse_results(read(name), KEYS)
+
+
+def test_empty_text_fails():
+    with pytest.raises(NgspiceError, match="no end mark"):
+        parse_results("", KEYS)
+
+
+def test_keys_out_of_order_fail():
+    swapped = read("good.txt").replace("t20=7.30533e-11 t80=9.01127e-11", "t80=9.01127e-11 t20=7.30533e-11")
+
+    with pytest.raises(NgspiceError, match="expected keys"):
+        parse_results(swapped, KEYS)
+
+
+def test_allowed_crossing_errors_pass():
+    check_errors(read("errors_allowed.txt"))
+    check_errors("")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  q  integ(INTEG) : failed",
+    "Error: measure  t50  when(WHEN) : out of interval, retrying",
+    "Error: measure  t30  when(WHEN) : out of interval",
+    "Error: no such vector vend",
+])
+def test_other_errors_fail(line):
+    with pytest.raises(NgspiceError, match="ngspice.err:1"):
+        check_errors(line)
+
+
+def test_other_error_after_allowed_one_fails():
+    with pytest.raises(NgspiceError, match="ngspice.err:2: Error: measure  q"):
+        check_errors(read("errors_other.txt"))
