@@ -13,7 +13,7 @@ A part that is not built yet is named by its row in ``signoff/pending``.
 | **Design review of the architecture**                                                                                                                |
 +------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
 | R1   | ebufn_2 with TE_B rising and A high. Once  | high     | A three-state bench that holds the output  | Not built yet, pending row               |
-|      | the driver is off only leakage moves Z, so |          | through a stated resistor to the rail      | ``tundra:threestate``. When built, a     |
+|      | the driver is off only leakage moves Z, so |          | through a stated resistor to the rail      | ``plan:threestate``  . When built, a     |
 |      | the 50% crossing takes microseconds or     |          | opposite the driven level (*tundra-arcs    | test that the bench gives a number at    |
 |      | longer and the disable arc never gets a    |          | architecture*, Arcs). Not built yet.       | every CI condition, and the second       |
 |      | number. The enable arc fails the same way, |          |                                            | simulation of S3.                        |
@@ -25,12 +25,12 @@ A part that is not built yet is named by its row in ``signoff/pending``.
 |      | the inverted sense) leave the bench with   |          | switch, switches the wrong way or has not  | two faults are not built yet, because    |
 |      | no output edge. After three retries the    |          | settled after three retries with a four    | mux2i_1 and o2bb2ai_1 are not            |
 |      | faulted build stopped, and signoff does    |          | times longer window is a named miss with   | characterised yet (pending rows          |
-|      | not count a crash as a catch.              |          | its measured swing and direction. The      | ``tundra:faults:mux2i_select_state`` and |
-|      |                                            |          | build completes and the cell is left out   | ``tundra:faults:o2bb2ai_sense``).        |
+|      | not count a crash as a catch.              |          | its measured swing and direction. The      | ``plan:faults:mux2i_select_state``   and |
+|      |                                            |          | build completes and the cell is left out   | ``plan:faults:o2bb2ai_sense``  ).        |
 |      |                                            |          | of that condition's Liberty.               |                                          |
 +------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
 | R3   | Every PMOS in the six cells is 0.15 um     | high     | In the lvt flavour every PMOS is drawn at  | Not built yet, pending row               |
-|      | long, but the sky130 models have no        |          | 0.35 um with its width scaled by           | ``tundra:flavours``. When built, an      |
+|      | long, but the sky130 models have no        |          | 0.35 um with its width scaled by           | ``plan:flavours``  . When built, an      |
 |      | pfet_01v8_lvt bin shorter than 0.35 um, so |          | 0.35/0.15, and the threshold is measured   | ngspice operating point of every         |
 |      | the first lvt run stops in ngspice without |          | at the drawn length. Not built yet.        | re-targeted cell in the tests.           |
 |      | a valid model name.                        |          |                                            |                                          |
@@ -38,13 +38,13 @@ A part that is not built yet is named by its row in ``signoff/pending``.
 | R4   | Read like the ITD grid, the CI sample came | high     | The CI sample is clkbuf_8 and xnor2_1 at   | The counts and times that CI prints. The |
 |      | to 18 conditions and about 4 CPU hours. A  |          | exactly tt_025C_1v80 and ff_n40C_1v95.     | release run with ``-D set=release`` is   |
 |      | single signoff configuration either failed |          | ``signoff/tundra.toml`` takes its corners  | not built yet (pending row               |
-|      | CI on the kit corners it had not built or  |          | from ``signoff/corners-$set.toml`` with    | ``tundra:corners:release``).             |
+|      | CI on the kit corners it had not built or  |          | from ``signoff/corners-$set.toml`` with    | ``plan:corners:release``  ).             |
 |      | never judged the release.                  |          | ``set = "ci"`` by default, and             |                                          |
 |      |                                            |          | ``corners-release.toml`` exists for the    |                                          |
 |      |                                            |          | release.                                   |                                          |
 +------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
 | R5   | Each golden-section step depends on the    | high     | Searches run in at most six rounds, with   | Not built yet, pending row               |
-|      | one before. At one 7 s session a step the  |          | one session per cell a round advancing all | ``tundra:searches``. When built, a test  |
+|      | one before. At one 7 s session a step the  |          | one session per cell a round advancing all | ``plan:searches``  . When built, a test  |
 |      | searches spend about 14 CPU hours a        |          | of that cell's searches together. The      | that a search on a table with a known    |
 |      | flavour loading models, and the release    |          | release is split into budgeted work items. | maximum converges within the round       |
 |      | budget had no room for searches, sweeps,   |          | Not built yet.                             | limit, and the measured times in each    |
@@ -55,13 +55,13 @@ A part that is not built yet is named by its row in ``signoff/pending``.
 |      | from +63 ps to -139 ps between 1.56 and    |          | (``src/tundra_arcs/surface.py``). The ITD  | interval, and on a table with negative   |
 |      | 1.95 V, so a log-of-delay axis is          |          | grid, starting at 1.20 V and refined by    | and zero entries. The ITD grid and its   |
 |      | undefined. The hvt rise interpolated       |          | midpoint checks, is not built yet.         | refinement are pending as                |
-|      | across 1.1 to 1.2 V misses by 23% at -40   |          |                                            | ``tundra:itd_grid``.                     |
+|      | across 1.1 to 1.2 V misses by 23% at -40   |          |                                            | ``plan:itd_grid``  .                     |
 |      | C.                                         |          |                                            |                                          |
 +------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
 | R7   | At 1.0 V and -40 C the hvt rise of xnor2_1 | high     | Each edge starts from its own DC state and | The miss-path unit tests in              |
 |      | does not finish in 3 ns at 5 fF. A         |          | has its own window, sized from the         | ``tests/test_characterise.py``. The CI   |
 |      | transient that carries both edges then     |          | neighbouring grid point. An edge that      | search on xnor2_1 A to Y is not built    |
-|      | fails as a whole and loses the fall edge   |          | never switches is a named miss, as in R2.  | yet (pending row ``tundra:searches``).   |
+|      | fails as a whole and loses the fall edge   |          | never switches is a named miss, as in R2.  | yet (pending row ``plan:searches``  ).   |
 |      | that the crossing search needs.            |          |                                            |                                          |
 +------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
 | R8   | ngspice keeps option temp from one loop    | medium   | Every session's temperature loop starts at | The [[fault]] entry                      |
@@ -78,7 +78,7 @@ A part that is not built yet is named by its row in ``signoff/pending``.
 +------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
 | R10  | At process ss the shipped tables are 31%   | high     | The CI cold corner is ff_n40C_1v95, which  | The temperature fault at ff_n40C_1v95    |
 |      | (ss_100C_1v40) and 37% (ss_n40C_1v28)      |          | is within 10% of the kit. The ss corners   | (R8). The ss corners are not built yet   |
-|      | slower in median than ngspice on the plain |          | are expected misses, listed by name with   | (pending rows ``tundra:corners:ss_*``).  |
+|      | slower in median than ngspice on the plain |          | are expected misses, listed by name with   | (pending rows ``plan:corners:ss_*``  ).  |
 |      | netlists. A CI sample at ss_n40C_1v28      |          | their measured medians while the cause is  |                                          |
 |      | would be left out for missing the 25%      |          | studied (*tundra-arcs architecture*,       |                                          |
 |      | median, and the temperature fault planned  |          | Characterisation).                         |                                          |
@@ -95,7 +95,7 @@ A part that is not built yet is named by its row in ``signoff/pending``.
 |      | its own simulation, so no check fails.     |          |                                            |                                          |
 +------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
 | S2   | The plan measures the enable's cell_rise   | high     | The case holds. In three_state_disable,    | Not built yet, pending row               |
-|      | with data high. That is right for          |          | cell_rise is 0 to Z (data low, resistor to | ``tundra:threestate``. When built, both  |
+|      | with data high. That is right for          |          | cell_rise is 0 to Z (data low, resistor to | ``plan:threestate``  . When built, both  |
 |      | three_state_enable, but Liberty puts 0 to  |          | VPWR) and cell_fall is 1 to Z (data high,  | edges are tested with unequal delays.    |
 |      | Z in the cell_rise of three_state_disable. |          | resistor to VGND). Not built yet, and the  |                                          |
 |      | Applied to both groups the rule swaps the  |          | rule is written into the pending row.      |                                          |
@@ -104,7 +104,7 @@ A part that is not built yet is named by its row in ``signoff/pending``.
 |      | first.                                     |          |                                            |                                          |
 +------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
 | S3   | The plan checks the three-state bench      | medium   | The case holds for the plan as written.    | Not built yet, pending row               |
-|      | against a second bench with another        |          | The second simulation will be an           | ``tundra:threestate``.                   |
+|      | against a second bench with another        |          | The second simulation will be an           | ``plan:threestate``  .                   |
 |      | resistor and load, with no tolerance.      |          | independently written deck with the same   |                                          |
 |      | Disable delay after turn-off is about      |          | resistor, load and input slew, and it must |                                          |
 |      | 0.105RC (21 ps at 10 kohm and 20 fF, 84 ps |          | agree within 5% or 2 ps for each edge. Not |                                          |
@@ -121,4 +121,22 @@ A part that is not built yet is named by its row in ``signoff/pending``.
 |      | subcircuit instances). A strict read of    |          | architecture*, Reading and recognition,    |                                          |
 |      | the whole file fails, so no cell could be  |          | that anything not understood is an error.  |                                          |
 |      | read.                                      |          |                                            |                                          |
++------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
+| C2   | With the kit's 7 by 7 grid, linear         | high     | Every session also runs the centre of each | tests/test_characterise.py (_splits,     |
+|      | interpolation between points missed by     |          | grid cell. Where the interpolated delay or | bend, error_ratio, bilinear) and         |
+|      | about 5% in the first CI build (xnor2_1 B  |          | transition at a centre is off by more than | signoff's arcs items between points at   |
+|      | to Y fall with A low at tt_025C_1v80, slew |          | half the arc bound, the slew or load       | both CI corners.                         |
+|      | 1075 ps between 651 and 1500 ps, load 9.66 |          | interval that bends most is split, for at  |                                          |
+|      | fF: the table gave 210.5 ps against 221.5  |          | most three sessions a task, and a centre   |                                          |
+|      | ps in signoff's run), which sits on the    |          | still off by more than the bound is a      |                                          |
+|      | arc bound.                                 |          | miss. Grids are kept per pin pair and      |                                          |
+|      |                                            |          | output edge, so one edge's refinement does |                                          |
+|      |                                            |          | not grow the other's.                      |                                          |
++------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
+| C3   | A crossing that a non-switching point      | medium   | The deck presets each crossing to -1       | tests/test_ngspice.py (missing value,    |
+|      | never makes left its echoed value empty,   |          | before its measurement, so an empty value  | other error lines).                      |
+|      | which the parser could not tell apart from |          | always fails the parser, and ngspice's     |                                          |
+|      | a measurement that failed for another      |          | error stream may hold only the expected    |                                          |
+|      | reason.                                    |          | 'out of interval' messages of those        |                                          |
+|      |                                            |          | crossings.                                 |                                          |
 +------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+

@@ -15,10 +15,8 @@ import sys
 import time
 from pathlib import Path
 
-os.environ["OMP_NUM_THREADS"] = "1"
-
-from tundra_arcs import characterise, ngspice  # noqa: E402
-from tundra_arcs.characterise import RETRIES, STEPS  # noqa: E402
+from tundra_arcs import characterise, ngspice
+from tundra_arcs.characterise import RETRIES, STEPS
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "build" / "bench"
@@ -121,6 +119,7 @@ def analyses(folder: Path) -> int:
 
 def main() -> int:
     began = time.monotonic()
+    os.environ["OMP_NUM_THREADS"] = "1"
     os.chdir(ROOT)
     shutil.rmtree(BENCH, ignore_errors=True)
 

@@ -315,7 +315,8 @@ def session(task: Task, points: list[tuple[int, float, float]], folder: Path) ->
                 raise CharacteriseError(f"{task.name}: point {point.tag} at {point.condition} out of order, "
                                         f"expected {number} at {condition.name}")
             values[(condition, index, _key(slew), _key(load))] = point.values
-    transients = sum(int(p.values["tries"]) + 1 for p in parsed)
+    # a point that used up its retries leaves the loop with tries one past the last run
+    transients = sum(min(int(p.values["tries"]), RETRIES) + 1 for p in parsed)
     return values, transients, seconds
 
 
