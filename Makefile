@@ -4,7 +4,7 @@ PYTHON ?= python3
 RUN = PYTHONPATH=src $(PYTHON) -m tundra_arcs.cli
 SET ?= ci
 
-.PHONY: all setup lib discover test bench signoff ci samples report clean
+.PHONY: all setup lib lib-one misses discover test bench signoff ci samples report clean
 
 all: setup lib
 
@@ -13,6 +13,13 @@ setup:
 
 lib:
 	$(RUN) run
+
+# a faulted copy rebuilds one cell at one condition and rewrites every library
+lib-one:
+	$(RUN) run --rerun-cells $(CELL) --rerun-conditions $(CONDITION)
+
+misses:
+	$(RUN) misses
 
 discover:
 	$(RUN) discover clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 ebufn_2

@@ -20,14 +20,14 @@ A part that is not built yet is named by its row in ``signoff/pending``.
 |      | because Z starts wherever leakage left it. |          |                                            |                                          |
 +------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
 | R2   | The two planted faults of the plan         | high     | Each point measures whichever output edge  | Unit tests of the miss paths in          |
-|      | (mux2i_1 select arc with a side state that |          | follows the input edge and records its     | ``tests/test_characterise.py`` (did not  |
+|      | (mux2i_1 select arc with a side state that |          | follows the input edge and records its     | tests/test_characterise.py (did not      |
 |      | does not sensitise, o2bb2ai_1 A1_N with    |          | swing and direction. An edge that does not | switch, wrong way, did not settle). The  |
-|      | the inverted sense) leave the bench with   |          | switch, switches the wrong way or has not  | two faults are not built yet, because    |
-|      | no output edge. After three retries the    |          | settled after three retries with a four    | mux2i_1 and o2bb2ai_1 are not            |
-|      | faulted build stopped, and signoff does    |          | times longer window is a named miss with   | characterised yet (pending rows          |
-|      | not count a crash as a catch.              |          | its measured swing and direction. The      | ``plan:faults:mux2i_select_state``   and |
-|      |                                            |          | build completes and the cell is left out   | ``plan:faults:o2bb2ai_sense``  ).        |
-|      |                                            |          | of that condition's Liberty.               |                                          |
+|      | the inverted sense) leave the bench with   |          | switch, switches the wrong way or has not  | o2bb2ai_1 fault is the [[fault]]         |
+|      | no output edge. After three retries the    |          | settled after three retries with a four    | o2bb2ai_sense, whose rebuilt cell moves  |
+|      | faulted build stopped, and signoff does    |          | times longer window is a named miss with   | the wrong way at every A1_N point and    |
+|      | not count a crash as a catch.              |          | its measured swing and direction. The      | fails make misses. The mux2i_1 fault is  |
+|      |                                            |          | build completes and the cell is left out   | not built yet (pending row               |
+|      |                                            |          | of that condition's Liberty.               | plan:faults:mux2i_select_state).         |
 +------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
 | R3   | Every PMOS in the six cells is 0.15 um     | high     | In the lvt flavour every PMOS is drawn at  | Not built yet, pending row               |
 |      | long, but the sky130 models have no        |          | 0.35 um with its width scaled by           | ``plan:flavours``  . When built, an      |

@@ -114,3 +114,14 @@ def test_function_parser():
     assert logic.truth_table("A' B + C", "ABC") == logic.truth_table("(!A&B) | C", "ABC")
     assert logic.evaluate("A ^ B", {"A": 1, "B": 1}) == 0
     assert logic.support("(A1_N&A2_N) | (!B1&!B2)") == {"A1_N", "A2_N", "B1", "B2"}
+
+
+def test_committed_arc_report_matches_its_generator():
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    result = subprocess.run([sys.executable, str(root / "tools/write_arcs_report.py"), "--check"],
+                            capture_output=True, text=True, cwd=root)
+    assert result.returncode == 0, result.stderr

@@ -1,6 +1,7 @@
 """Liberty writing from result tables: worst state, completeness and the written groups."""
 
 import copy
+import json
 import shutil
 from pathlib import Path
 
@@ -140,3 +141,27 @@ def test_table_of_another_condition_is_refused():
 
     with pytest.raises(liberty.LibertyError, match="given for tt_025C_1v80"):
         liberty.library(CONDITION, [other], None, {}, {})
+
+
+def test_misses_check_counts_and_fails_on_bad_input(tmp_path, capsys):
+    from tundra_arcs import flow
+
+    good = tmp_path / "lib" / "tt_025C_1v80"
+    good.mkdir(parents=True)
+    (good / "misses.json").write_text("[]\n")
+    assert flow.check_misses(["tt_025C_1v80"], tmp_path) == 0
+
+    row = {"cell": "x", "arc": "A->Y negative_unate B", "edge": "fall", "slew": 0.01, "load": 0.0005,
+           "why": "switched the wrong way", "swing_v": 1.8, "direction": "rise"}
+    (good / "misses.json").write_text(json.dumps([row]))
+    assert flow.check_misses(["tt_025C_1v80"], tmp_path) == 1
+    assert "switched the wrong way" in capsys.readouterr().out
+
+    with pytest.raises(FileNotFoundError):
+        flow.check_misses(["ff_n40C_1v95"], tmp_path)
+    (good / "misses.json").write_text("{}")
+    with pytest.raises(ValueError):
+        flow.check_misses(["tt_025C_1v80"], tmp_path)
+    (good / "misses.json").write_text("[{")
+    with pytest.raises(ValueError):
+        flow.check_misses(["tt_025C_1v80"], tmp_path)

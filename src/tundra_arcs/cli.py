@@ -24,8 +24,17 @@ def main(argv: list[str] | None = None) -> int:
         command.add_argument("--conditions", nargs="+", default=list(flow.CI_CONDITIONS))
         command.add_argument("--build", type=Path, default=Path("build"))
         command.add_argument("--jobs", type=int, default=None)
+    commands.choices["run"].add_argument("--rerun-cells", nargs="+", default=None,
+                                         help="characterise only these, then write every cell")
+    commands.choices["run"].add_argument("--rerun-conditions", nargs="+", default=None)
+
+    misses = commands.add_parser("misses", help="print missed points and fail if there are any")
+    misses.add_argument("--conditions", nargs="+", default=list(flow.CI_CONDITIONS))
+    misses.add_argument("--build", type=Path, default=Path("build"))
 
     args = parser.parse_args(argv)
+    if args.command == "misses":
+        return 1 if flow.check_misses(args.conditions, args.build) else 0
     if args.command == "discover":
         from .discover import describe
         print(describe(args.cells))
@@ -40,7 +49,10 @@ def main(argv: list[str] | None = None) -> int:
     if args.command == "write":
         flow.write_libraries(args.cells, conditions, args.build)
         return 0
-    return flow.run(args.cells, conditions, args.build, args.jobs)
+    rerun = None
+    if args.rerun_cells or args.rerun_conditions:
+        rerun = (args.rerun_cells or args.cells, args.rerun_conditions or args.conditions)
+    return flow.run(args.cells, conditions, args.build, args.jobs, rerun)
 
 
 if __name__ == "__main__":

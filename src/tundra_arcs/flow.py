@@ -13,8 +13,9 @@ from .conditions import Condition, parse
 from .netlist import read_cell
 from .recognise import recognise
 
-# cells whose arcs are characterised in this release; the other four are only recognised
-CELLS = ("sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__xnor2_1")
+# cells whose arcs are characterised in this release; fa_1 and ebufn_2 are only recognised
+CELLS = ("sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__mux2i_1",
+         "sky130_fd_sc_hd__o2bb2ai_1")
 CI_CONDITIONS = ("tt_025C_1v80", "ff_n40C_1v95")
 
 
@@ -57,10 +58,16 @@ def write_libraries(cells, conditions: list[Condition], build: Path) -> dict[str
     return misses
 
 
-def run(cells=CELLS, conditions=CI_CONDITIONS, build: Path = Path("build"), jobs: int | None = None) -> int:
+def run(cells=CELLS, conditions=CI_CONDITIONS, build: Path = Path("build"), jobs: int | None = None,
+        rerun: tuple[list, list] | None = None) -> int:
+    """Characterises and writes. With rerun (cells, conditions), only those are characterised
+    and the other result tables are taken as they are, as a faulted copy's build does."""
     parsed = [parse(c) if isinstance(c, str) else c for c in conditions]
     started = time.monotonic()
-    reports = characterise_all(cells, parsed, build, jobs)
+    if rerun:
+        reports = characterise_all(rerun[0], [parse(c) for c in rerun[1]], build, jobs)
+    else:
+        reports = characterise_all(cells, parsed, build, jobs)
     wall = time.monotonic() - started
     transients = sum(r["transients"] for r in reports)
     cpu = sum(r["seconds"] for r in reports)
@@ -78,3 +85,25 @@ def run(cells=CELLS, conditions=CI_CONDITIONS, build: Path = Path("build"), jobs
             print(f"  miss {row['cell']} {row['arc']} {row['edge']} at slew {row['slew']} ns, "
                   f"load {row['load']} pF: {row['why']}, swing {row['swing_v']} V {row['direction']}")
     return 0
+
+
+def check_misses(conditions, build: Path = Path("build")) -> int:
+    """The sensitisation check: prints every missed point of the written conditions.
+
+    Returns the number of misses. A condition without its misses.json, or with one
+    that does not read as a list of misses, fails, because it was never written.
+    """
+    count = 0
+    for name in conditions:
+        path = build / "lib" / name / "misses.json"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing; write the library first")
+        rows = json.loads(path.read_text())
+        if not isinstance(rows, list):
+            raise ValueError(f"{path} does not hold a list of misses")
+        for row in rows:
+            print(f"{name}: {row['cell']} {row['arc']} {row['edge']} at slew {row['slew']} ns, "
+                  f"load {row['load']} pF: {row['why']}, swing {row['swing_v']} V {row['direction']}")
+            count += 1
+    print(f"sensitisation: {count} missed points in {len(conditions)} conditions")
+    return count

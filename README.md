@@ -2,7 +2,7 @@
 
 tundra-arcs characterises standard cells over temperature and supply from their transistor netlists alone. It reads a cell's SPICE subcircuit from the sky130 kit, works out the pin roles, the logic function and every timing arc, runs the arcs in ngspice and writes Liberty that OpenSTA and Yosys read. The aim is a library that shows, arc by arc, where the slow corner of the -40 to 150 C range lies at each supply, because near the zero-temperature-coefficient voltage it can sit at the cold end or inside the range.
 
-This first release builds the method end to end on two cells (sky130_fd_sc_hd__clkbuf_8 and xnor2_1) at two kit corners (tt_025C_1v80 and ff_n40C_1v95). The other four cells of the plan (mux2i_1, o2bb2ai_1, fa_1, ebufn_2) are recognised and their arcs derived, but not yet characterised. Everything not built yet is listed in `signoff/pending`.
+This first release builds the method end to end on four cells (sky130_fd_sc_hd__clkbuf_8, xnor2_1, mux2i_1 and o2bb2ai_1) at two kit corners (tt_025C_1v80 and ff_n40C_1v95). The other two cells of the plan (fa_1 and ebufn_2) are recognised and their arcs derived, but not yet characterised. Everything not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -13,9 +13,9 @@ On a fresh machine with the tools below, these two commands do all set-up themse
 | `make` | installs the package and runs the main job: characterises the built cells at the CI conditions and writes `build/lib/<condition>/tundra_<condition>.lib` |
 | `make test` | installs the package with pytest and runs the tests |
 
-Other targets: `make discover` prints pins, functions and arcs of the six cells, `make report` regenerates `reports/arcs.md`, `make bench` compares our characterisation speed with a bare ngspice deck of the same transients, `make signoff` runs the sign-off, and `make ci` runs `.ci/run`.
+Other targets: `make misses` prints every missed point of the written conditions and fails if there is one, `make discover` prints pins, functions and arcs of the six cells, `make report` regenerates `reports/arcs.md`, `make bench` compares our characterisation speed with a bare ngspice deck of the same transients, `make signoff` runs the sign-off, and `make ci` runs `.ci/run`.
 
-The command line is `tundra-arcs` with the subcommands `discover`, `characterise`, `write` and `run`, for example:
+The command line is `tundra-arcs` with the subcommands `discover`, `characterise`, `write`, `run` and `misses`, for example:
 
 ```
 tundra-arcs discover xnor2_1 ebufn_2
