@@ -4,7 +4,7 @@ PYTHON ?= python3
 RUN = PYTHONPATH=src $(PYTHON) -m tundra_arcs.cli
 SET ?= ci
 
-.PHONY: all setup lib lib-one misses discover test bench signoff ci samples report clean
+.PHONY: all setup lib lib-one misses map discover test bench signoff ci samples report clean
 
 all: setup lib
 
@@ -21,11 +21,15 @@ lib-one:
 misses:
 	$(RUN) misses
 
+map:
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.mapping build/lib/*/tundra_*.lib
+
 discover:
 	$(RUN) discover clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 ebufn_2
 
 report:
 	PYTHONPATH=src $(PYTHON) tools/write_arcs_report.py
+	PYTHONPATH=src $(PYTHON) tools/write_findings_report.py
 
 samples: lib
 	cp build/lib/tt_025C_1v80/tundra_tt_025C_1v80.lib lib/samples/

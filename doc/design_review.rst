@@ -21,13 +21,13 @@ A part that is not built yet is named by its row in ``signoff/pending``.
 +------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
 | R2   | The two planted faults of the plan         | high     | Each point measures whichever output edge  | Unit tests of the miss paths in          |
 |      | (mux2i_1 select arc with a side state that |          | follows the input edge and records its     | tests/test_characterise.py (did not      |
-|      | does not sensitise, o2bb2ai_1 A1_N with    |          | swing and direction. An edge that does not | switch, wrong way, did not settle). The  |
-|      | the inverted sense) leave the bench with   |          | switch, switches the wrong way or has not  | o2bb2ai_1 fault is the [[fault]]         |
-|      | no output edge. After three retries the    |          | settled after three retries with a four    | o2bb2ai_sense, whose rebuilt cell moves  |
-|      | faulted build stopped, and signoff does    |          | times longer window is a named miss with   | the wrong way at every A1_N point and    |
-|      | not count a crash as a catch.              |          | its measured swing and direction. The      | fails make misses. The mux2i_1 fault is  |
-|      |                                            |          | build completes and the cell is left out   | not built yet (pending row               |
-|      |                                            |          | of that condition's Liberty.               | plan:faults:mux2i_select_state).         |
+|      | does not sensitise, o2bb2ai_1 A1_N with    |          | swing and direction. An edge that does not | switch, wrong way, did not settle), and  |
+|      | the inverted sense) leave the bench with   |          | switch, switches the wrong way or has not  | the [[fault]] entries o2bb2ai_sense and  |
+|      | no output edge. After three retries the    |          | settled after three retries with a four    | mux2i_select_state, whose rebuilt cells  |
+|      | faulted build stopped, and signoff does    |          | times longer window is a named miss with   | move the wrong way or not at all at the  |
+|      | not count a crash as a catch.              |          | its measured swing and direction. The      | faulted points and fail make misses.     |
+|      |                                            |          | build completes and the cell is left out   |                                          |
+|      |                                            |          | of that condition's Liberty.               |                                          |
 +------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
 | R3   | Every PMOS in the six cells is 0.15 um     | high     | In the lvt flavour every PMOS is drawn at  | Not built yet, pending row               |
 |      | long, but the sky130 models have no        |          | 0.35 um with its width scaled by           | ``plan:flavours``  . When built, an      |
@@ -139,4 +139,36 @@ A part that is not built yet is named by its row in ``signoff/pending``.
 |      | a measurement that failed for another      |          | error stream may hold only the expected    |                                          |
 |      | reason.                                    |          | 'out of interval' messages of those        |                                          |
 |      |                                            |          | crossings.                                 |                                          |
++------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
+| C4   | The arc derivation gave ebufn_2's          | medium   | The disable groups take the sense opposite | tests/test_arcs.py (ebufn_2 groups) and  |
+|      | three_state_disable groups the enable      |          | to the enable groups.                      | reports/findings.md, which now shows no  |
+|      | pin's own sense (negative_unate), where    |          |                                            | sense finding.                           |
+|      | the kit's arc list has positive_unate: an  |          |                                            |                                          |
+|      | active-low enable disables the output on   |          |                                            |                                          |
+|      | its rising edge. The comparison with the   |          |                                            |                                          |
+|      | kit's arc list found it.                   |          |                                            |                                          |
++------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
+| C5   | Yosys could not map any design with the    | high     | inv_1 and nand2_1 are characterised too,   | make map (src/tundra_arcs/mapping.py) in |
+|      | four characterised cells of the plan: abc  |          | beyond the plan's six cells, and           | CI on every written library, with the    |
+|      | warns that it finds no inverter and no     |          | synth/small.v maps to inverters, NAND2,    | mapped netlist proven equal to the RTL,  |
+|      | two-input AND, NAND, OR or NOR gate in the |          | XNOR2 and MUX2I cells.                     | and tests/test_mapping.py.               |
+|      | library and then stops with a crash        |          |                                            |                                          |
+|      | (status B), on a design as small as one    |          |                                            |                                          |
+|      | XNOR.                                      |          |                                            |                                          |
++------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
+| C6   | fa_1 takes about 0.5 s a transient and has | medium   | None in this release. fa_1 stays           | Pending row                              |
+|      | 36 edges, so its first session at          |          | recognised with its arcs derived, and it   | plan:cells:sky130_fd_sc_hd__fa_1.        |
+|      | tt_025C_1v80 had run 1469 of its 3060      |          | waits for a release work item or a cheaper |                                          |
+|      | points after about 13 minutes on one core. |          | grid plan.                                 |                                          |
+|      | The CI budget cannot hold it beside the    |          |                                            |                                          |
+|      | other cells.                               |          |                                            |                                          |
++------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+
+| C7   | The plan has a separate prove step (a      | low      | The sensitisation check reads the          | tests/test_characterise.py (judge),      |
+|      | sensitisation transient per arc and side   |          | characterisation's own points: a point     | tests/test_liberty.py (misses check) and |
+|      | state) before characterisation. Every      |          | that moves less than half the supply or    | the faults o2bb2ai_sense and             |
+|      | characterisation point already drives one  |          | the wrong way is a miss, and make misses   | mux2i_select_state.                      |
+|      | edge of one state and records the          |          | fails on any miss.                         |                                          |
+|      | direction and swing of the output edge     |          |                                            |                                          |
+|      | that follows, so a separate bench would    |          |                                            |                                          |
+|      | repeat those transients.                   |          |                                            |                                          |
 +------+--------------------------------------------+----------+--------------------------------------------+------------------------------------------+

@@ -63,7 +63,7 @@ def test_senses_and_conditions(arcs):
     assert _groups(arcs["ebufn_2"][1]) == {
         ("A", "Z", "combinational", "positive_unate"): ["!TE_B"],
         ("TE_B", "Z", "three_state_enable", "negative_unate"): ["!A", "A"],
-        ("TE_B", "Z", "three_state_disable", "negative_unate"): ["!A", "A"],
+        ("TE_B", "Z", "three_state_disable", "positive_unate"): ["!A", "A"],
     }
 
 

@@ -82,11 +82,12 @@ def derive_arcs(rec: Recognised) -> tuple[list[ArcState], list[ArcGroup]]:
                         ArcState(cell, inp, out, COMBINATIONAL, sense, side)
                     )
                 elif (v0 == Z) != (v1 == Z):
-                    # Toggling inp switches the output between driven and floating.
-                    # Sense follows the enable's polarity: active low (floats at 1)
-                    # gives negative_unate for both enable and disable.
-                    sense = NEGATIVE if v1 == Z else POSITIVE
-                    for tt in (ENABLE, DISABLE):
+                    # Toggling inp switches the output between driven and floating. An
+                    # active-low enable (floats at 1) enables on its falling edge
+                    # (negative_unate) and disables on its rising edge (positive_unate).
+                    enable = NEGATIVE if v1 == Z else POSITIVE
+                    disable = POSITIVE if enable == NEGATIVE else NEGATIVE
+                    for tt, sense in ((ENABLE, enable), (DISABLE, disable)):
                         found.setdefault((tt, sense), []).append(ArcState(cell, inp, out, tt, sense, side))
             order = {COMBINATIONAL: 0, ENABLE: 1, DISABLE: 2}
             for tt, sense in sorted(found, key=lambda k: (order[k[0]], k[1] != POSITIVE)):

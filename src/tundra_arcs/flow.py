@@ -8,14 +8,16 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import characterise, kitlib, liberty
+from . import characterise, kitlib, liberty, verilog
 from .conditions import Condition, parse
 from .netlist import read_cell
 from .recognise import recognise
 
 # cells whose arcs are characterised in this release; fa_1 and ebufn_2 are only recognised
+# inv_1 and nand2_1 are beyond the six cells of the plan; abc needs an inverter and a
+# two-input gate in a library before it maps anything with it
 CELLS = ("sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__mux2i_1",
-         "sky130_fd_sc_hd__o2bb2ai_1")
+         "sky130_fd_sc_hd__o2bb2ai_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
 CI_CONDITIONS = ("tt_025C_1v80", "ff_n40C_1v95")
 
 
@@ -39,6 +41,7 @@ def write_libraries(cells, conditions: list[Condition], build: Path) -> dict[str
     recognised = {characterise.full(c): recognise(read_cell(characterise.full(c))) for c in cells}
     areas = {name: kitlib.read_area(name) for name in recognised}
     misses: dict[str, list[dict]] = {}
+    ranges: dict[tuple, list[tuple[float, float]]] = {}
     for condition in conditions:
         tables = []
         left_out = []
@@ -46,6 +49,8 @@ def write_libraries(cells, conditions: list[Condition], build: Path) -> dict[str
             table = liberty.read_table(characterise.result_path(build / "results", condition, cell))
             if liberty.complete(table):
                 tables.append(table)
+                for key, low_high in verilog.delay_ranges(table).items():
+                    ranges.setdefault((cell, *key), []).append(low_high)
             else:
                 left_out += [{"cell": cell, **miss} for miss in table["misses"]]
         misses[condition.name] = left_out
@@ -55,6 +60,7 @@ def write_libraries(cells, conditions: list[Condition], build: Path) -> dict[str
         text = liberty.library(condition, tables, header, recognised, areas)
         (folder / f"tundra_{condition.name}.lib").write_text(text)
         (folder / "misses.json").write_text(json.dumps(left_out, indent=1) + "\n")
+    verilog.write(recognised.values(), build / "verilog", ranges)
     return misses
 
 
@@ -77,6 +83,16 @@ def run(cells=CELLS, conditions=CI_CONDITIONS, build: Path = Path("build"), jobs
     if cpu > 0:
         print(f"characterise: {transients} transients, {cpu:.1f} s in sessions, {wall:.1f} s wall, "
               f"{transients / cpu:.2f} transients per second per core")
+
+    for condition in parsed:
+        for cell in cells:
+            table = liberty.read_table(characterise.result_path(build / "results", condition, characterise.full(cell)))
+            for arc, points in table.get("added_points", {}).items():
+                if points["slews"] or points["loads"]:
+                    slews = ", ".join(f"{s:.4g}" for s in points["slews"]) or "none"
+                    loads = ", ".join(f"{l * 1e3:.4g}" for l in points["loads"]) or "none"
+                    print(f"grid {condition.name} {characterise.short(cell)} {arc}: added slews {slews} ns, "
+                          f"loads {loads} fF")
 
     misses = write_libraries(cells, parsed, build)
     for condition, rows in misses.items():

@@ -113,7 +113,7 @@ Pins: `A` input, `TE_B` input, `VGND` ground, `VNB` pwell, `VPB` nwell, `VPWR` p
 | A | Z | combinational | positive_unate | `!TE_B` | `TE_B == 1'b0` |
 | TE_B | Z | three_state_enable | negative_unate | `!A` | `A == 1'b0` |
 | TE_B | Z | three_state_enable | negative_unate | `A` | `A == 1'b1` |
-| TE_B | Z | three_state_disable | negative_unate | `!A` | `A == 1'b0` |
-| TE_B | Z | three_state_disable | negative_unate | `A` | `A == 1'b1` |
+| TE_B | Z | three_state_disable | positive_unate | `!A` | `A == 1'b0` |
+| TE_B | Z | three_state_disable | positive_unate | `A` | `A == 1'b1` |
 
 Total: 44 sensitised states, 25 default groups.
