@@ -356,9 +356,9 @@ def run_task(task: Task, force: bool = False) -> dict:
     """Characterises the task's edges, refining its grids where the centre of a grid cell needs it.
 
     Round one runs the kit's grid and the centre of every grid cell. A centre whose
-    interpolated delay or transition is off by more than half the bound splits its
-    slew and load intervals, and the next round runs the new points only. Skipped
-    when every result table exists with the same input hash.
+    interpolated delay or transition is off by more than half the bound splits the
+    one of its slew and load intervals that bends most, and the next round runs the
+    new points only. Skipped when every result table exists with the same input hash.
     """
     netlist = subckt_text(task.cell)
     digest = inputs_hash(task, netlist)

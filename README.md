@@ -35,13 +35,13 @@ Only a run of `signoff run signoff/tundra.toml` whose last line is `SIGNOFF PASS
 
 ## How it works
 
-The reader parses the kit's `.subckt` blocks with a lark grammar and stops with the file and line on anything it does not understand. Pin roles follow from where each port lands (gates only, channels of one polarity, both polarities, bodies). With the rails removed the channel graph splits into stages, and the conducting paths of each stage give its pull-up and pull-down, which are evaluated in order into each output's function. An output that can float gets `three_state`.
+The reader parses the kit's `.subckt` blocks with a lark grammar and stops with the file and line on anything it does not understand, once a cell that holds it is asked for. Pin roles follow from where each port lands (gates only, channels of one polarity, both polarities, bodies). With the rails removed the channel graph splits into stages, and the conducting paths of each stage give its pull-up and pull-down, which are evaluated in order into each output's function. An output that can float gets `three_state`.
 
 For an output and an input, every state of the other inputs under which the output follows or opposes the input is a sensitised state. Each becomes a conditional timing group with `when` and `sdf_cond`, and each (input, output, sense) also gets a default group holding the slowest of its states, point by point.
 
 One ngspice session runs one cell at one process section. It loads the combined models once and loops over temperature (coldest first, set at the top of every iteration) and supply. Each point drives one edge of one state with a linear ramp whose 20% to 80% time is the table's slew, from that edge's own DC state, and measures whichever output edge follows, with its direction and swing. Its window is sized from the neighbouring point and retried at most three times four times longer. A point that does not switch, switches the wrong way or does not settle is a named miss, and the cell is then left out of that condition's Liberty and listed. Input capacitance is the charge drawn over a full edge divided by the supply.
 
-The index grids start as the kit's. Each session also runs the centre of every grid cell, and a centre whose interpolated delay or transition is off by more than half the specification's arc bound splits the slew or load interval that bends most, for at most three sessions. The added points are kept in the result tables (`added_points`).
+The index grids start as the kit's. Each session also runs the centre of every grid cell, and a centre whose interpolated delay or transition is off by more than half the specification's arc bound splits the slew or load interval that bends most, for at most three sessions. The added points are printed by the run and kept in the result tables (`added_points`).
 
 ## Layout
 
