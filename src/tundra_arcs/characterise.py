@@ -413,6 +413,28 @@ def _edge_tables(task, index, condition, grids, known, header):
     return edge, slews, loads, point
 
 
+def centre_errors(slews, loads, measured, centre, bound):
+    """Interpolation error at the centre of every grid cell, delay and transition.
+
+    measured[i][j] is a grid point's measure() result or None for a miss, and
+    centre(slew, load) gives the simulated centre the same way. A cell with a
+    missing corner or centre is passed over. Yields (i, j, slew, load, name, table
+    value, simulated value, error as a share of the bound).
+    """
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            slew = (slews[i] + slews[i + 1]) / 2
+            load = (loads[j] + loads[j + 1]) / 2
+            corners = [measured[a][b] for a in (i, i + 1) for b in (j, j + 1)]
+            middle = centre(slew, load)
+            if middle is None or any(c is None for c in corners):
+                continue
+            for name in ("delay", "transition"):
+                table = [[corners[0][name], corners[1][name]], [corners[2][name], corners[3][name]]]
+                guess = bilinear(table, slews[i:i + 2], loads[j:j + 2], slew, load)
+                yield i, j, slew, load, name, guess, middle[name], error_ratio(guess, middle[name], bound)
+
+
 def _splits(task: Task, grids, known, header, bound) -> dict:
     """Slew and load intervals to split, by pin pair, where a cell centre misses half the bound."""
     split: dict = {}
@@ -420,23 +442,15 @@ def _splits(task: Task, grids, known, header, bound) -> dict:
         for index in range(len(task.edges)):
             edge, slews, loads, point = _edge_tables(task, index, condition, grids, known, header)
             measured = [[point(a, b)[0] for b in loads] for a in slews]
-            for i in range(len(slews) - 1):
-                for j in range(len(loads) - 1):
-                    corners = [measured[a][b] for a in (i, i + 1) for b in (j, j + 1)]
-                    middle, _ = point((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-                    if middle is None or any(c is None for c in corners):
-                        continue
-                    for key in ("delay", "transition"):
-                        table = [[corners[0][key], corners[1][key]], [corners[2][key], corners[3][key]]]
-                        guess = bilinear(table, slews[i:i + 2], loads[j:j + 2], (slews[i] + slews[i + 1]) / 2,
-                                         (loads[j] + loads[j + 1]) / 2)
-                        if error_ratio(guess, middle[key], bound) > 0.5:
-                            table = [[None if m is None else m[key] for m in row] for row in measured]
-                            cuts = split.setdefault(edge.pair, (set(), set()))
-                            if bend(table, slews, i, j, axis=0) >= bend(table, slews, j, i, axis=1, other=loads):
-                                cuts[0].add((slews[i] + slews[i + 1]) / 2)
-                            else:
-                                cuts[1].add((loads[j] + loads[j + 1]) / 2)
+            for i, j, slew, load, name, _, _, ratio in centre_errors(slews, loads, measured,
+                                                                    lambda s, l: point(s, l)[0], bound):
+                if ratio > 0.5:
+                    table = [[None if m is None else m[name] for m in row] for row in measured]
+                    cuts = split.setdefault(edge.pair, (set(), set()))
+                    if bend(table, slews, i, j, axis=0) >= bend(table, slews, j, i, axis=1, other=loads):
+                        cuts[0].add(slew)
+                    else:
+                        cuts[1].add(load)
     return split
 
 
@@ -503,23 +517,20 @@ def _condition_table(task: Task, condition: Condition, grids, known, header, bou
 
         # interpolation error at the cell centres of the final grid
         worst = 0.0
-        for i in range(len(slews) - 1):
-            for j in range(len(loads) - 1):
-                centre_key = (condition, index, _key((slews[i] + slews[i + 1]) / 2), _key((loads[j] + loads[j + 1]) / 2))
-                if centre_key not in known:
-                    continue
-                middle, _ = point((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-                corners = [delay[i][j], delay[i + 1][j], delay[i][j + 1], delay[i + 1][j + 1]]
-                if middle is None or any(c is None for c in corners):
-                    continue
-                for name, table in (("delay", delay), ("transition", transition)):
-                    guess = bilinear(table, slews, loads, (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
-                    ratio = error_ratio(guess, middle[name], bound)
-                    worst = max(worst, ratio)
-                    if ratio > 1:
-                        misses.append({"arc": key, "edge": edge.output_edge, "slew": (slews[i] + slews[i + 1]) / 2,
-                                       "load": (loads[j] + loads[j + 1]) / 2, "why": f"{name} between points off by "
-                                       f"{abs(guess - middle[name]) * 1e3:.2f} ps", "swing_v": None, "direction": None})
+        measured = [[None if delay[i][j] is None else {"delay": delay[i][j], "transition": transition[i][j]}
+                     for j in range(len(loads))] for i in range(len(slews))]
+
+        def centre(slew, load):
+            if (condition, index, _key(slew), _key(load)) not in known:
+                return None
+            return point(slew, load)[0]
+
+        for _, _, slew, load, name, guess, simulated, ratio in centre_errors(slews, loads, measured, centre, bound):
+            worst = max(worst, ratio)
+            if ratio > 1:
+                misses.append({"arc": key, "edge": edge.output_edge, "slew": slew, "load": load,
+                               "why": f"{name} between points off by {abs(guess - simulated) * 1e3:.2f} ps",
+                               "swing_v": None, "direction": None})
         worst_centre[f"{key} {edge.output_edge}"] = round(worst, 3)
         record["edges"][edge.output_edge] = {
             "slews": list(slews), "loads": list(loads),

@@ -5,6 +5,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from . import liberty
 from .logic import parse
 
 
@@ -32,7 +33,7 @@ def delay_ranges(table: dict) -> dict[tuple[str, str, str], tuple[float, float]]
     ranges: dict[tuple[str, str, str], tuple[float, float]] = {}
     for (related, pin, _), states in groups.items():
         for edge in ("rise", "fall"):
-            worst = [max(values) for values in zip(*(sum(s["edges"][edge]["delay"], []) for s in states))]
+            worst = [value for row in liberty.worst(states, edge, "delay") for value in row]
             low, high = min(worst), max(worst)
             if (related, pin, edge) in ranges:
                 old_low, old_high = ranges[(related, pin, edge)]
