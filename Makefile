@@ -4,7 +4,7 @@ PYTHON ?= python3
 RUN = PYTHONPATH=src $(PYTHON) -m tundra_arcs.cli
 SET ?= ci
 
-.PHONY: all setup lib lib-one misses map discover test bench signoff ci samples report clean
+.PHONY: all setup lib lib-one misses disable paths steps map discover test bench signoff ci samples report clean
 
 all: setup lib
 
@@ -21,11 +21,23 @@ lib-one:
 misses:
 	$(RUN) misses
 
+# disable delays of the three-state cells against their second, separately written deck
+disable:
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.threestate
+
+# one OpenSTA path through ebufn_2 at 0.5 fF external load against ngspice, every library
+paths:
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.paths build/lib/*/tundra_*.lib
+
+# output step count against a run with 4000 points, every point of xnor2_1 at tt_025C_1v80
+steps:
+	PYTHONPATH=src $(PYTHON) tools/steps.py
+
 map:
 	PYTHONPATH=src $(PYTHON) -m tundra_arcs.mapping build/lib/*/tundra_*.lib
 
 discover:
-	$(RUN) discover clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 ebufn_2
+	$(RUN) discover clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 ebufn_2 inv_1 nand2_1
 
 report:
 	PYTHONPATH=src $(PYTHON) tools/write_arcs_report.py

@@ -133,7 +133,7 @@ def curved_in_slew(s, l):
 
 
 def _split(delay, tmp_path, miss=None):
-    edge = Edge(SimpleNamespace(related_pin="A", pin="Y"), "rise", "rise")
+    edge = Edge(SimpleNamespace(related_pin="A", pin="Y", timing_type="combinational"), "rise", "rise")
     task = Task("sky130_fd_sc_hd__buf_1", "tt", (25.0,), (1.8,), "tt_025C_1v80", tmp_path, tmp_path, [edge])
     known = {}
     for slew in SPLIT_SLEWS + centres(SPLIT_SLEWS):
@@ -162,3 +162,14 @@ def test_splits_survive_a_miss_elsewhere_on_the_grid(tmp_path):
     slew_cuts, _ = _split(curved_in_slew, tmp_path, miss=(0.4, 0.03))
 
     assert any(cut == pytest.approx(0.15) for cut in slew_cuts)
+
+
+def test_disable_points_settle_once_crossed():
+    # a released output drifts toward the resistor's rail and is far from it at the end
+    drifting = dict(RISE, vstart=0.03, vend=1.5)
+
+    assert judge(drifting, "rise", VDD, "three_state_disable") is None
+    assert judge(drifting, "rise", VDD)["why"] == "did not settle"
+    assert judge(dict(drifting, t80=-1), "rise", VDD, "three_state_disable")["why"] == "did not settle"
+    assert judge(dict(drifting, vend=0.9), "rise", VDD, "three_state_disable")["why"] == "did not switch"
+    assert judge(drifting, "fall", VDD, "three_state_disable")["why"] == "switched the wrong way"

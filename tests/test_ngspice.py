@@ -72,3 +72,31 @@ def test_other_errors_fail(line):
 def test_other_error_after_allowed_one_fails():
     with pytest.raises(NgspiceError, match="ngspice.err:2: Error: measure  q"):
         check_errors(read("errors_other.txt"))
+
+
+CAPACITANCE = "C temp=25 vdd=1.8\nO Z c=2.8E-15\n" + "\n".join(read("good.txt").splitlines()[1:]) + "\n"
+
+
+def test_capacitance_lines_are_read_by_condition():
+    capacitances = {}
+    points = parse_results(CAPACITANCE, KEYS, capacitances=capacitances)
+
+    assert len(points) == 2
+    assert capacitances == {(25.0, 1.8): {"Z": pytest.approx(2.8e-15)}}
+
+
+@pytest.mark.parametrize("text, message", [
+    (CAPACITANCE.replace("O Z c=2.8E-15", "O Z c="), "not a number"),
+    (CAPACITANCE.replace("O Z c=2.8E-15", "O Z 2.8E-15"), "needs a pin and c="),
+    (CAPACITANCE.replace("O Z c=2.8E-15", "O Z c=-2.8E-15"), "not positive"),
+    (CAPACITANCE.replace("O Z c=2.8E-15", "O Z c=2.8E-15\nO Z c=2.9E-15"), "second capacitance"),
+    ("O Z c=2.8E-15\n" + CAPACITANCE, "before any condition"),
+])
+def test_bad_capacitance_lines_fail(text, message):
+    with pytest.raises(NgspiceError, match=message):
+        parse_results(text, KEYS, capacitances={})
+
+
+def test_capacitance_line_where_none_is_expected_fails():
+    with pytest.raises(NgspiceError, match="unrecognised line"):
+        parse_results(CAPACITANCE, KEYS)

@@ -8,7 +8,7 @@ from tundra_arcs.recognise import recognise
 
 def state(sense, when, rise, fall):
     edge = lambda rows: {"delay": rows}
-    return {"related_pin": "A", "pin": "Y", "timing_sense": sense, "when": when,
+    return {"related_pin": "A", "pin": "Y", "timing_type": "combinational", "timing_sense": sense, "when": when,
             "edges": {"rise": edge(rise), "fall": edge(fall)}}
 
 

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""Transients per second of our characterisation of xnor2_1 against a bare ngspice deck of the same transients.
+"""Transients per second of our characterisation of one cell against a bare ngspice deck of the same transients.
 
 The bare deck is our own rendered decks with every point's retry loop replaced by
 the trans it ran (read back from results.txt), and with no measurement or echo.
-Usage: PYTHONPATH=src python3 tools/bench.py
+Run it as PYTHONPATH=src python3 tools/bench.py, with --help for its options.
 """
 
 from __future__ import annotations
 
+import argparse
 import os
 import re
 import shutil
@@ -17,10 +18,13 @@ from pathlib import Path
 
 from tundra_arcs import characterise, ngspice
 from tundra_arcs.characterise import RETRIES, STEPS
+from tundra_arcs.conditions import Condition, ConditionError, parse
+from tundra_arcs.kitlib import KitLibertyError
+from tundra_arcs.netlist import NetlistError
+from tundra_arcs.recognise import RecognitionError
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "build" / "bench"
-CELL, PROCESS, TEMPERATURE, SUPPLY, CORNER = "xnor2_1", "tt", 25, 1.8, "tt_025C_1v80"
+FOLDERS = {"ours", "bare", "empty"}
 GROWTH = 4
 BLOCKS = ("while", "if", "foreach", "repeat", "dowhile")
 KEPT = ("set", "option", "alter", "destroy", "quit")
@@ -117,14 +121,45 @@ def analyses(folder: Path) -> int:
     return (folder / "ngspice.out").read_text().count("Doing analysis at TEMP")
 
 
-def main() -> int:
+def clear(folder: Path) -> None:
+    # Remove only what an earlier bench left, because --build can name any folder.
+    if not folder.exists():
+        return
+    if not folder.is_dir():
+        raise BenchError(f"{folder} is not a folder")
+    others = sorted(path.name for path in folder.iterdir() if path.name not in FOLDERS)
+    if others:
+        raise BenchError(f"{folder} holds {', '.join(others[:3])}, which no bench wrote; give another --build")
+    shutil.rmtree(folder)
+
+
+def arguments() -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--cell", default="xnor2_1", help="cell to characterise (default %(default)s)")
+    parser.add_argument("--corner", default="tt_025C_1v80",
+                        help="kit corner, which gives the process, temperature, supply and grid "
+                             "(default %(default)s)")
+    parser.add_argument("--build", type=Path, default=None,
+                        help="folder for the three runs, emptied first (default build/bench in the tree)")
+    return parser
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = arguments().parse_args(argv)
+    condition = parse(args.corner)
+    bench = (args.build or ROOT / "build" / "bench").resolve()
+    return run(args.cell, condition, bench)
+
+
+def run(cell: str, condition: Condition, bench: Path) -> int:
     began = time.monotonic()
     os.environ["OMP_NUM_THREADS"] = "1"
     os.chdir(ROOT)
-    shutil.rmtree(BENCH, ignore_errors=True)
 
     # our run
-    task = characterise.plan(CELL, PROCESS, [TEMPERATURE], [SUPPLY], CORNER, BENCH / "ours")
+    task = characterise.plan(cell, condition.process, [condition.temperature], [condition.voltage],
+                             condition.name, bench / "ours")
+    clear(bench)
     started = time.monotonic()
     result = characterise.run_task(task, force=True)
     ours_wall = time.monotonic() - started
@@ -147,10 +182,10 @@ def main() -> int:
         body += part
     if len(netlists) != 1:
         raise BenchError("the rounds' netlists differ")
-    title = f"* tundra-arcs bare transients of {task.cell} at process {PROCESS}"
+    title = f"* tundra-arcs bare transients of {task.cell} at process {condition.process}"
     netlist = "\n".join([title] + netlists.pop().splitlines()[1:])
 
-    bare = BENCH / "bare"
+    bare = bench / "bare"
     bare.mkdir(parents=True)
     shutil.copy(rounds[0] / "cell.spice", bare)
     lines = head + body + tail
@@ -161,7 +196,7 @@ def main() -> int:
         raise BenchError(f"bare deck has {bare_transients} trans and ran {analyses(bare)}, ours ran {ours_ran}")
 
     # model loading, the best of three sessions with no transient
-    empty = BENCH / "empty"
+    empty = bench / "empty"
     empty.mkdir()
     shutil.copy(rounds[0] / "cell.spice", empty)
     (empty / "empty.sp").write_text(netlist + "\n.control\nset num_threads=1\nquit\n.endc\n.end\n")
@@ -170,7 +205,7 @@ def main() -> int:
     # table
     rows = [("ours", result["sessions"], result["transients"], ours_wall, result["seconds"]),
             ("bare", 1, bare_transients, bare_wall, bare_wall)]
-    print(f"{CELL} at {CORNER}, one core each (OMP_NUM_THREADS=1, num_threads=1)\n")
+    print(f"{cell} at {condition.name}, one core each (OMP_NUM_THREADS=1, num_threads=1)\n")
     print(f"{'run':<5} {'sessions':>8} {'transients':>10} {'wall s':>8} {'ngspice s':>9} "
           f"{'tran/s/core':>11} {'loading s':>9} {'loading %':>9}")
     rates = []
@@ -190,6 +225,10 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, characterise.CharacteriseError, ngspice.NgspiceError) as error:
+    except ConditionError as error:
+        print(f"bench: {error}", file=sys.stderr)
+        sys.exit(2)
+    except (BenchError, characterise.CharacteriseError, ngspice.NgspiceError, KitLibertyError,
+            NetlistError, RecognitionError) as error:
         print(f"bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write reports/arcs.md: functions and timing arcs of the six cells of the plan.
+"""Write reports/arcs.md: functions and timing arcs of the eight characterised cells.
 
 Usage: python3 tools/write_arcs_report.py [--check]
   --check  exit 1 if reports/arcs.md is not up to date instead of writing it.
@@ -14,7 +14,7 @@ from report_file import write_or_check
 
 from tundra_arcs.discover import REPORT_COMMAND, arcs_markdown
 
-CELLS = ["clkbuf_8", "xnor2_1", "mux2i_1", "o2bb2ai_1", "fa_1", "ebufn_2"]
+CELLS = ["clkbuf_8", "xnor2_1", "mux2i_1", "o2bb2ai_1", "fa_1", "ebufn_2", "inv_1", "nand2_1"]
 REPORT = Path(__file__).resolve().parent.parent / "reports" / "arcs.md"
 
 

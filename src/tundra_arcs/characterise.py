@@ -22,8 +22,8 @@ from itertools import product
 from pathlib import Path
 from string import Template
 
-from . import kitlib, ngspice
-from .arcs import derive_arcs
+from . import kitlib, logic, ngspice
+from .arcs import COMBINATIONAL, DISABLE, ENABLE, derive_arcs
 from .conditions import Condition
 from .netlist import read_cell
 from .recognise import recognise
@@ -35,10 +35,20 @@ KEYS = ("tries", "win", "t50", "t20", "t80", "vstart", "vend", "q")
 # deck settings
 START = 20e-12          # input edge start
 FIRST_SPAN = 300e-12    # window guess for the first point of an edge
+MIN_SPAN = 20e-12
 RAIL_MARGIN = 0.02      # settled when the output is this close to a rail
 RETRIES = 3
-STEPS = 1000            # least output points a window
+STEPS = 100             # least output points a window
+# Gear with tight truncation and relative tolerances puts the time points on the output
+# edge, where a uniform step spends them on the flat parts of a long window.
+OPTIONS = "method=gear trtol=0.15 reltol=1e-5"
 ROUNDS = 3              # sessions a task, the first on the kit grid
+
+# three-state bench
+HOLD = 1e-3             # siemens, holds an output at its starting rail until just after t = 0
+RESISTOR = 100e3        # ohms, from a released output to the rail opposite its driven level
+DISABLE_MOVE = 0.1      # a disable ends when the output has moved this share of its starting swing
+CAPACITANCE_RAMP = 100e-12
 
 
 class CharacteriseError(Exception):
@@ -67,15 +77,23 @@ def subckt_text(cell_name: str) -> str:
 
 @dataclass
 class Edge:
-    """One output edge of one sensitised state."""
+    """One output edge of one sensitised state.
+
+    For a three-state group the output edge is Liberty's: an enable's rise ends at 1,
+    a disable's rise starts at 0 (0 to Z), and so the output moves up in both.
+    """
     state: object
     input_edge: str
     output_edge: str
 
     @property
-    def pair(self) -> tuple[str, str, str]:
-        """Edges of one pin pair and output edge share a grid, so their worst state can be taken."""
-        return (self.state.related_pin, self.state.pin, self.output_edge)
+    def kind(self) -> str:
+        return self.state.timing_type
+
+    @property
+    def pair(self) -> tuple[str, str, str, str]:
+        """Edges of one pin pair, group type and output edge share a grid, so their worst state can be taken."""
+        return (self.state.related_pin, self.state.pin, self.state.timing_type, self.output_edge)
 
 
 @dataclass
@@ -117,6 +135,25 @@ def output_edge(input_edge: str, sense: str) -> str:
     raise CharacteriseError(f"no single output edge for sense {sense}")
 
 
+def three_state_edge(recognised, state) -> Edge:
+    """The one edge of an enable or disable state, from the level the output is driven to or from."""
+    if state.timing_sense not in ("positive_unate", "negative_unate"):
+        raise CharacteriseError(f"no single input edge for sense {state.timing_sense}")
+    input_edge = "rise" if state.timing_sense == "positive_unate" else "fall"
+    final = 1 if input_edge == "rise" else 0
+    if state.timing_type == ENABLE:
+        level = recognised.evaluate({state.related_pin: final, **dict(state.side)})[state.pin]
+    elif state.timing_type == DISABLE:
+        level = recognised.evaluate({state.related_pin: 1 - final, **dict(state.side)})[state.pin]
+    else:
+        raise CharacteriseError(f"not a three-state group: {state.timing_type}")
+    if level not in (0, 1):
+        raise CharacteriseError(f"{state.related_pin} to {state.pin} when {state.when}: output not driven")
+    if state.timing_type == ENABLE:
+        return Edge(state, input_edge, "rise" if level == 1 else "fall")
+    return Edge(state, input_edge, "rise" if level == 0 else "fall")
+
+
 def plan(cell: str, process: str, temperatures, supplies, grid_corner: str, build: Path) -> Task:
     name = full(cell)
     recognised = recognise(read_cell(name, kit=KIT))
@@ -130,14 +167,20 @@ def plan(cell: str, process: str, temperatures, supplies, grid_corner: str, buil
         results=build / "results",
     )
     for state in states:
-        if state.timing_type != "combinational":
-            continue
-        for edge in ("rise", "fall"):
-            task.edges.append(Edge(state, edge, output_edge(edge, state.timing_sense)))
-            task.grids.setdefault(task.edges[-1].pair, kit_cell.grid(state.related_pin, state.pin))
+        if state.timing_type == COMBINATIONAL:
+            edges = [Edge(state, edge, output_edge(edge, state.timing_sense)) for edge in ("rise", "fall")]
+        else:
+            edges = [three_state_edge(recognised, state)]
+        for edge in edges:
+            task.edges.append(edge)
+            task.grids.setdefault(edge.pair, kit_cell.grid(state.related_pin, state.pin))
     if not task.edges:
-        raise CharacteriseError(f"{name}: no combinational arc to characterise")
+        raise CharacteriseError(f"{name}: no arc to characterise")
     return task
+
+
+def three_state_outputs(recognised) -> list[str]:
+    return [pin for pin in recognised.outputs if recognised.three_state.get(pin)]
 
 
 def _ramp(header: kitlib.KitHeader, slew_ns: float) -> float:
@@ -160,7 +203,11 @@ def _check_thresholds(header: kitlib.KitHeader) -> None:
 
 
 def render(task: Task, points: list[tuple[int, float, float]]) -> str:
-    """The session deck for a list of (edge index, slew, load) points, in that order."""
+    """The session deck for a list of (edge index, slew, load) points, in that order.
+
+    A cell with a three-state output takes decks/tristate.sp, which adds the holding
+    source on that output and measures its driver-off capacitance first at every condition.
+    """
     header = kitlib.read_header(task.grid_corner)
     _check_thresholds(header)
     cell = read_cell(task.cell, kit=KIT)
@@ -177,9 +224,18 @@ def render(task: Task, points: list[tuple[int, float, float]]) -> str:
             f"vi{node} {node}_d {node} 0",
         ]
     loads = [f"c{pin.lower()} {pin.lower()} 0 1f" for pin in recognised.outputs]
+    floating = three_state_outputs(recognised)
+    for pin in floating:
+        node = pin.lower()
+        loads += [
+            f"vhold_g_{node} hold_g_{node} 0 pwl(0 0 1 0)",
+            f"vhold_l_{node} hold_l_{node} 0 pwl(0 0 1 0)",
+            f"vi{node}h {node} {node}_h 0",
+            f"b{node}h {node}_h 0 i = v(hold_g_{node})*(v({node}_h) - v(vpwr)*v(hold_l_{node}))",
+        ]
 
-    return DeckTemplate((DECKS / "characterise.sp").read_text()).substitute(
-        cell=task.cell, process=task.process, models=models_path(), netlist="cell.spice",
+    fields = dict(
+        cell=task.cell, process=task.process, models=models_path(), netlist="cell.spice", options=OPTIONS,
         vdd=f"{task.supplies[0]:g}", inputs="\n".join(inputs), ports=" ".join(ports),
         loads="\n".join(loads), span=f"{FIRST_SPAN:.6g}",
         temperatures=" ".join(f"{t:g}" for t in task.temperatures),
@@ -189,11 +245,70 @@ def render(task: Task, points: list[tuple[int, float, float]]) -> str:
         slew_lower=f"{header.slew_lower_threshold_pct_rise / 100:g}",
         slew_upper=f"{header.slew_upper_threshold_pct_rise / 100:g}",
         rail_margin=f"{RAIL_MARGIN:g}", results="results.txt",
-        body="\n".join("    " + line for line in _body(task, points, header)),
+        body="\n".join("    " + line for line in _body(task, points, header, floating, recognised.outputs)),
     )
+    if not floating:
+        return DeckTemplate((DECKS / "characterise.sp").read_text()).substitute(fields)
+    fields["capacitance"] = "\n".join("    " + line for line in _capacitance(recognised, floating))
+    return DeckTemplate((DECKS / "tristate.sp").read_text()).substitute(fields)
 
 
-def _body(task: Task, points, header) -> list[str]:
+def floating_vectors(recognised, pin: str) -> list[dict[str, int]]:
+    """Input vectors under which the output floats, in vector order."""
+    vectors = [v for v in logic.vectors(recognised.inputs) if recognised.evaluate(v)[pin] == "Z"]
+    if not vectors:
+        raise CharacteriseError(f"{recognised.cell.name}: {pin} never floats")
+    return vectors
+
+
+def _capacitance(recognised, floating: list[str]) -> list[str]:
+    """Charge over a rail-to-rail ramp of each released output, held by the stiff source.
+
+    The external capacitor is taken out for the ramp, so the charge is the cell's own,
+    averaged over every input vector that releases the output.
+    """
+    lines = []
+    window = START + CAPACITANCE_RAMP + 50e-12
+    for pin in floating:
+        node = pin.lower()
+        vectors = floating_vectors(recognised, pin)
+        lines += [f"* driver-off capacitance of {pin}", f"alter c{node} = 0",
+                  f"alter @vhold_g_{node}[pwl] = [ 0 1 1 1 ]",
+                  f"alter @vhold_l_{node}[pwl] = {_pwl(0, 1, CAPACITANCE_RAMP)}",
+                  f"let csum = 0"]
+        for vector in vectors:
+            for name, value in vector.items():
+                lines.append(f"alter @v{name.lower()}_n[pwl] = [ 0 {value} 1 {value} ]")
+            lines += [f"tran {window / STEPS:.6g} {window:.6g}",
+                      f"meas tran q integ i(vi{node}h) from=0 to={window:.6g}",
+                      "let csum = csum + abs(q)/$vdd_v",
+                      "destroy all"]
+        lines += [f"let c_{node} = csum/{len(vectors)}",
+                  f'echo "O {pin} c=$&c_{node}" >> results.txt',
+                  f"alter @vhold_g_{node}[pwl] = [ 0 0 1 0 ]"]
+    return lines
+
+
+def _holds(edge: Edge, floating: list[str]) -> list[str]:
+    """Holding source settings of every three-state output for one edge."""
+    lines = []
+    for pin in floating:
+        node = pin.lower()
+        conductance, level = "[ 0 0 1 0 ]", 0
+        if edge.state.pin == pin and edge.kind == ENABLE:
+            # released after t = 0, so the DC start puts the output on the other rail and
+            # nothing loads the level the enable drives
+            conductance = f"[ 0 {HOLD:g} {START / 4:.6g} {HOLD:g} {START / 2:.6g} 0 ]"
+            level = 0 if edge.output_edge == "rise" else 1
+        elif edge.state.pin == pin and edge.kind == DISABLE:
+            conductance = f"[ 0 {1 / RESISTOR:.6g} 1 {1 / RESISTOR:.6g} ]"
+            level = 1 if edge.output_edge == "rise" else 0
+        lines += [f"alter @vhold_g_{node}[pwl] = {conductance}",
+                  f"alter @vhold_l_{node}[pwl] = [ 0 {level} 1 {level} ]"]
+    return lines
+
+
+def _body(task: Task, points, header, floating=(), outputs=()) -> list[str]:
     lines: list[str] = []
     edge_index = slew_now = load_now = None
     for number, (index, slew, load) in enumerate(points):
@@ -203,9 +318,11 @@ def _body(task: Task, points, header) -> list[str]:
         out = state.pin.lower()
         ramp = _ramp(header, slew)
         if index != edge_index:
-            lines.append(f"* {state.related_pin} to {state.pin} {edge.output_edge} when {state.when or '1'}")
+            lines.append(f"* {state.related_pin} to {state.pin} {edge.kind} {edge.output_edge} "
+                         f"when {state.when or '1'}")
             for side, value in state.side:
                 lines.append(f"alter @v{side.lower()}_n[pwl] = [ 0 {value} 1 {value} ]")
+            lines += _holds(edge, floating)
             lines += [f"let span = {FIRST_SPAN:.6g}", f"let rowspan = {FIRST_SPAN:.6g}"]
             edge_index, slew_now, load_now = index, None, None
         new_row = slew != slew_now
@@ -216,8 +333,39 @@ def _body(task: Task, points, header) -> list[str]:
         ratio = 1.0 if load_now is None else max(1.0, load / load_now)
         load_now = load
         input_cross = START + ramp * header.input_threshold_pct_rise / 100
+        if state.pin in floating:
+            # the index is the total net capacitance, the output's own included
+            lines += [f"let cext = {load * 1e-12:.6g} - c_{out}",
+                      "if cext < 0",
+                      f'  echo "F load {load:g} pF below the driver-off capacitance of {state.pin}" >> results.txt',
+                      "  let cext = 0",
+                      "end",
+                      f"alter c{out} = $&cext"]
+        else:
+            lines.append(f"alter c{out} = {load * 1e-12:.6g}")
+        # another output carries the same load, as signoff's decks first place it
+        lines += [f"alter c{other.lower()} = {load * 1e-12:.6g}" for other in outputs
+                  if other != state.pin and other not in floating]
+        if edge.kind == DISABLE:
+            rail = 1 if edge.output_edge == "rise" else 0
+            measures = [
+                f"  meas tran vpre find v({out}) at={START:.6g}",
+                f"  let th_end = vpre + {DISABLE_MOVE:g}*({rail}*$vdd_v - vpre)",
+                f"  let th_a = vpre + {header.slew_lower_threshold_pct_rise / 100:g}*({rail}*$vdd_v - vpre)",
+                f"  let th_b = vpre + {header.slew_upper_threshold_pct_rise / 100:g}*({rail}*$vdd_v - vpre)",
+                f"  meas tran t50 when v({out})=$&th_end cross=1 td={START:.6g}",
+                f"  meas tran t20 when v({out})=$&th_a cross=1 td={START:.6g}",
+                f"  meas tran t80 when v({out})=$&th_b cross=1 td={START:.6g}",
+            ]
+            settled = "(t50 > 0) & (t20 > 0) & (t80 > 0)"
+        else:
+            measures = [
+                f"  meas tran t50 when v({out})=$&th_out cross=1 td={START:.6g}",
+                f"  meas tran t20 when v({out})=$&th_lo cross=1 td={START:.6g}",
+                f"  meas tran t80 when v({out})=$&th_hi cross=1 td={START:.6g}",
+            ]
+            settled = "(t50 > 0) & (t20 > 0) & (t80 > 0) & ((vend < rail_lo) | (vend > rail_hi))"
         lines += [
-            f"alter c{out} = {load * 1e-12:.6g}",
             f"let win = {START + ramp:.6g} + {4 * ratio:.6g}*span + 50p",
             "let tries = 0",
             f"while tries < {RETRIES + 1}",
@@ -227,13 +375,11 @@ def _body(task: Task, points, header) -> list[str]:
             "  let t20 = -1",
             "  let t80 = -1",
             "  let q = 0",
-            f"  meas tran t50 when v({out})=$&th_out cross=1 td={START:.6g}",
-            f"  meas tran t20 when v({out})=$&th_lo cross=1 td={START:.6g}",
-            f"  meas tran t80 when v({out})=$&th_hi cross=1 td={START:.6g}",
+            *measures,
             f"  meas tran q integ i(vi{pin}) from=0 to=$&win",
             f"  let vstart = v({out})[0]",
             f"  let vend = v({out})[length(v({out}))-1]",
-            "  if (t50 > 0) & (t20 > 0) & (t80 > 0) & ((vend < rail_lo) | (vend > rail_hi))",
+            f"  if {settled}",
             "    break",
             "  end",
             "  let win = win*4",
@@ -243,6 +389,11 @@ def _body(task: Task, points, header) -> list[str]:
             f'vstart=$&vstart vend=$&vend q=$&q" >> results.txt',
             "if (t50 > 0) & (t20 > 0) & (t80 > 0)",
             f"  let span = t50 - {input_cross:.6g} + abs(t80 - t20)",
+            "end",
+            # a slow ramp can turn the output before its own midpoint, so the delay and
+            # with it the span can be negative
+            f"if span < {MIN_SPAN:.6g}",
+            f"  let span = {MIN_SPAN:.6g}",
             "end",
         ]
         if new_row:
@@ -265,11 +416,11 @@ def limits(root: Path = Path(".")) -> tuple[float, float]:
 def inputs_hash(task: Task, netlist: str) -> str:
     digest = hashlib.sha256()
     models = models_path()
-    template = (DECKS / "characterise.sp").read_text()
+    template = (DECKS / "characterise.sp").read_text() + (DECKS / "tristate.sp").read_text()
     plan_text = json.dumps([task.cell, task.process, task.temperatures, task.supplies, task.grid_corner,
                             sorted((list(k), [list(a) for a in v]) for k, v in task.grids.items()),
                             [(e.pair, e.state.when, e.input_edge) for e in task.edges],
-                            START, FIRST_SPAN, RAIL_MARGIN, RETRIES, STEPS, ROUNDS, limits()])
+                            START, FIRST_SPAN, RAIL_MARGIN, RETRIES, STEPS, OPTIONS, ROUNDS, limits()])
     for part in (template, Path(__file__).read_text(), netlist, str(models),
                  str(models.stat().st_size), ngspice.spiceinit(), plan_text):
         digest.update(part.encode())
@@ -301,8 +452,11 @@ def session(task: Task, points: list[tuple[int, float, float]], folder: Path) ->
     seconds = time.monotonic() - started
     results = folder / "results.txt"
     text = results.read_text() if results.exists() else ""
-    parsed = ngspice.parse_results(text, KEYS, source=str(results))
+    capacitances: dict = {}
+    parsed = ngspice.parse_results(text, KEYS, source=str(results), capacitances=capacitances)
 
+    recognised = recognise(read_cell(task.cell, kit=KIT))
+    floating = three_state_outputs(recognised)
     expected = len(points) * len(task.conditions)
     if len(parsed) != expected:
         raise CharacteriseError(f"{task.name}: {len(parsed)} points reported, {expected} expected")
@@ -315,14 +469,25 @@ def session(task: Task, points: list[tuple[int, float, float]], folder: Path) ->
                 raise CharacteriseError(f"{task.name}: point {point.tag} at {point.condition} out of order, "
                                         f"expected {number} at {condition.name}")
             values[(condition, index, _key(slew), _key(load))] = point.values
+        measured = capacitances.get((condition.temperature, condition.voltage), {})
+        if sorted(measured) != sorted(floating):
+            raise CharacteriseError(f"{task.name}: driver-off capacitance of {sorted(measured)} at {condition.name}, "
+                                    f"expected {sorted(floating)}")
+        for pin, farads in measured.items():
+            values[(condition, "capacitance", pin)] = farads
     # a point that used up its retries leaves the loop with tries one past the last run
     transients = sum(min(int(p.values["tries"]), RETRIES) + 1 for p in parsed)
+    transients += sum(len(floating_vectors(recognised, pin)) for pin in floating) * len(task.conditions)
     return values, transients, seconds
 
 
 def measure(values: dict, edge: Edge, slew: float, condition: Condition, header) -> tuple[dict | None, dict | None]:
-    """Delay and transition in ns of one point, or the miss it is."""
-    outcome = judge(values, edge.output_edge, condition.voltage)
+    """Delay and transition in ns of one point, or the miss it is.
+
+    For a disable the delay ends at the output's move of DISABLE_MOVE of its starting
+    swing and the transition is its 20% to 80% move toward the resistor's rail.
+    """
+    outcome = judge(values, edge.output_edge, condition.voltage, edge.kind)
     if outcome is not None:
         return None, outcome
     input_cross = START + _ramp(header, slew) * header.input_threshold_pct_rise / 100
@@ -492,6 +657,8 @@ def _condition_table(task: Task, condition: Condition, grids, known, header, bou
         edge, slews, loads, point = _edge_tables(task, index, condition, grids, known, header)
         state = edge.state
         key = f"{state.related_pin}->{state.pin} {state.timing_sense} {state.when or '1'}"
+        if edge.kind != COMBINATIONAL:
+            key = f"{state.related_pin}->{state.pin} {edge.kind} {state.when or '1'}"
         record = states.setdefault(key, {
             "related_pin": state.related_pin, "pin": state.pin,
             "timing_type": state.timing_type, "timing_sense": state.timing_sense,
@@ -540,20 +707,35 @@ def _condition_table(task: Task, condition: Condition, grids, known, header, bou
         pin: {edge: sum(values) / len(values) for edge, values in by_edge.items()}
         for pin, by_edge in charges.items()
     }
-    added = {f"{a}->{b} {e}": {"slews": [s for s in grids[(a, b, e)][0] if s not in task.grids[(a, b, e)][0]],
-                               "loads": [l for l in grids[(a, b, e)][1] if l not in task.grids[(a, b, e)][1]]}
-             for (a, b, e) in grids}
-    return {
+    added = {pair_name(pair): {"slews": [s for s in slews if s not in task.grids[pair][0]],
+                               "loads": [l for l in loads if l not in task.grids[pair][1]]}
+             for pair, (slews, loads) in grids.items()}
+    output_capacitance = {key[2]: farads * 1e12 for key, farads in known.items()
+                          if key[0] == condition and key[1] == "capacitance"}
+    table = {
         "cell": task.cell, "condition": condition.name, "process": condition.process,
         "temperature": condition.temperature, "voltage": condition.voltage,
         "grid_corner": task.grid_corner, "states": list(states.values()),
         "capacitance": capacitance, "misses": misses, "added_points": added,
         "centre_error_ratio": worst_centre,
     }
+    if output_capacitance:
+        table.update(output_capacitance=output_capacitance, disable_resistor_ohm=RESISTOR,
+                     disable_move=DISABLE_MOVE)
+    return table
 
 
-def judge(values: dict, expected_edge: str, vdd: float) -> dict | None:
-    """None when the point switched the expected way and settled, else the miss it is."""
+def pair_name(pair) -> str:
+    related, pin, kind, edge = pair
+    return f"{related}->{pin} {edge}" if kind == COMBINATIONAL else f"{related}->{pin} {kind} {edge}"
+
+
+def judge(values: dict, expected_edge: str, vdd: float, kind: str = COMBINATIONAL) -> dict | None:
+    """None when the point switched the expected way and settled, else the miss it is.
+
+    A disabled output drifts toward the resistor's rail with the RC of its net and
+    never reaches it in the window, so it is settled once its last crossing is made.
+    """
     for name in KEYS:
         if values.get(name) is None:
             raise CharacteriseError(f"ngspice gave no {name}, which every point must have")
@@ -561,6 +743,8 @@ def judge(values: dict, expected_edge: str, vdd: float) -> dict | None:
     direction = "rise" if swing > 0 else "fall"
     crossed = all(values[name] > 0 for name in ("t50", "t20", "t80"))
     at_rail = min(values["vend"], vdd - values["vend"]) < RAIL_MARGIN * vdd
+    if kind == DISABLE:
+        at_rail = True
     if abs(swing) < 0.5 * vdd:
         return {"why": "did not switch", "swing_v": round(abs(swing), 4), "direction": direction}
     if direction != expected_edge:

@@ -3,13 +3,33 @@
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
-from . import flow
+from . import characterise, flow, kitlib, liberty, ngspice, recognise, verilog
+from .conditions import Condition, ConditionError, parse
+from .netlist import NetlistError, kit_netlist
+
+KIT = characterise.KIT
+
+# Only these are reported as one line. Any other exception is a bug and keeps its traceback.
+ERRORS = (ConditionError, NetlistError, kitlib.KitLibertyError, ngspice.NgspiceError,
+          recognise.RecognitionError, characterise.CharacteriseError, liberty.LibertyError,
+          verilog.VerilogError)
+
+KIT_LIBERTY_USE = {
+    "characterise": "grids and thresholds",
+    "run": "grids and thresholds",
+    "write": "header (units, thresholds, operating conditions)",
+}
 
 
-def main(argv: list[str] | None = None) -> int:
+class UsageError(Exception):
+    pass
+
+
+def arguments() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(prog="tundra-arcs")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -31,28 +51,105 @@ def main(argv: list[str] | None = None) -> int:
     misses = commands.add_parser("misses", help="print missed points and fail if there are any")
     misses.add_argument("--conditions", nargs="+", default=list(flow.CI_CONDITIONS))
     misses.add_argument("--build", type=Path, default=Path("build"))
+    return parser
 
-    args = parser.parse_args(argv)
+
+def check_kit(simulates: bool) -> None:
+    root = kitlib.pdk_root()
+    try:
+        kit_netlist(KIT)
+    except NetlistError:
+        raise UsageError(f"no {KIT} kit under PDK_ROOT {root}") from None
+    if simulates:
+        models = characterise.models_path()
+        if not models.is_file():
+            raise UsageError(f"no ngspice models under PDK_ROOT {root} ({models})")
+        ngspice.spiceinit()
+
+
+def check_cells(cells: list[str]) -> None:
+    # Scan the netlist for its names rather than parse it, because the parser takes a couple of seconds.
+    # A cell that is present but unreadable is reported by the reader once the work starts.
+    text = kit_netlist(KIT).read_text()
+    names = set(re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
+    for cell in cells:
+        if characterise.full(cell) not in names:
+            raise UsageError(f"unknown cell {cell} (not in {KIT})")
+
+
+def check_liberty(conditions: list[Condition], command: str) -> None:
+    for condition in conditions:
+        try:
+            kitlib.kit_liberty(condition.name, KIT)
+        except kitlib.KitLibertyError:
+            raise UsageError(f"the kit has no Liberty for {condition.name}, and {command} takes its "
+                             f"{KIT_LIBERTY_USE[command]} from it") from None
+
+
+def check(args) -> list[Condition]:
+    """Everything the command line names, checked before any netlist is parsed or ngspice runs."""
+    if args.command == "discover":
+        check_kit(simulates=False)
+        check_cells(args.cells)
+        return []
+
+    conditions = [parse(name) for name in args.conditions]
+    if args.command == "misses":
+        return conditions
+
+    cells, reruns = list(args.cells), []
+    if args.command == "run":
+        cells += args.rerun_cells or []
+        reruns = [parse(name) for name in args.rerun_conditions or []]
+
+    check_kit(simulates=args.command != "write")
+    check_cells(cells)
+    check_liberty(conditions + reruns, args.command)
+    return conditions
+
+
+def dispatch(args, conditions: list[Condition]) -> int:
     if args.command == "misses":
         return 1 if flow.check_misses(args.conditions, args.build) else 0
+
     if args.command == "discover":
         from .discover import describe
         print(describe(args.cells))
         return 0
 
-    from .conditions import parse
-    conditions = [parse(c) for c in args.conditions]
     if args.command == "characterise":
         for report in flow.characterise_all(args.cells, conditions, args.build, args.jobs):
             print(report)
         return 0
+
     if args.command == "write":
         flow.write_libraries(args.cells, conditions, args.build)
         return 0
+
     rerun = None
     if args.rerun_cells or args.rerun_conditions:
         rerun = (args.rerun_cells or args.cells, args.rerun_conditions or args.conditions)
     return flow.run(args.cells, conditions, args.build, args.jobs, rerun)
+
+
+def fail(error: Exception, code: int) -> int:
+    print(f"tundra-arcs: {error}", file=sys.stderr)
+    return code
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = arguments().parse_args(argv)
+
+    # bad names and a missing kit are usage errors
+    try:
+        conditions = check(args)
+    except (UsageError, *ERRORS) as error:
+        return fail(error, 2)
+
+    try:
+        return dispatch(args, conditions)
+    except ERRORS as error:
+        return fail(error, 1)
 
 
 if __name__ == "__main__":

@@ -100,10 +100,13 @@ def normalise_when(text: str | None) -> str | None:
 
 
 def our_arcs(states: Iterable[ArcState], groups: Iterable[ArcGroup]) -> list[KitArc]:
-    """Our arc set as KitArc records: default groups first, then every conditional state."""
+    """Our arc set as KitArc records, as the library writes them: default groups first, then every
+    conditional combinational state."""
     arcs = [KitArc(g.related_pin, g.pin, g.timing_type, g.timing_sense, None) for g in groups]
-    # A state without side inputs is the default group itself and is not written as a conditional group.
-    arcs += [KitArc(s.related_pin, s.pin, s.timing_type, s.timing_sense, s.when) for s in states if s.when]
+    # A state without side inputs is the default group itself and is not written as a conditional
+    # group, and an enable or disable is written once, each of its edges taken from the state that makes it.
+    arcs += [KitArc(s.related_pin, s.pin, s.timing_type, s.timing_sense, s.when) for s in states
+             if s.when and s.timing_type == "combinational"]
     return arcs
 
 
@@ -172,6 +175,17 @@ def finding_line(finding: Finding) -> str:
     return f"{finding.kind}: {arc} {finding.ours_sense or finding.kit_sense or '(no sense)'}{when}"
 
 
+def reason(finding: Finding) -> str:
+    """Why a finding stands, as far as the comparison can tell."""
+    if finding.kind == OURS_ONLY and finding.when is not None:
+        return "our conditional group of a sensitising state, next to the default group"
+    if finding.kind == OURS_ONLY:
+        return "a default group the kit does not ship; to look into"
+    if finding.kind == KIT_ONLY:
+        return "not derived from the netlist; to look into"
+    return "the senses differ; to look into"
+
+
 def _matches(count: int) -> str:
     return "1 arc matches" if count == 1 else f"{count} arcs match"
 
@@ -219,8 +233,10 @@ def findings_markdown(cells: Sequence[str], corner: str = CORNER, kit: str = "sk
         "",
         f"{shipped}, so every conditional state we derive for such a cell is an *ours only* "
         "finding. These are expected, because our library adds a conditional group per sensitising "
-        "state next to the default groups. The *kit only* and *sense* findings are the ones to "
-        "look into.",
+        "state next to the default groups. An enable or disable group of a three-state output is "
+        "written once, without `when`, as the kit ships it, because each of its states makes one "
+        "output edge and the group takes each edge from the state that makes it. The *kit only* and "
+        "*sense* findings are the ones to look into.",
         "",
         "| Cell | Matches | Ours only | Kit only | Sense | Our conditional groups | Kit conditional groups |",
         "| --- | --- | --- | --- | --- | --- | --- |",
@@ -237,12 +253,12 @@ def findings_markdown(cells: Sequence[str], corner: str = CORNER, kit: str = "sk
         if not r.findings:
             lines += ["No findings.", ""]
             continue
-        lines.append("| Finding | related_pin | pin | timing_type | when | Our sense | Kit sense |")
-        lines.append("| --- | --- | --- | --- | --- | --- | --- |")
+        lines.append("| Finding | related_pin | pin | timing_type | when | Our sense | Kit sense | Reason |")
+        lines.append("| --- | --- | --- | --- | --- | --- | --- | --- |")
         for f in r.findings:
             when = f"`{f.when}`" if f.when is not None else "-"
             lines.append(f"| {f.kind} | {f.related_pin} | {f.pin} | {f.timing_type} | {when} | "
-                         f"{f.ours_sense or '-'} | {f.kit_sense or '-'} |")
+                         f"{f.ours_sense or '-'} | {f.kit_sense or '-'} | {reason(f)} |")
         lines.append("")
 
     total = sum(len(r.findings) for r in results)

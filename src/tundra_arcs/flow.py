@@ -5,7 +5,7 @@ from __future__ import annotations
 import json
 import os
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import characterise, kitlib, liberty, verilog
@@ -13,11 +13,11 @@ from .conditions import Condition, parse
 from .netlist import read_cell
 from .recognise import recognise
 
-# cells whose arcs are characterised in this release; fa_1 and ebufn_2 are only recognised
 # inv_1 and nand2_1 are beyond the six cells of the plan; abc needs an inverter and a
 # two-input gate in a library before it maps anything with it
 CELLS = ("sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__mux2i_1",
-         "sky130_fd_sc_hd__o2bb2ai_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
+         "sky130_fd_sc_hd__o2bb2ai_1", "sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__ebufn_2",
+         "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
 CI_CONDITIONS = ("tt_025C_1v80", "ff_n40C_1v95")
 
 
@@ -30,10 +30,19 @@ def _run(task: characterise.Task) -> dict:
 
 
 def characterise_all(cells, conditions: list[Condition], build: Path, jobs: int | None = None) -> list[dict]:
+    """Runs every task in a process pool and prints a line as each one ends."""
     tasks = characterise.tasks_for(cells, conditions, build)
     jobs = min(jobs or workers(), len(tasks))
+    reports: dict[int, dict] = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(_run, tasks))
+        futures = {pool.submit(_run, task): number for number, task in enumerate(tasks)}
+        for future in as_completed(futures):
+            report = future.result()
+            reports[futures[future]] = report
+            state = "reused" if report["skipped"] else \
+                f"{report['transients']} transients, {report['seconds']:.1f} s"
+            print(f"task {report['task']} done: {state} ({len(reports)} of {len(tasks)})", flush=True)
+    return [reports[number] for number in range(len(tasks))]
 
 
 def write_libraries(cells, conditions: list[Condition], build: Path) -> dict[str, list[dict]]:
@@ -78,7 +87,9 @@ def run(cells=CELLS, conditions=CI_CONDITIONS, build: Path = Path("build"), jobs
     transients = sum(r["transients"] for r in reports)
     cpu = sum(r["seconds"] for r in reports)
     for report in reports:
-        state = "reused" if report["skipped"] else f"{report['transients']} transients in {report['sessions']} sessions, {report['seconds']:.1f} s"
+        state = "reused" if report["skipped"] else \
+            f"{report['transients']} transients in {report['sessions']} sessions, {report['seconds']:.1f} s, " \
+            f"{report['seconds'] / report['transients']:.4f} s a transient"
         print(f"characterise {report['task']}: {state}")
     if cpu > 0:
         print(f"characterise: {transients} transients, {cpu:.1f} s in sessions, {wall:.1f} s wall, "
@@ -96,7 +107,7 @@ def run(cells=CELLS, conditions=CI_CONDITIONS, build: Path = Path("build"), jobs
 
     misses = write_libraries(cells, parsed, build)
     for condition, rows in misses.items():
-        print(f"write build/lib/{condition}/tundra_{condition}.lib: {len(rows)} missed points")
+        print(f"write {build}/lib/{condition}/tundra_{condition}.lib: {len(rows)} missed points")
         for row in rows:
             print(f"  miss {row['cell']} {row['arc']} {row['edge']} at slew {row['slew']} ns, "
                   f"load {row['load']} pF: {row['why']}, swing {row['swing_v']} V {row['direction']}")

@@ -30,12 +30,15 @@ def parse_number(text: str, where: str) -> float:
     return float(text)
 
 
-def parse_results(text: str, keys: tuple[str, ...], source: str = "results") -> list[Point]:
+def parse_results(text: str, keys: tuple[str, ...], source: str = "results",
+                  capacitances: dict | None = None) -> list[Point]:
     """Reads C (condition), R (point) and E (end) lines and nothing else.
 
     A crossing that the deck expects may be absent is preset to -1 there, so an
     empty value is a measurement that failed unexpectedly and fails here, as do a
-    line of any other form, a missing or extra key and a missing end line.
+    line of any other form, a missing or extra key and a missing end line. O lines
+    (an output's driver-off capacitance) are read into capacitances by condition and
+    pin, and are an error where the caller expects none.
     """
     points: list[Point] = []
     condition: tuple[float, float] | None = None
@@ -68,6 +71,18 @@ def parse_results(text: str, keys: tuple[str, ...], source: str = "results") -> 
                     raise NgspiceError(f"{where}: no value for {name}, its measurement failed")
             values = {name: parse_number(value, where) for name, value in pairs}
             points.append(Point(condition, tag, values))
+        elif kind == "O" and capacitances is not None:
+            if condition is None:
+                raise NgspiceError(f"{where}: capacitance before any condition line")
+            if len(fields) != 3 or not fields[2].startswith("c="):
+                raise NgspiceError(f"{where}: capacitance line needs a pin and c=: {line!r}")
+            value = parse_number(_pair(fields[2], where)[1], where)
+            if value <= 0:
+                raise NgspiceError(f"{where}: capacitance of {fields[1]} is not positive: {value}")
+            pins = capacitances.setdefault(condition, {})
+            if fields[1] in pins:
+                raise NgspiceError(f"{where}: second capacitance of {fields[1]} at one condition")
+            pins[fields[1]] = value
         else:
             raise NgspiceError(f"{where}: unrecognised line {line!r}")
     if not ended:

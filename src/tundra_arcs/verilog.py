@@ -22,23 +22,34 @@ def expression(function: str) -> str:
     return re.sub(r"\b1\b", "1'b1", re.sub(r"\b0\b", "1'b0", text))
 
 
+# Verilog's names for the edges of a three-state group
+THREE_STATE_EDGES = {("three_state_enable", "rise"): "z1", ("three_state_enable", "fall"): "z0",
+                     ("three_state_disable", "rise"): "0z", ("three_state_disable", "fall"): "1z"}
+
+
 def delay_ranges(table: dict) -> dict[tuple[str, str, str], tuple[float, float]]:
     """Least and greatest delay (ns) of each default group's table, by pin pair and output edge.
 
     The default group is the worst state point by point, as the Liberty writer forms it.
+    A three-state group's edges are named as Verilog names them (z1, z0, 0z, 1z).
     """
     groups: dict[tuple, list[dict]] = {}
     for state in table["states"]:
-        groups.setdefault((state["related_pin"], state["pin"], state["timing_sense"]), []).append(state)
+        groups.setdefault((state["related_pin"], state["pin"], state["timing_type"], state["timing_sense"]),
+                          []).append(state)
     ranges: dict[tuple[str, str, str], tuple[float, float]] = {}
-    for (related, pin, _), states in groups.items():
+    for (related, pin, kind, _), states in groups.items():
         for edge in ("rise", "fall"):
-            worst = [value for row in liberty.worst(states, edge, "delay") for value in row]
+            making = [s for s in states if edge in s["edges"]]
+            if kind != "combinational" and not making:
+                continue
+            name = edge if kind == "combinational" else THREE_STATE_EDGES[(kind, edge)]
+            worst = [value for row in liberty.worst(making, edge, "delay") for value in row]
             low, high = min(worst), max(worst)
-            if (related, pin, edge) in ranges:
-                old_low, old_high = ranges[(related, pin, edge)]
+            if (related, pin, name) in ranges:
+                old_low, old_high = ranges[(related, pin, name)]
                 low, high = max(low, old_low), min(high, old_high)
-            ranges[(related, pin, edge)] = (low, high)
+            ranges[(related, pin, name)] = (low, high)
     return ranges
 
 
@@ -47,7 +58,8 @@ def specify_delay(cell: str, related: str, pin: str, edge: str, ranges: dict) ->
     spans = ranges.get((cell, related, pin, edge))
     if not spans:
         raise VerilogError(f"{cell}: no table for {related} to {pin} {edge}")
-    low = max(span[0] for span in spans)
+    # a slow ramp can give a negative delay, which a specify path cannot hold
+    low = max(max(span[0] for span in spans), 0.0)
     high = min(span[1] for span in spans)
     if low > high:
         raise VerilogError(f"{cell}: the {related} to {pin} {edge} tables of the conditions do not overlap")
@@ -74,12 +86,20 @@ def module(recognised, ranges: dict | None = None) -> str:
     if ranges is not None:
         paths = [(related, pin) for pin in recognised.outputs for related in recognised.inputs
                  if (name, related, pin, "rise") in ranges]
-        if paths:
+        enables = [(related, pin) for pin in recognised.outputs for related in recognised.inputs
+                   if (name, related, pin, "z1") in ranges]
+        if paths or enables:
             lines.append("  specify")
             for related, pin in paths:
                 rise = specify_delay(name, related, pin, "rise", ranges)
                 fall = specify_delay(name, related, pin, "fall", ranges)
                 lines.append(f"    ({related} => {pin}) = ({rise:.4f}, {fall:.4f});")
+            for related, pin in enables:
+                # (t01, t10, t0z, tz1, t1z, tz0), with the enable's edges for 0 to 1 and 1 to 0
+                z1, z0, zero_z, one_z = (specify_delay(name, related, pin, edge, ranges)
+                                         for edge in ("z1", "z0", "0z", "1z"))
+                lines.append(f"    ({related} => {pin}) = ({z1:.4f}, {z0:.4f}, {zero_z:.4f}, {z1:.4f}, "
+                             f"{one_z:.4f}, {z0:.4f});")
             lines.append("  endspecify")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"

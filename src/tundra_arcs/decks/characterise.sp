@@ -1,7 +1,7 @@
 * tundra-arcs delay, slew and input charge of @{cell} at process @{process}
 .lib "@{models}" @{process}
 .include "@{netlist}"
-.option noinit
+.option noinit @{options}
 
 * supplies, altered per condition below
 vpwr vpwr 0 @{vdd}

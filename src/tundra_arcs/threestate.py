@@ -1,0 +1,98 @@
+"""The disable groups against their second simulation, which signoff does not simulate.
+
+For every three-state cell of a written condition we take each disable edge at the first
+point of its grid and at its largest slew and load, place the same external load as the
+bench did (the index less the output's driver-off capacitance) and the same resistor,
+and let disable_check run its own deck. Every point must agree within the arc bound.
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import characterise, disable_check, liberty
+from .arcs import DISABLE
+from .conditions import ConditionError, parse
+from .flow import CELLS, CI_CONDITIONS
+
+POINTS = ("first", "last")
+
+
+class ThreeStateError(Exception):
+    pass
+
+
+def bench_points(table: dict) -> dict[tuple[str, float, float], float]:
+    """Disable delays (ns) of the bench by (edge, slew, external load), at the checked grid points."""
+    if "output_capacitance" not in table or "disable_resistor_ohm" not in table:
+        raise ThreeStateError(f"{table.get('cell')}: no three-state measurements in the result table")
+    delays = {}
+    for state in table["states"]:
+        if state["timing_type"] != DISABLE:
+            continue
+        own = table["output_capacitance"][state["pin"]]
+        for edge, data in state["edges"].items():
+            for i, j in ((0, 0), (len(data["slews"]) - 1, len(data["loads"]) - 1)):
+                value = data["delay"][i][j]
+                if value is None:
+                    raise ThreeStateError(f"{table['cell']}: no disable {edge} delay at point {i}, {j}")
+                external = data["loads"][j] - own
+                if external < 0:
+                    raise ThreeStateError(f"{table['cell']}: load {data['loads'][j]} pF below {state['pin']}'s "
+                                          f"own {own} pF")
+                delays[(edge, data["slews"][i], round(external, 12))] = value
+    if {key[0] for key in delays} != {"rise", "fall"}:
+        raise ThreeStateError(f"{table.get('cell')}: the disable groups lack an edge")
+    return delays
+
+
+def check(table: dict, folder: Path, bound: tuple[float, float]) -> list[dict]:
+    bench = bench_points(table)
+    condition = parse(table["condition"])
+    points = [disable_check.DisablePoint(edge, slew, load) for edge, slew, load in bench]
+    second = dict(zip(bench, disable_check.simulate(condition, table["disable_resistor_ohm"], points, folder)))
+    return disable_check.compare(bench, second, bound)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m tundra_arcs.threestate",
+                                     description="disable delays against their second simulation")
+    parser.add_argument("--conditions", nargs="+", default=list(CI_CONDITIONS))
+    parser.add_argument("--cells", nargs="+", default=list(CELLS))
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+    failed = checked = 0
+    try:
+        bound = characterise.limits()
+        for name in args.conditions:
+            condition = parse(name)
+            for cell in args.cells:
+                table = liberty.read_table(characterise.result_path(args.build / "results", condition,
+                                                                    characterise.full(cell)))
+                if not any(state["timing_type"] == DISABLE for state in table["states"]):
+                    continue
+                rows = check(table, args.build / "threestate" / name / characterise.short(cell), bound)
+                for row in rows:
+                    edge, slew, load = row["key"]
+                    verdict = "pass" if row["passed"] else "FAIL"
+                    print(f"{verdict} {name} {characterise.short(cell)} disable {edge} at slew {slew:g} ns, "
+                          f"external load {load * 1e3:.4g} fF: bench {row['bench'] * 1e3:.2f} ps, "
+                          f"second deck {row['second'] * 1e3:.2f} ps, {row['error_ps']:.2f} ps of "
+                          f"{row['allowed_ps']:.2f} ps allowed")
+                    failed += not row["passed"]
+                    checked += 1
+    except (ThreeStateError, ConditionError, characterise.CharacteriseError, liberty.LibertyError,
+            disable_check.DisableCheckError) as error:
+        print(f"threestate: {error}", file=sys.stderr)
+        return 2
+    if checked == 0:
+        print("threestate: no disable group in the written conditions", file=sys.stderr)
+        return 2
+    print(f"disable second deck: {checked - failed} of {checked} points agree")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+"""User errors on the command line: one line on stderr and no ngspice."""
+
+import os
+
+import pytest
+
+from tundra_arcs import flow, liberty, ngspice
+from tundra_arcs.cli import main
+
+
+def never(*args, **kwargs):
+    raise AssertionError("the command went past its checks")
+
+
+@pytest.fixture(autouse=True)
+def no_work(monkeypatch):
+    for name in ("run", "characterise_all", "write_libraries", "check_misses"):
+        monkeypatch.setattr(flow, name, never)
+    monkeypatch.setattr(ngspice, "run", never)
+
+
+@pytest.fixture
+def kit(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def error_line(capsys, argv: list[str]) -> str:
+    code = main(argv)
+    error = capsys.readouterr().err
+
+    assert code != 0
+    assert "Traceback" not in error
+    assert len(error.splitlines()) == 1
+    return error.strip()
+
+
+@pytest.mark.parametrize("argv", [
+    ["discover", "xnor2_1", "nosuchcell"],
+    ["run", "--cells", "nosuchcell"],
+    ["characterise", "--cells", "nosuchcell"],
+    ["run", "--rerun-cells", "nosuchcell"],
+])
+def test_unknown_cell(kit, capsys, tmp_path, argv):
+    if argv[0] != "discover":
+        argv = argv + ["--build", str(tmp_path)]
+
+    line = error_line(capsys, argv)
+
+    assert line == "tundra-arcs: unknown cell nosuchcell (not in sky130_fd_sc_hd)"
+
+
+@pytest.mark.parametrize("command", ["run", "characterise", "write", "misses"])
+def test_bad_condition_name(kit, capsys, tmp_path, command):
+    line = error_line(capsys, [command, "--conditions", "tt_025C_1v80", "tt_25C_1v8", "--build", str(tmp_path)])
+
+    assert "not a condition name: 'tt_25C_1v8'" in line
+
+
+@pytest.mark.parametrize("command, use", [
+    ("run", "grids and thresholds"),
+    ("characterise", "grids and thresholds"),
+    ("write", "header"),
+])
+def test_condition_without_kit_liberty(kit, capsys, tmp_path, command, use):
+    line = error_line(capsys, [command, "--conditions", "tt_033C_1v33", "--build", str(tmp_path)])
+
+    assert "the kit has no Liberty for tt_033C_1v33" in line
+    assert use in line
+
+
+def test_rerun_condition_without_kit_liberty(kit, capsys, tmp_path):
+    argv = ["run", "--rerun-conditions", "ff_n40C_1v99", "--build", str(tmp_path)]
+
+    assert "the kit has no Liberty for ff_n40C_1v99" in error_line(capsys, argv)
+
+
+@pytest.mark.parametrize("argv", [["discover", "xnor2_1"], ["run"], ["write"]])
+def test_pdk_root_unset(monkeypatch, capsys, tmp_path, argv):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    if argv[0] != "discover":
+        argv = argv + ["--build", str(tmp_path)]
+
+    assert error_line(capsys, argv) == "tundra-arcs: PDK_ROOT is not set"
+
+
+@pytest.mark.parametrize("argv", [["discover", "xnor2_1"], ["run"], ["characterise"], ["write"]])
+def test_pdk_root_without_kit(monkeypatch, capsys, tmp_path, argv):
+    empty = tmp_path / "pdk"
+    empty.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(empty))
+    if argv[0] != "discover":
+        argv = argv + ["--build", str(tmp_path / "build")]
+
+    line = error_line(capsys, argv)
+
+    assert line == f"tundra-arcs: no sky130_fd_sc_hd kit under PDK_ROOT {empty}"
+
+
+def test_error_during_the_work(kit, monkeypatch, capsys, tmp_path):
+    def missing(*args):
+        raise liberty.LibertyError("missing result table results/tt_025C_1v80/xnor2_1.json")
+
+    monkeypatch.setattr(flow, "write_libraries", missing)
+    argv = ["write", "--cells", "xnor2_1", "--conditions", "tt_025C_1v80", "--build", str(tmp_path)]
+
+    assert error_line(capsys, argv) == "tundra-arcs: missing result table results/tt_025C_1v80/xnor2_1.json"
+
+
+def test_bug_keeps_its_traceback(kit, monkeypatch, tmp_path):
+    def broken(*args):
+        raise KeyError("delay")
+
+    monkeypatch.setattr(flow, "write_libraries", broken)
+
+    with pytest.raises(KeyError):
+        main(["write", "--cells", "xnor2_1", "--conditions", "tt_025C_1v80", "--build", str(tmp_path)])

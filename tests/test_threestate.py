@@ -1,0 +1,166 @@
+"""Three-state edges, Liberty groups and the disable comparison's points, on ebufn_2."""
+
+import copy
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from tundra_arcs import characterise, flow, liberty, threestate
+from tundra_arcs.arcs import DISABLE, ENABLE, derive_arcs
+from tundra_arcs.conditions import parse
+from tundra_arcs.netlist import read_cell
+from tundra_arcs.recognise import recognise
+
+CASES = Path(__file__).parent / "cases" / "results"
+CONDITION = parse("tt_025C_1v80")
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
+A21OI = "sky130_fd_sc_hd__a21oi_1"
+
+
+def table() -> dict:
+    return liberty.read_table(CASES / "ebufn_2.json")
+
+
+def test_three_state_edges_follow_liberty():
+    recognised = recognise(read_cell(EBUFN))
+    states, _ = derive_arcs(recognised)
+    edges = {(s.timing_type, s.when): characterise.three_state_edge(recognised, s)
+             for s in states if s.timing_type in (ENABLE, DISABLE)}
+
+    # TE_B is active low: it enables on its fall and disables on its rise
+    assert {key: (e.input_edge, e.output_edge) for key, e in edges.items()} == {
+        (ENABLE, "A"): ("fall", "rise"),
+        (ENABLE, "!A"): ("fall", "fall"),
+        (DISABLE, "!A"): ("rise", "rise"),
+        (DISABLE, "A"): ("rise", "fall"),
+    }
+
+
+def test_three_state_edge_refuses_a_combinational_state():
+    recognised = recognise(read_cell(EBUFN))
+    states, _ = derive_arcs(recognised)
+    combinational = next(s for s in states if s.timing_type == "combinational")
+
+    with pytest.raises(characterise.CharacteriseError, match="not a three-state group"):
+        characterise.three_state_edge(recognised, combinational)
+
+
+def test_plan_has_one_edge_per_three_state_state(tmp_path):
+    task = characterise.plan("ebufn_2", "tt", [25.0], [1.8], "tt_025C_1v80", tmp_path)
+
+    assert [(e.kind, e.output_edge) for e in task.edges] == [
+        ("combinational", "rise"), ("combinational", "fall"),
+        (ENABLE, "fall"), (ENABLE, "rise"), (DISABLE, "rise"), (DISABLE, "fall")]
+    assert len({e.pair for e in task.edges}) == 6
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    folder = build / "results" / CONDITION.name
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "ebufn_2.json", folder)
+    shutil.copy(CASES / "a21oi_1.json", folder)
+    flow.write_libraries([EBUFN, A21OI], [CONDITION], build)
+    text = (build / "lib" / CONDITION.name / f"tundra_{CONDITION.name}.lib").read_text()
+    return text, parse_liberty(text)
+
+
+def groups(library, timing_type: str) -> list:
+    cell = next(c for c in library.get_groups("cell") if str(c.args[0]).strip('"') == EBUFN)
+    pin = next(p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "Z")
+    return [t for t in pin.get_groups("timing") if str(t["timing_type"]) == timing_type]
+
+
+def values(timing, name: str) -> list:
+    return timing.get_groups(name)[0].get_array("values").ravel().tolist()
+
+
+def test_enable_takes_each_edge_from_its_own_state(written):
+    _, library = written
+    (enable,) = groups(library, ENABLE)
+    source = {s["when"]: s["edges"] for s in table()["states"] if s["timing_type"] == ENABLE}
+
+    assert enable.get("when") is None
+    assert values(enable, "cell_rise") == pytest.approx([0.035, 1.014, 0.224, 1.594])
+    assert values(enable, "cell_fall") == pytest.approx([0.052, 0.397, 0.359, 0.746])
+    assert values(enable, "cell_rise") == pytest.approx(sum(source["A"]["rise"]["delay"], []))
+
+
+def test_disable_edges_and_scalar_transitions(written):
+    text, library = written
+    (disable,) = groups(library, DISABLE)
+
+    # cell_rise is 0 to Z (data low), cell_fall is 1 to Z (data high)
+    assert values(disable, "cell_rise") == pytest.approx([0.097, 1.429, 0.110, 1.423])
+    assert values(disable, "cell_fall") == pytest.approx([0.116, 1.440, -0.165, 1.078])
+    assert values(disable, "rise_transition") == pytest.approx([0.363])
+    assert values(disable, "fall_transition") == pytest.approx([0.366])
+    assert "100 kohm" in text and "10% of its starting swing" in text
+
+
+def test_output_capacitance_and_conditional_buffer_group(written):
+    _, library = written
+    cell = next(c for c in library.get_groups("cell") if str(c.args[0]).strip('"') == EBUFN)
+    pin = next(p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "Z")
+
+    assert float(pin["capacitance"]) == pytest.approx(0.00283)
+    assert str(pin["three_state"]).strip('"') == "TE_B"
+    combinational = [t for t in groups(library, "combinational")]
+    assert [t.get("when") and str(t["when"]).strip('"') for t in combinational] == ["!TE_B", None]
+
+
+def test_missing_output_capacitance_fails(tmp_path):
+    broken = table()
+    del broken["output_capacitance"]
+    folder = tmp_path / "results" / CONDITION.name
+    folder.mkdir(parents=True)
+    (folder / "ebufn_2.json").write_text(json.dumps(broken))
+
+    with pytest.raises(liberty.LibertyError, match="driver-off capacitance"):
+        flow.write_libraries([EBUFN], [CONDITION], tmp_path)
+
+
+def test_missing_disable_edge_fails(tmp_path):
+    broken = table()
+    broken["states"] = [s for s in broken["states"] if not (s["timing_type"] == DISABLE and s["when"] == "A")]
+    folder = tmp_path / "results" / CONDITION.name
+    folder.mkdir(parents=True)
+    (folder / "ebufn_2.json").write_text(json.dumps(broken))
+
+    with pytest.raises(liberty.LibertyError, match="lacks its fall edge"):
+        flow.write_libraries([EBUFN], [CONDITION], tmp_path)
+
+
+def test_bench_points_take_the_external_load():
+    points = threestate.bench_points(table())
+
+    assert {(k[0], k[1]): v for k, v in points.items()} == {
+        ("rise", 0.01): 0.097, ("rise", 1.5): 1.423, ("fall", 0.01): 0.116, ("fall", 1.5): 1.078}
+    loads = sorted({k[2] for k in points})
+    assert loads == pytest.approx([0.0035 - 0.00283, 0.13 - 0.00283])
+
+
+def test_bench_points_fail_on_bad_tables():
+    no_capacitance = table()
+    del no_capacitance["output_capacitance"]
+    with pytest.raises(threestate.ThreeStateError, match="no three-state"):
+        threestate.bench_points(no_capacitance)
+
+    one_edge = table()
+    one_edge["states"] = [s for s in one_edge["states"] if s.get("when") != "A" or s["timing_type"] != DISABLE]
+    with pytest.raises(threestate.ThreeStateError, match="lack an edge"):
+        threestate.bench_points(one_edge)
+
+    small = table()
+    small["output_capacitance"]["Z"] = 0.004
+    with pytest.raises(threestate.ThreeStateError, match="below"):
+        threestate.bench_points(small)
+
+    empty = copy.deepcopy(table())
+    next(s for s in empty["states"] if s["timing_type"] == DISABLE)["edges"]["rise"]["delay"][0][0] = None
+    with pytest.raises(threestate.ThreeStateError, match="no disable rise delay"):
+        threestate.bench_points(empty)

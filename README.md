@@ -2,7 +2,7 @@
 
 tundra-arcs characterises standard cells over temperature and supply from their transistor netlists alone. It reads a cell's SPICE subcircuit from the sky130 kit, works out the pin roles, the logic function and every timing arc, runs the arcs in ngspice and writes Liberty that OpenSTA and Yosys read. The aim is a library that shows, arc by arc, where the slow corner of the -40 to 150 C range lies at each supply, because near the zero-temperature-coefficient voltage it can sit at the cold end or inside the range.
 
-This first release builds the method end to end on six cells (sky130_fd_sc_hd__clkbuf_8, xnor2_1, mux2i_1 and o2bb2ai_1 of the plan, and inv_1 and nand2_1, which Yosys needs before it maps with the library) at two kit corners (tt_025C_1v80 and ff_n40C_1v95). The other two cells of the plan (fa_1 and ebufn_2) are recognised and their arcs derived, but not yet characterised. Everything not built yet is listed in `signoff/pending`.
+This first release builds the method end to end on eight cells at two kit corners (tt_025C_1v80 and ff_n40C_1v95): sky130_fd_sc_hd__clkbuf_8, xnor2_1, mux2i_1, o2bb2ai_1, fa_1 and the three-state buffer ebufn_2 of the plan, and inv_1 and nand2_1, which Yosys needs before it maps with the library. Everything not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -13,7 +13,19 @@ On a fresh machine with the tools below, these two commands do all set-up themse
 | `make` | installs the package and runs the main job: characterises the built cells at the CI conditions and writes `build/lib/<condition>/tundra_<condition>.lib` and the functional Verilog models `build/verilog/<cell>.v` |
 | `make test` | installs the package with pytest and runs the tests |
 
-Other targets: `make map` has Yosys map `synth/small.v` with every written library and proves the netlist equal to the RTL, `make misses` prints every missed point of the written conditions and fails if there is one, `make discover` prints pins, functions and arcs of the six cells, `make report` regenerates `reports/arcs.md` and `reports/findings.md` (our arcs against the kit's arc list), `make bench` compares our characterisation speed with a bare ngspice deck of the same transients, `make signoff` runs the sign-off, and `make ci` runs `.ci/run`.
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make map` | Yosys maps `synth/small.v` with every written library and the netlist is proven equal to the RTL |
+| `make misses` | prints every missed point of the written conditions and fails if there is one |
+| `make disable` | runs the disable delays of ebufn_2 again in a separately written deck and fails on any point off by more than 5% or 2 ps |
+| `make paths` | times one path through ebufn_2 at 0.5 fF external load in OpenSTA on each written library and in ngspice, within 5% or 2 ps |
+| `make steps` | compares every point of xnor2_1 at tt_025C_1v80 with a run of 4000 output points and fails above a tenth of the arc bound |
+| `make discover` | prints pins, functions and arcs of the eight cells |
+| `make report` | regenerates `reports/arcs.md` and `reports/findings.md` (our arcs against the kit's arc list) |
+| `make bench` | compares our characterisation speed with a bare ngspice deck of the same transients (`tools/bench.py --help`) |
+| `make signoff`, `make ci` | run the sign-off and `.ci/run` |
 
 The command line is `tundra-arcs` with the subcommands `discover`, `characterise`, `write`, `run` and `misses`, for example:
 
@@ -41,13 +53,18 @@ For an output and an input, every state of the other inputs under which the outp
 
 One ngspice session runs one cell at one process section. It loads the combined models once and loops over temperature (coldest first, set at the top of every iteration) and supply. Each point drives one edge of one state with a linear ramp whose 20% to 80% time is the table's slew, from that edge's own DC state, and measures whichever output edge follows, with its direction and swing. Its window is sized from the neighbouring point and retried at most three times four times longer. A point that does not switch, switches the wrong way or does not settle is a named miss, and the cell is then left out of that condition's Liberty and listed. Input capacitance is the charge drawn over a full edge divided by the supply.
 
+Each transient runs with Gear integration and tight truncation and relative tolerances (`trtol=0.15`, `reltol=1e-5`) and a largest step of a hundredth of its window, so the time points gather on the output edge. Against a run with 4000 points a window, every point of xnor2_1 at tt_025C_1v80 agrees within 0.07 of the arc bound (`make steps`).
+
+A three-state output gets its own bench, `decks/tristate.sp`. Its load index is the total net capacitance, because OpenSTA adds the output's own capacitance to its net, so the bench places the index less the output's driver-off capacitance. That capacitance is measured first at every condition, as the charge a rail-to-rail ramp draws with the driver off, averaged over the input states that release the output, and it is the output pin's `capacitance`. An enable edge starts with the output held at the other rail by a source that is released before the edge, so nothing loads the level it drives. A disable holds the output through a resistor of 100 kohm to the rail opposite its driven level (to VPWR for cell_rise, 0 to Z, and to VGND for cell_fall, 1 to Z). Its delay ends when the output has moved 10% of its starting swing, and its transition is a scalar, the 20% to 80% move at the first slew and load of the grid. signoff does not simulate disable groups, so `make disable` checks them against a second deck written apart from the bench.
+
 The index grids start as the kit's. Each session also runs the centre of every grid cell, and a centre whose interpolated delay or transition is off by more than half the specification's arc bound splits the slew or load interval that bends most, for at most three sessions. The added points are printed by the run and kept in the result tables (`added_points`).
 
 ## Layout
 
 | path | content |
 |---|---|
-| `src/tundra_arcs/` | the package: `netlist.py` and `spice.lark` (reader), `recognise.py` and `logic.py`, `arcs.py`, `kitlib.py` (kit header and grids), `characterise.py`, `ngspice.py`, `liberty.py`, `flow.py`, `cli.py` |
+| `src/tundra_arcs/` | the package: `netlist.py` and `spice.lark` (reader), `recognise.py` and `logic.py`, `arcs.py`, `kitlib.py` (kit header and grids), `characterise.py`, `ngspice.py`, `liberty.py`, `flow.py`, `cli.py`, and the own checks `threestate.py` with `disable_check.py`, `paths.py` and `ac_capacitance.py` |
+| `sta/` | the OpenSTA script of `make paths` |
 | `src/tundra_arcs/decks/` | SPICE deck templates |
 | `signoff/` | sign-off configuration, corner sets (`corners-ci.toml`, `corners-release.toml`) and the open list `pending` |
 | `lib/samples/` | the committed tt_025C_1v80 library, generated by `make samples` and compared with the rebuilt one by signoff |

@@ -5,7 +5,7 @@ We compare the arcs derived from each cell's netlist with the arc list of the ki
 
 There are three kinds of finding. An arc we derive that the kit does not ship is listed as *ours only*, and an arc the kit ships that we do not derive as *kit only*. An arc present on both sides with a different `timing_sense` is listed once as *sense*.
 
-The kit ships default groups only for every cell here, so every conditional state we derive for such a cell is an *ours only* finding. These are expected, because our library adds a conditional group per sensitising state next to the default groups. The *kit only* and *sense* findings are the ones to look into.
+The kit ships default groups only for every cell here, so every conditional state we derive for such a cell is an *ours only* finding. These are expected, because our library adds a conditional group per sensitising state next to the default groups. An enable or disable group of a three-state output is written once, without `when`, as the kit ships it, because each of its states makes one output edge and the group takes each edge from the state that makes it. The *kit only* and *sense* findings are the ones to look into.
 
 | Cell | Matches | Ours only | Kit only | Sense | Our conditional groups | Kit conditional groups |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -14,7 +14,9 @@ The kit ships default groups only for every cell here, so every conditional stat
 | sky130_fd_sc_hd__mux2i_1 | 4 | 6 | 0 | 0 | 6 | 0 |
 | sky130_fd_sc_hd__o2bb2ai_1 | 4 | 12 | 0 | 0 | 12 | 0 |
 | sky130_fd_sc_hd__fa_1 | 9 | 18 | 0 | 0 | 18 | 0 |
-| sky130_fd_sc_hd__ebufn_2 | 3 | 5 | 0 | 0 | 5 | 0 |
+| sky130_fd_sc_hd__ebufn_2 | 3 | 1 | 0 | 0 | 1 | 0 |
+| sky130_fd_sc_hd__inv_1 | 1 | 0 | 0 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__nand2_1 | 2 | 2 | 0 | 0 | 2 | 0 |
 
 ## sky130_fd_sc_hd__clkbuf_8
 
@@ -26,80 +28,91 @@ No findings.
 
 4 arcs match, and the kit ships default groups only.
 
-| Finding | related_pin | pin | timing_type | when | Our sense | Kit sense |
-| --- | --- | --- | --- | --- | --- | --- |
-| ours only | A | Y | combinational | `B` | positive_unate | - |
-| ours only | A | Y | combinational | `!B` | negative_unate | - |
-| ours only | B | Y | combinational | `A` | positive_unate | - |
-| ours only | B | Y | combinational | `!A` | negative_unate | - |
+| Finding | related_pin | pin | timing_type | when | Our sense | Kit sense | Reason |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ours only | A | Y | combinational | `B` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | A | Y | combinational | `!B` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B | Y | combinational | `A` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B | Y | combinational | `!A` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
 
 ## sky130_fd_sc_hd__mux2i_1
 
 4 arcs match, and the kit ships default groups only.
 
-| Finding | related_pin | pin | timing_type | when | Our sense | Kit sense |
-| --- | --- | --- | --- | --- | --- | --- |
-| ours only | A0 | Y | combinational | `!A1&!S` | negative_unate | - |
-| ours only | A0 | Y | combinational | `A1&!S` | negative_unate | - |
-| ours only | A1 | Y | combinational | `!A0&S` | negative_unate | - |
-| ours only | A1 | Y | combinational | `A0&S` | negative_unate | - |
-| ours only | S | Y | combinational | `A0&!A1` | positive_unate | - |
-| ours only | S | Y | combinational | `!A0&A1` | negative_unate | - |
+| Finding | related_pin | pin | timing_type | when | Our sense | Kit sense | Reason |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ours only | A0 | Y | combinational | `!A1&!S` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | A0 | Y | combinational | `A1&!S` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | A1 | Y | combinational | `!A0&S` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | A1 | Y | combinational | `A0&S` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | S | Y | combinational | `A0&!A1` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | S | Y | combinational | `!A0&A1` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
 
 ## sky130_fd_sc_hd__o2bb2ai_1
 
 4 arcs match, and the kit ships default groups only.
 
-| Finding | related_pin | pin | timing_type | when | Our sense | Kit sense |
-| --- | --- | --- | --- | --- | --- | --- |
-| ours only | A1_N | Y | combinational | `A2_N&!B1&B2` | positive_unate | - |
-| ours only | A1_N | Y | combinational | `A2_N&B1&!B2` | positive_unate | - |
-| ours only | A1_N | Y | combinational | `A2_N&B1&B2` | positive_unate | - |
-| ours only | A2_N | Y | combinational | `A1_N&!B1&B2` | positive_unate | - |
-| ours only | A2_N | Y | combinational | `A1_N&B1&!B2` | positive_unate | - |
-| ours only | A2_N | Y | combinational | `A1_N&B1&B2` | positive_unate | - |
-| ours only | B1 | Y | combinational | `!A1_N&!A2_N&!B2` | negative_unate | - |
-| ours only | B1 | Y | combinational | `!A1_N&A2_N&!B2` | negative_unate | - |
-| ours only | B1 | Y | combinational | `A1_N&!A2_N&!B2` | negative_unate | - |
-| ours only | B2 | Y | combinational | `!A1_N&!A2_N&!B1` | negative_unate | - |
-| ours only | B2 | Y | combinational | `!A1_N&A2_N&!B1` | negative_unate | - |
-| ours only | B2 | Y | combinational | `A1_N&!A2_N&!B1` | negative_unate | - |
+| Finding | related_pin | pin | timing_type | when | Our sense | Kit sense | Reason |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ours only | A1_N | Y | combinational | `A2_N&!B1&B2` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | A1_N | Y | combinational | `A2_N&B1&!B2` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | A1_N | Y | combinational | `A2_N&B1&B2` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | A2_N | Y | combinational | `A1_N&!B1&B2` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | A2_N | Y | combinational | `A1_N&B1&!B2` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | A2_N | Y | combinational | `A1_N&B1&B2` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B1 | Y | combinational | `!A1_N&!A2_N&!B2` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B1 | Y | combinational | `!A1_N&A2_N&!B2` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B1 | Y | combinational | `A1_N&!A2_N&!B2` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B2 | Y | combinational | `!A1_N&!A2_N&!B1` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B2 | Y | combinational | `!A1_N&A2_N&!B1` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B2 | Y | combinational | `A1_N&!A2_N&!B1` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
 
 ## sky130_fd_sc_hd__fa_1
 
 9 arcs match, and the kit ships default groups only.
 
-| Finding | related_pin | pin | timing_type | when | Our sense | Kit sense |
-| --- | --- | --- | --- | --- | --- | --- |
-| ours only | A | COUT | combinational | `!B&CIN` | positive_unate | - |
-| ours only | A | COUT | combinational | `B&!CIN` | positive_unate | - |
-| ours only | B | COUT | combinational | `!A&CIN` | positive_unate | - |
-| ours only | B | COUT | combinational | `A&!CIN` | positive_unate | - |
-| ours only | CIN | COUT | combinational | `!A&B` | positive_unate | - |
-| ours only | CIN | COUT | combinational | `A&!B` | positive_unate | - |
-| ours only | A | SUM | combinational | `!B&!CIN` | positive_unate | - |
-| ours only | A | SUM | combinational | `B&CIN` | positive_unate | - |
-| ours only | A | SUM | combinational | `!B&CIN` | negative_unate | - |
-| ours only | A | SUM | combinational | `B&!CIN` | negative_unate | - |
-| ours only | B | SUM | combinational | `!A&!CIN` | positive_unate | - |
-| ours only | B | SUM | combinational | `A&CIN` | positive_unate | - |
-| ours only | B | SUM | combinational | `!A&CIN` | negative_unate | - |
-| ours only | B | SUM | combinational | `A&!CIN` | negative_unate | - |
-| ours only | CIN | SUM | combinational | `!A&!B` | positive_unate | - |
-| ours only | CIN | SUM | combinational | `A&B` | positive_unate | - |
-| ours only | CIN | SUM | combinational | `!A&B` | negative_unate | - |
-| ours only | CIN | SUM | combinational | `A&!B` | negative_unate | - |
+| Finding | related_pin | pin | timing_type | when | Our sense | Kit sense | Reason |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ours only | A | COUT | combinational | `!B&CIN` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | A | COUT | combinational | `B&!CIN` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B | COUT | combinational | `!A&CIN` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B | COUT | combinational | `A&!CIN` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | CIN | COUT | combinational | `!A&B` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | CIN | COUT | combinational | `A&!B` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | A | SUM | combinational | `!B&!CIN` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | A | SUM | combinational | `B&CIN` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | A | SUM | combinational | `!B&CIN` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | A | SUM | combinational | `B&!CIN` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B | SUM | combinational | `!A&!CIN` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B | SUM | combinational | `A&CIN` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B | SUM | combinational | `!A&CIN` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B | SUM | combinational | `A&!CIN` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | CIN | SUM | combinational | `!A&!B` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | CIN | SUM | combinational | `A&B` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | CIN | SUM | combinational | `!A&B` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | CIN | SUM | combinational | `A&!B` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
 
 ## sky130_fd_sc_hd__ebufn_2
 
 3 arcs match, and the kit ships default groups only.
 
-| Finding | related_pin | pin | timing_type | when | Our sense | Kit sense |
-| --- | --- | --- | --- | --- | --- | --- |
-| ours only | A | Z | combinational | `!TE_B` | positive_unate | - |
-| ours only | TE_B | Z | three_state_enable | `!A` | negative_unate | - |
-| ours only | TE_B | Z | three_state_enable | `A` | negative_unate | - |
-| ours only | TE_B | Z | three_state_disable | `!A` | positive_unate | - |
-| ours only | TE_B | Z | three_state_disable | `A` | positive_unate | - |
+| Finding | related_pin | pin | timing_type | when | Our sense | Kit sense | Reason |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ours only | A | Z | combinational | `!TE_B` | positive_unate | - | our conditional group of a sensitising state, next to the default group |
 
-Total: 25 matches, 45 findings.
+## sky130_fd_sc_hd__inv_1
+
+1 arc matches, and the kit ships default groups only.
+
+No findings.
+
+## sky130_fd_sc_hd__nand2_1
+
+2 arcs match, and the kit ships default groups only.
+
+| Finding | related_pin | pin | timing_type | when | Our sense | Kit sense | Reason |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ours only | A | Y | combinational | `B` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+| ours only | B | Y | combinational | `A` | negative_unate | - | our conditional group of a sensitising state, next to the default group |
+
+Total: 28 matches, 43 findings.
