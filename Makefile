@@ -25,7 +25,7 @@ misses:
 disable:
 	PYTHONPATH=src $(PYTHON) -m tundra_arcs.threestate
 
-# one OpenSTA path through ebufn_2 at 0.5 fF external load against ngspice, every library
+# the paths through ebufn_2 in OpenSTA against ngspice, at 0.5 fF and 20 fF external load, every library
 paths:
 	PYTHONPATH=src $(PYTHON) -m tundra_arcs.paths build/lib/*/tundra_*.lib
 

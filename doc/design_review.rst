@@ -2,9 +2,9 @@ Design review
 =============
 
 This is our table of the failing cases found in the plan, *tundra-arcs architecture*.
-Rows R1 to R10 are the findings of *Design review of the architecture*, rows S1 to S3 are the
-three cases of a second review of the plan, and the C rows are changes to the architecture that
-the build itself made necessary.
+Rows R1 to R10 are the findings of *Design review of the architecture*, and R11 to R15 those of
+its review of the next parts. Rows S1 to S3 are the three cases of a second review of the plan,
+and the C rows are changes to the architecture that the build itself made necessary.
 A part that is not built yet is named by its row in ``signoff/pending``.
 
 
@@ -23,8 +23,8 @@ Design review of the architecture
    * - R1
      - ebufn_2 with TE_B rising and A high. Once the driver is off only leakage moves Z, so the 50% crossing takes microseconds or longer and the disable arc never gets a number. The enable arc fails the same way, because Z starts wherever leakage left it.
      - high
-     - A three-state bench that holds the output through a stated resistor to the rail opposite the driven level (*tundra-arcs architecture*, Arcs). Not built yet.
-     - Not built yet, pending row ``plan:threestate`` . When built, a test that the bench gives a number at every CI condition, and the second simulation of S3.
+     - A three-state bench (``decks/tristate.sp``). An enable starts with the output held at the other rail by a source that is released within the first 10 ps, so nothing loads the level it drives. A disable holds the output through 100 kohm to the rail opposite its driven level and ends at a 10% move of its starting swing, with scalar transitions.
+     - ``tests/test_tristate_bench.py`` runs every edge of ebufn_2 at the first and last grid points at both CI conditions and gets a number from each. The second simulation is ``make disable`` in CI (S3).
    * - R2
      - The two planted faults of the plan (mux2i_1 select arc with a side state that does not sensitise, o2bb2ai_1 A1_N with the inverted sense) leave the bench with no output edge. After three retries the faulted build stopped, and signoff does not count a crash as a catch.
      - high
@@ -34,22 +34,22 @@ Design review of the architecture
      - Every PMOS in the six cells is 0.15 um long, but the sky130 models have no pfet_01v8_lvt bin shorter than 0.35 um, so the first lvt run stops in ngspice without a valid model name.
      - high
      - In the lvt flavour every PMOS is drawn at 0.35 um with its width scaled by 0.35/0.15, and the threshold is measured at the drawn length. Not built yet.
-     - Not built yet, pending row ``plan:flavours`` . When built, an ngspice operating point of every re-targeted cell in the tests.
+     - Not built yet, pending row ``plan:flavours``. When built, an ngspice operating point of every re-targeted cell in the tests.
    * - R4
      - Read like the ITD grid, the CI sample came to 18 conditions and about 4 CPU hours. A single signoff configuration either failed CI on the kit corners it had not built or never judged the release.
      - high
-     - The CI sample is clkbuf_8 and xnor2_1 at exactly tt_025C_1v80 and ff_n40C_1v95. ``signoff/tundra.toml`` takes its corners from ``signoff/corners-$set.toml`` with ``set = "ci"`` by default, and ``corners-release.toml`` exists for the release.
+     - The CI sample is every characterised cell (the six of the plan with inv_1 and nand2_1) at exactly tt_025C_1v80 and ff_n40C_1v95. ``signoff/tundra.toml`` takes its corners from ``signoff/corners-$set.toml`` with ``set = "ci"`` by default, and ``corners-release.toml`` exists for the release.
      - The counts and times that CI prints. The release run with ``-D set=release`` is not built yet (pending row ``plan:corners:release`` ).
    * - R5
      - Each golden-section step depends on the one before. At one 7 s session a step the searches spend about 14 CPU hours a flavour loading models, and the release budget had no room for searches, sweeps, confirmations or flavours.
      - high
      - Searches run in at most six rounds, with one session per cell a round advancing all of that cell's searches together. The release is split into budgeted work items. Not built yet.
-     - Not built yet, pending row ``plan:searches`` . When built, a test that a search on a table with a known maximum converges within the round limit, and the measured times in each release report.
+     - Not built yet, pending row ``plan:searches``. When built, a test that a search on a table with a known maximum converges within the round limit, and the measured times in each release report.
    * - R6
      - At ff and -40 C the kit's xnor2_1 B to Y fall at large slew and small load goes from +63 ps to -139 ps between 1.56 and 1.95 V, so a log-of-delay axis is undefined. The hvt rise interpolated across 1.1 to 1.2 V misses by 23% at -40 C.
      - high
-     - Linear interpolation in both table axes, with no log axis (``src/tundra_arcs/surface.py``). The ITD grid, starting at 1.20 V and refined by midpoint checks, is not built yet.
-     - ``tests/test_surface.py`` interpolates off the grid in both axes, in the last interval, and on a table with negative and zero entries. The ITD grid and its refinement are pending as ``plan:itd_grid`` .
+     - Linear interpolation in both table axes, with no log axis (``characterise.bilinear``). The four-axis surface and the ITD grid, starting at 1.20 V and refined by midpoint checks, are not built yet.
+     - ``tests/test_surface.py`` interpolates ``characterise.bilinear`` off the grid in both axes, in the last interval, and on a table with negative and zero entries. The surface and the ITD grid are pending as ``plan:surface`` and ``plan:itd_grid``.
    * - R7
      - At 1.0 V and -40 C the hvt rise of xnor2_1 does not finish in 3 ns at 5 fF. A transient that carries both edges then fails as a whole and loses the fall edge that the crossing search needs.
      - high
@@ -91,13 +91,51 @@ Second review of the plan
    * - S2
      - The plan measures the enable's cell_rise with data high. That is right for three_state_enable, but Liberty puts 0 to Z in the cell_rise of three_state_disable. Applied to both groups the rule swaps the disable edges, and a second bench written from the same sentence agrees with the first.
      - high
-     - The case holds. In three_state_disable, cell_rise is 0 to Z (data low, resistor to VPWR) and cell_fall is 1 to Z (data high, resistor to VGND). Not built yet, and the rule is written into the pending row.
-     - Not built yet, pending row ``plan:threestate`` . When built, both edges are tested with unequal delays.
+     - The case holds. In three_state_disable, cell_rise is 0 to Z (data low, resistor to VPWR) and cell_fall is 1 to Z (data high, resistor to VGND), and the enable's cell_rise is Z to 1 with data high.
+     - ``tests/test_threestate.py`` maps each enable and disable state of ebufn_2 to its edge and writes a library whose rise and fall tables all differ, and ``tests/test_disable_check.py`` compares unequal rise and fall delays in both orders, where the swapped pair fails on both edges.
    * - S3
      - The plan checks the three-state bench against a second bench with another resistor and load, with no tolerance. Disable delay after turn-off is about 0.105RC (21 ps at 10 kohm and 20 fF, 84 ps at 20 kohm and 40 fF), so a correct bench fails, and any tolerance wide enough to pass would also pass a factor of 2 error.
      - medium
-     - The case holds for the plan as written. The second simulation will be an independently written deck with the same resistor, load and input slew, and it must agree within 5% or 2 ps for each edge. Not built yet.
-     - Not built yet, pending row ``plan:threestate`` .
+     - The case holds for the plan as written. The second simulation is ``disable_check.py``, a deck and a crossing search written apart from the bench, with the same 100 kohm resistor, external load and input slew. Each disable edge must agree within 5% or 2 ps at the first grid point and at the largest slew and load, at every CI condition.
+     - ``make disable`` in CI fails on any point past the bound. ``tests/test_disable_check.py`` takes points just inside and past 5% and 2 ps, and a second-deck value twice the bench's, which fails.
+
+Review of the next parts
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R11
+     - The budgets counted 44 states by 49 points, but the bench runs one edge a transient and each grid-cell centre too, so the six cells cost 7,480 transients a condition before refinement, and the grid piece runs at its slowest conditions.
+     - high
+     - Budgets are counted per edge with the centres, from measured seconds, and the CI sample is chosen from the measured cost of each task.
+     - CI prints every task's transients, seconds and cost a transient as it ends, and the wall time of each stage.
+   * - R12
+     - The xnor2_1 rise with B low, interpolated from -40 and -20 C and 1.20 and 1.30 V to -30 C and 1.25 V, misses by 7.8% at 0.01 ns and 69.6 fF, and refinement would split exactly at that natural off-grid point.
+     - high
+     - Refinement in every grid build, off-grid conditions at fractions no halving reaches, and a run that fails when refinement lands on one. Not built yet.
+     - Pending rows ``plan:ci_grid_piece`` and ``plan:surface``.
+   * - R13
+     - A Liberty of xnor2_1 and clkbuf_8 alone cannot be mapped by abc, and signoff judges every cell of its list at every corner, so 8-cell and 2-cell corners cannot share a configuration.
+     - medium
+     - Every library written holds inv_1 and nand2_1. The grid-piece and off-grid corners will have their own configuration under the same locked limits, which is not built yet.
+     - ``make map`` on every written library in CI. The second configuration is pending with ``plan:ci_grid_piece``.
+   * - R14
+     - The kit's ebufn_2 load index starts at 3.2537 fF, 0.5 fF plus Z's own 2.754 fF, because OpenSTA adds a pin's own capacitance to its net. Placing the index as external load makes A to Z about 30% slow at the first index.
+     - medium
+     - The index is the total net capacitance, and the bench places the index less Z's driver-off capacitance, measured first at every condition in the same session (2.83 fF at tt_025C_1v80). signoff's generated decks place the index itself as the external capacitor (``alter cload_z = 3.2537e-15`` at the first index), so its A to Z and enable items below about 50 fF run 2.8 fF heavier than the table. Those items stand under a ``tool:`` row in ``signoff/pending``.
+     - ``make paths`` in CI: OpenSTA on our Liberty against ngspice on the kit netlist at 0.5 fF external load and 0.1 ns slew, and at 20 fF and 0.35 ns between grid points, for both edges of A to Z and of the enable, within 5% or 2 ps at both CI conditions.
+   * - R15
+     - The best temperature and the direction of an arc with no crossing in range have no second simulation, so a sign slip or a best search that picks the maximum would swap them unseen.
+     - medium
+     - The dense sweep also checks its smallest delay against the best temperature and its end order against the reported direction. Not built yet.
+     - Pending rows ``plan:searches`` and ``plan:confirmations:worst_temperature``.
 
 Changes made during the build
 -----------------------------
@@ -139,10 +177,40 @@ Changes made during the build
    * - C6
      - fa_1 takes about 0.5 s a transient and has 36 edges, so its first session at tt_025C_1v80 had run 1469 of its 3060 points after about 13 minutes on one core. The CI budget cannot hold it beside the other cells.
      - medium
-     - None in this release. fa_1 stays recognised with its arcs derived, and it waits for a release work item or a cheaper grid plan.
-     - Pending row plan:cells:sky130_fd_sc_hd__fa_1.
+     - No retry or DC start made fa_1 dear: its 3060 first-round points at tt_025C_1v80 all settled at the first try, and the DC start took about 20 Newton iterations of some 2,800 a transient. The cost was the deck's step count, at least 1000 uniform output points a window, and fa_1's 28 transistors against xnor2_1's 10. On the first 680 points of each cell at tt_025C_1v80, one core each, fa_1 took 0.389 s a transient and xnor2_1 0.148 s with the decks of commit aaf04bf, and 0.203 s and 0.064 s with those of commit 365ff48. The deck now runs Gear integration with ``trtol=0.15`` and ``reltol=1e-5`` and a largest step of a hundredth of the window (C8), and fa_1 is in the CI sample at both conditions.
+     - The printed cost a transient of every task in CI's characterisation, and ``make steps`` (C8).
    * - C7
      - The plan has a separate prove step (a sensitisation transient per arc and side state) before characterisation. Every characterisation point already drives one edge of one state and records the direction and swing of the output edge that follows, so a separate bench would repeat those transients.
      - low
      - The sensitisation check reads the characterisation's own points: a point that moves less than half the supply or the wrong way is a miss, and make misses fails on any miss.
      - tests/test_characterise.py (judge), tests/test_liberty.py (misses check) and the faults o2bb2ai_sense and mux2i_select_state.
+   * - C8
+     - The output step count (1000 points a window) was never compared point by point. Against 4000 points, every point of xnor2_1 at tt_025C_1v80 was within 0.20 of the arc bound (0.42 ps on a 42 ps transition at 1.5 ns input slew), above a tenth of it, and raising the count would have made every transient dearer.
+     - medium
+     - Gear integration with ``trtol=0.15`` and ``reltol=1e-5`` and a largest step of a hundredth of the window. The truncation control puts the time points on the output edge. Against 4000 points with the same options, every point is within 0.070 of the bound (``make steps`` on the decks of commit 365ff48).
+     - ``make steps`` (``tools/steps.py``) prints the worst point and fails above a tenth of the bound, and ``tests/test_steps.py`` picks the worst point in both orders and tests a case just past a tenth.
+   * - C9
+     - With a 10 kohm disable resistor the hvt pull-up stack of ebufn_2 holds Z at only 1.03 V at tt_025C_1v80 (0.25 V for the driven 0), so the output's 1 is barely above half the supply before the edge, and the second deck found the 1 to Z delay negative at 0.1 ns slew.
+     - medium
+     - The resistor is 100 kohm. Z then starts at 1.72 V and 0.025 V at tt_025C_1v80, and the 10% move at 128 fF takes about 1.4 ns, which the Liberty header states.
+     - ``make disable`` at both CI conditions and ``tests/test_tristate_bench.py``.
+   * - C10
+     - A disable driven by a 1.5 ns input ramp turns the output before the input's midpoint, so its delay is negative. The next point's window, sized from that delay, was negative, and ngspice stopped the session.
+     - medium
+     - The span that sizes the next window has a floor of 20 ps.
+     - The CI characterisation of ebufn_2 at both conditions, where such points occur.
+   * - C11
+     - Each enable or disable state of a three-state output makes one output edge (an enable with data high can only rise), so a conditional group per state would hold one edge.
+     - low
+     - An enable and a disable group are written once per related pin, without ``when``, as the kit ships them, and each edge is taken from the states that make it, the slowest point by point.
+     - ``tests/test_threestate.py`` and ``reports/findings.md``, which shows the enable and disable groups matching the kit's arc list.
+   * - C12
+     - fa_1 has two outputs, and the bench loaded only the measured one, so the other output kept whatever load the previous point left on it.
+     - low
+     - The other output carries the same load as the measured one, as signoff's decks place it first.
+     - signoff's arcs items of fa_1 at both CI conditions.
+   * - C13
+     - signoff's liberty check wants a Verilog delay for every Liberty arc, and the three-state path from TE_B had none. A slow ramp also gives negative table delays, which a specify path cannot hold.
+     - low
+     - The specify block has a six-value path for TE_B to Z (the enable's edges for 0 to 1 and 1 to 0, then 0 to Z, Z to 1, 1 to Z, Z to 0), and a specify delay is the middle of the overlap of every condition's table range above zero.
+     - signoff's liberty check at both CI conditions, and ``tests/test_verilog.py``.

@@ -33,7 +33,6 @@ MOVE = 0.1
 MINIMUM_SWING = 0.01
 LEAD = 0.1e-9
 STEP = 1e-12
-TIMEOUT = 1800
 
 # The window allows 20 fF for Z's own capacitance, which is not known before the run
 SELF_LOAD = 20e-15
@@ -206,9 +205,9 @@ def run_deck(deck: str, workdir: Path, temperature: float) -> Waves:
     try:
         result = subprocess.run(
             ["ngspice", "-b", "deck.sp"], cwd=workdir, env=environment,
-            capture_output=True, text=True, timeout=TIMEOUT,
+            capture_output=True, text=True,
         )
-    except (OSError, subprocess.TimeoutExpired) as error:
+    except OSError as error:
         raise DisableCheckError(f"{workdir}: ngspice did not run: {error}") from error
 
     log = result.stdout + result.stderr

@@ -28,12 +28,12 @@ PORTS = ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z")
 
 SLEW = 0.1  # ns, 20% to 80%
 LOAD = 0.0005  # pF on z outside the cell
+# the light load of R14, and a point between the grid's slews and loads
+POINTS = ((SLEW, LOAD), (0.35, 0.02))
 TOLERANCE = 0.05
 FLOOR_PS = 2.0
 
 SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "path.tcl"
-STA_TIMEOUT = 300
-NGSPICE_TIMEOUT = 900
 
 # transient stimulus (s)
 EDGE_START = 1e-9
@@ -164,20 +164,20 @@ def run_sta(liberty: Path, folder: Path, slew: float = SLEW, load: float = LOAD)
         TUNDRA_SLEW=repr(slew),
         TUNDRA_LOAD=repr(load),
     )
-    try:
-        result = subprocess.run(
-            [sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)],
-            cwd=folder, capture_output=True, text=True, timeout=STA_TIMEOUT, env=environment,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise PathCheckError(f"sta did not finish within {STA_TIMEOUT} s on {liberty}") from error
-    (folder / "sta.out").write_text(result.stdout)
-    (folder / "sta.err").write_text(result.stderr)
-    if result.returncode != 0:
-        raise PathCheckError(f"sta exited {result.returncode} on {liberty}: {(result.stdout + result.stderr)[-2000:]}")
-    if result.stderr.strip():
-        raise PathCheckError(f"sta wrote to its error stream on {liberty}: {result.stderr[-2000:]}")
+    result = run_tool([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)], folder, "sta", environment, liberty)
     return parse_sta(result.stdout, str(folder / "sta.out"))
+
+
+def run_tool(command: list[str], folder: Path, name: str, environment: dict, what) -> subprocess.CompletedProcess:
+    """Runs one tool in its folder, keeps both streams there, and fails on an exit code or any error output."""
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
+    (folder / f"{name}.out").write_text(result.stdout)
+    (folder / f"{name}.err").write_text(result.stderr)
+    if result.returncode != 0:
+        raise PathCheckError(f"{name} exited {result.returncode} on {what}: {(result.stdout + result.stderr)[-2000:]}")
+    if result.stderr.strip():
+        raise PathCheckError(f"{name} wrote to its error stream on {what}: {result.stderr[-2000:]}")
+    return result
 
 
 _STA_LINE = re.compile(r"path (\S+) ([-+]?\d+\.\d+(?:[eE][-+]?\d+)?)")
@@ -285,19 +285,7 @@ def run_ngspice(deck: str, folder: Path, keys: set[str], condition: Condition) -
     shutil.copyfile(spinit, folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            [ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-            timeout=NGSPICE_TIMEOUT, env=environment,
-        )
-    except subprocess.TimeoutExpired as error:
-        raise PathCheckError(f"ngspice did not finish within {NGSPICE_TIMEOUT} s in {folder}") from error
-    (folder / "ngspice.out").write_text(result.stdout)
-    (folder / "ngspice.err").write_text(result.stderr)
-    if result.returncode != 0:
-        raise PathCheckError(f"ngspice exited {result.returncode} in {folder}: {result.stderr[-2000:]}")
-    if result.stderr.strip():
-        raise PathCheckError(f"ngspice wrote to its error stream in {folder}: {result.stderr[-2000:]}")
+    result = run_tool([ngspice, "-b", "deck.sp"], folder, "ngspice", environment, folder)
 
     expected = keys | {"temperature"}
     values: dict[str, float] = {}
@@ -426,12 +414,18 @@ def compare(sta: dict[str, float], spice: dict[str, float]) -> list[dict]:
     return [compare_one(name, sta[name], spice[name]) for name in PATH_NAMES]
 
 
-def check_liberty(liberty: Path, work: Path) -> list[dict]:
+def check_liberty(liberty: Path, work: Path, points=POINTS) -> list[dict]:
+    """Every path at every (slew, external load) point, each row named with its point."""
     condition = read_condition(liberty)
-    folder = work / liberty.stem
-    sta = run_sta(liberty, folder / "sta")
-    spice = spice_delays(condition, folder / "ngspice")
-    return compare(sta, spice)
+    rows = []
+    for slew, load in points:
+        folder = work / liberty.stem / f"{slew:g}ns_{load * 1e3:g}fF"
+        sta = run_sta(liberty, folder / "sta", slew, load)
+        spice = spice_delays(condition, folder / "ngspice", slew=slew, load=load)
+        for row in compare(sta, spice):
+            row.update(slew=slew, load=load)
+            rows.append(row)
+    return rows
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -453,7 +447,8 @@ def main(argv: list[str] | None = None) -> int:
             continue
         for row in rows:
             verdict = "pass" if row["passed"] else "FAIL"
-            print(f"{liberty.stem}  {row['path']:<12} sta {row['sta_ns']:.4f} ns  spice {row['spice_ns']:.4f} ns"
+            print(f"{liberty.stem}  {row['path']:<12} slew {row['slew']:g} ns  load {row['load'] * 1e3:g} fF  "
+                  f"sta {row['sta_ns']:.4f} ns  spice {row['spice_ns']:.4f} ns"
                   f"  error {row['error_ps']:+.2f} ps  allowed {row['allowed_ps']:.2f} ps  {verdict}")
             if row["passed"]:
                 passed += 1

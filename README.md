@@ -20,7 +20,7 @@ Other targets:
 | `make map` | Yosys maps `synth/small.v` with every written library and the netlist is proven equal to the RTL |
 | `make misses` | prints every missed point of the written conditions and fails if there is one |
 | `make disable` | runs the disable delays of ebufn_2 again in a separately written deck and fails on any point off by more than 5% or 2 ps |
-| `make paths` | times one path through ebufn_2 at 0.5 fF external load in OpenSTA on each written library and in ngspice, within 5% or 2 ps |
+| `make paths` | times the paths through ebufn_2 in OpenSTA on each written library and in ngspice, at 0.5 fF external load and at 20 fF between grid points, within 5% or 2 ps |
 | `make steps` | compares every point of xnor2_1 at tt_025C_1v80 with a run of 4000 output points and fails above a tenth of the arc bound |
 | `make discover` | prints pins, functions and arcs of the eight cells |
 | `make report` | regenerates `reports/arcs.md` and `reports/findings.md` (our arcs against the kit's arc list) |
@@ -43,7 +43,7 @@ tundra-arcs run --cells clkbuf_8 --conditions tt_025C_1v80
 | sky130A in `$PDK_ROOT` | the cell netlists, the combined device models, and the shipped Liberty, which is read for its header, index grids and arc list only |
 | `signoff` | the project's sign-off, which re-simulates the written libraries; OpenSTA (`sta`) and Yosys are used by it |
 
-Only a run of `signoff run signoff/tundra.toml` whose last line is `SIGNOFF PASS` is signed off. `signoff/tundra.limits.toml` is a locked copy of the specification's limits and is not edited here.
+Only a run of `signoff run signoff/tundra.toml` whose last line is `SIGNOFF PASS` is signed off. The run ends `SIGNOFF OPEN` for now. signoff places the load index of ebufn_2 as its external capacitor, where OpenSTA adds Z's own capacitance to the net, so its delay and slew items of ebufn_2 stand open under a `tool:` row of `signoff/pending`, and `make paths` stands in for them. `signoff/tundra.limits.toml` is a locked copy of the specification's limits and is not edited here.
 
 ## How it works
 
@@ -53,7 +53,7 @@ For an output and an input, every state of the other inputs under which the outp
 
 One ngspice session runs one cell at one process section. It loads the combined models once and loops over temperature (coldest first, set at the top of every iteration) and supply. Each point drives one edge of one state with a linear ramp whose 20% to 80% time is the table's slew, from that edge's own DC state, and measures whichever output edge follows, with its direction and swing. Its window is sized from the neighbouring point and retried at most three times four times longer. A point that does not switch, switches the wrong way or does not settle is a named miss, and the cell is then left out of that condition's Liberty and listed. Input capacitance is the charge drawn over a full edge divided by the supply.
 
-Each transient runs with Gear integration and tight truncation and relative tolerances (`trtol=0.15`, `reltol=1e-5`) and a largest step of a hundredth of its window, so the time points gather on the output edge. Against a run with 4000 points a window, every point of xnor2_1 at tt_025C_1v80 agrees within 0.07 of the arc bound (`make steps`).
+Each transient runs with Gear integration and tight truncation and relative tolerances (`trtol=0.15`, `reltol=1e-5`) and a largest step of a hundredth of its window, so the time points gather on the output edge. `make steps` compares every point of xnor2_1 at tt_025C_1v80 with a run of 4000 points a window. Its run on the decks of commit 365ff48 found the worst point at 0.070 of the arc bound (a transition 0.14 ps off), within the tenth that the check allows.
 
 A three-state output gets its own bench, `decks/tristate.sp`. Its load index is the total net capacitance, because OpenSTA adds the output's own capacitance to its net, so the bench places the index less the output's driver-off capacitance. That capacitance is measured first at every condition, as the charge a rail-to-rail ramp draws with the driver off, averaged over the input states that release the output, and it is the output pin's `capacitance`. An enable edge starts with the output held at the other rail by a source that is released before the edge, so nothing loads the level it drives. A disable holds the output through a resistor of 100 kohm to the rail opposite its driven level (to VPWR for cell_rise, 0 to Z, and to VGND for cell_fall, 1 to Z). Its delay ends when the output has moved 10% of its starting swing, and its transition is a scalar, the 20% to 80% move at the first slew and load of the grid. signoff does not simulate disable groups, so `make disable` checks them against a second deck written apart from the bench.
 
