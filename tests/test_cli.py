@@ -7,6 +7,8 @@ import pytest
 from tundra_arcs import flow, liberty, ngspice
 from tundra_arcs.cli import main
 
+REAL_CHECK_MISSES = flow.check_misses
+
 
 def never(*args, **kwargs):
     raise AssertionError("the command went past its checks")
@@ -114,3 +116,12 @@ def test_bug_keeps_its_traceback(kit, monkeypatch, tmp_path):
 
     with pytest.raises(KeyError):
         main(["write", "--cells", "xnor2_1", "--conditions", "tt_025C_1v80", "--build", str(tmp_path)])
+
+
+def test_misses_before_write(kit, capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "check_misses", REAL_CHECK_MISSES)
+
+    line = error_line(capsys, ["misses", "--conditions", "tt_025C_1v80", "--build", str(tmp_path)])
+
+    assert "misses.json is missing; write the library first" in line
+

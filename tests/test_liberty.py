@@ -157,11 +157,11 @@ def test_misses_check_counts_and_fails_on_bad_input(tmp_path, capsys):
     assert flow.check_misses(["tt_025C_1v80"], tmp_path) == 1
     assert "switched the wrong way" in capsys.readouterr().out
 
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(flow.MissesError, match="missing"):
         flow.check_misses(["ff_n40C_1v95"], tmp_path)
     (good / "misses.json").write_text("{}")
-    with pytest.raises(ValueError):
+    with pytest.raises(flow.MissesError, match="list of misses"):
         flow.check_misses(["tt_025C_1v80"], tmp_path)
     (good / "misses.json").write_text("[{")
-    with pytest.raises(ValueError):
+    with pytest.raises(flow.MissesError):
         flow.check_misses(["tt_025C_1v80"], tmp_path)

@@ -16,7 +16,7 @@ KIT = characterise.KIT
 # Only these are reported as one line. Any other exception is a bug and keeps its traceback.
 ERRORS = (ConditionError, NetlistError, kitlib.KitLibertyError, ngspice.NgspiceError,
           recognise.RecognitionError, characterise.CharacteriseError, liberty.LibertyError,
-          verilog.VerilogError)
+          verilog.VerilogError, flow.MissesError)
 
 KIT_LIBERTY_USE = {
     "characterise": "grids and thresholds",

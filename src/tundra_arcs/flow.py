@@ -21,6 +21,10 @@ CELLS = ("sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_
 CI_CONDITIONS = ("tt_025C_1v80", "ff_n40C_1v95")
 
 
+class MissesError(ValueError):
+    pass
+
+
 def workers() -> int:
     return max(1, len(os.sched_getaffinity(0)))
 
@@ -124,10 +128,13 @@ def check_misses(conditions, build: Path = Path("build")) -> int:
     for name in conditions:
         path = build / "lib" / name / "misses.json"
         if not path.is_file():
-            raise FileNotFoundError(f"{path} is missing; write the library first")
-        rows = json.loads(path.read_text())
+            raise MissesError(f"{path} is missing; write the library first")
+        try:
+            rows = json.loads(path.read_text())
+        except ValueError as error:
+            raise MissesError(f"{path}: {error}") from None
         if not isinstance(rows, list):
-            raise ValueError(f"{path} does not hold a list of misses")
+            raise MissesError(f"{path} does not hold a list of misses")
         for row in rows:
             print(f"{name}: {row['cell']} {row['arc']} {row['edge']} at slew {row['slew']} ns, "
                   f"load {row['load']} pF: {row['why']}, swing {row['swing_v']} V {row['direction']}")

@@ -208,7 +208,10 @@ def library(condition: Condition, tables: list[dict], header: kitlib.KitHeader, 
         raise LibertyError(f"cells of one library were measured with different disable resistors {resistors}")
     if resistors:
         ohms = resistors.pop()
-        move = max(table["disable_move"] for table in tables if "disable_move" in table)
+        moves = {table["disable_move"] for table in tables if "disable_move" in table}
+        if len(moves) != 1:
+            raise LibertyError(f"cells of one library end their disables at different moves {moves}")
+        move = moves.pop()
         comment += [
             "   Three-state outputs: the load index is the total net capacitance, the output's",
             "   own capacitance included, as OpenSTA adds it, so the bench places the index less",
