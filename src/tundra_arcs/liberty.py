@@ -67,6 +67,20 @@ def worst(states: list[dict], edge: str, key: str) -> list[list[float]]:
     return [[max(t[i][j] for t in tables) for j in range(columns)] for i in range(rows)]
 
 
+def slowest_edges(members: list[dict], group: str) -> dict:
+    """A default group's tables: each edge the slowest, point by point, of the states that make it."""
+    edges = {}
+    for edge in ("rise", "fall"):
+        making = [m for m in members if edge in m["edges"]]
+        if not making:
+            raise LibertyError(f"{group} lacks its {edge} edge")
+        first = making[0]["edges"][edge]
+        edges[edge] = {"slews": first["slews"], "loads": first["loads"],
+                       "delay": worst(making, edge, "delay"),
+                       "transition": worst(making, edge, "transition")}
+    return edges
+
+
 def _template_name(slews, loads, templates: dict) -> str:
     key = (tuple(slews), tuple(loads))
     if key not in templates:
@@ -139,12 +153,7 @@ def cell_group(table: dict, recognised, area: float, templates: dict) -> list[st
                 lines += _timing(state["related_pin"], state["timing_sense"], state["timing_type"],
                                  state["when"], state["sdf_cond"], state["edges"], templates)
         for (related, sense, timing_type), members in groups.items():
-            edges = {}
-            for edge in ("rise", "fall"):
-                first = members[0]["edges"][edge]
-                edges[edge] = {"slews": first["slews"], "loads": first["loads"],
-                               "delay": worst(members, edge, "delay"),
-                               "transition": worst(members, edge, "transition")}
+            edges = slowest_edges(members, f"{timing_type} from {related}")
             lines += _timing(related, sense, timing_type, None, None, edges, templates)
         lines += _three_state_groups([s for s in table["states"] if s["pin"] == pin], templates)
         lines.append("    }")
@@ -167,17 +176,10 @@ def _three_state_groups(states: list[dict], templates: dict) -> list[str]:
             groups.setdefault((state["related_pin"], state["timing_sense"], state["timing_type"]), []).append(state)
     order = {ENABLE: 0, DISABLE: 1}
     for (related, sense, timing_type), members in sorted(groups.items(), key=lambda item: order[item[0][2]]):
-        edges = {}
-        for edge in ("rise", "fall"):
-            making = [m for m in members if edge in m["edges"]]
-            if not making:
-                raise LibertyError(f"{timing_type} from {related} lacks its {edge} edge")
-            first = making[0]["edges"][edge]
-            edges[edge] = {"slews": first["slews"], "loads": first["loads"],
-                           "delay": worst(making, edge, "delay"),
-                           "transition": worst(making, edge, "transition")}
-            if timing_type == DISABLE:
-                edges[edge]["transition"] = edges[edge]["transition"][0][0]
+        edges = slowest_edges(members, f"{timing_type} from {related}")
+        if timing_type == DISABLE:
+            for edge in edges.values():
+                edge["transition"] = edge["transition"][0][0]
         lines += _timing(related, sense, timing_type, None, None, edges, templates)
     return lines
 
