@@ -4,7 +4,7 @@ PYTHON ?= python3
 RUN = PYTHONPATH=src $(PYTHON) -m tundra_arcs.cli
 SET ?= ci
 
-.PHONY: all setup lib lib-one misses disable paths steps map discover test bench signoff ci samples report clean
+.PHONY: all setup lib lib-one grid itd misses disable paths steps map discover test bench signoff signoff-grid ci samples report clean
 
 all: setup lib
 
@@ -21,6 +21,15 @@ lib-one:
 misses:
 	$(RUN) misses
 
+# CI piece of the ITD grid with its refinement, and Liberty on it and at signoff/grid-ci.toml's conditions
+grid:
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.grid ci
+
+# the whole ITD grid of every cell, and Liberty on it and at signoff/grid-release.toml's conditions
+itd:
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.grid release
+	PYTHONPATH=src $(PYTHON) tools/write_itd_report.py
+
 # disable delays of the three-state cells against their second, separately written deck
 disable:
 	PYTHONPATH=src $(PYTHON) -m tundra_arcs.threestate
@@ -34,7 +43,7 @@ steps:
 	PYTHONPATH=src $(PYTHON) tools/steps.py
 
 map:
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.mapping build/lib/*/tundra_*.lib
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.mapping $(wildcard build/lib/*/tundra_*.lib build/grid/*/lib/*/tundra_*.lib)
 
 discover:
 	$(RUN) discover clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 ebufn_2 inv_1 nand2_1
@@ -54,6 +63,9 @@ bench:
 
 signoff:
 	signoff run signoff/tundra.toml -D set=$(SET)
+
+signoff-grid:
+	signoff run signoff/tundra-grid.toml -D set=$(SET)
 
 ci:
 	bash .ci/run

@@ -1,5 +1,6 @@
 """User errors on the command line: one line on stderr and no ngspice."""
 
+import json
 import os
 
 import pytest
@@ -61,13 +62,32 @@ def test_bad_condition_name(kit, capsys, tmp_path, command):
 @pytest.mark.parametrize("command, use", [
     ("run", "grids and thresholds"),
     ("characterise", "grids and thresholds"),
-    ("write", "header"),
 ])
 def test_condition_without_kit_liberty(kit, capsys, tmp_path, command, use):
     line = error_line(capsys, [command, "--conditions", "tt_033C_1v33", "--build", str(tmp_path)])
 
     assert "the kit has no Liberty for tt_033C_1v33" in line
     assert use in line
+
+
+def test_write_off_the_kit_corners_needs_the_grid(kit, capsys, tmp_path):
+    line = error_line(capsys, ["write", "--conditions", "tt_033C_1v33", "--build", str(tmp_path)])
+
+    assert line == f"tundra-arcs: {tmp_path}/grid/release/grid.json is missing; build the release grid first"
+
+
+def test_write_outside_the_grid(kit, capsys, tmp_path):
+    folder = tmp_path / "grid" / "ci"
+    folder.mkdir(parents=True)
+    (folder / "grid.json").write_text(json.dumps({
+        "process": "tt", "temperatures": [-40.0, -20.0], "supplies": [1.2, 1.3], "midpoints": [],
+        "cells": ["sky130_fd_sc_hd__inv_1"], "grid_corner": "tt_025C_1v80"}))
+
+    line = error_line(capsys, ["write", "--grid", "ci", "--cells", "inv_1", "--conditions", "tt_n10C_1v25",
+                               "--build", str(tmp_path)])
+
+    assert line == ("tundra-arcs: temperature -10 lies outside the grid (-40 to -20), "
+                    "and the surface never extrapolates")
 
 
 def test_rerun_condition_without_kit_liberty(kit, capsys, tmp_path):

@@ -107,6 +107,7 @@ class Task:
     results: Path
     edges: list[Edge] = field(default_factory=list)
     grids: dict = field(default_factory=dict)
+    label: str = ""
 
     @property
     def conditions(self) -> list[Condition]:
@@ -114,7 +115,7 @@ class Task:
 
     @property
     def name(self) -> str:
-        return f"{short(self.cell)}.{self.process}.{self.grid_corner}"
+        return f"{short(self.cell)}.{self.process}.{self.label or self.grid_corner}"
 
 
 def short(cell: str) -> str:
@@ -154,7 +155,9 @@ def three_state_edge(recognised, state) -> Edge:
     return Edge(state, input_edge, "rise" if level == 0 else "fall")
 
 
-def plan(cell: str, process: str, temperatures, supplies, grid_corner: str, build: Path) -> Task:
+def plan(cell: str, process: str, temperatures, supplies, grid_corner: str, build: Path, label: str = "") -> Task:
+    """The edges and grids of a cell at a process. A label names a slice of conditions that
+    takes its grids from another condition's Liberty, as the ITD grid's tasks do."""
     name = full(cell)
     recognised = recognise(read_cell(name, kit=KIT))
     states, _ = derive_arcs(recognised)
@@ -163,8 +166,8 @@ def plan(cell: str, process: str, temperatures, supplies, grid_corner: str, buil
         cell=name, process=process,
         temperatures=tuple(sorted(temperatures)), supplies=tuple(supplies),
         grid_corner=grid_corner,
-        folder=build / "runs" / f"{short(name)}.{process}.{grid_corner}",
-        results=build / "results",
+        folder=build / "runs" / f"{short(name)}.{process}.{label or grid_corner}",
+        results=build / "results", label=label,
     )
     for state in states:
         if state.timing_type == COMBINATIONAL:

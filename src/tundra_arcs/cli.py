@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import characterise, flow, kitlib, liberty, ngspice, recognise, verilog
+from . import characterise, flow, grid, kitlib, liberty, ngspice, recognise, surface, verilog
 from .conditions import Condition, ConditionError, parse
 from .netlist import NetlistError, kit_netlist
 
@@ -16,7 +16,7 @@ KIT = characterise.KIT
 # Only these are reported as one line. Any other exception is a bug and keeps its traceback.
 ERRORS = (ConditionError, NetlistError, kitlib.KitLibertyError, ngspice.NgspiceError,
           recognise.RecognitionError, characterise.CharacteriseError, liberty.LibertyError,
-          verilog.VerilogError, flow.MissesError)
+          verilog.VerilogError, flow.MissesError, grid.GridError, surface.SurfaceError)
 
 KIT_LIBERTY_USE = {
     "characterise": "grids and thresholds",
@@ -47,6 +47,9 @@ def arguments() -> argparse.ArgumentParser:
     commands.choices["run"].add_argument("--rerun-cells", nargs="+", default=None,
                                          help="characterise only these, then write every cell")
     commands.choices["run"].add_argument("--rerun-conditions", nargs="+", default=None)
+    commands.choices["write"].add_argument(
+        "--grid", choices=sorted(grid.SETS), default="release",
+        help="the ITD grid set that writes conditions with no kit Liberty, from its surface (default release)")
 
     misses = commands.add_parser("misses", help="print missed points and fail if there are any")
     misses.add_argument("--conditions", nargs="+", default=list(flow.CI_CONDITIONS))
@@ -104,6 +107,9 @@ def check(args) -> list[Condition]:
 
     check_kit(simulates=args.command != "write")
     check_cells(cells)
+    if args.command == "write":
+        # a condition with no kit Liberty is written from the grid's surface
+        return conditions
     check_liberty(conditions + reruns, args.command)
     return conditions
 
@@ -123,7 +129,17 @@ def dispatch(args, conditions: list[Condition]) -> int:
         return 0
 
     if args.command == "write":
-        flow.write_libraries(args.cells, conditions, args.build)
+        kit, other = [], []
+        for condition in conditions:
+            try:
+                kitlib.kit_liberty(condition.name, KIT)
+                kit.append(condition)
+            except kitlib.KitLibertyError:
+                other.append(condition)
+        if kit:
+            flow.write_libraries(args.cells, kit, args.build)
+        if other:
+            grid.write(grid.SETS[args.grid], other, args.build)
         return 0
 
     rerun = None

@@ -218,6 +218,10 @@ def map_library(liberty: Path, build: Path = Path("build")) -> Mapping:
     _, library = library_cells(text)
     condition = liberty.stem.removeprefix("tundra_")
     folder = build / "synth" / condition
+    parts = liberty.resolve().parts
+    if "grid" in parts[:-2]:
+        # a grid set's condition can also be a kit corner's, so it gets a folder of its own
+        folder = build / "synth" / "grid" / parts[parts.index("grid") + 1] / condition
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / NETLIST
     netlist.unlink(missing_ok=True)

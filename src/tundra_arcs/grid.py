@@ -1,0 +1,576 @@
+"""The ITD grid: cells over temperature and supply at one process, refined where linear
+interpolation between conditions misses, and Liberty written on it and off it.
+
+The base grid runs as tasks of one cell and one temperature, each supply in the same
+session. Each interval of temperature and of supply is then checked at its midpoint,
+and each grid cell at its centre, by a direct run at the reference table points. A
+midpoint whose interpolated delay or transition is off by more than half the arc
+bound splits its interval, which adds a temperature or a supply to the whole grid,
+up to a fixed count of added conditions. Off-grid Liberty comes from the surface.
+"""
+
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import hashlib
+import json
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import characterise, flow, kitlib, liberty, surface, verilog
+from .conditions import Condition, ConditionError, parse
+from .netlist import read_cell
+from .recognise import recognise
+
+ROOT = Path(__file__).resolve().parents[2]
+SPLIT_AT = 0.5          # share of the arc bound above which a midpoint splits its interval
+
+
+class GridError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class GridSet:
+    name: str
+    process: str
+    temperatures: tuple[float, ...]
+    supplies: tuple[float, ...]
+    cells: tuple[str, ...]
+    added_limit: int            # most conditions that refinement may add
+    corners: str                # signoff's corner file, which holds the off-grid list
+    grid_corner: str = "tt_025C_1v80"
+    # supplies a task by cell; the dear cells take fewer, so that an interrupted run loses little
+    slices: tuple[tuple[str, int], ...] = ()
+
+
+SETS = {
+    "ci": GridSet("ci", "tt", (-40.0, -20.0), (1.20, 1.30),
+                  ("sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__clkbuf_8",
+                   "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"),
+                  added_limit=5, corners="signoff/grid-ci.toml"),
+    # cells dearest first, so that each temperature's long tasks start early
+    "release": GridSet("release", "tt", (-40.0, -20.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0, 150.0),
+                       (1.20, 1.30, 1.40, 1.50, 1.60, 1.80, 1.95),
+                       ("sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__o2bb2ai_1", "sky130_fd_sc_hd__mux2i_1",
+                        "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__nand2_1",
+                        "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__inv_1"),
+                       added_limit=40, corners="signoff/grid-release.toml",
+                       slices=(("fa_1", 1), ("o2bb2ai_1", 2), ("mux2i_1", 2), ("xnor2_1", 4))),
+}
+
+
+def folder(grid: GridSet, build: Path = Path("build")) -> Path:
+    return build / "grid" / grid.name
+
+
+def library_path(grid: GridSet, condition: Condition, build: Path = Path("build")) -> Path:
+    return folder(grid, build) / "lib" / condition.name / f"tundra_{condition.name}.lib"
+
+
+def off_grid(grid: GridSet, root: Path = ROOT) -> list[Condition]:
+    """The fixed off-grid conditions: the corners of the grid's signoff configuration.
+
+    Each corner's name, temperature and supply must agree, its Liberty must be the one
+    this module writes, and it must lie inside the base grid and on no grid value.
+    """
+    path = root / grid.corners
+    if not path.is_file():
+        raise GridError(f"missing {path}, which lists the off-grid conditions")
+    try:
+        corners = tomllib.loads(path.read_text()).get("corner")
+    except tomllib.TOMLDecodeError as error:
+        raise GridError(f"{path}: {error}") from None
+    if not corners:
+        raise GridError(f"{path} lists no corner")
+    conditions = []
+    for corner in corners:
+        if not isinstance(corner, dict):
+            raise GridError(f"{path}: a corner is not a table ({corner!r})")
+        try:
+            condition = parse(corner["name"])
+            claimed = Condition(corner["process"], float(corner["temp"]), float(corner["vdd"]))
+        except (KeyError, TypeError, ValueError, ConditionError) as error:
+            raise GridError(f"{path}: corner {corner.get('name')!r} does not read ({error})") from None
+        if claimed != condition:
+            raise GridError(f"{path}: corner {corner['name']} says {claimed.name}")
+        expected = str(library_path(grid, condition))
+        if corner.get("lib") != [expected]:
+            raise GridError(f"{path}: corner {corner['name']} must name lib = [\"{expected}\"]")
+        check_off_grid(grid.temperatures, grid.supplies, [condition])
+        conditions.append(condition)
+    return conditions
+
+
+def check_off_grid(temperatures, supplies, conditions) -> None:
+    """Every off-grid condition lies strictly inside the grid and on none of its values."""
+    for condition in conditions:
+        if not temperatures[0] < condition.temperature < temperatures[-1] or \
+                not supplies[0] < condition.voltage < supplies[-1]:
+            raise GridError(f"off-grid condition {condition.name} is not inside the grid")
+        if any(abs(condition.temperature - t) < 1e-9 for t in temperatures) or \
+                any(abs(condition.voltage - v) < 1e-9 for v in supplies):
+            raise GridError(f"refinement put a grid value on the off-grid condition {condition.name}")
+
+
+# refinement
+
+def midpoint(a: float, b: float, digits: int) -> float | None:
+    """The middle of an interval, or None when it has no name at the naming precision."""
+    middle = (a + b) / 2
+    rounded = round(middle, digits)
+    return rounded if abs(rounded - middle) < 1e-9 else None
+
+
+@dataclass(frozen=True)
+class Midpoint:
+    """A point between grid conditions: an interval's middle or a grid cell's centre."""
+    kind: str                   # "temperature", "supply" or "centre"
+    interval: tuple[int, int]   # (temperature interval, supply interval); -1 where on a grid value
+    condition: Condition
+
+
+def midpoints(process: str, temperatures, supplies) -> list[Midpoint]:
+    points = []
+    for i, (a, b) in enumerate(zip(temperatures, temperatures[1:])):
+        middle = midpoint(a, b, 2)
+        for j, voltage in enumerate(supplies):
+            if middle is not None:
+                points.append(Midpoint("temperature", (i, -1), Condition(process, middle, voltage)))
+    for j, (a, b) in enumerate(zip(supplies, supplies[1:])):
+        middle = midpoint(a, b, 3)
+        for temperature in temperatures:
+            if middle is not None:
+                points.append(Midpoint("supply", (-1, j), Condition(process, temperature, middle)))
+    for i, (ta, tb) in enumerate(zip(temperatures, temperatures[1:])):
+        for j, (va, vb) in enumerate(zip(supplies, supplies[1:])):
+            t, v = midpoint(ta, tb, 2), midpoint(va, vb, 3)
+            if t is not None and v is not None:
+                points.append(Midpoint("centre", (i, j), Condition(process, t, v)))
+    return points
+
+
+def choose_splits(temperatures, supplies, ratios: dict[Midpoint, float], added: int, limit: int,
+                  threshold: float = SPLIT_AT) -> tuple[list[float], list[float]]:
+    """The temperatures and supplies to add, worst interval first, within the count limit.
+
+    ratios holds each midpoint's worst error as a share of the bound. A cell centre
+    splits the axis whose intervals around it miss more at their midpoints. A split of
+    temperature adds a condition at every supply, and one of supply at every temperature.
+    """
+    worst_t: dict[int, float] = {}
+    worst_v: dict[int, float] = {}
+    for point, ratio in ratios.items():
+        i, j = point.interval
+        if point.kind == "temperature":
+            worst_t[i] = max(worst_t.get(i, 0.0), ratio)
+        elif point.kind == "supply":
+            worst_v[j] = max(worst_v.get(j, 0.0), ratio)
+    wanted: dict[tuple[str, int], float] = {}
+    for point, ratio in ratios.items():
+        if ratio <= threshold:
+            continue
+        i, j = point.interval
+        if point.kind == "temperature":
+            axis, index = "temperature", i
+        elif point.kind == "supply":
+            axis, index = "supply", j
+        else:
+            axis, index = ("temperature", i) if worst_t.get(i, 0.0) >= worst_v.get(j, 0.0) else ("supply", j)
+        wanted[(axis, index)] = max(wanted.get((axis, index), 0.0), ratio)
+
+    new_t: list[float] = []
+    new_v: list[float] = []
+    for (axis, index), _ in sorted(wanted.items(), key=lambda item: (-item[1], item[0])):
+        rows = len(temperatures) + len(new_t)
+        columns = len(supplies) + len(new_v)
+        if axis == "temperature":
+            value = midpoint(temperatures[index], temperatures[index + 1], 2)
+            cost = columns
+        else:
+            value = midpoint(supplies[index], supplies[index + 1], 3)
+            cost = rows
+        if value is None or added + cost > limit:
+            continue
+        (new_t if axis == "temperature" else new_v).append(value)
+        added += cost
+    return sorted(new_t), sorted(new_v)
+
+
+def reference_points(task: characterise.Task) -> list[tuple[int, float, float]]:
+    """The centre of each edge's kit grid and its four corners."""
+    points = []
+    for index, edge in enumerate(task.edges):
+        slews, loads = task.grids[edge.pair]
+        picks = [(slews[len(slews) // 2], loads[len(loads) // 2]), (slews[0], loads[0]),
+                 (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
+        for slew, load in dict.fromkeys(picks):
+            points.append((index, slew, load))
+    return points
+
+
+def midpoint_errors(task: characterise.Task, point: Midpoint, direct: dict, tables: dict,
+                    temperatures, supplies, header, bound) -> list[dict]:
+    """Each reference point's interpolated delay and transition against its direct run.
+
+    direct maps (edge index, slew, load) to the direct run's measure() result or miss,
+    tables maps (temperature, supply) to the grid's result tables of the cell.
+    """
+    rows = []
+    for index, slew, load in reference_points(task):
+        edge = task.edges[index]
+        measured, miss = direct[(index, slew, load)]
+        key = _state_name(edge)
+        if miss is not None:
+            rows.append({"edge": key, "slew": slew, "load": load, "quantity": None, "ratio": None,
+                         "why": miss["why"]})
+            continue
+        for quantity in ("delay", "transition"):
+            guess = surface.value_at(tables, temperatures, supplies, point.condition, edge.state,
+                                     edge.output_edge, quantity, slew, load)
+            rows.append({"edge": key, "slew": slew, "load": load, "quantity": quantity,
+                         "table": guess, "simulated": measured[quantity],
+                         "ratio": characterise.error_ratio(guess, measured[quantity], bound)})
+    return rows
+
+
+def _state_name(edge: characterise.Edge) -> str:
+    state = edge.state
+    return f"{characterise.pair_name(edge.pair)} when {state.when or '1'}"
+
+
+# running
+
+def grid_tasks(grid: GridSet, conditions: list[Condition], build: Path) -> list[characterise.Task]:
+    """Tasks of one cell and temperature over the given conditions at that temperature, coldest first.
+
+    A cell with a slice size takes its supplies that many at a time.
+    """
+    by_temperature: dict[float, list[float]] = {}
+    for condition in conditions:
+        by_temperature.setdefault(condition.temperature, []).append(condition.voltage)
+    slices = dict(grid.slices)
+    tasks = []
+    for temperature, voltages in sorted(by_temperature.items()):
+        for cell in grid.cells:
+            voltages = sorted(voltages)
+            size = slices.get(characterise.short(cell), len(voltages))
+            for first in range(0, len(voltages), size):
+                part = voltages[first:first + size]
+                label = "_".join(Condition(grid.process, temperature, v).name for v in part)
+                tasks.append(characterise.plan(cell, grid.process, [temperature], part,
+                                               grid.grid_corner, folder(grid, build), label=label))
+    return tasks
+
+
+def _check_hash(task: characterise.Task, points) -> str:
+    digest = hashlib.sha256(characterise.inputs_hash(task, characterise.subckt_text(task.cell)).encode())
+    digest.update(json.dumps(points).encode())
+    return digest.hexdigest()
+
+
+def _check_path(grid: GridSet, build: Path, condition: Condition, cell: str) -> Path:
+    return folder(grid, build) / "checks" / condition.name / f"{characterise.short(cell)}.json"
+
+
+def run_checks(task: characterise.Task) -> dict:
+    """The direct runs at the reference points, at every condition of the task, cached per condition."""
+    points = reference_points(task)
+    values, transients, seconds = characterise.session(task, points, task.folder)
+    for condition in task.conditions:
+        single = dataclasses.replace(task, temperatures=(condition.temperature,), supplies=(condition.voltage,))
+        rows = []
+        for index, slew, load in points:
+            raw = values[(condition, index, characterise._key(slew), characterise._key(load))]
+            rows.append({"index": index, "slew": slew, "load": load, "values": raw})
+        path = task.results / condition.name / f"{characterise.short(task.cell)}.json"
+        characterise._write_atomic(path, {"hash": _check_hash(single, points), "condition": condition.name,
+                                          "cell": task.cell, "points": rows})
+    return {"task": task.name, "skipped": False, "transients": transients, "seconds": seconds, "sessions": 1}
+
+
+def _read_check(path: Path, digest: str, task: characterise.Task, condition: Condition, header) -> dict | None:
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError):
+        return None
+    if data.get("hash") != digest:
+        return None
+    direct = {}
+    for row in data["points"]:
+        direct[(row["index"], row["slew"], row["load"])] = characterise.measure(
+            row["values"], task.edges[row["index"]], row["slew"], condition, header)
+    return direct
+
+
+def _pool(tasks: list, function, jobs: int | None) -> list[dict]:
+    from concurrent.futures import ProcessPoolExecutor, as_completed
+    if not tasks:
+        return []
+    reports = []
+    with ProcessPoolExecutor(max_workers=min(jobs or flow.workers(), len(tasks))) as pool:
+        futures = {pool.submit(function, task): task for task in tasks}
+        for future in as_completed(futures):
+            report = future.result()
+            reports.append(report)
+            state = "reused" if report["skipped"] else \
+                f"{report['transients']} transients, {report['seconds']:.1f} s"
+            print(f"task {report['task']} done: {state} ({len(reports)} of {len(tasks)})", flush=True)
+    return reports
+
+
+def _tables(grid: GridSet, build: Path, cell: str, temperatures, supplies) -> dict:
+    results = folder(grid, build) / "results"
+    tables = {}
+    for t in temperatures:
+        for v in supplies:
+            path = characterise.result_path(results, Condition(grid.process, t, v), cell)
+            tables[(t, v)] = liberty.read_table(path)
+    return tables
+
+
+def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = None) -> dict:
+    """Characterises and refines the grid, and returns its state (axes, checks, misses, counts)."""
+    targets = off_grid(grid)
+    temperatures, supplies = list(grid.temperatures), list(grid.supplies)
+    base = len(temperatures) * len(supplies)
+    header = kitlib.read_header(grid.grid_corner)
+    bound = characterise.limits(ROOT)
+    done: set[Condition] = set()
+    checked: dict[tuple[str, Condition], list[dict]] = {}
+    reports: list[dict] = []
+    rounds = []
+    started = time.monotonic()
+    samples = {cell: characterise.plan(cell, grid.process, [grid.temperatures[0]], [grid.supplies[0]],
+                                       grid.grid_corner, folder(grid, build), label="sample")
+               for cell in grid.cells}
+    while True:
+        conditions = [Condition(grid.process, t, v) for t in temperatures for v in supplies]
+        new = [c for c in conditions if c not in done]
+        print(f"grid {grid.name}: {len(temperatures)} temperatures by {len(supplies)} supplies, "
+              f"{len(new)} conditions to characterise", flush=True)
+        reports += _pool(grid_tasks(grid, new, build), flow._run, jobs)
+        done.update(new)
+
+        # direct runs at every midpoint not yet checked
+        points = midpoints(grid.process, temperatures, supplies)
+        wanted = sorted({p.condition for p in points if all((c, p.condition) not in checked for c in grid.cells)})
+        check_tasks = []
+        for cell in grid.cells:
+            sample = samples[cell]
+            missing = []
+            for condition in wanted:
+                single = dataclasses.replace(sample, temperatures=(condition.temperature,),
+                                             supplies=(condition.voltage,))
+                path = _check_path(grid, build, condition, cell)
+                if _read_check(path, _check_hash(single, reference_points(sample)), sample, condition, header) is None:
+                    missing.append(condition)
+            by_temperature: dict[float, list[float]] = {}
+            for condition in missing:
+                by_temperature.setdefault(condition.temperature, []).append(condition.voltage)
+            for temperature, voltages in sorted(by_temperature.items()):
+                label = "check_" + "_".join(Condition(grid.process, temperature, v).name for v in sorted(voltages))
+                task = characterise.plan(cell, grid.process, [temperature], sorted(voltages), grid.grid_corner,
+                                         folder(grid, build), label=label)
+                task.results = folder(grid, build) / "checks"
+                check_tasks.append(task)
+        reports += _pool(check_tasks, run_checks, jobs)
+
+        ratios: dict[Midpoint, float] = {}
+        for cell in grid.cells:
+            sample = samples[cell]
+            tables = _tables(grid, build, cell, temperatures, supplies)
+            for point in points:
+                single = dataclasses.replace(sample, temperatures=(point.condition.temperature,),
+                                             supplies=(point.condition.voltage,))
+                direct = _read_check(_check_path(grid, build, point.condition, cell),
+                                     _check_hash(single, reference_points(sample)), sample, point.condition, header)
+                if direct is None:
+                    raise GridError(f"no direct run of {characterise.short(cell)} at {point.condition.name}")
+                try:
+                    rows = midpoint_errors(sample, point, direct, tables, temperatures, supplies, header, bound)
+                except surface.SurfaceError as error:
+                    rows = [{"edge": None, "why": str(error), "ratio": None}]
+                checked[(cell, point.condition)] = rows
+                known = [r["ratio"] for r in rows if r["ratio"] is not None]
+                if len(known) < len(rows):
+                    ratios[point] = float("inf")
+                elif known:
+                    ratios[point] = max(ratios.get(point, 0.0), max(known))
+
+        worst_rows = sorted(((row["ratio"], cell, condition, row) for (cell, condition), rows in checked.items()
+                             if condition in {p.condition for p in points}
+                             for row in rows if row["ratio"] is not None), key=lambda item: -item[0])[:3]
+        for ratio, cell, condition, row in worst_rows:
+            print(f"grid {grid.name}: midpoint {condition.name} {characterise.short(cell)} {row['edge']} "
+                  f"{row['quantity']} at {row['slew']:g} ns, {row['load'] * 1e3:g} fF: table "
+                  f"{row['table'] * 1e3:.2f} ps, direct run {row['simulated'] * 1e3:.2f} ps, {ratio:.3f} of the bound",
+                  flush=True)
+
+        added = len(temperatures) * len(supplies) - base
+        new_t, new_v = choose_splits(temperatures, supplies, ratios, added, grid.added_limit)
+        worst = max(ratios.values(), default=0.0)
+        rounds.append({"temperatures": list(temperatures), "supplies": list(supplies),
+                       "worst_ratio": worst, "added_temperatures": new_t, "added_supplies": new_v})
+        print(f"grid {grid.name}: worst midpoint {worst:.3f} of the bound; adding temperatures "
+              f"{', '.join(f'{t:g}' for t in new_t) or 'none'} and supplies "
+              f"{', '.join(f'{v:g}' for v in new_v) or 'none'}", flush=True)
+        if not new_t and not new_v:
+            break
+        temperatures = sorted(temperatures + new_t)
+        supplies = sorted(supplies + new_v)
+        check_off_grid(temperatures, supplies, targets)
+
+    conditions = [Condition(grid.process, t, v) for t in temperatures for v in supplies]
+    base_conditions = {Condition(grid.process, t, v) for t in grid.temperatures for v in grid.supplies}
+    intervals = []
+    for point in midpoints(grid.process, temperatures, supplies):
+        for cell in grid.cells:
+            rows = checked[(cell, point.condition)]
+            known = [r for r in rows if r["ratio"] is not None]
+            worst_row = max(known, key=lambda r: r["ratio"], default=None)
+            intervals.append({"cell": cell, "kind": point.kind, "interval": list(point.interval),
+                              "condition": point.condition.name,
+                              "ratio": None if len(known) < len(rows) else worst_row["ratio"] if worst_row else 0.0,
+                              "worst": worst_row,
+                              "why": next((r["why"] for r in rows if r["ratio"] is None), None)})
+    state = {
+        "grid": grid.name, "process": grid.process, "grid_corner": grid.grid_corner,
+        "cells": list(grid.cells), "temperatures": temperatures, "supplies": supplies,
+        "conditions": [c.name for c in conditions],
+        "added": [c.name for c in conditions if c not in base_conditions],
+        "off_grid": [c.name for c in targets], "rounds": rounds, "midpoints": intervals,
+        "transients": sum(r["transients"] for r in reports),
+        "seconds": round(sum(r["seconds"] for r in reports), 1),
+        "sessions": sum(r["sessions"] for r in reports),
+        "wall": round(time.monotonic() - started, 1),
+        "tasks": [{key: report[key] for key in ("task", "skipped", "transients", "seconds", "sessions")}
+                  for report in reports],
+        "bound": list(bound), "split_at": SPLIT_AT, "added_limit": grid.added_limit,
+    }
+    characterise._write_atomic(folder(grid, build) / "grid.json", state)
+    return state
+
+
+def read_state(grid: GridSet, build: Path = Path("build")) -> dict:
+    path = folder(grid, build) / "grid.json"
+    if not path.is_file():
+        raise GridError(f"{path} is missing; build the {grid.name} grid first")
+    try:
+        state = json.loads(path.read_text())
+    except ValueError as error:
+        raise GridError(f"{path}: {error}") from None
+    for key in ("temperatures", "supplies", "cells", "midpoints", "process"):
+        if key not in state:
+            raise GridError(f"{path} lacks {key}")
+    return state
+
+
+def surface_misses(state: dict, cell: str, condition: Condition) -> list[dict]:
+    """Midpoints of the grid cell around a condition whose error is over the whole bound."""
+    i, _ = surface.bracket(state["temperatures"], condition.temperature, "temperature")
+    j, _ = surface.bracket(state["supplies"], condition.voltage, "supply")
+    found = []
+    for row in state["midpoints"]:
+        if row["cell"] != cell:
+            continue
+        a, b = row["interval"]
+        point = parse(row["condition"])
+        # an interval's midpoint bears on the grid cell only along the cell's own edges
+        along_t = state["supplies"][j] <= point.voltage <= state["supplies"][j + 1]
+        along_v = state["temperatures"][i] <= point.temperature <= state["temperatures"][i + 1]
+        inside = (row["kind"] == "centre" and (a, b) == (i, j)) or \
+                 (row["kind"] == "temperature" and a == i and along_t) or \
+                 (row["kind"] == "supply" and b == j and along_v)
+        if inside and (row["ratio"] is None or row["ratio"] > 1):
+            found.append(row)
+    return found
+
+
+def write(grid: GridSet, conditions: list[Condition], build: Path = Path("build")) -> dict[str, list[dict]]:
+    """Liberty at grid conditions from their tables and at any other condition from the surface.
+
+    A cell with a miss at a grid condition around the point, or whose grid cell misses
+    the whole bound at a midpoint, is left out of that library and listed.
+    """
+    state = read_state(grid, build)
+    temperatures, supplies = state["temperatures"], state["supplies"]
+    recognised = {cell: recognise(read_cell(cell)) for cell in state["cells"]}
+    areas = {cell: kitlib.read_area(cell) for cell in recognised}
+    header = kitlib.read_header(state["grid_corner"])
+    left: dict[str, list[dict]] = {}
+    ranges: dict[tuple, list[tuple[float, float]]] = {}
+    for condition in conditions:
+        if condition.process != state["process"]:
+            raise GridError(f"{condition.name} is not at the grid's process {state['process']}")
+        surface.bracket(temperatures, condition.temperature, "temperature")
+        surface.bracket(supplies, condition.voltage, "supply")
+        on_grid = condition.temperature in temperatures and condition.voltage in supplies
+        tables, misses = [], []
+        for cell in recognised:
+            if on_grid:
+                table = liberty.read_table(characterise.result_path(folder(grid, build) / "results", condition, cell))
+                if not liberty.complete(table):
+                    misses += [{"cell": cell, **miss} for miss in table["misses"]]
+                    continue
+            else:
+                over = surface_misses(state, cell, condition)
+                if over:
+                    misses += [{"cell": cell, "why": f"grid midpoint {row['condition']} off by "
+                                f"{row['ratio'] if row['ratio'] is None else round(row['ratio'], 3)} of the bound"
+                                + (f" ({row['why']})" if row["why"] else "")} for row in over]
+                    continue
+                try:
+                    table = surface.table_at(_tables(grid, build, cell, temperatures, supplies),
+                                             temperatures, supplies, condition)
+                except surface.SurfaceError as error:
+                    misses.append({"cell": cell, "why": str(error)})
+                    continue
+            tables.append(table)
+            for key, low_high in verilog.delay_ranges(table).items():
+                ranges.setdefault((cell, *key), []).append(low_high)
+        path = library_path(grid, condition, build)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty.library(condition, tables, header, recognised, areas))
+        (path.parent / "misses.json").write_text(json.dumps(misses, indent=1) + "\n")
+        left[condition.name] = misses
+        print(f"write {path}: {len(tables)} cells, {len(misses)} left out", flush=True)
+        for miss in misses:
+            print(f"  left out {miss['cell']}: {miss.get('why')} {miss.get('arc', '')} {miss.get('edge', '')}")
+    verilog.write(recognised.values(), folder(grid, build) / "verilog", ranges)
+    return left
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m tundra_arcs.grid",
+                                     description="build an ITD grid set, refine it and write its Liberty")
+    parser.add_argument("set", choices=sorted(SETS))
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+    grid = SETS[args.set]
+    try:
+        state = build_grid(grid, args.build, args.jobs)
+        conditions = [parse(name) for name in state["conditions"]] + off_grid(grid)
+        left = write(grid, conditions, args.build)
+    except (GridError, surface.SurfaceError, characterise.CharacteriseError, liberty.LibertyError) as error:
+        print(f"grid: {error}", file=sys.stderr)
+        return 1
+    print(f"grid {grid.name}: {len(state['conditions'])} conditions ({len(state['added'])} added: "
+          f"{', '.join(state['added']) or 'none'}), {state['transients']} transients in {state['sessions']} "
+          f"sessions, {state['seconds']:.1f} s in sessions, {state['wall']:.1f} s wall")
+    over = [row for row in state["midpoints"] if row["ratio"] is None or row["ratio"] > SPLIT_AT]
+    for row in over:
+        error = "no value" if row["ratio"] is None else f"{row['ratio']:.3f} of the bound"
+        print(f"grid miss {characterise.short(row['cell'])} {row['kind']} midpoint {row['condition']}: {error}")
+    print(f"grid {grid.name}: {len(over)} midpoints still over {SPLIT_AT} of the bound, "
+          f"{sum(len(v) for v in left.values())} cells left out of written libraries")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
