@@ -48,8 +48,8 @@ Design review of the architecture
    * - R6
      - At ff and -40 C the kit's xnor2_1 B to Y fall at large slew and small load goes from +63 ps to -139 ps between 1.56 and 1.95 V, so a log-of-delay axis is undefined. The hvt rise interpolated across 1.1 to 1.2 V misses by 23% at -40 C.
      - high
-     - Linear interpolation in both table axes, with no log axis (``characterise.bilinear``). The four-axis surface and the ITD grid, starting at 1.20 V and refined by midpoint checks, are not built yet.
-     - ``tests/test_surface.py`` interpolates ``characterise.bilinear`` off the grid in both axes, in the last interval, and on a table with negative and zero entries. The surface and the ITD grid are pending as ``plan:surface`` and ``plan:itd_grid``.
+     - Linear interpolation in all four axes, with no log axis: ``characterise.bilinear`` in slew and load, and ``surface.py`` over temperature and supply. The ITD grid (``grid.py``) starts at 1.20 V and is refined by midpoint checks.
+     - ``tests/test_surface.py`` interpolates off the grid in every axis and in the last interval, on tables whose corners all differ and with negative and zero entries, and a point outside the grid fails. signoff's arcs check in ``signoff/tundra-grid.toml`` judges the CI piece's off-grid Liberty in CI. The whole grid's run is pending as ``plan:itd_grid``.
    * - R7
      - At 1.0 V and -40 C the hvt rise of xnor2_1 does not finish in 3 ns at 5 fF. A transient that carries both edges then fails as a whole and loses the fall edge that the crossing search needs.
      - high
@@ -119,13 +119,13 @@ Review of the next parts
    * - R12
      - The xnor2_1 rise with B low, interpolated from -40 and -20 C and 1.20 and 1.30 V to -30 C and 1.25 V, misses by 7.8% at 0.01 ns and 69.6 fF, and refinement would split exactly at that natural off-grid point.
      - high
-     - Refinement in every grid build, off-grid conditions at fractions no halving reaches, and a run that fails when refinement lands on one. Not built yet.
-     - Pending rows ``plan:ci_grid_piece`` and ``plan:surface``.
+     - Refinement runs in every grid build, the CI piece's included. The off-grid conditions are the corners of ``signoff/grid-ci.toml`` (-37, -33 and -23 C at 1.21, 1.23 and 1.29 V), at fractions of an interval that no halving reaches, and the grid build fails if refinement puts a grid temperature or supply on one. On the CI piece's base grid the worst midpoint was the clkbuf_8 A to X fall transition at 1.5 ns and 0.5 fF, interpolated to 58.59 ps at -30 C and 1.25 V against 52.20 ps in the direct run, 2.45 times the arc bound, and refinement added -30 C and 1.25 V (``make grid`` at commit 2dc3b44).
+     - ``tests/test_grid.py`` (an off-grid condition on a grid value fails; no chain of halvings of the CI base grid reaches the CI list) and signoff's arcs check on the off-grid Liberty in CI (``signoff run signoff/tundra-grid.toml``).
    * - R13
      - A Liberty of xnor2_1 and clkbuf_8 alone cannot be mapped by abc, and signoff judges every cell of its list at every corner, so 8-cell and 2-cell corners cannot share a configuration.
      - medium
-     - Every library written holds inv_1 and nand2_1. The grid-piece and off-grid corners will have their own configuration under the same locked limits, which is not built yet.
-     - ``make map`` on every written library in CI. The second configuration is pending with ``plan:ci_grid_piece``.
+     - Every library written holds inv_1 and nand2_1. The off-grid corners have their own configuration, ``signoff/tundra-grid.toml``, which includes the same locked limits and takes its cells and corners from ``signoff/grid-$set.toml``.
+     - ``make map`` maps ``synth/small.v`` with every written library in CI, the grid's included, and CI runs both configurations whole.
    * - R14
      - The kit's ebufn_2 load index starts at 3.2537 fF, 0.5 fF plus Z's own 2.754 fF, because OpenSTA adds a pin's own capacitance to its net. Placing the index as external load makes A to Z about 30% slow at the first index.
      - medium
@@ -214,3 +214,28 @@ Changes made during the build
      - low
      - The specify block has a six-value path for TE_B to Z (the enable's edges for 0 to 1 and 1 to 0, then 0 to Z, Z to 1, 1 to Z, Z to 0), and a specify delay is the middle of the overlap of every condition's table range above zero.
      - signoff's liberty check at both CI conditions, and ``tests/test_verilog.py``.
+   * - C14
+     - Refinement halves intervals of temperature and supply, so the CI piece needs 1.25 V and then 1.225 V. The kit's names round a supply to hundredths of a volt, and 1.225 V would have been written as tt_n40C_1v22 or 1v23, on top of the off-grid condition 1.23 V.
+     - medium
+     - A condition name carries a third decimal of a volt and a fraction of a degree where it needs one (tt_n37p5C_1v225). A value finer than a millivolt or a hundredth of a degree has no name, and refinement does not split an interval whose midpoint has none.
+     - ``tests/test_conditions.py`` (round trip of fractional names, garbled names) and ``tests/test_grid.py`` (an interval without a named midpoint is not split).
+   * - C15
+     - The plan checks each midpoint at two reference table points, the grid's centre and its corner of largest slew and load. R12's worst case lies at the smallest slew and largest load, and the CI piece's worst midpoint at the largest slew and smallest load (the clkbuf_8 fall transition at 1.5 ns and 0.5 fF, R12), which neither point reaches.
+     - medium
+     - A midpoint is checked at the centre of each edge's kit index grid and at all four of its corners, delay and transition, for every edge of every cell. That costs about 40 transients a condition for xnor2_1.
+     - ``tests/test_grid.py`` (reference points, a hand-calculated midpoint error), and the midpoints that ``make grid`` prints in CI.
+   * - C16
+     - With the CI piece's limit of 5 added conditions, refinement stops with 6 midpoints between 0.51 and 0.86 of the arc bound (xnor2_1 at -40 C and 1.225 V, clkbuf_8 at 1.275 V; ``make grid`` at commit 2dc3b44). Taken as misses that leave the cell out, they would drop xnor2_1 and clkbuf_8 from every off-grid library, although the surface there is within the bound. Reaching half the bound needs 6 to 11 more conditions, about as much again as the piece.
+     - medium
+     - A midpoint still over half the bound after the last split is a grid miss, printed with its error and kept in ``grid.json``. A cell is left out of an off-grid library only where a midpoint of its grid cell misses the whole bound, because only there does the surface itself miss the specification. signoff's arcs check at the off-grid conditions is the gate.
+     - signoff's arcs check on the CI piece's off-grid Liberty, whose worst item was a clkbuf_8 slew between grid points at 0.60 of the bound in that run, and ``tests/test_grid.py`` (``surface_misses`` at 0.9, 1.0 and 1.01 of the bound). The remaining midpoints stand in ``signoff/pending``.
+   * - C17
+     - Each ngspice session loads the combined models in about 10 s. With a task a cell and temperature and a check session a cell and temperature, the CI piece ran 81 sessions, and loading took about half of its 1519 s in sessions.
+     - medium
+     - The CI piece runs one task a cell for each block of new conditions that shares its supplies, and one check session a cell over every temperature and supply it needs. The whole grid keeps a task a cell and temperature, with fa_1, o2bb2ai_1, mux2i_1 and xnor2_1 taking their supplies one, two, two and four at a time, so that an interrupted run loses little and resumes from its atomic result tables.
+     - The counts and times that ``make grid`` prints in CI.
+   * - C18
+     - The off-grid conditions are fixed in the configuration, and a second copy of the list in the grid code could drift from what signoff judges.
+     - low
+     - The grid build reads the off-grid list from the corners of ``signoff/grid-ci.toml`` and ``signoff/grid-release.toml``, and checks each corner's name, temperature, supply and Liberty path.
+     - ``tests/test_grid.py`` (a missing or garbled corner file, a corner whose name disagrees with its values, a wrong Liberty path).

@@ -1,6 +1,8 @@
 """Grid refinement and off-grid conditions (pure parts of grid.py, no ngspice)."""
 
 import dataclasses
+import json
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -428,3 +430,48 @@ def test_midpoint_errors_raise_off_the_grid():
     with pytest.raises(grid.surface.SurfaceError, match="outside the grid"):
         grid.midpoint_errors(task, point("supply", (-1, 0), -40.0, 1.35), direct, tables,
                              [-40.0, -20.0], [1.2, 1.3], None, BOUND)
+
+
+# writing a library off the grid
+
+def scaled(source: dict, temperature: float, voltage: float, factor: float) -> dict:
+    table = json.loads(json.dumps(source))
+    table.update(condition=Condition("tt", temperature, voltage).name, temperature=temperature, voltage=voltage)
+    for state in table["states"]:
+        for edge in state["edges"].values():
+            for key in ("delay", "transition"):
+                edge[key] = [[value * factor for value in row] for row in edge[key]]
+    return table
+
+
+def test_write_off_the_grid(tmp_path, monkeypatch):
+    monkeypatch.chdir(grid.ROOT)
+    source = json.loads((Path(__file__).parent / "cases" / "results" / "a21oi_1.json").read_text())
+    cells = ["sky130_fd_sc_hd__a21oi_1"]
+    small = dataclasses.replace(grid.SETS["ci"], cells=tuple(cells))
+    factors = {(-40.0, 1.2): 1.0, (-40.0, 1.3): 2.0, (-20.0, 1.2): 3.0, (-20.0, 1.3): 5.0}
+    for (temperature, voltage), factor in factors.items():
+        path = characterise.result_path(tmp_path / "grid" / "ci" / "results",
+                                        Condition("tt", temperature, voltage), cells[0])
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(scaled(source, temperature, voltage, factor)))
+    (tmp_path / "grid" / "ci" / "grid.json").write_text(json.dumps({
+        "process": "tt", "grid_corner": "tt_025C_1v80", "cells": cells, "temperatures": [-40.0, -20.0],
+        "supplies": [1.2, 1.3], "midpoints": []}))
+
+    left = grid.write(small, [Condition("tt", -35.0, 1.27)], tmp_path)
+
+    assert left == {"tt_n35C_1v27": []}
+    text = grid.library_path(small, Condition("tt", -35.0, 1.27), tmp_path).read_text()
+    assert 'operating_conditions ("tt_n35C_1v27")' in text
+    assert "voltage : 1.27;" in text and "temperature : -35;" in text
+    # weights at a quarter of the way in temperature and 0.7 of the way in supply:
+    # 0.75*0.3*1 + 0.75*0.7*2 + 0.25*0.3*3 + 0.25*0.7*5 = 2.375, so the first delay 0.101 ns becomes 0.239875
+    assert '"0.239875, ' in text
+    assert not (tmp_path / "grid" / "ci" / "verilog").exists()
+
+    grid.write(small, [Condition("tt", -35.0, 1.27)], tmp_path, models=True)
+    assert (tmp_path / "grid" / "ci" / "verilog" / "sky130_fd_sc_hd__a21oi_1.v").is_file()
+
+    with pytest.raises(grid.surface.SurfaceError, match="outside the grid"):
+        grid.write(small, [Condition("tt", -35.0, 1.35)], tmp_path)

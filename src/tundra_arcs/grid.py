@@ -46,13 +46,16 @@ class GridSet:
     grid_corner: str = "tt_025C_1v80"
     # supplies a task by cell; the dear cells take fewer, so that an interrupted run loses little
     slices: tuple[tuple[str, int], ...] = ()
+    # one task a cell for each block of new conditions, and one check session a cell, because
+    # loading the models costs about 10 s a session; for a small grid that must end soon
+    whole: bool = False
 
 
 SETS = {
     "ci": GridSet("ci", "tt", (-40.0, -20.0), (1.20, 1.30),
                   ("sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__clkbuf_8",
                    "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"),
-                  added_limit=5, corners="signoff/grid-ci.toml"),
+                  added_limit=5, corners="signoff/grid-ci.toml", whole=True),
     # cells dearest first, so that each temperature's long tasks start early
     "release": GridSet("release", "tt", (-40.0, -20.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0, 150.0),
                        (1.20, 1.30, 1.40, 1.50, 1.60, 1.80, 1.95),
@@ -253,6 +256,14 @@ def grid_tasks(grid: GridSet, conditions: list[Condition], build: Path) -> list[
     by_temperature: dict[float, list[float]] = {}
     for condition in conditions:
         by_temperature.setdefault(condition.temperature, []).append(condition.voltage)
+    if grid.whole:
+        tasks = []
+        for temperatures, voltages in blocks(by_temperature):
+            label = (f"{Condition(grid.process, temperatures[0], voltages[0]).name}_to_"
+                     f"{Condition(grid.process, temperatures[-1], voltages[-1]).name}")
+            tasks += [characterise.plan(cell, grid.process, temperatures, voltages, grid.grid_corner,
+                                        folder(grid, build), label=label) for cell in grid.cells]
+        return tasks
     slices = dict(grid.slices)
     tasks = []
     for temperature, voltages in sorted(by_temperature.items()):
@@ -265,6 +276,15 @@ def grid_tasks(grid: GridSet, conditions: list[Condition], build: Path) -> list[
                 tasks.append(characterise.plan(cell, grid.process, [temperature], part,
                                                grid.grid_corner, folder(grid, build), label=label))
     return tasks
+
+
+def blocks(by_temperature: dict[float, list[float]]) -> list[tuple[list[float], list[float]]]:
+    """Temperatures that share their set of supplies, each group with that set, coldest first."""
+    groups: dict[tuple[float, ...], list[float]] = {}
+    for temperature, voltages in sorted(by_temperature.items()):
+        groups.setdefault(tuple(sorted(voltages)), []).append(temperature)
+    return sorted(((temperatures, list(voltages)) for voltages, temperatures in groups.items()),
+                  key=lambda block: (block[0][0], block[1][0]))
 
 
 def _check_hash(task: characterise.Task, points) -> str:
@@ -369,12 +389,23 @@ def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = No
                 path = _check_path(grid, build, condition, cell)
                 if _read_check(path, _check_hash(single, reference_points(sample)), sample, condition, header) is None:
                     missing.append(condition)
+            if not missing:
+                continue
             by_temperature: dict[float, list[float]] = {}
             for condition in missing:
                 by_temperature.setdefault(condition.temperature, []).append(condition.voltage)
-            for temperature, voltages in sorted(by_temperature.items()):
-                label = "check_" + "_".join(Condition(grid.process, temperature, v).name for v in sorted(voltages))
-                task = characterise.plan(cell, grid.process, [temperature], sorted(voltages), grid.grid_corner,
+            if grid.whole:
+                # every missing temperature by every missing supply; the grid conditions among them are spare
+                groups = [(sorted(by_temperature), sorted({c.voltage for c in missing}))]
+            else:
+                groups = [([t], sorted(v)) for t, v in sorted(by_temperature.items())]
+            for temperatures_of, voltages in groups:
+                label = "check_" + "_".join(Condition(grid.process, t, v).name
+                                            for t in temperatures_of for v in voltages)
+                if len(label) > 120:
+                    label = (f"check_{Condition(grid.process, temperatures_of[0], voltages[0]).name}_to_"
+                             f"{Condition(grid.process, temperatures_of[-1], voltages[-1]).name}")
+                task = characterise.plan(cell, grid.process, temperatures_of, voltages, grid.grid_corner,
                                          folder(grid, build), label=label)
                 task.results = folder(grid, build) / "checks"
                 check_tasks.append(task)
@@ -491,11 +522,14 @@ def surface_misses(state: dict, cell: str, condition: Condition) -> list[dict]:
     return found
 
 
-def write(grid: GridSet, conditions: list[Condition], build: Path = Path("build")) -> dict[str, list[dict]]:
+def write(grid: GridSet, conditions: list[Condition], build: Path = Path("build"),
+          models: bool = False) -> dict[str, list[dict]]:
     """Liberty at grid conditions from their tables and at any other condition from the surface.
 
     A cell with a miss at a grid condition around the point, or whose grid cell misses
-    the whole bound at a midpoint, is left out of that library and listed.
+    the whole bound at a midpoint, is left out of that library and listed. With models,
+    the set's Verilog is written too, its specify delays inside every given library's
+    range, so the build passes its whole list of conditions and a single write does not.
     """
     state = read_state(grid, build)
     temperatures, supplies = state["temperatures"], state["supplies"]
@@ -541,7 +575,8 @@ def write(grid: GridSet, conditions: list[Condition], build: Path = Path("build"
         print(f"write {path}: {len(tables)} cells, {len(misses)} left out", flush=True)
         for miss in misses:
             print(f"  left out {miss['cell']}: {miss.get('why')} {miss.get('arc', '')} {miss.get('edge', '')}")
-    verilog.write(recognised.values(), folder(grid, build) / "verilog", ranges)
+    if models:
+        verilog.write(recognised.values(), folder(grid, build) / "verilog", ranges)
     return left
 
 
@@ -556,7 +591,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         state = build_grid(grid, args.build, args.jobs)
         conditions = [parse(name) for name in state["conditions"]] + off_grid(grid)
-        left = write(grid, conditions, args.build)
+        left = write(grid, conditions, args.build, models=True)
     except (GridError, surface.SurfaceError, characterise.CharacteriseError, liberty.LibertyError) as error:
         print(f"grid: {error}", file=sys.stderr)
         return 1

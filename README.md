@@ -2,7 +2,7 @@
 
 tundra-arcs characterises standard cells over temperature and supply from their transistor netlists alone. It reads a cell's SPICE subcircuit from the sky130 kit, works out the pin roles, the logic function and every timing arc, runs the arcs in ngspice and writes Liberty that OpenSTA and Yosys read. The aim is a library that shows, arc by arc, where the slow corner of the -40 to 150 C range lies at each supply, because near the zero-temperature-coefficient voltage it can sit at the cold end or inside the range.
 
-This first release builds the method end to end on eight cells at two kit corners (tt_025C_1v80 and ff_n40C_1v95): sky130_fd_sc_hd__clkbuf_8, xnor2_1, mux2i_1, o2bb2ai_1, fa_1 and the three-state buffer ebufn_2 of the plan, and inv_1 and nand2_1, which Yosys needs before it maps with the library. Everything not built yet is listed in `signoff/pending`.
+This first release builds the method end to end on eight cells at two kit corners (tt_025C_1v80 and ff_n40C_1v95): sky130_fd_sc_hd__clkbuf_8, xnor2_1, mux2i_1, o2bb2ai_1, fa_1 and the three-state buffer ebufn_2 of the plan, and inv_1 and nand2_1, which Yosys needs before it maps with the library. It also builds the ITD grid over temperature and supply, with a surface that writes Liberty at any condition inside it. CI builds a piece of that grid and signs off Liberty written between its points. Everything not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -18,6 +18,9 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make map` | Yosys maps `synth/small.v` with every written library and the netlist is proven equal to the RTL |
+| `make grid` | builds the CI piece of the ITD grid (xnor2_1, clkbuf_8, inv_1 and nand2_1 from -40 to -20 C and 1.20 to 1.30 V) with its refinement, and writes Liberty at each of its conditions and at the off-grid conditions of `signoff/grid-ci.toml` |
+| `make itd` | the same for the whole ITD grid of every cell (tt, -40 to 150 C, 1.20 to 1.95 V) and the off-grid conditions of `signoff/grid-release.toml`, then writes `reports/itd.md`; it resumes where an interrupted run stopped |
+| `make signoff-grid` | runs signoff on the grid's off-grid Liberty (`SET=ci` by default, `SET=release` after `make itd`) |
 | `make misses` | prints every missed point of the written conditions and fails if there is one |
 | `make disable` | runs the disable delays of ebufn_2 again in a separately written deck and fails on any point off by more than 5% or 2 ps |
 | `make paths` | times the paths through ebufn_2 in OpenSTA on each written library and in ngspice, at 0.5 fF external load and at 20 fF between grid points, within 5% or 2 ps |
@@ -32,7 +35,10 @@ The command line is `tundra-arcs` with the subcommands `discover`, `characterise
 ```
 tundra-arcs discover xnor2_1 ebufn_2
 tundra-arcs run --cells clkbuf_8 --conditions tt_025C_1v80
+tundra-arcs write --conditions tt_037C_1v33
 ```
+
+`write` takes a kit corner from the result tables of `run`, and any other condition from the surface of the ITD grid (`--grid release` by default, or `--grid ci`). A condition outside the grid stops with an error, because the surface never extrapolates. Refined conditions are named with a fraction where they need one (tt_n37p5C_1v225 is -37.5 C and 1.225 V).
 
 ## Tools needed
 
@@ -43,7 +49,7 @@ tundra-arcs run --cells clkbuf_8 --conditions tt_025C_1v80
 | sky130A in `$PDK_ROOT` | the cell netlists, the combined device models, and the shipped Liberty, which is read for its header, index grids and arc list only |
 | `signoff` | the project's sign-off, which re-simulates the written libraries; OpenSTA (`sta`) and Yosys are used by it |
 
-Only a run of `signoff run signoff/tundra.toml` whose last line is `SIGNOFF PASS` is signed off. The run ends `SIGNOFF OPEN` for now. signoff places the load index of ebufn_2 as its external capacitor, where OpenSTA adds Z's own capacitance to the net, so its delay and slew items of ebufn_2 stand open under a `tool:` row of `signoff/pending`, and `make paths` stands in for them. `signoff/tundra.limits.toml` is a locked copy of the specification's limits and is not edited here.
+Only a run of `signoff run signoff/tundra.toml` (the kit corners) or `signoff run signoff/tundra-grid.toml` (the ITD grid's off-grid conditions) whose last line is `SIGNOFF PASS` is signed off. The kit-corner run ends `SIGNOFF OPEN` for now. signoff places the load index of ebufn_2 as its external capacitor, where OpenSTA adds Z's own capacitance to the net, so its delay and slew items of ebufn_2 stand open under a `tool:` row of `signoff/pending`, and `make paths` stands in for them. `signoff/tundra.limits.toml` is a locked copy of the specification's limits and is not edited here.
 
 ## How it works
 
@@ -59,14 +65,24 @@ A three-state output gets its own bench, `decks/tristate.sp`. Its load index is 
 
 The index grids start as the kit's. Each session also runs the centre of every grid cell, and a centre whose interpolated delay or transition is off by more than half the specification's arc bound splits the slew or load interval that bends most, for at most three sessions. The added points are printed by the run and kept in the result tables (`added_points`).
 
+## The ITD grid and its surface
+
+The ITD grid runs every cell at process tt over -40, -20, 0, 25, 50, 75, 100, 125 and 150 C and 1.20, 1.30, 1.40, 1.50, 1.60, 1.80 and 1.95 V, on the same slew and load grids and with the same refinement as a kit corner. The index grids and thresholds come from the kit's tt_025C_1v80 Liberty. A task runs one cell at one temperature, and all its supplies in one session (the dearer cells take their supplies a few at a time).
+
+Delay bends steeply in temperature and supply near the hvt threshold, so the grid is refined. Each interval of temperature is checked at its midpoint at every grid supply, each interval of supply at every grid temperature, and each grid cell at its centre. The check is a direct run at the reference table points of every edge, which are the centre of the kit's index grid and its four corners. Where the interpolated delay or transition is off by more than half the arc bound, the interval is split, which adds the midpoint's temperature (or supply) to the whole grid. A grid-cell centre splits whichever axis misses more at the midpoints around it. Splitting stops at a fixed count of added conditions (5 for the CI piece, 40 for the whole grid). A midpoint still over half the bound after that is printed and listed in the grid's state (`build/grid/<set>/grid.json`), and a cell whose grid cell still misses the whole bound is left out of the Liberty written inside it.
+
+`surface.py` interpolates linearly in slew, load, temperature and supply, with no log axis, because delays can be zero or negative at large slews and small loads. Inside a grid cell each of the four corner conditions' tables is read bilinearly at the slew and load, and the four values are blended bilinearly in temperature and supply. A written table's index is the union of the four corners' indices, and the default groups are the slowest state point by point, as at a grid condition.
+
+The off-grid conditions are the corners of `signoff/grid-ci.toml` and `signoff/grid-release.toml`, which the grid build reads, so signoff and the build share one list. Each lies at a fraction of its interval that no halving reaches (-33 C between -40 and -20 C, 1.23 V between 1.20 and 1.30 V), and the build fails if refinement ever puts a grid temperature or supply on one. `signoff run signoff/tundra-grid.toml` judges the Liberty written there against fresh ngspice runs, and its reference check has no kit table to compare at such a condition. Points above 125 C extrapolate the sky130 device models.
+
 ## Layout
 
 | path | content |
 |---|---|
-| `src/tundra_arcs/` | the package: `netlist.py` and `spice.lark` (reader), `recognise.py` and `logic.py`, `arcs.py`, `kitlib.py` (kit header and grids), `characterise.py`, `ngspice.py`, `liberty.py`, `flow.py`, `cli.py`, and the own checks `threestate.py` with `disable_check.py`, `paths.py` and `ac_capacitance.py` |
+| `src/tundra_arcs/` | the package: `netlist.py` and `spice.lark` (reader), `recognise.py` and `logic.py`, `arcs.py`, `kitlib.py` (kit header and grids), `characterise.py`, `ngspice.py`, `grid.py` (ITD grid and refinement), `surface.py`, `liberty.py`, `flow.py`, `cli.py`, and the own checks `threestate.py` with `disable_check.py`, `paths.py` and `ac_capacitance.py` |
 | `sta/` | the OpenSTA script of `make paths` |
 | `src/tundra_arcs/decks/` | SPICE deck templates |
-| `signoff/` | sign-off configuration, corner sets (`corners-ci.toml`, `corners-release.toml`) and the open list `pending` |
+| `signoff/` | sign-off configurations (`tundra.toml` for the kit corners, `tundra-grid.toml` for the ITD grid's off-grid conditions), their corner sets (`corners-ci.toml`, `corners-release.toml`, `grid-ci.toml`, `grid-release.toml`) and the open list `pending` |
 | `lib/samples/` | the committed tt_025C_1v80 library, generated by `make samples` and compared with the rebuilt one by signoff |
 | `reports/arcs.md`, `reports/findings.md` | the derived arc list and its differences from the kit's arc list, generated by `make report` |
 | `doc/design_review.rst` | the project's review table |
