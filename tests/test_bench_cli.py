@@ -31,7 +31,7 @@ def test_help(tmp_path):
 
     assert result.returncode == 0
     assert "usage" in result.stdout
-    for option in ("--cell", "--corner", "--build"):
+    for option in ("--cell", "--corner", "--grid-corner", "--build"):
         assert option in result.stdout
     assert not (tmp_path / "bench").exists()
 
@@ -42,6 +42,14 @@ def test_bad_corner(tmp_path):
     assert result.returncode != 0
     assert result.stderr.splitlines() == ["bench: not a condition name: 'tt_25C_1v8' (expected e.g. tt_025C_1v80)"]
     assert "Traceback" not in result.stderr
+    assert not (tmp_path / "bench").exists()
+
+
+def test_bad_grid_corner(tmp_path):
+    result = bench("--corner", "tt_n40C_1v20", "--grid-corner", "nokit_025C_1v80", "--build", str(tmp_path / "bench"))
+
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == ["bench: not a condition name: 'nokit_025C_1v80' (expected e.g. tt_025C_1v80)"]
     assert not (tmp_path / "bench").exists()
 
 

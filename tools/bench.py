@@ -139,6 +139,9 @@ def arguments() -> argparse.ArgumentParser:
     parser.add_argument("--corner", default="tt_025C_1v80",
                         help="kit corner, which gives the process, temperature, supply and grid "
                              "(default %(default)s)")
+    parser.add_argument("--grid-corner", default=None,
+                        help="kit corner whose grids and thresholds a condition with no kit Liberty takes, "
+                             "as the ITD grid does (default: the corner itself)")
     parser.add_argument("--build", type=Path, default=None,
                         help="folder for the three runs, emptied first (default build/bench in the tree)")
     return parser
@@ -148,17 +151,17 @@ def main(argv: list[str] | None = None) -> int:
     args = arguments().parse_args(argv)
     condition = parse(args.corner)
     bench = (args.build or ROOT / "build" / "bench").resolve()
-    return run(args.cell, condition, bench)
+    return run(args.cell, condition, bench, args.grid_corner and parse(args.grid_corner).name)
 
 
-def run(cell: str, condition: Condition, bench: Path) -> int:
+def run(cell: str, condition: Condition, bench: Path, grid_corner: str | None = None) -> int:
     began = time.monotonic()
     os.environ["OMP_NUM_THREADS"] = "1"
     os.chdir(ROOT)
 
     # our run
     task = characterise.plan(cell, condition.process, [condition.temperature], [condition.voltage],
-                             condition.name, bench / "ours")
+                             grid_corner or condition.name, bench / "ours")
     clear(bench)
     started = time.monotonic()
     result = characterise.run_task(task, force=True)

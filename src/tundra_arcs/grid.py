@@ -18,6 +18,7 @@ import json
 import sys
 import time
 import tomllib
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -328,7 +329,6 @@ def _read_check(path: Path, digest: str, task: characterise.Task, condition: Con
 
 
 def _pool(tasks: list, function, jobs: int | None) -> list[dict]:
-    from concurrent.futures import ProcessPoolExecutor, as_completed
     if not tasks:
         return []
     reports = []
@@ -586,8 +586,21 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("set", choices=sorted(SETS))
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--temperatures", type=float, nargs="+", default=None,
+                        help="only characterise the base grid at these temperatures, in this order, with no "
+                             "refinement or writing; a second pool (or machine) shares a run this way, because "
+                             "a task whose result tables exist with the same inputs is skipped")
     args = parser.parse_args(argv)
     grid = SETS[args.set]
+    if args.temperatures:
+        unknown = [t for t in args.temperatures if t not in grid.temperatures]
+        if unknown:
+            print(f"grid: {', '.join(f'{t:g}' for t in unknown)} C not in the {grid.name} grid", file=sys.stderr)
+            return 2
+        for temperature in args.temperatures:
+            conditions = [Condition(grid.process, temperature, v) for v in grid.supplies]
+            _pool(grid_tasks(grid, conditions, args.build), flow._run, args.jobs)
+        return 0
     try:
         state = build_grid(grid, args.build, args.jobs)
         conditions = [parse(name) for name in state["conditions"]] + off_grid(grid)
