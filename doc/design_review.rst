@@ -233,7 +233,7 @@ Changes made during the build
      - Each ngspice session loads the combined models in about 10 s. With a task a cell and temperature and a check session a cell and temperature, the CI piece ran 81 sessions, and loading took about half of its 1519 s in sessions.
      - medium
      - The CI piece runs one task a cell for each block of new conditions that shares its supplies, and one check session a cell over every temperature and supply it needs. The whole grid keeps a task a cell and temperature, with fa_1, o2bb2ai_1, mux2i_1 and xnor2_1 taking their supplies one, two, two and four at a time, so that an interrupted run loses little and resumes from its atomic result tables.
-     - The counts and times that ``make grid`` prints in CI.
+     - The counts and times that ``make grid`` prints in CI. In CI at commit 10148bf the piece ran 22,862 transients in 37 sessions, 1200.6 s in sessions and 659 s wall on two cores.
    * - C18
      - The off-grid conditions are fixed in the configuration, and a second copy of the list in the grid code could drift from what signoff judges.
      - low

@@ -475,3 +475,8 @@ def test_write_off_the_grid(tmp_path, monkeypatch):
 
     with pytest.raises(grid.surface.SurfaceError, match="outside the grid"):
         grid.write(small, [Condition("tt", -35.0, 1.35)], tmp_path)
+
+
+def test_shared_run_refuses_a_temperature_off_the_base_grid(capsys):
+    assert grid.main(["release", "--temperatures", "150", "42"]) == 2
+    assert capsys.readouterr().err.strip() == "grid: 42 C not in the release grid"

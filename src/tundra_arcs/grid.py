@@ -427,10 +427,10 @@ def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = No
                 except surface.SurfaceError as error:
                     rows = [{"edge": None, "why": str(error), "ratio": None}]
                 checked[(cell, point.condition)] = rows
+                # a point with a miss around it gets no ratio, because no split mends a miss;
+                # it stays listed, and the cell is left out of the Liberty written in that grid cell
                 known = [r["ratio"] for r in rows if r["ratio"] is not None]
-                if len(known) < len(rows):
-                    ratios[point] = float("inf")
-                elif known:
+                if known:
                     ratios[point] = max(ratios.get(point, 0.0), max(known))
 
         worst_rows = sorted(((row["ratio"], cell, condition, row) for (cell, condition), rows in checked.items()
@@ -444,7 +444,10 @@ def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = No
 
         added = len(temperatures) * len(supplies) - base
         new_t, new_v = choose_splits(temperatures, supplies, ratios, added, grid.added_limit)
-        worst = max(ratios.values(), default=0.0)
+        if not ratios:
+            raise GridError(f"grid {grid.name}: no midpoint of {len(temperatures)} temperatures by "
+                            f"{len(supplies)} supplies could be checked")
+        worst = max(ratios.values())
         rounds.append({"temperatures": list(temperatures), "supplies": list(supplies),
                        "worst_ratio": worst, "added_temperatures": new_t, "added_supplies": new_v})
         print(f"grid {grid.name}: worst midpoint {worst:.3f} of the bound; adding temperatures "

@@ -69,7 +69,7 @@ The index grids start as the kit's. Each session also runs the centre of every g
 
 The ITD grid runs every cell at process tt over -40, -20, 0, 25, 50, 75, 100, 125 and 150 C and 1.20, 1.30, 1.40, 1.50, 1.60, 1.80 and 1.95 V, on the same slew and load grids and with the same refinement as a kit corner. The index grids and thresholds come from the kit's tt_025C_1v80 Liberty. A task runs one cell at one temperature, and all its supplies in one session (the dearer cells take their supplies a few at a time).
 
-Delay bends steeply in temperature and supply near the hvt threshold, so the grid is refined. Each interval of temperature is checked at its midpoint at every grid supply, each interval of supply at every grid temperature, and each grid cell at its centre. The check is a direct run at the reference table points of every edge, which are the centre of the kit's index grid and its four corners. Where the interpolated delay or transition is off by more than half the arc bound, the interval is split, which adds the midpoint's temperature (or supply) to the whole grid. A grid-cell centre splits whichever axis misses more at the midpoints around it. Splitting stops at a fixed count of added conditions (5 for the CI piece, 40 for the whole grid). A midpoint still over half the bound after that is printed and listed in the grid's state (`build/grid/<set>/grid.json`), and a cell whose grid cell still misses the whole bound is left out of the Liberty written inside it.
+Delay bends steeply in temperature and supply near the hvt threshold, so the grid is refined. Each interval of temperature is checked at its midpoint at every grid supply, each interval of supply at every grid temperature, and each grid cell at its centre. The check is a direct run at the reference table points of every edge, which are the centre of the kit's index grid and its four corners. Where the interpolated delay or transition is off by more than half the arc bound, the interval is split, which adds the midpoint's temperature (or supply) to the whole grid. A grid-cell centre splits whichever axis misses more at the midpoints around it. Splitting stops at a fixed count of added conditions (5 for the CI piece, 40 for the whole grid). A midpoint still over half the bound after that is printed and listed in the grid's state (`build/grid/<set>/grid.json`), and a cell whose grid cell still misses the whole bound is left out of the Liberty written inside it. So is a cell with a missed point at a grid condition or a midpoint around the condition, because no split mends a miss.
 
 `surface.py` interpolates linearly in slew, load, temperature and supply, with no log axis, because delays can be zero or negative at large slews and small loads. Inside a grid cell each of the four corner conditions' tables is read bilinearly at the slew and load, and the four values are blended bilinearly in temperature and supply. A written table's index is the union of the four corners' indices, and the default groups are the slowest state point by point, as at a grid condition.
 
