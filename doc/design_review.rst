@@ -230,7 +230,7 @@ Changes made during the build
      - A midpoint still over half the bound after the last split is a grid miss, printed with its error and kept in ``grid.json``. A cell is left out of an off-grid library only where a midpoint of its grid cell misses the whole bound, because only there does the surface itself miss the specification. signoff's arcs check at the off-grid conditions is the gate.
      - signoff's arcs check on the CI piece's off-grid Liberty, whose worst item was a clkbuf_8 slew between grid points at 0.60 of the bound in that run, and ``tests/test_grid.py`` (``surface_misses`` at 0.9, 1.0 and 1.01 of the bound). The remaining midpoints stand in ``signoff/pending``.
    * - C17
-     - Each ngspice session loads the combined models in about 10 s. With a task a cell and temperature and a check session a cell and temperature, the CI piece ran 81 sessions, and loading took about half of its 1519 s in sessions.
+     - Each ngspice session loads the combined models in about 10 s. With a task a cell and temperature and a check session a cell and temperature, the CI piece ran 81 sessions (``make grid`` at commit 2dc3b44, four jobs on a loaded host), and loading took about half of its 1519 s in sessions.
      - medium
      - The CI piece runs one task a cell for each block of new conditions that shares its supplies, and one check session a cell over every temperature and supply it needs. The whole grid keeps a task a cell and temperature, with fa_1, o2bb2ai_1, mux2i_1 and xnor2_1 taking their supplies one, two, two and four at a time, so that an interrupted run loses little and resumes from its atomic result tables.
      - The counts and times that ``make grid`` prints in CI. In CI at commit 10148bf the piece ran 22,862 transients in 37 sessions, 1200.6 s in sessions and 659 s wall on two cores.
