@@ -353,6 +353,93 @@ def _tables(grid: GridSet, build: Path, cell: str, temperatures, supplies) -> di
     return tables
 
 
+def check_midpoints(grid: GridSet, temperatures, supplies, build: Path, jobs: int | None, samples: dict,
+                    header, bound) -> tuple[list[Midpoint], dict, dict, list[dict]]:
+    """Direct runs at every midpoint of the given axes, each error against the grid's tables.
+
+    Returns the midpoints, the rows of each (cell, midpoint), each midpoint's worst ratio
+    over the cells, and the reports of the sessions run. A check already on disk with the
+    same inputs is not run again.
+    """
+    checked: dict[tuple[str, Condition], list[dict]] = {}
+    # direct runs missing from disk
+    points = midpoints(grid.process, temperatures, supplies)
+    wanted = sorted({p.condition for p in points})
+    check_tasks = []
+    for cell in grid.cells:
+        sample = samples[cell]
+        missing = []
+        for condition in wanted:
+            single = dataclasses.replace(sample, temperatures=(condition.temperature,),
+                                         supplies=(condition.voltage,))
+            path = _check_path(grid, build, condition, cell)
+            if _read_check(path, _check_hash(single, reference_points(sample)), sample, condition, header) is None:
+                missing.append(condition)
+        if not missing:
+            continue
+        by_temperature: dict[float, list[float]] = {}
+        for condition in missing:
+            by_temperature.setdefault(condition.temperature, []).append(condition.voltage)
+        if grid.whole:
+            # every missing temperature by every missing supply; the grid conditions among them are spare
+            groups = [(sorted(by_temperature), sorted({c.voltage for c in missing}))]
+        else:
+            groups = [([t], sorted(v)) for t, v in sorted(by_temperature.items())]
+        for temperatures_of, voltages in groups:
+            label = "check_" + "_".join(Condition(grid.process, t, v).name
+                                        for t in temperatures_of for v in voltages)
+            if len(label) > 120:
+                label = (f"check_{Condition(grid.process, temperatures_of[0], voltages[0]).name}_to_"
+                         f"{Condition(grid.process, temperatures_of[-1], voltages[-1]).name}")
+            task = characterise.plan(cell, grid.process, temperatures_of, voltages, grid.grid_corner,
+                                     folder(grid, build), label=label)
+            task.results = folder(grid, build) / "checks"
+            check_tasks.append(task)
+    reports = _pool(check_tasks, run_checks, jobs)
+
+    ratios: dict[Midpoint, float] = {}
+    for cell in grid.cells:
+        sample = samples[cell]
+        tables = _tables(grid, build, cell, temperatures, supplies)
+        for point in points:
+            single = dataclasses.replace(sample, temperatures=(point.condition.temperature,),
+                                         supplies=(point.condition.voltage,))
+            direct = _read_check(_check_path(grid, build, point.condition, cell),
+                                 _check_hash(single, reference_points(sample)), sample, point.condition, header)
+            if direct is None:
+                raise GridError(f"no direct run of {characterise.short(cell)} at {point.condition.name}")
+            try:
+                rows = midpoint_errors(sample, point, direct, tables, temperatures, supplies, header, bound)
+            except surface.SurfaceError as error:
+                rows = [{"edge": None, "why": str(error), "ratio": None}]
+            checked[(cell, point.condition)] = rows
+            # a point with a miss around it gets no ratio, because no split mends a miss;
+            # it stays listed, and the cell is left out of the Liberty written in that grid cell
+            known = [r["ratio"] for r in rows if r["ratio"] is not None]
+            if known:
+                ratios[point] = max(ratios.get(point, 0.0), max(known))
+
+    return points, checked, ratios, reports
+
+
+def midpoint_rows(grid: GridSet, points: list[Midpoint], checked: dict) -> list[dict]:
+    """One row a cell and midpoint with its worst error, or no ratio and the reason when a row missed."""
+    rows = []
+    for point in points:
+        for cell in grid.cells:
+            found = checked[(cell, point.condition)]
+            known = [r for r in found if r["ratio"] is not None]
+            worst = max(known, key=lambda r: r["ratio"], default=None)
+            why = next((r["why"] for r in found if r["ratio"] is None), None)
+            if worst is None and why is None:
+                why = "no reference point was checked"
+            rows.append({"cell": cell, "kind": point.kind, "interval": list(point.interval),
+                         "condition": point.condition.name,
+                         "ratio": worst["ratio"] if worst is not None and why is None else None,
+                         "worst": worst, "why": why})
+    return rows
+
+
 def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = None) -> dict:
     """Characterises and refines the grid, and returns its state (axes, checks, misses, counts)."""
     targets = off_grid(grid)
@@ -376,62 +463,10 @@ def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = No
         reports += _pool(grid_tasks(grid, new, build), flow._run, jobs)
         done.update(new)
 
-        # direct runs at every midpoint not yet checked
-        points = midpoints(grid.process, temperatures, supplies)
-        wanted = sorted({p.condition for p in points if all((c, p.condition) not in checked for c in grid.cells)})
-        check_tasks = []
-        for cell in grid.cells:
-            sample = samples[cell]
-            missing = []
-            for condition in wanted:
-                single = dataclasses.replace(sample, temperatures=(condition.temperature,),
-                                             supplies=(condition.voltage,))
-                path = _check_path(grid, build, condition, cell)
-                if _read_check(path, _check_hash(single, reference_points(sample)), sample, condition, header) is None:
-                    missing.append(condition)
-            if not missing:
-                continue
-            by_temperature: dict[float, list[float]] = {}
-            for condition in missing:
-                by_temperature.setdefault(condition.temperature, []).append(condition.voltage)
-            if grid.whole:
-                # every missing temperature by every missing supply; the grid conditions among them are spare
-                groups = [(sorted(by_temperature), sorted({c.voltage for c in missing}))]
-            else:
-                groups = [([t], sorted(v)) for t, v in sorted(by_temperature.items())]
-            for temperatures_of, voltages in groups:
-                label = "check_" + "_".join(Condition(grid.process, t, v).name
-                                            for t in temperatures_of for v in voltages)
-                if len(label) > 120:
-                    label = (f"check_{Condition(grid.process, temperatures_of[0], voltages[0]).name}_to_"
-                             f"{Condition(grid.process, temperatures_of[-1], voltages[-1]).name}")
-                task = characterise.plan(cell, grid.process, temperatures_of, voltages, grid.grid_corner,
-                                         folder(grid, build), label=label)
-                task.results = folder(grid, build) / "checks"
-                check_tasks.append(task)
-        reports += _pool(check_tasks, run_checks, jobs)
-
-        ratios: dict[Midpoint, float] = {}
-        for cell in grid.cells:
-            sample = samples[cell]
-            tables = _tables(grid, build, cell, temperatures, supplies)
-            for point in points:
-                single = dataclasses.replace(sample, temperatures=(point.condition.temperature,),
-                                             supplies=(point.condition.voltage,))
-                direct = _read_check(_check_path(grid, build, point.condition, cell),
-                                     _check_hash(single, reference_points(sample)), sample, point.condition, header)
-                if direct is None:
-                    raise GridError(f"no direct run of {characterise.short(cell)} at {point.condition.name}")
-                try:
-                    rows = midpoint_errors(sample, point, direct, tables, temperatures, supplies, header, bound)
-                except surface.SurfaceError as error:
-                    rows = [{"edge": None, "why": str(error), "ratio": None}]
-                checked[(cell, point.condition)] = rows
-                # a point with a miss around it gets no ratio, because no split mends a miss;
-                # it stays listed, and the cell is left out of the Liberty written in that grid cell
-                known = [r["ratio"] for r in rows if r["ratio"] is not None]
-                if known:
-                    ratios[point] = max(ratios.get(point, 0.0), max(known))
+        points, found, ratios, spent = check_midpoints(grid, temperatures, supplies, build, jobs, samples,
+                                                       header, bound)
+        checked.update(found)
+        reports += spent
 
         worst_rows = sorted(((row["ratio"], cell, condition, row) for (cell, condition), rows in checked.items()
                              if condition in {p.condition for p in points}
@@ -461,17 +496,7 @@ def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = No
 
     conditions = [Condition(grid.process, t, v) for t in temperatures for v in supplies]
     base_conditions = {Condition(grid.process, t, v) for t in grid.temperatures for v in grid.supplies}
-    intervals = []
-    for point in midpoints(grid.process, temperatures, supplies):
-        for cell in grid.cells:
-            rows = checked[(cell, point.condition)]
-            known = [r for r in rows if r["ratio"] is not None]
-            worst_row = max(known, key=lambda r: r["ratio"], default=None)
-            intervals.append({"cell": cell, "kind": point.kind, "interval": list(point.interval),
-                              "condition": point.condition.name,
-                              "ratio": None if len(known) < len(rows) else worst_row["ratio"] if worst_row else 0.0,
-                              "worst": worst_row,
-                              "why": next((r["why"] for r in rows if r["ratio"] is None), None)})
+    intervals = midpoint_rows(grid, midpoints(grid.process, temperatures, supplies), checked)
     state = {
         "grid": grid.name, "process": grid.process, "grid_corner": grid.grid_corner,
         "cells": list(grid.cells), "temperatures": temperatures, "supplies": supplies,
@@ -583,6 +608,37 @@ def write(grid: GridSet, conditions: list[Condition], build: Path = Path("build"
     return left
 
 
+def check_part(grid: GridSet, temperatures: list[float], build: Path, jobs: int | None) -> int:
+    """The first refinement round's checks on a finished band of the base grid, while the rest still runs."""
+    unknown = [t for t in temperatures if t not in grid.temperatures]
+    if unknown or len(temperatures) < 2:
+        raise GridError(f"check temperatures {temperatures} must be two or more of the {grid.name} grid's")
+    supplies = list(grid.supplies)
+    samples = {cell: characterise.plan(cell, grid.process, [grid.temperatures[0]], [grid.supplies[0]],
+                                       grid.grid_corner, folder(grid, build), label="sample")
+               for cell in grid.cells}
+    header = kitlib.read_header(grid.grid_corner)
+    points, checked, _, reports = check_midpoints(grid, temperatures, supplies, build, jobs, samples, header,
+                                                  characterise.limits(ROOT))
+    rows = midpoint_rows(grid, points, checked)
+    characterise._write_atomic(folder(grid, build) / "partial_midpoints.json", {
+        "temperatures": temperatures, "supplies": supplies, "split_at": SPLIT_AT, "midpoints": rows,
+        "transients": sum(r["transients"] for r in reports), "sessions": sum(r["sessions"] for r in reports),
+        "seconds": round(sum(r["seconds"] for r in reports), 1)})
+    for row in sorted(rows, key=lambda r: -1.0 if r["ratio"] is None else -r["ratio"]):
+        if row["ratio"] is None or row["ratio"] > SPLIT_AT:
+            worst = row["worst"]
+            where = "" if worst is None else (f" ({worst['edge']} {worst['quantity']} at {worst['slew']:g} ns, "
+                                              f"{worst['load'] * 1e3:g} fF)")
+            value = f"{row['why']}" if row["ratio"] is None else f"{row['ratio']:.3f} of the bound"
+            print(f"grid {grid.name}: {row['kind']} midpoint {row['condition']} {characterise.short(row['cell'])}: "
+                  f"{value}{where}")
+    over = sum(1 for r in rows if r["ratio"] is None or r["ratio"] > SPLIT_AT)
+    print(f"grid {grid.name}: {over} of {len(rows)} midpoint checks between {temperatures[0]:g} and "
+          f"{temperatures[-1]:g} C over {SPLIT_AT} of the bound or without a value")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m tundra_arcs.grid",
                                      description="build an ITD grid set, refine it and write its Liberty")
@@ -593,8 +649,18 @@ def main(argv: list[str] | None = None) -> int:
                         help="only characterise the base grid at these temperatures, in this order, with no "
                              "refinement or writing; a second pool (or machine) shares a run this way, because "
                              "a task whose result tables exist with the same inputs is skipped")
+    parser.add_argument("--check-temperatures", type=float, nargs="+", default=None,
+                        help="check the midpoints of the base grid between these temperatures, at every supply, "
+                             "once they are characterised; prints each midpoint's error, writes "
+                             "partial_midpoints.json and refines nothing")
     args = parser.parse_args(argv)
     grid = SETS[args.set]
+    if args.check_temperatures:
+        try:
+            return check_part(grid, sorted(args.check_temperatures), args.build, args.jobs)
+        except (GridError, surface.SurfaceError, characterise.CharacteriseError, liberty.LibertyError) as error:
+            print(f"grid: {error}", file=sys.stderr)
+            return 1
     if args.temperatures:
         unknown = [t for t in args.temperatures if t not in grid.temperatures]
         if unknown:
