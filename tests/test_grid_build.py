@@ -328,3 +328,28 @@ def test_lost_direct_run_fails_the_build(build, monkeypatch):
 
     with pytest.raises(GridError, match="no direct run of inv_1 at tt_n30C_1v25"):
         grid.build_grid(grid_set, build)
+
+
+# checks of a finished band
+
+def test_band_checks_report_without_splitting(build, monkeypatch, capsys):
+    monkeypatch.setattr(characterise, "session", fake_session(bent_in_temperature))
+    grid_set = small_set(build, temperatures=(-40.0, -20.0, 0.0))
+    monkeypatch.setattr(grid, "SETS", {"small": grid_set})
+    band = [Condition("tt", t, v) for t in (-40.0, -20.0) for v in grid_set.supplies]
+    grid._pool(grid.grid_tasks(grid_set, band, build), flow._run, 1)
+
+    assert grid.check_part(grid_set, [-40.0, -20.0], build, 1) == 0
+
+    partial = json.loads((build / "grid" / "small" / "partial_midpoints.json").read_text())
+    found = {row["condition"]: row["ratio"] for row in partial["midpoints"]}
+    # shape 1.0 at -30 C against 1.05 from -40 and -20 C is off by 5% of 1.0, a whole bound
+    assert found["tt_n30C_1v20"] == pytest.approx(1.0)
+    assert found["tt_n40C_1v25"] == pytest.approx(0.0, abs=1e-9)
+    assert not (build / "grid" / "small" / "grid.json").exists()
+    assert "tt_n30C_1v20 inv_1: 1.000 of the bound" in capsys.readouterr().out
+
+    with pytest.raises(GridError, match="two or more"):
+        grid.check_part(grid_set, [-40.0, -10.0], build, 1)
+    with pytest.raises(LibertyError, match="missing result table"):
+        grid.check_part(grid_set, [-20.0, 0.0], build, 1)
