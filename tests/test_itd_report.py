@@ -207,3 +207,46 @@ def test_garbled_signoff_report(build, tmp_path, capsys, text):
     assert code != 0
     errors = errors_of(capsys)
     assert len(errors) == 1 and "report.json" in errors[0]
+
+
+# checks of a finished band
+
+def band(rows):
+    return {"temperatures": [-40.0, -20.0], "supplies": [1.2, 1.3], "split_at": 0.5, "midpoints": rows,
+            "transients": 120, "sessions": 3, "seconds": 40.0}
+
+
+def band_row(cell, kind, interval, condition, ratio, why=None):
+    worst = None if ratio is None else {"edge": "A->Y rise when 1", "quantity": "delay", "slew": 0.01,
+                                        "load": 0.07, "table": 1.0, "simulated": 1.0, "ratio": ratio}
+    return {"cell": KIT + cell, "kind": kind, "interval": interval, "condition": condition, "ratio": ratio,
+            "worst": worst, "why": why}
+
+
+def test_band_checks(build, tmp_path):
+    rows = [band_row("inv_1", "temperature", [0, -1], "tt_n30C_1v20", 0.4),
+            band_row("xnor2_1", "temperature", [0, -1], "tt_n30C_1v20", 0.9),
+            band_row("xnor2_1", "supply", [-1, 0], "tt_n40C_1v25", 2.5),
+            band_row("inv_1", "centre", [0, 0], "tt_n30C_1v25", None, "did not settle")]
+    (build / "grid" / "ci" / "partial_midpoints.json").write_text(json.dumps(band(rows)))
+
+    code, text = run(build, tmp_path)
+
+    assert code == 0
+    assert "3 of 4 checks (a cell at a midpoint) are over 0.5 of the bound or have no value" in text
+    assert "grid ci --check-temperatures -40 -20` ran" in text
+    assert "The intervals whose midpoints miss are 1.2 to 1.3 V and -40 to -20 C." in text
+    # worst first, the check without a value at the top
+    lines = [line for line in text.splitlines() if line.startswith("| ") and "midpoint" not in line]
+    order = [line.split("|")[3].strip() for line in lines if "tt_n" in line.split("|")[3]]
+    assert order[:3] == ["tt_n30C_1v25", "tt_n40C_1v25", "tt_n30C_1v20"]
+
+
+def test_garbled_band_checks(build, tmp_path, capsys):
+    (build / "grid" / "ci" / "partial_midpoints.json").write_text(json.dumps({"temperatures": [-40.0]}))
+
+    code, _ = run(build, tmp_path)
+
+    assert code != 0
+    errors = errors_of(capsys)
+    assert len(errors) == 1 and "partial_midpoints.json" in errors[0]

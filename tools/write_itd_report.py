@@ -309,6 +309,7 @@ def report(args) -> str:
             lines.append(text)
         else:
             lines.append("grid.json is absent, so the build did not finish and refinement did not run.")
+        lines += band_checks(folder)
 
     # cost
     costs = cell_costs(tables)
@@ -403,6 +404,46 @@ def report(args) -> str:
     if hot:
         lines += ["", f"{listing(hot)} {'lies' if len(hot) == 1 else 'lie'} above 125 C, where the device models are extrapolated."]
     return "\n".join(lines) + "\n"
+
+
+def band_checks(folder: Path) -> list[str]:
+    """The midpoint checks of a finished band (grid --check-temperatures), when they were run."""
+    path = folder / "partial_midpoints.json"
+    if not path.is_file():
+        return []
+    data = read_json(path, "partial_midpoints.json")
+    try:
+        temperatures, split_at, rows = data["temperatures"], float(data["split_at"]), data["midpoints"]
+        over = [row for row in rows if row["ratio"] is None or row["ratio"] > split_at]
+        intervals = sorted({(row["kind"], tuple(row["interval"])) for row in over if row["kind"] != "centre"})
+        lines = ["", "### Checks of a finished band", "",
+                 f"`python3 -m tundra_arcs.grid {folder.name} --check-temperatures "
+                 f"{' '.join(f'{t:g}' for t in temperatures)}` ran the first round's direct runs at every "
+                 f"midpoint between {temperatures[0]:g} and {temperatures[-1]:g} C, at every supply "
+                 f"({data['transients']} transients in {data['sessions']} sessions, {data['seconds']:.0f} s), "
+                 f"and split nothing. {len(over)} of {len(rows)} checks (a cell at a midpoint) are over "
+                 f"{split_at:g} of the bound or have no value."]
+        if over:
+            temperature_axis = list(temperatures)
+            named = []
+            for kind, (i, j) in intervals:
+                if kind == "temperature":
+                    named.append(f"{temperature_axis[i]:g} to {temperature_axis[i + 1]:g} C")
+                else:
+                    named.append(f"{data['supplies'][j]:g} to {data['supplies'][j + 1]:g} V")
+            lines += ["", f"The intervals whose midpoints miss are {listing(named)}. The worst checks:", ""]
+            worst = sorted(over, key=lambda row: (row["ratio"] is not None, -(row["ratio"] or 0.0)))[:12]
+            table = []
+            for row in worst:
+                point = row["worst"] or {}
+                where = (f"{point.get('edge')} {point.get('quantity')} at {point.get('slew'):g} ns, "
+                         f"{point.get('load') * 1e3:g} fF") if point else row.get("why") or "-"
+                table.append([characterise.short(row["cell"]), row["kind"], row["condition"],
+                              "no value" if row["ratio"] is None else f"{row['ratio']:.3f}", where])
+            lines += markdown_table(["cell", "kind", "midpoint", "share of the bound", "worst point"], table)
+    except (KeyError, TypeError, ValueError, IndexError) as error:
+        raise ReportError(f"{path}: partial_midpoints.json is garbled ({type(error).__name__}: {error})") from None
+    return lines
 
 
 def signoff_columns(signoff, gridset, condition: Condition, library: Path, bound) -> list:

@@ -625,7 +625,7 @@ def check_part(grid: GridSet, temperatures: list[float], build: Path, jobs: int 
         "temperatures": temperatures, "supplies": supplies, "split_at": SPLIT_AT, "midpoints": rows,
         "transients": sum(r["transients"] for r in reports), "sessions": sum(r["sessions"] for r in reports),
         "seconds": round(sum(r["seconds"] for r in reports), 1)})
-    for row in sorted(rows, key=lambda r: -1.0 if r["ratio"] is None else -r["ratio"]):
+    for row in sorted(rows, key=lambda r: (r["ratio"] is not None, -(r["ratio"] or 0.0))):
         if row["ratio"] is None or row["ratio"] > SPLIT_AT:
             worst = row["worst"]
             where = "" if worst is None else (f" ({worst['edge']} {worst['quantity']} at {worst['slew']:g} ns, "
