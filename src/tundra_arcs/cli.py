@@ -21,7 +21,6 @@ ERRORS = (ConditionError, NetlistError, kitlib.KitLibertyError, ngspice.NgspiceE
 KIT_LIBERTY_USE = {
     "characterise": "grids and thresholds",
     "run": "grids and thresholds",
-    "write": "header (units, thresholds, operating conditions)",
 }
 
 
