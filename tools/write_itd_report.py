@@ -419,9 +419,9 @@ def band_checks(folder: Path) -> list[str]:
         lines = ["", "### Checks of a finished band", "",
                  f"`python3 -m tundra_arcs.grid {folder.name} --check-temperatures "
                  f"{' '.join(f'{t:g}' for t in temperatures)}` ran the first round's direct runs at every "
-                 f"midpoint between {temperatures[0]:g} and {temperatures[-1]:g} C, at every supply "
-                 f"({data['transients']} transients in {data['sessions']} sessions, {data['seconds']:.0f} s), "
-                 f"and split nothing. {len(over)} of {len(rows)} checks (a cell at a midpoint) are over "
+                 f"midpoint between {temperatures[0]:g} and {temperatures[-1]:g} C, at every supply, "
+                 f"and split nothing. Its last invocation ran {data['transients']} transients in "
+                 f"{data['sessions']} sessions ({data['seconds']:.0f} s) and reused the checks already on disk. {len(over)} of {len(rows)} checks (a cell at a midpoint) are over "
                  f"{split_at:g} of the bound or have no value."]
         if over:
             temperature_axis = list(temperatures)
