@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import os
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -480,3 +481,57 @@ def test_write_off_the_grid(tmp_path, monkeypatch):
 def test_shared_run_refuses_a_temperature_off_the_base_grid(capsys):
     assert grid.main(["release", "--temperatures", "150", "42"]) == 2
     assert capsys.readouterr().err.strip() == "grid: 42 C not in the release grid"
+
+
+# pools sharing a run
+
+def lock_task(tmp_path):
+    return SimpleNamespace(folder=tmp_path / "runs" / "inv_1.tt.tt_n40C_1v20")
+
+
+def test_shared_runs_and_frees_the_lock(tmp_path):
+    task = lock_task(tmp_path)
+    lock = tmp_path / "runs" / "inv_1.tt.tt_n40C_1v20.lock"
+
+    assert grid.shared(lambda t: {"held": lock.is_file()}, task) == {"held": True}
+    assert sorted(p.name for p in (tmp_path / "runs").iterdir()) == []
+
+
+def test_shared_frees_the_lock_when_the_task_fails(tmp_path):
+    def broken(task):
+        raise characterise.CharacteriseError("out of order")
+
+    with pytest.raises(characterise.CharacteriseError):
+        grid.shared(broken, lock_task(tmp_path))
+    assert list((tmp_path / "runs").iterdir()) == []
+
+
+@pytest.mark.parametrize("content", ["999999999", "garbled"])
+def test_shared_takes_over_a_dead_lock(tmp_path, content):
+    lock = tmp_path / "runs" / "inv_1.tt.tt_n40C_1v20.lock"
+    lock.parent.mkdir()
+    lock.write_text(content)
+
+    assert grid.shared(lambda t: "ran", lock_task(tmp_path)) == "ran"
+    assert not lock.exists()
+
+
+def test_shared_waits_for_a_live_lock(tmp_path, monkeypatch):
+    import threading
+    monkeypatch.setattr(grid, "LOCK_POLL", 0.02)
+    lock = tmp_path / "runs" / "inv_1.tt.tt_n40C_1v20.lock"
+    lock.parent.mkdir()
+    lock.write_text(str(os.getpid()))
+    order = []
+
+    def release():
+        order.append("released")
+        lock.unlink()
+    timer = threading.Timer(0.2, release)
+    timer.start()
+
+    result = grid.shared(lambda t: order.append("ran") or "ran", lock_task(tmp_path))
+    timer.join()
+
+    assert result == "ran"
+    assert order == ["released", "ran"]

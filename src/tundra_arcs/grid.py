@@ -13,8 +13,10 @@ from __future__ import annotations
 
 import argparse
 import dataclasses
+import functools
 import hashlib
 import json
+import os
 import sys
 import time
 import tomllib
@@ -328,6 +330,50 @@ def _read_check(path: Path, digest: str, task: characterise.Task, condition: Con
     return direct
 
 
+LOCK_POLL = 5.0         # seconds between looks at a task that another pool holds
+
+
+def _alive(pid: int) -> bool:
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def shared(function, task) -> dict:
+    """Runs a task under a lock beside its run folder, so that two pools sharing a run never
+    run one task in one folder at once. A pool that meets a live lock waits for it, and the
+    task is then skipped by its result tables; a lock whose process has died is taken over.
+    """
+    lock = task.folder.with_name(task.folder.name + ".lock")
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    mine = lock.with_name(f"{lock.name}.{os.getpid()}")
+    mine.write_text(str(os.getpid()))
+    try:
+        while True:
+            try:
+                os.link(mine, lock)
+                break
+            except FileExistsError:
+                try:
+                    holder = int(lock.read_text())
+                except (OSError, ValueError):
+                    holder = 0
+                if holder and _alive(holder):
+                    time.sleep(LOCK_POLL)
+                    continue
+                lock.unlink(missing_ok=True)
+        try:
+            return function(task)
+        finally:
+            lock.unlink(missing_ok=True)
+    finally:
+        mine.unlink(missing_ok=True)
+
+
 def _pool(tasks: list, function, jobs: int | None) -> list[dict]:
     if not tasks:
         return []
@@ -395,7 +441,7 @@ def check_midpoints(grid: GridSet, temperatures, supplies, build: Path, jobs: in
                                      folder(grid, build), label=label)
             task.results = folder(grid, build) / "checks"
             check_tasks.append(task)
-    reports = _pool(check_tasks, run_checks, jobs)
+    reports = _pool(check_tasks, functools.partial(shared, run_checks), jobs)
 
     ratios: dict[Midpoint, float] = {}
     for cell in grid.cells:
@@ -460,7 +506,7 @@ def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = No
         new = [c for c in conditions if c not in done]
         print(f"grid {grid.name}: {len(temperatures)} temperatures by {len(supplies)} supplies, "
               f"{len(new)} conditions to characterise", flush=True)
-        reports += _pool(grid_tasks(grid, new, build), flow._run, jobs)
+        reports += _pool(grid_tasks(grid, new, build), functools.partial(shared, flow._run), jobs)
         done.update(new)
 
         points, found, ratios, spent = check_midpoints(grid, temperatures, supplies, build, jobs, samples,
@@ -668,7 +714,7 @@ def main(argv: list[str] | None = None) -> int:
             return 2
         for temperature in args.temperatures:
             conditions = [Condition(grid.process, temperature, v) for v in grid.supplies]
-            _pool(grid_tasks(grid, conditions, args.build), flow._run, args.jobs)
+            _pool(grid_tasks(grid, conditions, args.build), functools.partial(shared, flow._run), args.jobs)
         return 0
     try:
         state = build_grid(grid, args.build, args.jobs)
