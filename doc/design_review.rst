@@ -244,3 +244,8 @@ Changes made during the build
      - high
      - Not fixed in this build. The choices are a finer base supply axis (0.05 V would make 144 base conditions) or refinement local to the temperatures that need it, which the tensor surface cannot interpolate as it stands. Until one is costed, a midpoint still over the bound leaves its cell out of the Liberty written in that grid cell and is listed.
      - reports/itd.md (checks of a finished band) and the pending row ``plan:itd_grid``.
+   * - C20
+     - Two pools shared the whole grid's run by temperature (the second with ``--temperatures 150 125 100``) and met at fa_1, 125 C and 1.95 V. Both ran that task in the same run folder at once, and its results file held both sessions' lines with repeated point numbers. The parser would have refused it and ended the first pool's run. The pools were stopped and the run restarted as one pool, which took up every finished table.
+     - medium
+     - Each task runs under a lock file beside its run folder, made by a hard link so that it appears with its holder's process number. A pool that meets a live lock waits and then finds the task's tables, and a lock whose process has died is taken over.
+     - ``tests/test_grid.py`` (a free lock, a failing task, a dead or garbled lock taken over, a live lock waited for).

@@ -71,7 +71,7 @@ The ITD grid runs every cell at process tt over -40, -20, 0, 25, 50, 75, 100, 12
 
 Delay bends steeply in temperature and supply near the hvt threshold, so the grid is refined. Each interval of temperature is checked at its midpoint at every grid supply, each interval of supply at every grid temperature, and each grid cell at its centre. The check is a direct run at the reference table points of every edge, which are the centre of the kit's index grid and its four corners. Where the interpolated delay or transition is off by more than half the arc bound, the interval is split, which adds the midpoint's temperature (or supply) to the whole grid. A grid-cell centre splits whichever axis misses more at the midpoints around it. Splitting stops at a fixed count of added conditions (5 for the CI piece, 40 for the whole grid). A midpoint still over half the bound after that is printed and listed in the grid's state (`build/grid/<set>/grid.json`), and a cell whose grid cell still misses the whole bound is left out of the Liberty written inside it. So is a cell with a missed point at a grid condition or a midpoint around the condition, because no split mends a miss.
 
-The whole grid is a long run. It resumes from its result tables, and a second pool or machine can share it by temperature (`python3 -m tundra_arcs.grid release --temperatures 150 125`), because a task whose tables exist with the same inputs is skipped. `--check-temperatures -40 -20 0` runs the first round's midpoint checks on a finished band while the rest still runs, and `reports/itd.md` shows them.
+The whole grid is a long run. It resumes from its result tables, and a second pool or machine can share it by temperature (`python3 -m tundra_arcs.grid release --temperatures 150 125`), because a task whose tables exist with the same inputs is skipped, and a task that another pool is running is waited for. `--check-temperatures -40 -20 0` runs the first round's midpoint checks on a finished band while the rest still runs, and `reports/itd.md` shows them.
 
 `surface.py` interpolates linearly in slew, load, temperature and supply, with no log axis, because delays can be zero or negative at large slews and small loads. Inside a grid cell each of the four corner conditions' tables is read bilinearly at the slew and load, and the four values are blended bilinearly in temperature and supply. A written table's index is the union of the four corners' indices, and the default groups are the slowest state point by point, as at a grid condition.
 
