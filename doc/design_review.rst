@@ -240,7 +240,7 @@ Changes made during the build
      - The grid build reads the off-grid list from the corners of ``signoff/grid-ci.toml`` and ``signoff/grid-release.toml``, and checks each corner's name, temperature, supply and Liberty path.
      - ``tests/test_grid.py`` (a missing or garbled corner file, a corner whose name disagrees with its values, a wrong Liberty path).
    * - C19
-     - On the finished -40 to 50 C band of the whole grid, the first round's checks put 260 of 656 cell midpoints over half the arc bound (``python3 -m tundra_arcs.grid release --check-temperatures -40 -20 0 25 50`` on the tables of commit 2dc3b44). The temperature intervals stay at or under 0.63 of the bound, and every supply interval misses, the worst by 4.85 of the bound (nand2_1 B to Y fall at the grid cell's centre at 37.5 C and 1.70 V). The worst are fall delays at 1.5 ns slew and 0.5 fF, which cross zero between 1.60 and 1.80 V, where the 2 ps floor sets the bound: the nand2_1 A to Y fall with B high at -20 C is 82.2 ps at 1.60 V and -31.3 ps at 1.80 V, and the direct run at 1.70 V gives 17.4 ps against 25.4 ps interpolated (4.0 of the bound). A split of supply costs a condition at each of the 9 or more temperatures, so the release limit of 40 added conditions cannot bring every supply interval to half the bound.
+     - On the whole grid's 63 base conditions, the first round's checks put 397 of 1264 cell midpoints over half the arc bound (``python3 -m tundra_arcs.grid release --check-temperatures -40 -20 0 25 50 75 100 125 150`` at commit c4e8334, on the tables and checks of the run in reports/itd.md). Every temperature interval stays at or under half the bound but -40 to -20 C (0.63, two checks), and every supply interval misses, the worst by 4.85 of the bound (nand2_1 B to Y fall at the grid cell's centre at 37.5 C and 1.70 V). The worst are fall delays at 1.5 ns slew and 0.5 fF, which cross zero between 1.60 and 1.80 V, where the 2 ps floor sets the bound: the nand2_1 A to Y fall with B high at -20 C is 82.2 ps at 1.60 V and -31.3 ps at 1.80 V, and the direct run at 1.70 V gives 17.4 ps against 25.4 ps interpolated (4.0 of the bound). A split of supply costs a condition at each of the 9 or more temperatures, so the release limit of 40 added conditions cannot bring every supply interval to half the bound. The run's first round added 1.25, 1.55, 1.70 and 1.875 V (36 conditions) and left 1.30 to 1.40 V (1.17) and 1.40 to 1.50 V (1.00) as they were.
      - high
      - Not fixed in this build. The choices are a finer base supply axis (0.05 V would make 144 base conditions) or refinement local to the temperatures that need it, which the tensor surface cannot interpolate as it stands. Until one is costed, a midpoint still over the bound leaves its cell out of the Liberty written in that grid cell and is listed.
      - reports/itd.md (checks of a finished band) and the pending row ``plan:itd_grid``.
