@@ -4,7 +4,7 @@ PYTHON ?= python3
 RUN = PYTHONPATH=src $(PYTHON) -m tundra_arcs.cli
 SET ?= ci
 
-.PHONY: all setup lib lib-one grid itd misses disable paths steps map discover test bench signoff signoff-grid ci samples report clean
+.PHONY: all setup lib lib-one grid itd ztc ztc-ci misses disable paths steps map discover test bench signoff signoff-grid ci samples report clean
 
 all: setup lib
 
@@ -29,6 +29,18 @@ grid:
 itd:
 	PYTHONPATH=src $(PYTHON) -m tundra_arcs.grid release
 	PYTHONPATH=src $(PYTHON) tools/write_itd_report.py
+
+# crossing voltage and worst and best temperature searches with both confirmations: the named
+# arcs of CI (ztc-ci, fails on any failed search or confirmation), or every edge of every cell
+# (ztc, which lists what failed in reports/ztc.md)
+ztc-ci:
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.ztc ci
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.confirm ci
+
+ztc:
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.ztc release --keep-going
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.confirm release --keep-going
+	PYTHONPATH=src $(PYTHON) tools/write_ztc_report.py --set release
 
 # disable delays of the three-state cells against their second, separately written deck
 disable:

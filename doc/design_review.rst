@@ -43,8 +43,8 @@ Design review of the architecture
    * - R5
      - Each golden-section step depends on the one before. At one 7 s session a step the searches spend about 14 CPU hours a flavour loading models, and the release budget had no room for searches, sweeps, confirmations or flavours.
      - high
-     - Searches run in at most six rounds, with one session per cell a round advancing all of that cell's searches together. The release is split into budgeted work items. Not built yet.
-     - Not built yet, pending row ``plan:searches``. When built, a test that a search on a table with a known maximum converges within the round limit, and the measured times in each release report.
+     - Searches run in at most six rounds (``ztc.py``). In each round one session a cell advances all of that cell's searches together, with nine points across each bracket. fa_1, o2bb2ai_1 and mux2i_1 split their edges over several sessions a round (C24). A search still open after the last round fails and is listed.
+     - ``tests/test_ztc.py`` (an interior maximum found within the round limit, a search left open after the last round listed as failed), and the counts and times of ``make ztc`` in reports/ztc.md.
    * - R6
      - At ff and -40 C the kit's xnor2_1 B to Y fall at large slew and small load goes from +63 ps to -139 ps between 1.56 and 1.95 V, so a log-of-delay axis is undefined. The hvt rise interpolated across 1.1 to 1.2 V misses by 23% at -40 C.
      - high
@@ -54,7 +54,7 @@ Design review of the architecture
      - At 1.0 V and -40 C the hvt rise of xnor2_1 does not finish in 3 ns at 5 fF. A transient that carries both edges then fails as a whole and loses the fall edge that the crossing search needs.
      - high
      - Each edge starts from its own DC state and has its own window, sized from the neighbouring grid point. An edge that never switches is a named miss, as in R2.
-     - The miss-path unit tests in ``tests/test_characterise.py``. The CI search on xnor2_1 A to Y is not built yet (pending row ``plan:searches`` ).
+     - The miss-path unit tests in ``tests/test_characterise.py``, and ``make ztc-ci`` in CI. On the change that added the searches it found the xnor2_1 A to Y fall with B low crossing at 1.100 V at the table centre and 1.220 V at the corner, and the rise switching at every grid temperature from 0.925 V (centre) and 0.91 V (corner). CI fails if neither of the rise's points reports such a supply.
    * - R8
      - ngspice keeps option temp from one loop iteration to the next. With tt 25 C as the first temperature, an iteration that runs at the nominal 27 C moves the xnor2_1 fall by 0.2 ps, under the 2 ps floor, so the planted temperature fault is never caught.
      - medium
@@ -134,8 +134,8 @@ Review of the next parts
    * - R15
      - The best temperature and the direction of an arc with no crossing in range have no second simulation, so a sign slip or a best search that picks the maximum would swap them unseen.
      - medium
-     - The dense sweep also checks its smallest delay against the best temperature and its end order against the reported direction. Not built yet.
-     - Pending rows ``plan:searches`` and ``plan:confirmations:worst_temperature``.
+     - The dense sweep (``confirm.py`` with ``decks/sweep.sp``, written apart from the search) also checks its smallest delay against the best temperature and its end order against the reported direction.
+     - ``make ztc-ci`` in CI (45 checks on the named arcs, all passed on the change that added them), and ``tests/test_confirm.py`` with unequal values in both orders, end orders of both signs and limits just past 1%, 1 ps and 5 C.
 
 Changes made during the build
 -----------------------------
@@ -249,3 +249,28 @@ Changes made during the build
      - medium
      - Each task runs under a lock file beside its run folder, made by a hard link so that it appears with its holder's process number. A pool that meets a live lock waits and then finds the task's tables, and a lock whose process has died is taken over.
      - ``tests/test_grid.py`` (a free lock, a failing task, a dead or garbled lock taken over, a live lock waited for).
+   * - C21
+     - A search round asks for different supplies and temperatures for each edge and table point. The bench's deck loops over the product of a task's temperatures and supplies and runs every point at each, so a round of xnor2_1 would run each edge's refinement points at every other edge's conditions as well.
+     - medium
+     - The search deck (``decks/search.sp``) takes the bench's netlist part and, for each condition, its own list of points, each block setting its own temperature and supply. The points are measured by the bench's own body and ``characterise.measure``, so a search delay is the delay a Liberty table holds.
+     - ``tests/test_ztc.py`` reads a session's result lines and fails on a missing, garbled or misplaced one. The dense sweeps of ``make ztc-ci`` on the change that added the searches agreed with the searched delays within 0.043 of the 1% or 1 ps bound at the named arcs (worst the xnor2_1 rise at the centre, 1.20 V and -40 C, 0.49 ps).
+   * - C22
+     - The clkbuf_8 A to X rise at the table corner is fastest near 128 C at 1.95 V, where the delay stays within 0.2 ps from 120 to 138 C and steps by 0.01 to 0.05 ps from one sample to the next. The first search followed every local minimum there within twice the agreement width (18.6 ps at this delay) and had not converged after six rounds (``python3 -m tundra_arcs.ztc ci`` on the first draft of ``ztc.py``).
+     - medium
+     - Local extremes other than the extreme sample are followed only while their bracket is wider than 8 steps (4 C or 40 mV), which still follows a second maximum seen at the grid temperatures. The extreme sample is narrowed to the step.
+     - ``tests/test_ztc.py``: a flat bottom with 0.03 ps of noise converges (and does not with every local extreme followed), and a curve with two maxima whose higher one looks lower at the grid temperatures is found at its true peak.
+   * - C23
+     - The xnor2_1 A to Y fall with B low at the table centre changes sign between 1.095 V (-1.48 ps) and 1.100 V (+0.11 ps). Its middle temperatures bow below both ends, so the least spread over the grid temperatures can lie past the sign change, and a search bounded by the sign-change interval can stop at its end.
+     - low
+     - The spread search around each sign change may go one scan step beyond it on either side. Two sign changes that lead to the same least-spread supply are reported once.
+     - ``tests/test_ztc.py`` (one crossing within 5 mV, two crossings reported as two), and the crossing confirmations of ``make ztc-ci``.
+   * - C24
+     - With one session a cell a round, fa_1's 36 edges (72 searches at 0.17 s a transient) would take one core for about 2.5 hours while the other cells end in minutes.
+     - low
+     - fa_1, o2bb2ai_1 and mux2i_1 split their edges over sessions of 6, 8 and 8 edges a round. Each session still advances all of its searches together, so the model loading added is a few sessions a round.
+     - The sessions and times of ``make ztc`` in reports/ztc.md.
+   * - C25
+     - Where an edge stops switching depends on the bench's longest window. The xnor2_1 A to Y rise with B low at -40 C takes 27 ns at 0.95 V at the table centre and 227 ns at the corner, and below that the centre's window (about 380 ns) runs out before the corner's (about 970 ns), so the centre reports 0.925 V and the corner 0.91 V.
+     - low
+     - The search reports the least supply at which the edge switches at every grid temperature together with the miss (did not switch or did not settle), its temperature and the window it was given.
+     - The switching records of ``make ztc-ci`` and reports/ztc.md.

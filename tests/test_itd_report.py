@@ -3,10 +3,12 @@
 import hashlib
 import importlib.util
 import json
+import sys
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).parent.parent / "tools"))
 spec = importlib.util.spec_from_file_location(
     "write_itd_report", Path(__file__).parent.parent / "tools" / "write_itd_report.py")
 itd = importlib.util.module_from_spec(spec)

@@ -16,3 +16,17 @@ def write_or_check(report: Path, text: str, command: str, argv: list[str]) -> in
     report.write_text(text)
     print(f"wrote {report}")
     return 0
+
+
+def markdown_table(header: list[str], rows: list[list]) -> list[str]:
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for row in rows:
+        lines.append("| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |")
+    return lines
+
+
+def listing(names) -> str:
+    names = list(names)
+    if len(names) > 1:
+        return ", ".join(names[:-1]) + " and " + names[-1]
+    return names[0] if names else "none"

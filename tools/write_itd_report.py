@@ -18,6 +18,8 @@ import sys
 from datetime import datetime
 from pathlib import Path
 
+from report_file import listing, markdown_table
+
 from tundra_arcs import characterise, grid
 from tundra_arcs.conditions import Condition, ConditionError, parse
 
@@ -174,20 +176,6 @@ def hours(seconds: float) -> str:
 
 def values(numbers, unit: str) -> str:
     return ", ".join(f"{number:g}" for number in numbers) + f" {unit}"
-
-
-def markdown_table(header: list[str], rows: list[list]) -> list[str]:
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    for row in rows:
-        lines.append("| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |")
-    return lines
-
-
-def listing(names) -> str:
-    names = list(names)
-    if len(names) > 1:
-        return ", ".join(names[:-1]) + " and " + names[-1]
-    return names[0] if names else "none"
 
 
 # report

@@ -1,0 +1,198 @@
+"""Judging, reading and one real session of the confirmation deck."""
+
+import json
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tundra_arcs import confirm
+from tundra_arcs.confirm import DENSE, ConfirmError, Edge, Run, judge_crossing, judge_point, judge_sweep, pick
+
+CASES = Path(__file__).parent / "cases" / "ztc"
+TEMPERATURES = [float(t) for t in DENSE]
+RISE = Edge("A", "Y", "combinational", "fall", "rise", (("B", 0),))
+
+
+def peaked(top_c=90.0, top_ns=0.2):
+    """A dense sweep with its largest delay at top_c and its smallest at -40 C."""
+    return [top_ns - 1e-7 * (t - top_c) ** 2 for t in TEMPERATURES]
+
+
+def row(worst_c=90.0, worst_ns=0.2, best_c=-40.0, best_ns=None, status="found", direction="direct"):
+    best_ns = peaked()[0] if best_ns is None else best_ns
+    return {"supply_v": 1.2, "status": status, "direction": direction,
+            "worst": {"temperature_c": worst_c, "delay_ns": worst_ns},
+            "best": {"temperature_c": best_c, "delay_ns": best_ns}}
+
+
+def test_matching_sweep_passes():
+    judged = judge_sweep(row(), TEMPERATURES, peaked())
+
+    assert judged["status"] == "passed", judged["why"]
+    assert judged["worst"]["dense_c"] == 90 and judged["best"]["dense_c"] == -40
+    assert judged["end_order"] == {"reported": "direct", "dense": "direct"}
+
+
+@pytest.mark.parametrize("searched_ns, passed", [(0.2021, False), (0.2019, True)])
+def test_worst_delay_at_one_percent(searched_ns, passed):
+    # 1% of about 0.202 ns is 2.02 ps, and the sweep peaks at 0.2 ns
+    judged = judge_sweep(row(worst_ns=searched_ns), TEMPERATURES, peaked())
+
+    assert (judged["status"] == "passed") is passed
+
+
+@pytest.mark.parametrize("offset_ns, passed", [(0.0011, False), (0.0009, True)])
+def test_best_delay_at_one_picosecond(offset_ns, passed):
+    delays = [d - 0.15 for d in peaked()]
+    judged = judge_sweep(row(worst_ns=0.05, best_ns=delays[0] + offset_ns), TEMPERATURES, delays)
+
+    assert judged["best"]["allowed_ns"] == 0.001
+    assert (judged["status"] == "passed") is passed
+
+
+@pytest.mark.parametrize("searched_c, passed", [(84.9, False), (85.1, True), (95.1, False), (94.9, True)])
+def test_worst_temperature_at_five_degrees(searched_c, passed):
+    judged = judge_sweep(row(worst_c=searched_c), TEMPERATURES, peaked())
+
+    assert (judged["status"] == "passed") is passed
+
+
+@pytest.mark.parametrize("delays", [[0.1, 0.3, 0.2], [0.2, 0.3, 0.1], [0.3, 0.1, 0.2], [0.2, 0.1, 0.3]])
+def test_pick_by_value_in_either_order(delays):
+    temperatures = [-40, 50, 150]
+
+    assert pick(temperatures, delays, True, 0)[1] == 0.3
+    assert pick(temperatures, delays, False, 0)[1] == 0.1
+    assert pick(temperatures, delays, True, 0)[0] == temperatures[delays.index(0.3)]
+    assert pick(temperatures, [0.2, None, 0.2], True, 140) == (150, 0.2)
+
+
+def test_end_order_both_signs():
+    falling = peaked(top_c=-40.0)
+    inverted = row(worst_c=-40.0, best_c=150.0, best_ns=min(falling), direction="inverted")
+    rising = judge_sweep(row(worst_c=150.0, best_ns=min(falling), direction="inverted"), TEMPERATURES,
+                         list(reversed(falling)))
+
+    assert judge_sweep(inverted, TEMPERATURES, falling)["status"] == "passed"
+    assert rising["end_order"] == {"reported": "inverted", "dense": "direct"}
+    assert rising["status"] == "failed"
+
+
+def test_flat_row_compares_delays_and_spread_only():
+    delays = [0.2 + 1e-6 * t for t in TEMPERATURES]
+    flat = row(worst_c=-40.0, worst_ns=0.2002, best_c=150.0, best_ns=0.19996, status="flat", direction="inverted")
+
+    judged = judge_sweep(flat, TEMPERATURES, delays)
+    assert judged["status"] == "passed" and judged["flat"], judged["why"]
+
+    steep = [0.2 + 2e-5 * t for t in TEMPERATURES]
+    judged = judge_sweep(dict(flat, worst={"temperature_c": 150.0, "delay_ns": 0.203},
+                              best={"temperature_c": -40.0, "delay_ns": 0.1992}), TEMPERATURES, steep)
+    assert judged["status"] == "failed"
+    assert judged["why"] == ["flat row spreads 3.80 ps over the sweep, 2.03 ps allowed"]
+
+
+def test_miss_fails_the_sweep():
+    delays = peaked()
+    delays[5] = None
+    judged = judge_sweep(row(), TEMPERATURES, delays, ["no delay at -15 C: did not switch (swing 0.410 V rise)"])
+
+    assert judged["status"] == "failed"
+    assert "swing 0.410 V" in judged["why"][0]
+
+
+@pytest.mark.parametrize("spreads, passed", [([0.004, 0.002, 0.003], True), ([0.004, 0.002, 0.002], False),
+                                              ([0.002, 0.002, 0.003], False), ([0.004, None, 0.003], False)])
+def test_crossing_must_be_strictly_smallest(spreads, passed):
+    assert (judge_crossing(spreads)["status"] == "passed") is passed
+
+
+def test_point_that_does_not_switch():
+    values = dict(runs=4, win=1e-8, tin=1.2e-10, t50=-1, vstart=0.0, vend=0.41, c=None)
+
+    assert judge_point(values, RISE, 1.2) == (None, "did not switch (swing 0.410 V rise)")
+    assert judge_point(dict(values, vend=-1.2, vstart=0.0), RISE, 1.2)[1] == "switched the wrong way (swing 1.200 V fall)"
+    assert judge_point(dict(values, t50=5e-10, vend=1.1), RISE, 1.2)[1].startswith("did not settle in 10 ns")
+    assert judge_point(dict(values, t50=5e-10, vend=1.19), RISE, 1.2)[0] == pytest.approx(0.38)
+
+
+RESULTS = """T run=0 temp=-40
+P run=0 temp=-40 runs=1 win=1e-09 tin=1.2e-10 t50=3.4e-10 vstart=0 vend=1.8
+T run=0 temp=150
+T run=0 temp=150
+P run=0 temp=150 runs=2 win=4e-09 tin=1.2e-10 t50=2.9e-10 vstart=0 vend=1.8
+E
+"""
+RUNS = [Run(("sweep", 0, 0), RISE, 0.12, 0.006, 1.8, (-40.0, 150.0), 0.2)]
+
+
+def test_results_in_order():
+    values, transients = confirm.read_results(RESULTS, RUNS, set())
+
+    assert values[(0, 150.0)]["t50"] == 2.9e-10
+    assert transients == [-40, 150, 150]
+
+
+@pytest.mark.parametrize("old, new", [("t50=3.4e-10", "t50=3.4e-1x"), ("t50=3.4e-10", "t50="),
+                                      ("P run=0 temp=-40 runs=1", "P run=0 temp=-20 runs=1"),
+                                      ("runs=2", "runs=1"), ("E\n", ""), ("vend=1.8\nE", "vend=1.8 q=0\nE")])
+def test_garbled_results_fail(old, new):
+    with pytest.raises(ConfirmError):
+        confirm.read_results(RESULTS.replace(old, new, 1), RUNS, set())
+
+
+def test_missing_result_line_fails():
+    lines = RESULTS.splitlines(keepends=True)
+    with pytest.raises(ConfirmError, match="expected a P line"):
+        confirm.read_results("".join(lines[:4] + lines[5:]), RUNS, set())
+
+
+def test_transient_at_another_temperature_fails():
+    log = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+    confirm.check_temperatures([-40.0], log)
+
+    with pytest.raises(ConfirmError, match="ran at 27 C"):
+        confirm.check_temperatures([-40.0], log.replace("-40.000000", "27.000000"))
+    with pytest.raises(ConfirmError, match="1 analyses logged, 2"):
+        confirm.check_temperatures([-40.0, 150.0], log)
+
+
+def test_plan_skips_failed_rows_and_searches(tmp_path):
+    data = confirm.read_search(CASES / "confirm_xnor2_1.json")
+    plan = confirm.plan_cell(data, "xnor2_1", tmp_path)
+
+    assert [(s["name"], s["row"]["supply_v"]) for s in plan.sweeps] == [
+        ("A->Y fall when !B at centre", 1.2), ("A->Y fall when !B at centre", 1.8), ("A->Y rise when !B at centre", 1.8)]
+    assert plan.crossings[0]["supplies_v"] == [0.9995, 1.0995, 1.1995]
+    assert [s["supply_v"] for s in plan.skipped] == [1.3, None]
+    assert [s.name for s in plan.sessions] == ["xnor2_1.sweeps", "xnor2_1.crossings"]
+
+
+@pytest.mark.parametrize("case", ["confirm_garbled.json", "confirm_wrong_shape.json", None])
+def test_bad_search_files_stop_the_run(tmp_path, capsys, case):
+    folder = tmp_path / "ztc" / "ci" / "searches"
+    folder.mkdir(parents=True)
+    if case:
+        shutil.copy(CASES / case, folder / "xnor2_1.json")
+
+    assert confirm.main(["ci", "--build", str(tmp_path)]) == 2
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
+    assert confirm.main(["other", "--build", str(tmp_path)]) == 2
+
+
+@pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"), reason="needs ngspice and the kit")
+def test_deck_agrees_with_the_bench(tmp_path):
+    # characterise.session on the same point gave 0.218270, 0.196288 and 0.163909 ns, and this
+    # deck 0.218257, 0.196280 and 0.163903 ns when the test was written
+    reference = [0.218270, 0.196288, 0.163909]
+    run = Run(("sweep", 0, 0), RISE, 0.122474, 0.00589873, 1.8, (-40.0, 25.0, 150.0), 0.2)
+    session = confirm.Session("xnor2_1.sweeps", "sky130_fd_sc_hd__xnor2_1", "tt", "tt_025C_1v80", tmp_path, [run])
+
+    result = confirm.run_session(session)
+
+    assert result["transients"] == 3
+    for point, expected in zip(result["points"][0], reference):
+        assert point["why"] is None
+        assert abs(point["delay_ns"] - expected) <= max(0.01 * expected, 0.001)

@@ -2,7 +2,7 @@
 
 tundra-arcs characterises standard cells over temperature and supply from their transistor netlists alone. It reads a cell's SPICE subcircuit from the sky130 kit, works out the pin roles, the logic function and every timing arc, runs the arcs in ngspice and writes Liberty that OpenSTA and Yosys read. The aim is a library that shows, arc by arc, where the slow corner of the -40 to 150 C range lies at each supply, because near the zero-temperature-coefficient voltage it can sit at the cold end or inside the range.
 
-This first release builds the method end to end on eight cells at two kit corners (tt_025C_1v80 and ff_n40C_1v95): sky130_fd_sc_hd__clkbuf_8, xnor2_1, mux2i_1, o2bb2ai_1, fa_1 and the three-state buffer ebufn_2 of the plan, and inv_1 and nand2_1, which Yosys needs before it maps with the library. It also builds the ITD grid over temperature and supply, with a surface that writes Liberty at any condition inside it. CI builds a piece of that grid and signs off Liberty written between its points. Everything not built yet is listed in `signoff/pending`.
+This first release builds the method end to end on eight cells at two kit corners (tt_025C_1v80 and ff_n40C_1v95): sky130_fd_sc_hd__clkbuf_8, xnor2_1, mux2i_1, o2bb2ai_1, fa_1 and the three-state buffer ebufn_2 of the plan, and inv_1 and nand2_1, which Yosys needs before it maps with the library. It also builds the ITD grid over temperature and supply, with a surface that writes Liberty at any condition inside it, and finds for every arc edge the supply where its delay stops depending on temperature and its slowest and fastest temperature at each grid supply. CI builds a piece of that grid, signs off Liberty written between its points, and searches and confirms three named arc edges. Everything not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -20,6 +20,8 @@ Other targets:
 | `make map` | Yosys maps `synth/small.v` with every written library and the netlist is proven equal to the RTL |
 | `make grid` | builds the CI piece of the ITD grid (xnor2_1, clkbuf_8, inv_1 and nand2_1 from -40 to -20 C and 1.20 to 1.30 V) with its refinement, and writes Liberty at each of its conditions and at the off-grid conditions of `signoff/grid-ci.toml` |
 | `make itd` | the same for the whole ITD grid of every cell (tt, -40 to 150 C, 1.20 to 1.95 V) and the off-grid conditions of `signoff/grid-release.toml`, then writes `reports/itd.md`; it resumes where an interrupted run stopped |
+| `make ztc` | searches every edge of the eight cells for its crossing voltage and its worst and best temperature at each ITD supply, confirms them in separate decks and writes `reports/ztc.md` and its plots; it resumes where an interrupted run stopped |
+| `make ztc-ci` | the same on the named arcs of CI, failing on any failed search or confirmation |
 | `make signoff-grid` | runs signoff on the grid's off-grid Liberty (`SET=ci` by default, `SET=release` after `make itd`) |
 | `make misses` | prints every missed point of the written conditions and fails if there is one |
 | `make disable` | runs the disable delays of ebufn_2 again in a separately written deck and fails on any point off by more than 5% or 2 ps |
@@ -77,15 +79,33 @@ The whole grid is a long run. It resumes from its result tables, and a second po
 
 The off-grid conditions are the corners of `signoff/grid-ci.toml` and `signoff/grid-release.toml`, which the grid build reads, so signoff and the build share one list. Each lies at a fraction of its interval that no halving reaches (-33 C between -40 and -20 C, 1.23 V between 1.20 and 1.30 V), and the build fails if refinement ever puts a grid temperature or supply on one. `signoff run signoff/tundra-grid.toml` judges the Liberty written there against fresh ngspice runs, and its reference check has no kit table to compare at such a condition. Points above 125 C extrapolate the sky130 device models.
 
+## Crossing voltage and worst temperature
+
+For every sensitised state and output edge, `python3 -m tundra_arcs.ztc` finds at two table points (the centre of the kit's index grid and its corner of largest slew and load) the supply where the delay stops depending on temperature, and the slowest and fastest temperature at each ITD grid supply. A search point is measured by the characterisation bench itself, so its delay is the one a Liberty table would hold.
+
+The first round scans 0.90 to 1.95 V in 50 mV steps at the nine grid temperatures. An edge that misses at some supply (it does not switch, or does not settle in the bench's longest window) is narrowed to the least supply at which it switches at every grid temperature, and that supply is reported with the miss and the window. Above it, each sign change of the delay at 150 C less the delay at -40 C is narrowed to 5 mV on the supply with the least spread of delay over the grid temperatures, which is the crossing voltage (VZTC). An edge whose difference keeps one sign is "none in range", inverted when the hot delay is the smaller and direct otherwise. At each ITD supply the worst and the best temperature are bracketed from the grid temperatures and narrowed to 0.5 C, every local extreme close to the largest being followed, so a curve with two maxima and one that is slowest at an end and fastest inside are both found. A curve whose spread is within 1% or 1 ps is reported as flat.
+
+Each round runs one ngspice session a cell and advances every open search of that cell with nine points across each bracket. fa_1, o2bb2ai_1 and mux2i_1 split their edges over several sessions a round (6, 8 and 8 edges), so that the release run is not held up by one long session. A search still open after six rounds fails and is listed. Rounds whose inputs have not changed are taken from `build/ztc/<set>/runs/` when a run is repeated.
+
+Two confirmations are written apart from the search, in `confirm.py` with its own deck (`decks/sweep.sp`), and never use ngspice's `reset`:
+
+| confirmation | passes when |
+|---|---|
+| dense sweep, every 5 C from -40 to 150 C at the searched supply and table point | its largest and smallest delays agree with the searched worst and best within 1% or 1 ps, each at a temperature within 5 C of the searched one, and its end order matches the reported direction |
+| crossing, an independent session at VZTC and 0.1 V either side over the grid temperatures | the spread across temperature is smaller at VZTC than at either neighbour |
+
+`make ztc-ci` searches and confirms the named arcs of CI (xnor2_1 A to Y with B low, both edges, and clkbuf_8 A to X rise) and fails on any failed search or confirmation. `make ztc` does every edge of the eight cells and writes `reports/ztc.md` with its plots in `reports/ztc/`. A figure whose search or confirmation failed is left out of the report's tables and listed below them with its measured error. Points above 125 C extrapolate the sky130 device models.
+
 ## Layout
 
 | path | content |
 |---|---|
-| `src/tundra_arcs/` | the package: `netlist.py` and `spice.lark` (reader), `recognise.py` and `logic.py`, `arcs.py`, `kitlib.py` (kit header and grids), `characterise.py`, `ngspice.py`, `grid.py` (ITD grid and refinement), `surface.py`, `liberty.py`, `flow.py`, `cli.py`, and the own checks `threestate.py` with `disable_check.py`, `paths.py` and `ac_capacitance.py` |
+| `src/tundra_arcs/` | the package: `netlist.py` and `spice.lark` (reader), `recognise.py` and `logic.py`, `arcs.py`, `kitlib.py` (kit header and grids), `characterise.py`, `ngspice.py`, `grid.py` (ITD grid and refinement), `surface.py`, `ztc.py` (crossing voltage and temperature searches), `liberty.py`, `flow.py`, `cli.py`, and the own checks `threestate.py` with `disable_check.py`, `paths.py`, `ac_capacitance.py` and `confirm.py` |
 | `sta/` | the OpenSTA script of `make paths` |
 | `src/tundra_arcs/decks/` | SPICE deck templates |
 | `signoff/` | sign-off configurations (`tundra.toml` for the kit corners, `tundra-grid.toml` for the ITD grid's off-grid conditions), their corner sets (`corners-ci.toml`, `corners-release.toml`, `grid-ci.toml`, `grid-release.toml`) and the open list `pending` |
 | `lib/samples/` | the committed tt_025C_1v80 library, generated by `make samples` and compared with the rebuilt one by signoff |
 | `reports/arcs.md`, `reports/findings.md` | the derived arc list and its differences from the kit's arc list, generated by `make report` |
+| `reports/ztc.md`, `reports/ztc/` | crossing voltages and worst and best temperatures of every edge, with delay against supply plots, generated by `make ztc` |
 | `doc/design_review.rst` | the project's review table |
 | `tests/` | tests, with inputs we wrote in `tests/cases/` and planted faults in `tests/faults/` |
