@@ -54,7 +54,7 @@ Design review of the architecture
      - At 1.0 V and -40 C the hvt rise of xnor2_1 does not finish in 3 ns at 5 fF. A transient that carries both edges then fails as a whole and loses the fall edge that the crossing search needs.
      - high
      - Each edge starts from its own DC state and has its own window, sized from the neighbouring grid point. An edge that never switches is a named miss, as in R2.
-     - The miss-path unit tests in ``tests/test_characterise.py``, and ``make ztc-ci`` in CI. On the change that added the searches it found the xnor2_1 A to Y fall with B low crossing at 1.100 V at the table centre and 1.220 V at the corner, and the rise switching at every grid temperature from 0.925 V (centre) and 0.91 V (corner). CI fails if neither of the rise's points reports such a supply.
+     - The miss-path unit tests in ``tests/test_characterise.py``, and ``make ztc-ci`` in CI. On the change that added the searches it found the xnor2_1 A to Y fall with B low crossing at 1.100 V at the table centre and 1.220 V at the corner, and the rise switching at every grid temperature from 0.925 V (centre) and 0.995 V (corner), each point within 64 times its first window (C25). CI fails if neither of the rise's points reports such a supply.
    * - R8
      - ngspice keeps option temp from one loop iteration to the next. With tt 25 C as the first temperature, an iteration that runs at the nominal 27 C moves the xnor2_1 fall by 0.2 ps, under the 2 ps floor, so the planted temperature fault is never caught.
      - medium
@@ -270,7 +270,12 @@ Changes made during the build
      - fa_1, o2bb2ai_1 and mux2i_1 split their edges over sessions of 6, 8 and 8 edges a round. Each session still advances all of its searches together, so the model loading added is a few sessions a round.
      - The sessions and times of ``make ztc`` in reports/ztc.md.
    * - C25
-     - Where an edge stops switching depends on the bench's longest window. The xnor2_1 A to Y rise with B low at -40 C takes 27 ns at 0.95 V at the table centre and 227 ns at the corner, and below that the centre's window (about 380 ns) runs out before the corner's (about 970 ns), so the centre reports 0.925 V and the corner 0.91 V.
+     - Where an edge stops switching is where it no longer settles in the bench's window, and the bench carries a window from one point to the next. In the first search the xnor2_1 A to Y rise with B low at -40 C reported 0.925 V at the table centre and 0.91 V at the corner, although the corner's larger slew and load make it the slower point. At 0.91 V the corner had been given a window of 1.93 us carried from the centre point in the same block, where alone it gets at most 241 ns.
+     - medium
+     - Each search point gets a body of its own, which starts from the bench's first window guess, so an edge counts as switching where it settles within 64 times that guess (94 ns at the xnor2_1 centre, 241 ns at its corner). The search reports that supply with the miss below it (did not switch or did not settle), its temperature and both windows. The second deck runs both ends again in the same windows.
+     - ``tests/test_ztc.py`` (every point of a rendered session starts from the first window), and the switching confirmations of ``make ztc-ci``. With the change the rise reports 0.925 V at the centre (did not settle at 0.92 V in 94.3 ns) and 0.995 V at the corner (did not settle at 0.99 V in 241 ns).
+   * - C26
+     - A point that used up its retries leaves the bench's loop with its window multiplied once more for a run that never came, so its reported window is four times the one simulated. The search first reported the xnor2_1 rise at the centre as missing at 0.92 V in 377 ns, where the bench ran 94.3 ns. The switching confirmation found it, because in 377 ns the edge settles.
      - low
-     - The search reports the least supply at which the edge switches at every grid temperature together with the miss (did not switch or did not settle), its temperature and the window it was given.
-     - The switching records of ``make ztc-ci`` and reports/ztc.md.
+     - The search takes the window of such a point as a quarter of the reported one (``ztc.simulated_window``). The bench's loop is left as it is, because its tables do not use the window and a change there would void every result table's input hash.
+     - ``tests/test_ztc.py`` (window of a point with and without its retries used up), and the switching confirmations of ``make ztc-ci``.

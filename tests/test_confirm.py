@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from tundra_arcs import confirm
-from tundra_arcs.confirm import DENSE, ConfirmError, Edge, Run, judge_crossing, judge_point, judge_sweep, pick
+from tundra_arcs.confirm import (DENSE, ConfirmError, Edge, Run, judge_crossing, judge_point, judge_sweep,
+                                 judge_switching, pick, settle_point)
 
 CASES = Path(__file__).parent / "cases" / "ztc"
 TEMPERATURES = [float(t) for t in DENSE]
@@ -118,6 +119,36 @@ def test_point_that_does_not_switch():
     assert judge_point(dict(values, t50=5e-10, vend=1.19), RISE, 1.2)[0] == pytest.approx(0.38)
 
 
+def ending(vend, vstart=0.0, t50=3e-9, t20=2e-9, t80=5e-9):
+    return dict(win=9.4e-8, tin=1.2e-10, t50=t50, t20=t20, t80=t80, vstart=vstart, vend=vend, c=None)
+
+
+SETTLED = ending(0.92)
+DROOPED = ending(0.925 * 0.97)
+SLOW = ending(0.21, t50=-1, t80=-1)
+WRONG_WAY = ending(0.0, vstart=0.9, t50=-1, t20=-1, t80=-1)
+
+
+@pytest.mark.parametrize("values, miss", [(SETTLED, None), (DROOPED, "did not settle"), (SLOW, "did not switch"),
+                                          (WRONG_WAY, "switched the wrong way")])
+def test_settled_point(values, miss):
+    end = settle_point(values, RISE, 0.925)
+
+    assert end["miss"] == miss and end["settled"] is (miss is None)
+    assert end["window_ns"] == 94.0 and end["end_v"] == round(values["vend"], 5)
+
+
+def test_switching_needs_the_lowest_settled_and_the_highest_missed():
+    settled, drooped, slow = (settle_point(v, RISE, 0.925) for v in (SETTLED, DROOPED, SLOW))
+
+    assert judge_switching(settled, drooped, 0.925, 0.92) == {"status": "passed", "why": []}
+    assert judge_switching(settled, slow, 0.925, 0.92)["status"] == "passed"
+    backwards = judge_switching(drooped, settled, 0.925, 0.92)
+    assert backwards["status"] == "failed" and len(backwards["why"]) == 2
+    assert backwards["why"][0].startswith("did not settle at 0.925 V in 94 ns, ending at 0.897 V")
+    assert judge_switching(settled, settled, 0.925, 0.92)["why"][0].startswith("settled at 0.92 V")
+
+
 RESULTS = """T run=0 temp=-40
 P run=0 temp=-40 runs=1 win=1e-09 tin=1.2e-10 t50=3.4e-10 vstart=0 vend=1.8
 T run=0 temp=150
@@ -159,15 +190,40 @@ def test_transient_at_another_temperature_fails():
         confirm.check_temperatures([-40.0, 150.0], log)
 
 
+def test_window_results_in_order():
+    run = Run(("switching", 0, 0), RISE, 0.12, 0.006, 0.925, (-40.0,), 94.3, 94.3)
+    text = "T run=0 temp=-40\nS run=0 temp=-40 win=9.43e-08 tin=1.2e-10 t50=3e-9 t20=-1 t80=5e-9 vstart=0 vend=0.9\nE\n"
+
+    values, transients = confirm.read_results(text, [run], set())
+    assert values[(0, -40.0)]["t20"] == -1 and transients == [-40]
+    with pytest.raises(ConfirmError, match="expected keys"):
+        confirm.read_results(text.replace(" t20=-1", ""), [run], set())
+
+
 def test_plan_skips_failed_rows_and_searches(tmp_path):
-    data = confirm.read_search(CASES / "confirm_xnor2_1.json")
+    data = confirm.read_search(CASES / "confirm_stops_xnor2_1.json")
     plan = confirm.plan_cell(data, "xnor2_1", tmp_path)
 
     assert [(s["name"], s["row"]["supply_v"]) for s in plan.sweeps] == [
         ("A->Y fall when !B at centre", 1.2), ("A->Y fall when !B at centre", 1.8), ("A->Y rise when !B at centre", 1.8)]
     assert plan.crossings[0]["supplies_v"] == [0.9995, 1.0995, 1.1995]
     assert [s["supply_v"] for s in plan.skipped] == [1.3, None]
-    assert [s.name for s in plan.sessions] == ["xnor2_1.sweeps", "xnor2_1.crossings"]
+    assert [s.name for s in plan.sessions] == ["xnor2_1.sweeps", "xnor2_1.crossings", "xnor2_1.switching"]
+    assert [(r.supply_v, r.temperatures, r.window_ns) for r in plan.sessions[2].runs] == [
+        (1.0, (-40.0,), 94.3439), (0.95, (-40.0,), 377.375)]
+
+
+@pytest.mark.parametrize("key", ["highest_missed_v", "missed_at_c", "why", "window_ns", "lowest_switching_v",
+                                 "lowest_window_ns"])
+def test_stopping_search_without_a_switching_field_fails(tmp_path, capsys, key):
+    data = json.loads((CASES / "confirm_stops_xnor2_1.json").read_text())
+    del data["searches"][1]["switching"][key]
+    folder = tmp_path / "ztc" / "ci" / "searches"
+    folder.mkdir(parents=True)
+    (folder / "xnor2_1.json").write_text(json.dumps(data))
+
+    assert confirm.main(["ci", "--build", str(tmp_path)]) == 2
+    assert f"searches[1].switching lacks {key}" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("case", ["confirm_garbled.json", "confirm_wrong_shape.json", None])

@@ -237,3 +237,21 @@ def test_named_ci_edges_exist():
     with pytest.raises(ztc.ZtcError, match="no sensitised edge"):
         pick = ztc.Pick("sky130_fd_sc_hd__xnor2_1", (("A", "Y", "C", "rise"),))
         ztc.searches_for(ztc._task(ztc.SETS["ci"], pick.cell, ztc.Path("/tmp/unused")), pick)
+
+
+def test_window_of_a_point_that_used_up_its_retries():
+    assert ztc.simulated_window({"win": 377.375e-9, "tries": 4.0}) == pytest.approx(94.34375)
+    assert ztc.simulated_window({"win": 94.34e-9, "tries": 3.0}) == pytest.approx(94.34)
+
+
+def test_every_point_starts_from_the_first_window():
+    pick = ztc.SETS["ci"].picks[0]
+    task = ztc._task(ztc.SETS["ci"], pick.cell, ztc.Path("/tmp/unused"))
+    centre, corner = ztc.searches_for(task, pick)[:2]
+    points = [(centre.index, centre.slew, centre.load), (corner.index, corner.slew, corner.load)]
+    deck = ztc.render(task, [(-40.0, 0.92, points), (150.0, 1.2, points[:1])])
+    first = f"let span = {characterise.FIRST_SPAN:.6g}"
+    # the session's own start, then one for each point
+    assert deck.count(first) == 1 + 3
+    assert deck.count('echo "C temp=-40 vdd=0.92"') == 2
+    assert "reset" not in deck.lower().split()

@@ -56,7 +56,8 @@ def line(text, start):
 def test_crossing_and_none_in_range(build):
     text = text_of(build)
 
-    assert "| 1.350 V (inverted below) | below 1.015 V | 12.5 i / 150 e |" in line(text, "| A->Y | rise |")
+    assert ("| 1.350 V (inverted below) | below 1.015 V (did not settle at -40 C in 94.3 ns) | 12.5 i / 150 e |"
+            in line(text, "| A->Y | rise |"))
     assert ("| A->X | rise | - | centre (0.148 ns, 49.6 fF) | none in range, direct | - | 150 e / -40 e | flat |"
             in text)
     assert "| A->Y | fall | !B | centre (0.148 ns, 7.4 fF) | none in range, inverted |" in text
@@ -76,6 +77,38 @@ def test_failed_confirmation_is_left_out_and_listed(build):
     assert "- `A->X rise when 1 at corner`, VZTC: the search failed (bisection between 1.3 and 1.4 V did not converge)." in text
 
 
+def edit_confirmation(build, cell, change):
+    path = build / "ztc" / "ci" / "confirm" / f"{cell}.json"
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+def test_failed_switching_confirmation_is_left_out_and_listed(build):
+    def fail(data):
+        data["switching"][0].update(status="failed", why=["at 1.01 V it settles within 94.3 ns"])
+
+    edit_confirmation(build, "xnor2_1", fail)
+    text = text_of(build)
+    assert "| 1.350 V (inverted below) | failed |" in line(text, "| A->Y | rise |")
+    assert ("- `A->Y rise when !B at centre`, stops switching below 1.015 V: the confirmation failed "
+            "(at 1.01 V it settles within 94.3 ns)." in text)
+
+
+def test_switching_without_confirmation_is_unconfirmed(build):
+    edit_confirmation(build, "xnor2_1", lambda data: data["switching"].clear())
+    assert "below 1.015 V (did not settle at -40 C in 94.3 ns), unconfirmed |" in line(text_of(build), "| A->Y | rise |")
+
+
+def test_switching_confirmation_of_a_search_that_never_stops_fails(build):
+    def add(data):
+        data["switching"].append({"name": "A->Y fall when !B at centre", "status": "passed", "why": []})
+
+    edit_confirmation(build, "xnor2_1", add)
+    with pytest.raises(ztc.ReportError, match="stops switching"):
+        runs(build)
+
+
 def test_unconfirmed_rows(build):
     text = text_of(build)
 
@@ -93,26 +126,27 @@ def test_crossing_without_confirmation_is_unconfirmed(build):
     loaded = runs(build)
 
     assert "1.350 V (inverted below), unconfirmed" in text_of(build)
-    assert ztc.tally(loaded[1])["passed"] == 2 and ztc.tally(loaded[1])["unconfirmed"] == 2
+    assert ztc.tally(loaded[1])["passed"] == 3 and ztc.tally(loaded[1])["unconfirmed"] == 2
 
 
 # summary
 
 def test_counts_by_hand(build):
     # xnor2_1: a crossing and an inverted, inside worst at 1.2 V, inside best at 1.8 V (unconfirmed),
-    # two sweeps and the crossing passed, one sweep failed, one row without a sweep
+    # two sweeps, the crossing and the rise's supply below which it misses passed, one sweep failed,
+    # one row without a sweep
     # clkbuf_8: a direct and a failed search, two sweeps passed, the corner's 1.8 V row skipped
     counts = {run["cell"]: ztc.tally(run) for run in runs(build)}
 
     assert counts["xnor2_1"] == {"searches": 2, "crossing": 1, "inverted": 1, "direct": 0, "failed": 0,
-                                 "inside worst": 1, "inside best": 1, "passed": 3, "not passed": 1,
+                                 "inside worst": 1, "inside best": 1, "passed": 4, "not passed": 1,
                                  "unconfirmed": 1}
     assert counts["clkbuf_8"] == {"searches": 2, "crossing": 0, "inverted": 0, "direct": 1, "failed": 1,
                                   "inside worst": 0, "inside best": 0, "passed": 2, "not passed": 0,
                                   "unconfirmed": 1}
     text = text_of(build)
     assert "| total | 4 | 1 | 1 | 1 | 1 | 1 | 1 |" in text
-    assert "| total | 5 | 1 | 2 | 3,700 | 5 | 192 | 700 | 2 | 36 |" in text
+    assert "| total | 6 | 1 | 2 | 3,700 | 5 | 192 | 700 | 2 | 36 |" in text
 
 
 def test_commits_named_per_cell(build):

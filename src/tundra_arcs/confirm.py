@@ -1,9 +1,11 @@
 """Second simulation of the temperature searches, in a deck written apart from the search and the bench.
 
 Every found or flat supply row of a search is run again every 5 C from -40 to 150 C, and every
-crossing voltage is run with its two neighbours 0.1 V away over the grid temperatures. One
-ngspice session takes a cell's sweeps and another its crossings, both rendered from
-decks/sweep.sp, and the judging functions below hold the searched values against the dense ones.
+crossing voltage is run with its two neighbours 0.1 V away over the grid temperatures. An edge
+that stops switching is run once at its lowest switching supply and once at its highest missed
+one, each in the window the search last gave it. A cell's sweeps, crossings and switching points
+take one ngspice session each, all rendered from decks/sweep.sp, and the judging functions below
+hold the searched values against ours.
 """
 
 from __future__ import annotations
@@ -66,11 +68,18 @@ RESISTOR = 100e3
 DISABLE_MOVE = 0.1
 CAPACITANCE_RAMP = 100e-12
 
+# Where an edge stops switching, each end runs once to the window the search gave it, with the
+# largest step fixed at a 2000th of that window. On the xnor2_1 ends of up to 2 us, a step four
+# times smaller moved the end voltages by under 0.1 mV and the 50% crossings by under 0.02%.
+WINDOW_STEPS = 2000
+MISSES = ("did not switch", "switched the wrong way", "did not settle")
+
 TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+) and TNOM", re.M)
 KEYS = {
     "T": ("run", "temp"),
     "K": ("run", "temp", "c"),
     "P": ("run", "temp", "runs", "win", "tin", "t50", "vstart", "vend"),
+    "S": ("run", "temp", "win", "tin", "t50", "t20", "t80", "vstart", "vend"),
 }
 
 
@@ -94,7 +103,10 @@ class Edge:
 
 @dataclass(frozen=True)
 class Run:
-    """One point at one supply over a list of temperatures, for slot (check kind, check number, place)."""
+    """One point at one supply over a list of temperatures, for slot (check kind, check number, place).
+
+    A run with a window is a single transient to that end, with no retry.
+    """
     slot: tuple
     edge: Edge
     slew_ns: float
@@ -102,6 +114,7 @@ class Run:
     supply_v: float
     temperatures: tuple
     guess_ns: float
+    window_ns: float | None = None
 
 
 @dataclass
@@ -119,6 +132,7 @@ class CellPlan:
     cell: str
     sweeps: list[dict] = field(default_factory=list)
     crossings: list[dict] = field(default_factory=list)
+    switching: list[dict] = field(default_factory=list)
     skipped: list[dict] = field(default_factory=list)
     sessions: list[Session] = field(default_factory=list)
 
@@ -179,6 +193,7 @@ def check_search(data, where: str) -> None:
             raise ConfirmError(f"{at}.side must give each pin 0 or 1: {side!r}")
         if _field(search, "slew_ns", at, "number") <= 0 or _field(search, "load_pf", at, "number") < 0:
             raise ConfirmError(f"{at}: slew must be positive and load not negative")
+        _check_switching(_field(search, "switching", at, "object"), f"{at}.switching")
         crossing = _field(search, "crossing", at, "object")
         _field(crossing, "status", f"{at}.crossing", "text", ("crossings", "none in range", "failed"))
         for number, item in enumerate(_field(crossing, "crossings", f"{at}.crossing", "list")):
@@ -195,6 +210,28 @@ def check_search(data, where: str) -> None:
                 _field(row, end, row_at, "object")
                 _field(row[end], "temperature_c", f"{row_at}.{end}", "number")
                 _field(row[end], "delay_ns", f"{row_at}.{end}", "number")
+
+
+def _check_switching(switching: dict, at: str) -> None:
+    if not isinstance(switching.get("stops"), bool):
+        raise ConfirmError(f"{at}.stops is not true or false: {switching.get('stops')!r}")
+    if not switching["stops"]:
+        return
+    for key in ("highest_missed_v", "missed_at_c", "window_ns"):
+        _field(switching, key, at, "number")
+    _field(switching, "why", at, "text", MISSES)
+    for key in ("lowest_switching_v", "lowest_window_ns"):
+        if key not in switching:
+            raise ConfirmError(f"{at} lacks {key}")
+    if switching["lowest_switching_v"] is None:
+        return
+    lowest = _field(switching, "lowest_switching_v", at, "number")
+    _field(switching, "lowest_window_ns", at, "number")
+    if lowest <= switching["highest_missed_v"]:
+        raise ConfirmError(f"{at}: lowest switching supply {lowest:g} V is not above the highest missed "
+                           f"{switching['highest_missed_v']:g} V")
+    if min(switching["window_ns"], switching["lowest_window_ns"], switching["highest_missed_v"]) <= 0:
+        raise ConfirmError(f"{at}: windows and supplies must be positive")
 
 
 def read_search(path: Path) -> dict:
@@ -298,6 +335,7 @@ def plan_cell(data: dict, where: str, folder: Path, per_session: int | None = No
     grid = tuple(float(t) for t in data["grid_temperatures"])
     sweep_groups: list[list[Run]] = []
     crossing_groups: list[list[Run]] = []
+    switching_groups: list[list[Run]] = []
     for index, search in enumerate(data["searches"]):
         edge = edge_of(search, bench, f"{where}: searches[{index}]")
         sweeps: list[Run] = []
@@ -325,10 +363,25 @@ def plan_cell(data: dict, where: str, folder: Path, per_session: int | None = No
             for place, supply in enumerate(supplies):
                 crossings.append(Run(("crossing", number, place), edge, search["slew_ns"], search["load_pf"],
                                      supply, grid, _curve_guess(search, supply)))
+
+        switching = search["switching"]
+        ends: list[Run] = []
+        if switching["stops"] and switching["lowest_switching_v"] is not None:
+            number = len(plan.switching)
+            temperature = (float(switching["missed_at_c"]),)
+            plan.switching.append({"name": search["name"], "missed_at_c": switching["missed_at_c"],
+                                   "lowest_switching_v": switching["lowest_switching_v"],
+                                   "highest_missed_v": switching["highest_missed_v"]})
+            for place, (supply, key) in enumerate(((switching["lowest_switching_v"], "lowest_window_ns"),
+                                                   (switching["highest_missed_v"], "window_ns"))):
+                ends.append(Run(("switching", number, place), edge, search["slew_ns"], search["load_pf"],
+                                supply, temperature, switching[key], window_ns=switching[key]))
         sweep_groups.append(sweeps)
         crossing_groups.append(crossings)
+        switching_groups.append(ends)
 
-    for kind, groups in (("sweeps", sweep_groups), ("crossings", crossing_groups)):
+    for kind, groups in (("sweeps", sweep_groups), ("crossings", crossing_groups),
+                         ("switching", switching_groups)):
         chunks = [chunk for chunk in _chunks(groups, per_session) if any(chunk)]
         for number, chunk in enumerate(chunks):
             label = f"{name}.{kind}" if len(chunks) == 1 else f"{name}.{kind}.{number + 1}"
@@ -435,7 +488,8 @@ def _run_lines(number: int, run: Run, bench: CellBench, header) -> list[str]:
         else:
             settled = f"(t50 > 0) & (vend < {_n(RAIL_MARGIN * vdd)})"
 
-    lines += [f"let win = {_n(window(run, header))}", f"foreach temp_c {' '.join(f'{t:g}' for t in run.temperatures)}"]
+    end = window(run, header) if run.window_ns is None else run.window_ns * 1e-9
+    lines += [f"let win = {_n(end)}", f"foreach temp_c {' '.join(f'{t:g}' for t in run.temperatures)}"]
     if edge.pin in bench.floating:
         # the load index of a three-state output is its whole net, the output's own capacitance included
         vectors = bench.floating[edge.pin]
@@ -454,6 +508,8 @@ def _run_lines(number: int, run: Run, bench: CellBench, header) -> list[str]:
                   "  end",
                   f"  alter c{out} = $&cext",
                   "  destroy all"]
+    if run.window_ns is not None:
+        return lines + _window_lines(number, run, header, driven, out, end)
     lines += [
         "  let runs = 0",
         f"  while runs < {RETRIES + 1}",
@@ -482,6 +538,37 @@ def _run_lines(number: int, run: Run, bench: CellBench, header) -> list[str]:
         "end",
     ]
     return lines
+
+
+def _window_lines(number: int, run: Run, header, driven: str, out: str, end: float) -> list[str]:
+    """One transient to the window end, measuring what the bench needs to call the point settled."""
+    edge = run.edge
+    vdd = run.supply_v
+    step = end / WINDOW_STEPS
+    direction = "rise" if edge.output_edge == "rise" else "fall"
+    shares = {"t50": header.output_threshold_pct_rise / 100, "t20": header.slew_lower_threshold_pct_rise / 100,
+              "t80": header.slew_upper_threshold_pct_rise / 100}
+    if edge.timing_type == DISABLE:
+        rail = vdd if edge.output_edge == "rise" else 0.0
+        shares["t50"] = DISABLE_MOVE
+        levels = {name: f"vstart + {share:g}*({_n(rail)} - vstart)" for name, share in shares.items()}
+    else:
+        levels = {name: _n(share * vdd) for name, share in shares.items()}
+
+    lines = ["  option temp = $temp_c",
+             f"  tran {_n(step)} {_n(end)} 0 {_n(step)}",
+             f'  echo "T run={number} temp=$temp_c" >> results.txt',
+             "  let tin = -1",
+             f"  meas tran tin when v({driven})={_n(header.input_threshold_pct_rise / 100 * vdd)} cross=1",
+             f"  let vstart = v({out})[0]",
+             f"  let vend = v({out})[length(v({out}))-1]"]
+    for name, level in levels.items():
+        lines += [f"  let {name} = -1", f"  let th_{name} = {level}",
+                  f"  meas tran {name} when v({out})=$&th_{name} {direction}=1 td={_n(START)}"]
+    return lines + [f'  echo "S run={number} temp=$temp_c win=$&win tin=$&tin t50=$&t50 t20=$&t20 t80=$&t80 '
+                    f'vstart=$&vstart vend=$&vend" >> results.txt',
+                    "  destroy all",
+                    "end"]
 
 
 def render(session: Session, bench: CellBench, header) -> str:
@@ -542,6 +629,12 @@ def read_results(text: str, runs: list[Run], floating: set[str], source: str = "
                 capacitance = take("K", number, temperature)["c"]
             else:
                 capacitance = None
+            if run.window_ns is not None:
+                transients.append(take("T", number, temperature)["temp"])
+                values = take("S", number, temperature)
+                values["c"] = capacitance
+                results[(number, temperature)] = values
+                continue
             count = 0
             while position < len(lines) and lines[position].startswith("T "):
                 transients.append(take("T", number, temperature)["temp"])
@@ -590,6 +683,36 @@ def judge_point(values: dict, edge: Edge, vdd: float, load_pf: float | None = No
     return (values["t50"] - values["tin"]) * 1e9, None
 
 
+def settle_point(values: dict, edge: Edge, vdd: float, load_pf: float | None = None) -> dict:
+    """Whether one transient settled by its window end as the bench judges it, or the miss it is.
+
+    Settled means a swing over half the supply the expected way, the 50%, 20% and 80% crossings
+    made, and the end within 2% of the supply from its rail (a disable needs the crossings only).
+    """
+    if values["tin"] <= 0:
+        raise ConfirmError("the input ramp never crossed its threshold")
+    swing = values["vend"] - values["vstart"]
+    moved = "rise" if swing > 0 else "fall"
+    rail = vdd if edge.output_edge == "rise" else 0.0
+    crossed = all(values[name] > 0 for name in ("t50", "t20", "t80"))
+    at_rail = edge.timing_type == DISABLE or abs(values["vend"] - rail) < RAIL_MARGIN * vdd
+    capacitance = values.get("c")
+
+    if capacitance is not None and load_pf is not None and capacitance > load_pf * 1e-12:
+        miss = f"load below the output's own {capacitance * 1e15:.2f} fF"
+    elif abs(swing) < 0.5 * vdd:
+        miss = "did not switch"
+    elif moved != edge.output_edge:
+        miss = "switched the wrong way"
+    elif not (crossed and at_rail):
+        miss = "did not settle"
+    else:
+        miss = None
+    return {"window_ns": round(values["win"] * 1e9, 6), "settled": miss is None, "miss": miss,
+            "end_v": round(values["vend"], 5), "swing_v": round(swing, 5),
+            "t50_ns": round(values["t50"] * 1e9, 6) if values["t50"] > 0 else None}
+
+
 def run_session(session: Session) -> dict:
     """Runs one session and returns per run the delay (or miss) at each temperature."""
     folder = session.folder
@@ -614,7 +737,12 @@ def run_session(session: Session) -> dict:
     for number, run in enumerate(session.runs):
         outcome = []
         for temperature in run.temperatures:
-            delay, why = judge_point(values[(number, temperature)], run.edge, run.supply_v, run.load_pf)
+            point = values[(number, temperature)]
+            if run.window_ns is not None:
+                outcome.append({"temperature_c": temperature,
+                                **settle_point(point, run.edge, run.supply_v, run.load_pf)})
+                continue
+            delay, why = judge_point(point, run.edge, run.supply_v, run.load_pf)
             outcome.append({"temperature_c": temperature, "delay_ns": delay, "why": why})
         points.append(outcome)
     return {"points": points, "transients": len(transients), "seconds": seconds}
@@ -730,6 +858,22 @@ def judge_crossing(spreads, misses=()) -> dict:
     return {"status": "failed" if why else "passed", "why": why}
 
 
+def _end_text(supply: float, end: dict) -> str:
+    state = "settled" if end["settled"] else end["miss"]
+    return (f"{state} at {supply:g} V in {end['window_ns']:.4g} ns, ending at {end['end_v']:.3f} V "
+            f"after a swing of {end['swing_v']:+.3f} V")
+
+
+def judge_switching(lowest: dict, highest: dict, lowest_v: float, highest_v: float) -> dict:
+    """Passes when the lowest switching supply settles and the highest missed one misses."""
+    why = []
+    if not lowest["settled"]:
+        why.append(_end_text(lowest_v, lowest))
+    if highest["settled"] or highest["miss"] not in MISSES:
+        why.append(_end_text(highest_v, highest))
+    return {"status": "failed" if why else "passed", "why": why}
+
+
 # assembling a cell's record
 
 def _misses(points: list[dict], supply: float | None = None) -> list[str]:
@@ -773,7 +917,21 @@ def cell_record(plan: CellPlan, outcomes: dict, header: dict) -> dict:
         judged = judge_crossing(spreads, misses)
         crossings.append({**base, "spread_ns": [None if s is None else round(s, 7) for s in spreads], **judged})
 
-    return {**header, "cell": plan.cell, "sweeps": sweeps, "crossings": crossings, "skipped": plan.skipped}
+    switching = []
+    for number, check in enumerate(plan.switching):
+        found = [outcomes[("switching", number, place)] for place in range(2)]
+        errors = [o["error"] for o in found if "error" in o]
+        if errors:
+            switching.append({**check, "at_lowest": None, "at_highest": None, "status": "failed",
+                              "why": [f"session failed: {errors[0]}"]})
+            continue
+        lowest, highest = ({key: value for key, value in o["points"][0].items() if key != "temperature_c"}
+                           for o in found)
+        judged = judge_switching(lowest, highest, check["lowest_switching_v"], check["highest_missed_v"])
+        switching.append({**check, "at_lowest": lowest, "at_highest": highest, **judged})
+
+    return {**header, "cell": plan.cell, "sweeps": sweeps, "crossings": crossings, "switching": switching,
+            "skipped": plan.skipped}
 
 
 def commit() -> str:
@@ -795,7 +953,11 @@ def write_atomic(path: Path, data: dict) -> None:
 
 
 def _line(cell: str, kind: str, record: dict) -> str:
-    where = f"{record['supply_v']:g} V" if kind == "sweep" else f"{record['vztc_v']:g} V"
+    if kind == "switching":
+        where = (f"{record['lowest_switching_v']:g} V settles and {record['highest_missed_v']:g} V misses "
+                 f"at {record['missed_at_c']:g} C")
+    else:
+        where = f"{record['supply_v']:g} V" if kind == "sweep" else f"{record['vztc_v']:g} V"
     flat = " (flat)" if record.get("flat") else ""
     text = f"{short(cell)} {kind} {record['name']}, {where}{flat}: {record['status']}"
     return text + (f": {'; '.join(record['why'])}" if record["why"] else "")
@@ -804,14 +966,15 @@ def _line(cell: str, kind: str, record: dict) -> str:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python -m tundra_arcs.confirm",
-                                     description="dense sweeps and crossing checks of the temperature searches")
+                                     description="dense sweeps, crossing and switching checks of the "
+                                                 "temperature searches")
     parser.add_argument("set", help="search set under build/ztc, such as ci or release")
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--keep-going", action="store_true",
                         help="exit 0 after writing even when a confirmation failed")
     parser.add_argument("--searches-per-session", type=int, default=0,
-                        help="split a cell's sweeps and crossings into sessions of this many searches")
+                        help="split each kind of check of a cell into sessions of this many searches")
     args = parser.parse_args(argv)
 
     base = args.build / "ztc" / args.set
@@ -852,7 +1015,7 @@ def main(argv=None) -> int:
                   "seconds": round(totals["seconds"], 1), "sessions": totals["sessions"]}
         record = cell_record(plan, outcomes, header)
         write_atomic(base / "confirm" / f"{short(plan.cell)}.json", record)
-        for kind, key in (("sweep", "sweeps"), ("crossing", "crossings")):
+        for kind, key in (("sweep", "sweeps"), ("crossing", "crossings"), ("switching", "switching")):
             for item in record[key]:
                 print(_line(plan.cell, kind, item))
                 checked += 1

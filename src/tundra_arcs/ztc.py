@@ -174,6 +174,8 @@ class Search:
     load: float
     # (temperature, supply) to delay in ns, or the miss dict
     samples: dict = field(default_factory=dict)
+    # (temperature, supply) to the bench's last window in ns, where known
+    windows: dict = field(default_factory=dict)
 
     @property
     def name(self) -> str:
@@ -200,7 +202,7 @@ class Search:
         if not missed:
             return {"stops": False, "lowest_switching_v": supplies[0] if supplies else None,
                     "highest_missed_v": None, "missed_at_c": None, "why": None, "window_ns": None,
-                    "converged": True, "wanted": []}
+                    "lowest_window_ns": None, "converged": True, "wanted": []}
         top = max(missed)
         above = [v for v in supplies if v > top]
         cold = min((t for t in TEMPERATURES if not isinstance(self.delay(t, top), float)))
@@ -208,7 +210,8 @@ class Search:
         record = {"stops": True, "highest_missed_v": top, "missed_at_c": cold,
                   "why": why.get("why") if isinstance(why, dict) else "not run",
                   "window_ns": why.get("window_ns") if isinstance(why, dict) else None,
-                  "lowest_switching_v": above[0] if above else None}
+                  "lowest_switching_v": above[0] if above else None,
+                  "lowest_window_ns": self.windows.get((cold, above[0])) if above else None}
         if not above:
             return {**record, "converged": False, "wanted": [], "failed": f"does not switch at {top} V"}
         gap_open = above[0] - top > SUPPLY_STEP + 1e-9
@@ -375,8 +378,11 @@ def render(task: characterise.Task, blocks: list[tuple[float, float, list[tuple[
     """A session over (temperature, supply, points) blocks, each with its own points.
 
     The netlist part is the bench's own, rendered at the first block's supply, and each
-    block's points use the bench's body, so a search point is measured exactly as a
-    characterisation point.
+    point is measured by the bench's body, so a search delay is the delay a Liberty table
+    would hold. Each point gets a body of its own, which starts its window from the bench's
+    first guess: the bench carries a window from the point before, so a point's longest
+    window, and with it the supply at which an edge counts as not switching, would
+    otherwise depend on which points shared its block.
     """
     header = kitlib.read_header(task.grid_corner)
     first = dataclasses.replace(task, temperatures=(blocks[0][0],), supplies=(blocks[0][1],))
@@ -397,11 +403,12 @@ def render(task: characterise.Task, blocks: list[tuple[float, float, list[tuple[
             f"let th_hi = {header.slew_upper_threshold_pct_rise / 100:g}*$vdd_v",
             f"let rail_lo = {characterise.RAIL_MARGIN:g}*$vdd_v",
             f"let rail_hi = (1 - {characterise.RAIL_MARGIN:g})*$vdd_v",
-            f'echo "C temp={temperature:g} vdd={supply:g}" >> results.txt',
         ]
         if floating:
             lines += characterise._capacitance(recognised, floating)
-        lines += characterise._body(task, points, header, floating, recognised.outputs)
+        for point in points:
+            lines.append(f'echo "C temp={temperature:g} vdd={supply:g}" >> results.txt')
+            lines += characterise._body(task, [point], header, floating, recognised.outputs)
     return DeckTemplate(DECK.read_text()).substitute(
         preamble=preamble, span=f"{characterise.FIRST_SPAN:.6g}", results="results.txt", blocks="\n".join(lines))
 
@@ -409,7 +416,8 @@ def render(task: characterise.Task, blocks: list[tuple[float, float, list[tuple[
 def read_session(text: str, blocks, name: str, source: str = "results.txt") -> tuple[dict, list]:
     """The raw values of a session's points by (temperature, supply, edge index, slew, load).
 
-    Every block's points must come back in the order asked for, and nothing else.
+    Every point must come back in the order asked for, under its own condition line, and
+    nothing else may.
     """
     parsed = ngspice.parse_results(text, characterise.KEYS, source=source, capacitances={})
     expected = sum(len(points) for _, _, points in blocks)
@@ -418,13 +426,23 @@ def read_session(text: str, blocks, name: str, source: str = "results.txt") -> t
     values = {}
     order = iter(parsed)
     for temperature, supply, points in blocks:
-        for number, (index, slew, load) in enumerate(points):
+        for index, slew, load in points:
             point = next(order)
-            if point.condition != (float(f"{temperature:g}"), float(f"{supply:g}")) or point.tag != (str(number),):
+            if point.condition != (float(f"{temperature:g}"), float(f"{supply:g}")) or point.tag != ("0",):
                 raise ZtcError(f"{name}: point {point.tag} at {point.condition} out of order, "
-                               f"expected {number} at {temperature:g} C and {supply:g} V")
+                               f"expected one at {temperature:g} C and {supply:g} V")
             values[(temperature, supply, index, slew, load)] = point.values
     return values, parsed
+
+
+def simulated_window(raw: dict) -> float:
+    """The last window the bench ran for a point, in ns.
+
+    A point that used up its retries leaves the bench's loop with its window already
+    multiplied for a run that never came, so the window it reports is four times too long.
+    """
+    window = raw["win"] * 1e9
+    return window / 4 if int(raw["tries"]) > characterise.RETRIES else window
 
 
 def session(task: characterise.Task, wanted: dict, folder: Path) -> tuple[dict, int, float]:
@@ -538,44 +556,51 @@ def search_part(part: Part) -> dict:
     if not searches:
         raise ZtcError(f"{part.label}: nothing to search")
     base = _folder(ztc, part.build) / "runs" / part.label
-    spent = {"transients": 0, "seconds": 0.0, "sessions": 0}
+    # counts and times of the sessions behind the figures, a reused round's included
+    spent = {"transients": 0, "seconds": 0.0, "sessions": 0, "reused_sessions": 0}
+    windows: dict = {}
 
     def run_round(number: int, wanted: dict) -> dict:
         digest = _hash(task, wanted)
         record = base / f"round{number}.json"
-        values = _reuse(record, digest)
-        state = " (reused)"
-        if values is None:
+        reused = _reuse(record, digest)
+        if reused is None:
             values, count, seconds = session(task, wanted, base / f"round{number}")
-            spent["transients"] += count
-            spent["seconds"] += seconds
-            spent["sessions"] += 1
             characterise._write_atomic(record, {"hash": digest, "transients": count, "seconds": round(seconds, 2),
                                                 "values": [[list(k), v] for k, v in values.items()]})
-            state = ""
-        print(f"{part.label}: round {number}, {sum(len(v) for v in wanted.values())} points{state}", flush=True)
+        else:
+            values, count, seconds = reused
+            spent["reused_sessions"] += 1
+        spent["transients"] += count
+        spent["seconds"] += seconds
+        spent["sessions"] += 1
+        print(f"{part.label}: round {number}, {sum(len(v) for v in wanted.values())} points"
+              f"{' (reused)' if reused else ''}", flush=True)
         samples = {}
-        for (temperature, supply, index, slew, load), raw in values.items():
+        for key, raw in values.items():
+            temperature, supply, index, slew, load = key
             condition = Condition(ztc.process, temperature, supply)
             measured, miss = characterise.measure(raw, task.edges[index], slew, condition, header)
-            if miss is not None:
-                miss = {**miss, "window_ns": raw["win"] * 1e9}
-            samples[(temperature, supply, index, slew, load)] = measured["delay"] if miss is None else miss
+            windows[key] = simulated_window(raw)
+            samples[key] = measured["delay"] if miss is None else {**miss, "window_ns": windows[key]}
         return samples
 
     rounds = search_rounds(searches, run_round)
+    for search in searches:
+        search.windows = {(_t(t), _v(v)): w for (t, v, index, slew, load), w in windows.items()
+                          if (index, slew, load) == (search.index, search.slew, search.load)}
     return {"label": part.label, "cell": part.pick.cell, "searches": [s.result() for s in searches],
             "rounds": rounds, **spent}
 
 
-def _reuse(path: Path, digest: str) -> dict | None:
+def _reuse(path: Path, digest: str) -> tuple[dict, int, float] | None:
     try:
         data = json.loads(path.read_text())
     except (OSError, ValueError):
         return None
     if data.get("hash") != digest:
         return None
-    return {tuple(k): v for k, v in data["values"]}
+    return {tuple(k): v for k, v in data["values"]}, data["transients"], data["seconds"]
 
 
 def provenance(argv: list[str]) -> tuple[str, str]:
@@ -598,7 +623,8 @@ def run(ztc: ZtcSet, build: Path, jobs: int | None, argv: list[str]) -> int:
         for future in as_completed(futures):
             report = future.result()
             reports.append(report)
-            print(f"part {report['label']} done: {report['rounds']} rounds, {report['sessions']} sessions, "
+            print(f"part {report['label']} done: {report['rounds']} rounds, {report['sessions']} sessions "
+                  f"({report['reused_sessions']} reused), "
                   f"{report['transients']} transients, {report['seconds']:.1f} s "
                   f"({len(reports)} of {len(todo)})", flush=True)
     failed = 0
@@ -611,6 +637,7 @@ def run(ztc: ZtcSet, build: Path, jobs: int | None, argv: list[str]) -> int:
             "cell": pick.cell, "process": ztc.process, "grid_corner": ztc.grid_corner,
             "grid_temperatures": list(TEMPERATURES), "itd_supplies": list(SUPPLIES), "scan_supplies": list(SCAN),
             "rounds": max(r["rounds"] for r in mine), "sessions": sum(r["sessions"] for r in mine),
+            "reused_sessions": sum(r["reused_sessions"] for r in mine),
             "transients": sum(r["transients"] for r in mine),
             "seconds": round(sum(r["seconds"] for r in mine), 1), "searches": searches,
         }
