@@ -279,3 +279,8 @@ Changes made during the build
      - low
      - The search takes the window of such a point as a quarter of the reported one (``ztc.simulated_window``). The bench's loop is left as it is, because its tables do not use the window and a change there would void every result table's input hash.
      - ``tests/test_ztc.py`` (window of a point with and without its retries used up), and the switching confirmations of ``make ztc-ci``.
+   * - C27
+     - In the release search, fa_1's operating point at some point of its second round converged only with dynamic gmin stepping, which ngspice notes on its error stream. Our check of that stream failed the session, and the failed part ended the whole run after 35 minutes (``python3 -m tundra_arcs.ztc release`` at commit 1d210e1).
+     - medium
+     - The check accepts a gmin stepping note that is followed by its completion note, and fails on one that is not. A part of the search that cannot run stops only its own cell, whose search file is then not written, and the run ends with an error after the other cells are written. Finished rounds are reused on the next run.
+     - ``tests/test_ngspice.py`` (completed gmin stepping passes, one without its completion fails).

@@ -69,6 +69,25 @@ def test_other_errors_fail(line):
         check_errors(line)
 
 
+GMIN = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def test_completed_gmin_stepping_passes():
+    check_errors("\nError: measure  t80  when(WHEN) : out of interval\n" + GMIN + "\n" + GMIN)
+
+
+@pytest.mark.parametrize("text", [
+    "Note: Starting dynamic gmin stepping\n",
+    "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n",
+    "Note: Dynamic gmin stepping completed\n",
+    "Note: Starting dynamic gmin stepping\nError: measure  t80  when(WHEN) : out of interval\n"
+    "Note: Dynamic gmin stepping completed\n",
+])
+def test_gmin_stepping_that_did_not_complete_fails(text):
+    with pytest.raises(NgspiceError):
+        check_errors(text)
+
+
 def test_other_error_after_allowed_one_fails():
     with pytest.raises(NgspiceError, match="ngspice.err:2: Error: measure  q"):
         check_errors(read("errors_other.txt"))

@@ -255,3 +255,12 @@ def test_every_point_starts_from_the_first_window():
     assert deck.count(first) == 1 + 3
     assert deck.count('echo "C temp=-40 vdd=0.92"') == 2
     assert "reset" not in deck.lower().split()
+
+
+@pytest.mark.parametrize("stops, expected", [((True, False), 0), ((False, True), 0), ((False, False), 1)])
+def test_named_rise_must_report_where_it_stops_switching(stops, expected):
+    cell, name = ztc.SETS["ci"].must_stop[0]
+    searches = [{"name": f"{name} at {point}", "switching": {"stops": stop}}
+                for point, stop in zip(("centre", "corner"), stops)]
+    assert len(ztc.missing_stops(ztc.SETS["ci"], cell, searches)) == expected
+    assert ztc.missing_stops(ztc.SETS["ci"], cell, []) == [f"xnor2_1 {name}: not searched"]

@@ -94,11 +94,24 @@ def parse_results(text: str, keys: tuple[str, ...], source: str = "results",
 _EXPECTED_ERROR = re.compile(r"^Error: measure\s+t(50|20|80)\s+when\(WHEN\) : out of interval$")
 
 
+# an operating point that converged only with gmin stepping, which is a solution all the same
+_GMIN_START = "Note: Starting dynamic gmin stepping"
+_GMIN_DONE = "Note: Dynamic gmin stepping completed"
+
+
 def check_errors(text: str, source: str = "ngspice.err") -> None:
-    """Fails on any message on ngspice's error stream but a crossing the deck allows to miss."""
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.strip() and not _EXPECTED_ERROR.match(line.strip()):
-            raise NgspiceError(f"{source}:{number}: {line.strip()}")
+    """Fails on any message on ngspice's error stream but a crossing the deck allows to miss
+    and a gmin stepping that completed."""
+    lines = [(number, line.strip()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    position = 0
+    while position < len(lines):
+        number, line = lines[position]
+        if line == _GMIN_START and position + 1 < len(lines) and lines[position + 1][1] == _GMIN_DONE:
+            position += 2
+            continue
+        if not _EXPECTED_ERROR.match(line):
+            raise NgspiceError(f"{source}:{number}: {line}")
+        position += 1
 
 
 def _pair(field: str, where: str) -> tuple[str, str]:

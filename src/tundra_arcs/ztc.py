@@ -405,6 +405,7 @@ def render(task: characterise.Task, blocks: list[tuple[float, float, list[tuple[
             f"let rail_hi = (1 - {characterise.RAIL_MARGIN:g})*$vdd_v",
         ]
         if floating:
+            lines.append(f'echo "C temp={temperature:g} vdd={supply:g}" >> results.txt')
             lines += characterise._capacitance(recognised, floating)
         for point in points:
             lines.append(f'echo "C temp={temperature:g} vdd={supply:g}" >> results.txt')
@@ -445,13 +446,17 @@ def simulated_window(raw: dict) -> float:
     return window / 4 if int(raw["tries"]) > characterise.RETRIES else window
 
 
+def _blocks(wanted: dict) -> list[tuple[float, float, list[tuple[int, float, float]]]]:
+    return [(t, v, sorted(points)) for (t, v), points in sorted(wanted.items(), key=lambda kv: (kv[0][1], kv[0][0]))]
+
+
 def session(task: characterise.Task, wanted: dict, folder: Path) -> tuple[dict, int, float]:
     """Runs the wanted points, {(temperature, supply): [(edge index, slew, load)]}, in one session.
 
     Returns their raw values by (temperature, supply, edge index, slew, load), the
     transients run and the seconds spent.
     """
-    blocks = [(t, v, sorted(points)) for (t, v), points in sorted(wanted.items(), key=lambda kv: (kv[0][1], kv[0][0]))]
+    blocks = _blocks(wanted)
     folder.mkdir(parents=True, exist_ok=True)
     for old in ("results.txt", "ngspice.out", "ngspice.err"):
         (folder / old).unlink(missing_ok=True)
@@ -509,15 +514,14 @@ def _task(ztc: ZtcSet, cell: str, build: Path) -> characterise.Task:
 
 
 def _hash(task: characterise.Task, wanted: dict) -> str:
-    """What a round's values depend on: the bench, our deck and its reading, and the points.
+    """What a round's values depend on: the bench's inputs, the deck run and its reading.
 
-    The search code itself is left out, because a change there changes the points asked for.
+    The deck's text holds every point asked for, and the search code is left out, because a
+    change there changes the points asked for.
     """
     digest = hashlib.sha256(characterise.inputs_hash(task, characterise.subckt_text(task.cell)).encode())
-    digest.update(DECK.read_text().encode())
-    for function in (render, read_session, session):
-        digest.update(inspect.getsource(function).encode())
-    digest.update(json.dumps(sorted((list(k), sorted(v)) for k, v in wanted.items())).encode())
+    digest.update(render(task, _blocks(wanted)).encode())
+    digest.update(inspect.getsource(read_session).encode())
     return digest.hexdigest()
 
 
@@ -618,18 +622,28 @@ def run(ztc: ZtcSet, build: Path, jobs: int | None, argv: list[str]) -> int:
     commit, command = provenance(argv)
     todo = parts(ztc, build)
     reports: list[dict] = []
+    broken: dict[str, str] = {}
+    # a part that cannot run stops only its own cell, so the rest of a long run is kept
     with ProcessPoolExecutor(max_workers=min(jobs or flow.workers(), len(todo))) as pool:
         futures = {pool.submit(search_part, part): part for part in todo}
         for future in as_completed(futures):
-            report = future.result()
+            part = futures[future]
+            try:
+                report = future.result()
+            except (ZtcError, characterise.CharacteriseError, ngspice.NgspiceError) as error:
+                broken[part.pick.cell] = f"part {part.label}: {error}"
+                print(f"part {part.label} could not run: {error}", flush=True)
+                continue
             reports.append(report)
             print(f"part {report['label']} done: {report['rounds']} rounds, {report['sessions']} sessions "
                   f"({report['reused_sessions']} reused), "
                   f"{report['transients']} transients, {report['seconds']:.1f} s "
-                  f"({len(reports)} of {len(todo)})", flush=True)
+                  f"({len(reports) + len(broken)} of {len(todo)})", flush=True)
     failed = 0
     out = _folder(ztc, build) / "searches"
     for pick in ztc.picks:
+        if pick.cell in broken:
+            continue
         mine = sorted((r for r in reports if r["cell"] == pick.cell), key=lambda r: r["label"])
         searches = [s for r in mine for s in r["searches"]]
         data = {
@@ -646,16 +660,27 @@ def run(ztc: ZtcSet, build: Path, jobs: int | None, argv: list[str]) -> int:
             print(summary(pick.cell, search), flush=True)
             if search["failures"]:
                 failed += 1
-        for cell, name in ztc.must_stop:
-            if cell != pick.cell:
-                continue
-            named = [s for s in searches if s["name"].startswith(name)]
-            if not any(s["switching"]["stops"] for s in named):
-                print(f"{characterise.short(cell)} {name}: expected to report where it stops switching, "
-                      f"and it switches from {SCAN[0]} V at both points", flush=True)
-                failed += 1
+        for message in missing_stops(ztc, pick.cell, searches):
+            print(message, flush=True)
+            failed += 1
     print(f"searches: {failed} failed", flush=True)
+    if broken:
+        raise ZtcError(f"{len(broken)} cells could not run, no search file written for them: "
+                       + "; ".join(broken.values()))
     return failed
+
+
+def missing_stops(ztc: ZtcSet, cell: str, searches: list[dict]) -> list[str]:
+    """The named searches of the cell that should report where their edge stops switching and do not."""
+    messages = []
+    for name in (name for named, name in ztc.must_stop if named == cell):
+        found = [s for s in searches if s["name"].startswith(name)]
+        if not found:
+            messages.append(f"{characterise.short(cell)} {name}: not searched")
+        elif not any(s["switching"]["stops"] for s in found):
+            messages.append(f"{characterise.short(cell)} {name}: expected to report where it stops switching, "
+                            f"and it switches from {SCAN[0]} V at every point")
+    return messages
 
 
 def summary(cell: str, search: dict) -> str:
