@@ -39,7 +39,7 @@ ztc-ci:
 
 ztc:
 	PYTHONPATH=src $(PYTHON) -m tundra_arcs.ztc release --keep-going
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.confirm release --keep-going
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.confirm release --keep-going --searches-per-session 12
 	PYTHONPATH=src $(PYTHON) tools/write_ztc_report.py --set release
 
 # disable delays of the three-state cells against their second, separately written deck

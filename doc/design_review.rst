@@ -265,9 +265,9 @@ Changes made during the build
      - The spread search around each sign change may go one scan step beyond it on either side. Two sign changes that lead to the same least-spread supply are reported once.
      - ``tests/test_ztc.py`` (one crossing within 5 mV, two crossings reported as two), and the crossing confirmations of ``make ztc-ci``.
    * - C24
-     - With one session a cell a round, fa_1's 36 edges (72 searches at 0.17 s a transient) would take one core for about 2.5 hours while the other cells end in minutes.
+     - With one session a cell a round, fa_1's 36 edges would hold one core for hours while the other cells end in minutes. In ``make ztc`` (searches at commit a1122a3) fa_1's 72 searches took 59,580 transients and 8,847 s in sessions, 2.5 hours on one core.
      - low
-     - fa_1, o2bb2ai_1 and mux2i_1 split their edges over sessions of 6, 8 and 8 edges a round. Each session still advances all of its searches together, so the model loading added is a few sessions a round.
+     - fa_1, o2bb2ai_1 and mux2i_1 split their edges over sessions of 6, 8 and 8 edges a round. Each session still advances all of its searches together, so the model loading added is a few sessions a round. fa_1's six parts ran in 24 sessions.
      - The sessions and times of ``make ztc`` in reports/ztc.md.
    * - C25
      - Where an edge stops switching is where it no longer settles in the bench's window, and the bench carries a window from one point to the next. In the first search the xnor2_1 A to Y rise with B low at -40 C reported 0.925 V at the table centre and 0.91 V at the corner, although the corner's larger slew and load make it the slower point. At 0.91 V the corner had been given a window of 1.93 us carried from the centre point in the same block, where alone it gets at most 241 ns.
@@ -284,3 +284,8 @@ Changes made during the build
      - medium
      - The check accepts a gmin stepping note that is followed by its completion note, and fails on one that is not. A part of the search that cannot run stops only its own cell, whose search file is then not written, and the run ends with an error after the other cells are written. Finished rounds are reused on the next run.
      - ``tests/test_ngspice.py`` (completed gmin stepping passes, one without its completion fails).
+   * - C28
+     - A best temperature on a flat bottom is picked by simulator noise. In the first ``make ztc`` (searches at commit a1122a3) 7 of 1449 confirmations failed. Six were best temperatures inside the range on bottoms flat to a few hundredths of a picosecond over 10 to 20 C, where the search reported its lowest sample and the dense sweep put its lowest delay 5.6 to 10 C away (xnor2_1 B to Y rise with A high at the centre, 1.95 V: 24.4 C searched, 30 C dense, the dense delays at 25 and 30 C 0.001 ps apart). The seventh was the fa_1 CIN to SUM fall at the corner at 1.95 V, whose two ends agree within 0.01 ps, so the search and the dense sweep each put the worst at a different end and read the direction the other way.
+     - medium
+     - An inside worst or best is reported at the top of a parabola fitted to the search's samples within 10 C of the extreme sample, which averages the noise (``ztc.vertex``). The rerun left 4 failures: the fa_1 ends, and three best temperatures where the dense sweep's own lowest delay wins by 0.001 to 0.010 ps over its delay nearest the searched temperature (xnor2_1 A to Y rise with B high at the centre, 1.95 V: 100.5 C searched, 95 C dense, the dense delays at 95 and 100 C 0.001 ps apart). They are left out of reports/ztc.md and stand in ``signoff/pending``. The 5 C of the confirmation is the specification's and is not eased.
+     - ``tests/test_ztc.py`` (a noisy flat bottom whose lowest sample lies 5 C off is found within 1 C, and a fit that bends the wrong way or has too few points keeps the sample), and the confirmations of ``make ztc`` in reports/ztc.md.

@@ -264,3 +264,30 @@ def test_named_rise_must_report_where_it_stops_switching(stops, expected):
                 for point, stop in zip(("centre", "corner"), stops)]
     assert len(ztc.missing_stops(ztc.SETS["ci"], cell, searches)) == expected
     assert ztc.missing_stops(ztc.SETS["ci"], cell, []) == [f"xnor2_1 {name}: not searched"]
+
+
+def test_vertex_of_a_noisy_flat_bottom():
+    # bottom at 27.3 C, 0.15 ps at 10 C from it, with 0.02 ps of noise and one sample 0.06 ps low
+    def delay(t):
+        noise = 0.02e-3 * ((round(t * 10) * 7919) % 5 - 2) / 2 - 0.06e-3 * (t == 22.0)
+        return 0.1068 + 1.5e-6 * (t - 27.3) ** 2 + noise
+
+    samples = {round(17 + 0.5 * k, 3): delay(17 + 0.5 * k) for k in range(41)}
+    lowest = min(samples, key=samples.get)
+    assert lowest == 22.0
+    at, value = ztc.vertex(samples, lowest, largest=False)
+    assert abs(at - 27.3) < 1.0
+    assert value == pytest.approx(0.1068, abs=0.03e-3)      # within the noise
+    # a top: the parabola of the mirrored curve
+    at, _ = ztc.vertex({t: -d for t, d in samples.items()}, lowest, largest=True)
+    assert abs(at - 27.3) < 1.0
+
+
+def test_vertex_keeps_the_sample_where_the_fit_does_not_hold():
+    straight = {0.0: 1.0, 5.0: 2.0, 10.0: 3.0}
+    assert ztc.vertex(straight, 5.0, largest=True) == (5.0, 2.0)       # no bend
+    cup = {0.0: 3.0, 5.0: 2.0, 10.0: 3.0}
+    assert ztc.vertex(cup, 5.0, largest=True) == (5.0, 2.0)            # bends the wrong way
+    edge = {0.0: 1.0, 5.0: 1.9, 10.0: 2.0}
+    assert ztc.vertex(edge, 10.0, largest=True, half_width=10.0)[0] <= 10.0
+    assert ztc.vertex({5.0: 1.0, 6.0: 1.1}, 5.0, largest=True) == (5.0, 1.0)

@@ -71,8 +71,9 @@ def test_failed_confirmation_is_left_out_and_listed(build):
 
     assert rise.endswith("| 12.5 i / 150 e | failed |")
     assert "150 e / -40 e" not in rise
-    assert ("- `A->Y rise when !B at centre` at 1.8 V: the confirmation failed (worst 0.0042 ns off against "
-            "0.0020 ns allowed, searched at 150 C and dense at 137.5 C; the dense worst lies inside at 137.5 C)."
+    assert ("- `A->Y rise when !B at centre` at 1.8 V: the confirmation failed (worst 4.200 ps off against "
+            "2.00 ps allowed, searched at 150 C and dense at 137.5 C, where the dense delay at 150 C differs from "
+            "it by 4.200 ps; the dense worst lies inside at 137.5 C)."
             in text)
     assert "- `A->X rise when 1 at corner`, VZTC: the search failed (bisection between 1.3 and 1.4 V did not converge)." in text
 
@@ -147,6 +148,14 @@ def test_counts_by_hand(build):
     text = text_of(build)
     assert "| total | 4 | 1 | 1 | 1 | 1 | 1 | 1 |" in text
     assert "| total | 6 | 1 | 2 | 3,700 | 5 | 192 | 700 | 2 | 36 |" in text
+
+
+def test_reused_sessions_are_named(build):
+    path = build / "ztc" / "ci" / "searches" / "clkbuf_8.json"
+    data = json.loads(path.read_text())
+    data["reused_sessions"] = 2
+    path.write_text(json.dumps(data))
+    assert f"2 of the search's {data['sessions']} sessions were taken from an earlier run" in text_of(build)
 
 
 def test_commits_named_per_cell(build):

@@ -21,6 +21,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 from . import characterise, flow, grid, kitlib, ngspice
 from .characterise import DeckTemplate
 from .conditions import Condition
@@ -46,6 +48,7 @@ AGREE_PS = 1.0
 # each of them never ends.
 CANDIDATE_WIDTHS = 2.0
 COARSE = 8
+VERTEX_HALF_WIDTH = 10.0   # C either side of an inside extreme that its parabola is fitted over
 
 
 class ZtcError(Exception):
@@ -133,6 +136,29 @@ def refine_extreme(samples: dict[float, float], largest: bool, step: float, low:
             new.update(round_to(x) for x in across(left, right))
     new -= set(xs)
     return not new, best, sorted(new)
+
+
+def vertex(samples: dict[float, float], centre: float, largest: bool,
+           half_width: float = VERTEX_HALF_WIDTH) -> tuple[float, float]:
+    """The top (or bottom) of a parabola fitted to the samples within half_width of an inside extreme.
+
+    Near a flat extreme the sample that happens to be largest is picked by simulator noise
+    of a few hundredths of a picosecond, and can lie several degrees from the top of the
+    curve. The fit averages that noise out. The sample itself is kept where the fit bends
+    the wrong way or puts its top outside the samples it was fitted to.
+    """
+    near = sorted((x, y) for x, y in samples.items() if abs(x - centre) <= half_width + 1e-9)
+    if len(near) < 3:
+        return centre, samples[centre]
+    xs = numpy.array([x - centre for x, _ in near])
+    ys = numpy.array([y for _, y in near])
+    a, b, c = numpy.polyfit(xs, ys, 2)
+    if (a >= 0) if largest else (a <= 0):
+        return centre, samples[centre]
+    top = -b / (2 * a)
+    if not xs[0] <= top <= xs[-1]:
+        return centre, samples[centre]
+    return _t(centre + top), float(a * top * top + b * top + c)
 
 
 def is_flat(values) -> bool:
@@ -286,10 +312,13 @@ class Search:
         worst_done, worst, worst_new = refine_extreme(curve, True, TEMPERATURE_STEP, low, high)
         best_done, best, best_new = refine_extreme(curve, False, TEMPERATURE_STEP, low, high)
 
-        def extreme(t):
-            return {"temperature_c": t, "delay_ns": curve[t], "where": "end" if t in (low, high) else "inside"}
+        def extreme(t, largest):
+            if t in (low, high):
+                return {"temperature_c": t, "delay_ns": curve[t], "where": "end"}
+            at, value = vertex(curve, t, largest)
+            return {"temperature_c": at, "delay_ns": value, "where": "inside", "sampled_c": t}
 
-        record.update(worst=extreme(worst), best=extreme(best))
+        record.update(worst=extreme(worst, True), best=extreme(best, False))
         if is_flat(curve.values()):
             return {**record, "status": "flat", "converged": True, "wanted": []}
         wanted = sorted(set(worst_new) | set(best_new))
