@@ -1,7 +1,6 @@
 """Judging, reading and one real session of the confirmation deck."""
 
 import json
-import os
 import shutil
 from pathlib import Path
 
@@ -238,7 +237,6 @@ def test_bad_search_files_stop_the_run(tmp_path, capsys, case):
     assert confirm.main(["other", "--build", str(tmp_path)]) == 2
 
 
-@pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"), reason="needs ngspice and the kit")
 def test_deck_agrees_with_the_bench(tmp_path):
     # characterise.session on the same point gave 0.218270, 0.196288 and 0.163909 ns, and this
     # deck 0.218257, 0.196280 and 0.163903 ns when the test was written

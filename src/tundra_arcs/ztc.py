@@ -108,9 +108,10 @@ def refine_extreme(samples: dict[float, float], largest: bool, step: float, low:
 
     The extreme sample, and every local extreme within CANDIDATE_WIDTHS agreement widths of
     it whose bracket is wider than COARSE steps, is bracketed by its neighbours, and a
-    bracket wider than step on either side gets PER_BRACKET points across it. Returns (converged, abscissa of the extreme sample, new
-    abscissae). The ends of [low, high] bound every bracket, so an extreme at an end is
-    found when its one neighbour lies within step.
+    bracket wider than step on either side gets PER_BRACKET points across it. Returns
+    (converged, abscissa of the extreme sample, new abscissae). The ends of [low, high]
+    bound every bracket, so an extreme at an end is found when its one neighbour lies
+    within step.
     """
     if len(samples) < 2:
         raise ZtcError(f"a curve needs two samples, got {len(samples)}")
@@ -231,11 +232,10 @@ class Search:
                     "lowest_window_ns": None, "converged": True, "wanted": []}
         top = max(missed)
         above = [v for v in supplies if v > top]
-        cold = min((t for t in TEMPERATURES if not isinstance(self.delay(t, top), float)))
-        why = self.delay(cold, top)
+        cold = min(t for t in TEMPERATURES if not isinstance(self.delay(t, top), float))
+        miss = self.delay(cold, top)
         record = {"stops": True, "highest_missed_v": top, "missed_at_c": cold,
-                  "why": why.get("why") if isinstance(why, dict) else "not run",
-                  "window_ns": why.get("window_ns") if isinstance(why, dict) else None,
+                  "why": miss["why"], "window_ns": miss.get("window_ns"),
                   "lowest_switching_v": above[0] if above else None,
                   "lowest_window_ns": self.windows.get((cold, above[0])) if above else None}
         if not above:
