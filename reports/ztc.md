@@ -7,7 +7,7 @@ A supply column reads worst / best in C, and each temperature is followed by e w
 
 Points above 125 C extrapolate the sky130 device models.
 
-The files come from commits 436c8d2 and 436c8d2+dirty, so each cell's section names its own.
+Every figure comes from commit fa069c2, and each cell's section names the commands.
 
 ## Summary
 
@@ -29,19 +29,19 @@ Confirmations count each supply, each VZTC and each supply below which an edge m
 
 | cell | passed | failed | unconfirmed | search transients | search sessions | search seconds | confirmation transients | confirmation sessions | confirmation seconds |
 |---|---|---|---|---|---|---|---|---|---|
-| clkbuf_8 | 30 | 0 | 0 | 3,062 | 4 | 240 | 1,121 | 3 | 128 |
-| ebufn_2 | 92 | 0 | 0 | 14,110 | 5 | 429 | 6,686 | 3 | 845 |
-| fa_1 | 546 | 2 | 0 | 59,580 | 24 | 8847 | 20,244 | 18 | 2496 |
-| inv_1 | 31 | 0 | 0 | 3,430 | 3 | 60 | 1,148 | 3 | 37 |
-| mux2i_1 | 190 | 0 | 0 | 20,506 | 7 | 795 | 6,846 | 6 | 282 |
-| nand2_1 | 62 | 0 | 0 | 7,116 | 3 | 146 | 2,296 | 3 | 63 |
-| o2bb2ai_1 | 371 | 1 | 0 | 37,524 | 13 | 1477 | 13,626 | 11 | 545 |
-| xnor2_1 | 123 | 1 | 0 | 12,447 | 4 | 464 | 4,542 | 6 | 188 |
-| total | 1445 | 4 | 0 | 157,775 | 63 | 12457 | 56,509 | 53 | 4584 |
+| clkbuf_8 | 30 | 0 | 0 | 3,062 | 4 | 240 | 1,121 | 3 | 108 |
+| ebufn_2 | 92 | 0 | 0 | 14,110 | 5 | 429 | 6,686 | 3 | 894 |
+| fa_1 | 546 | 2 | 0 | 59,580 | 24 | 8847 | 20,244 | 18 | 2489 |
+| inv_1 | 31 | 0 | 0 | 3,430 | 3 | 60 | 1,148 | 3 | 42 |
+| mux2i_1 | 190 | 0 | 0 | 20,506 | 7 | 795 | 6,846 | 6 | 318 |
+| nand2_1 | 62 | 0 | 0 | 7,116 | 3 | 146 | 2,296 | 3 | 70 |
+| o2bb2ai_1 | 371 | 1 | 0 | 37,524 | 13 | 1477 | 13,626 | 11 | 611 |
+| xnor2_1 | 123 | 1 | 0 | 12,447 | 4 | 464 | 4,542 | 6 | 223 |
+| total | 1445 | 4 | 0 | 157,775 | 63 | 12457 | 56,509 | 53 | 4756 |
 
 ## clkbuf_8
 
-Searched at 436c8d2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 436c8d2+dirty by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 4 of the search's 4 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
+Searched at fa069c2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at fa069c2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 4 of the search's 4 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Searched at 436c8d2 by `python -m tundra_arcs.ztc release --keep-going` and conf
 
 ## ebufn_2
 
-Searched at 436c8d2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 436c8d2+dirty by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 5 of the search's 5 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
+Searched at fa069c2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at fa069c2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 5 of the search's 5 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ Searched at 436c8d2 by `python -m tundra_arcs.ztc release --keep-going` and conf
 
 ## fa_1
 
-Searched at 436c8d2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 436c8d2+dirty by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 24 of the search's 24 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
+Searched at fa069c2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at fa069c2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 24 of the search's 24 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -155,7 +155,7 @@ Left out of the table:
 
 ## inv_1
 
-Searched at 436c8d2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 436c8d2+dirty by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 3 of the search's 3 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
+Searched at fa069c2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at fa069c2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 3 of the search's 3 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -166,7 +166,7 @@ Searched at 436c8d2 by `python -m tundra_arcs.ztc release --keep-going` and conf
 
 ## mux2i_1
 
-Searched at 436c8d2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 436c8d2+dirty by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 7 of the search's 7 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
+Searched at fa069c2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at fa069c2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 7 of the search's 7 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -197,7 +197,7 @@ Searched at 436c8d2 by `python -m tundra_arcs.ztc release --keep-going` and conf
 
 ## nand2_1
 
-Searched at 436c8d2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 436c8d2+dirty by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 3 of the search's 3 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
+Searched at fa069c2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at fa069c2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 3 of the search's 3 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -212,7 +212,7 @@ Searched at 436c8d2 by `python -m tundra_arcs.ztc release --keep-going` and conf
 
 ## o2bb2ai_1
 
-Searched at 436c8d2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 436c8d2+dirty by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 13 of the search's 13 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
+Searched at fa069c2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at fa069c2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 13 of the search's 13 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -271,7 +271,7 @@ Left out of the table:
 
 ## xnor2_1
 
-Searched at 436c8d2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 436c8d2+dirty by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 4 of the search's 4 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
+Searched at fa069c2 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at fa069c2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`. 4 of the search's 4 sessions were taken from an earlier run of the same decks, whose values a search keeps under the deck's hash.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -302,20 +302,20 @@ Each plot draws the delay of one search against supply, one line a grid temperat
 
 ![clkbuf_8 A->X rise when 1 at centre](ztc/clkbuf_8_A_X_rise_1_centre.png)
 
-clkbuf_8, `A->X rise when 1 at centre`, searched at 436c8d2.
+clkbuf_8, `A->X rise when 1 at centre`, searched at fa069c2.
 
 ![fa_1 A->COUT rise when B&!CIN at centre](ztc/fa_1_A_COUT_rise_B_notCIN_centre.png)
 
-fa_1, `A->COUT rise when B&!CIN at centre`, searched at 436c8d2.
+fa_1, `A->COUT rise when B&!CIN at centre`, searched at fa069c2.
 
 ![inv_1 A->Y fall when 1 at centre](ztc/inv_1_A_Y_fall_1_centre.png)
 
-inv_1, `A->Y fall when 1 at centre`, searched at 436c8d2.
+inv_1, `A->Y fall when 1 at centre`, searched at fa069c2.
 
 ![xnor2_1 A->Y fall when !B at centre](ztc/xnor2_1_A_Y_fall_notB_centre.png)
 
-xnor2_1, `A->Y fall when !B at centre`, searched at 436c8d2.
+xnor2_1, `A->Y fall when !B at centre`, searched at fa069c2.
 
 ![xnor2_1 A->Y rise when !B at centre](ztc/xnor2_1_A_Y_rise_notB_centre.png)
 
-xnor2_1, `A->Y rise when !B at centre`, searched at 436c8d2.
+xnor2_1, `A->Y rise when !B at centre`, searched at fa069c2.
