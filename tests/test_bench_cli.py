@@ -64,7 +64,7 @@ def test_clear_keeps_other_files(module, tmp_path):
 
 def test_clear_removes_an_earlier_bench(module, tmp_path):
     folder = tmp_path / "bench"
-    for name in ("ours", "bare", "empty"):
+    for name in ("ours", "bare", "empty_ours", "empty_bare"):
         (folder / name).mkdir(parents=True)
         (folder / name / "ngspice.out").write_text("")
 

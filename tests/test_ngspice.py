@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from tundra_arcs.characterise import KEYS
-from tundra_arcs.ngspice import NgspiceError, check_errors, parse_results
+from tundra_arcs.ngspice import (NgspiceError, check_errors, combined_models, model_section, parse_results,
+                                 run)
 
 CASES = Path(__file__).parent / "cases" / "results"
 
@@ -119,3 +120,63 @@ def test_bad_capacitance_lines_fail(text, message):
 def test_capacitance_line_where_none_is_expected_fails():
     with pytest.raises(NgspiceError, match="unrecognised line"):
         parse_results(CAPACITANCE, KEYS)
+
+
+# the kit's model section read as plain includes
+
+MODELS = Path(__file__).parent / "cases" / "models" / "models.lib.spice"
+
+
+def test_section_includes_are_absolute():
+    text = model_section("tt", MODELS)
+
+    assert text.splitlines() == [
+        ".param corner_factor=1",
+        f'.include "{MODELS.parent / "continuous" / "fets_tt.spice"}"',
+    ]
+
+
+@pytest.mark.parametrize("process, message", [
+    ("ff", "unexpected line"),
+    ("ss", "is missing"),
+    ("sf", "no .endl"),
+    ("fs", "includes no model file"),
+    ("nokit", "expected one .lib nokit section"),
+])
+def test_bad_section_fails(process, message):
+    with pytest.raises(NgspiceError, match=message):
+        model_section(process, MODELS)
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(NgspiceError, match="cannot read"):
+        model_section("tt", tmp_path / "none.lib.spice")
+
+
+def test_section_gives_the_numbers_of_lib(tmp_path):
+    """One inverter's operating point and a short transient through `.lib` and through the
+    section's includes, in two sessions: the printed values must agree to the last digit."""
+    circuit = "\n".join([
+        "Xp y a vp vp sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
+        "Xn y a 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+        "Cy y 0 5f",
+        "Vp vp 0 1.8",
+        "Va a 0 pwl(0 0 20p 0 120p 1.8)",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(y)",
+        "tran 1p 400p",
+        "meas tran tfall when v(y)=0.9 fall=1",
+        ".endc",
+        ".end",
+    ])
+    printed = {}
+    for name, models in (("lib", f'.lib "{combined_models()}" ff'), ("section", model_section("ff"))):
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "deck.sp").write_text(f"* {name}\n{models}\n.temp -40\n{circuit}\n")
+        result = run(folder / "deck.sp", folder)
+        printed[name] = [line for line in result.stdout.splitlines() if line.startswith(("v(y)", "tfall"))]
+    assert len(printed["lib"]) == 2
+    assert printed["lib"] == printed["section"]

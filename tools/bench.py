@@ -2,7 +2,8 @@
 """Transients per second of our characterisation of one cell against a bare ngspice deck of the same transients.
 
 The bare deck is our own rendered decks with every point's retry loop replaced by
-the trans it ran (read back from results.txt), and with no measurement or echo.
+the trans it ran (read back from results.txt), with no measurement or echo, and with
+the device models loaded through the kit's .lib section as a plain deck would.
 Run it as PYTHONPATH=src python3 tools/bench.py, with --help for its options.
 """
 
@@ -24,7 +25,7 @@ from tundra_arcs.netlist import NetlistError
 from tundra_arcs.recognise import RecognitionError
 
 ROOT = Path(__file__).resolve().parent.parent
-FOLDERS = {"ours", "bare", "empty"}
+FOLDERS = {"ours", "bare", "empty_ours", "empty_bare"}
 GROWTH = 4
 BLOCKS = ("while", "if", "foreach", "repeat", "dowhile")
 KEPT = ("set", "option", "alter", "destroy", "quit")
@@ -185,8 +186,15 @@ def run(cell: str, condition: Condition, bench: Path, grid_corner: str | None = 
         body += part
     if len(netlists) != 1:
         raise BenchError("the rounds' netlists differ")
+    ours_netlist = next(iter(netlists))
     title = f"* tundra-arcs bare transients of {task.cell} at process {condition.process}"
     netlist = "\n".join([title] + netlists.pop().splitlines()[1:])
+
+    # a bare deck loads the models as the kit documents it, through the section's name
+    section = ngspice.model_section(condition.process)
+    if section not in netlist:
+        raise BenchError("our deck does not hold the kit's model section as plain includes")
+    netlist = netlist.replace(section, f'.lib "{ngspice.combined_models()}" {condition.process}\n')
 
     bare = bench / "bare"
     bare.mkdir(parents=True)
@@ -198,12 +206,14 @@ def run(cell: str, condition: Condition, bench: Path, grid_corner: str | None = 
     if analyses(bare) != bare_transients or bare_transients != ours_ran:
         raise BenchError(f"bare deck has {bare_transients} trans and ran {analyses(bare)}, ours ran {ours_ran}")
 
-    # model loading, the best of three sessions with no transient
-    empty = bench / "empty"
-    empty.mkdir()
-    shutil.copy(rounds[0] / "cell.spice", empty)
-    (empty / "empty.sp").write_text(netlist + "\n.control\nset num_threads=1\nquit\n.endc\n.end\n")
-    loading = min(timed(empty / "empty.sp") for _ in range(3))
+    # model loading, the best of three sessions with no transient, each way
+    loading = {}
+    for name, text in (("ours", ours_netlist), ("bare", netlist)):
+        empty = bench / f"empty_{name}"
+        empty.mkdir()
+        shutil.copy(rounds[0] / "cell.spice", empty)
+        (empty / "empty.sp").write_text(text + "\n.control\nset num_threads=1\nquit\n.endc\n.end\n")
+        loading[name] = min(timed(empty / "empty.sp") for _ in range(3))
 
     # table
     rows = [("ours", result["sessions"], result["transients"], ours_wall, result["seconds"]),
@@ -215,10 +225,10 @@ def run(cell: str, condition: Condition, bench: Path, grid_corner: str | None = 
     for name, sessions, transients, wall, spice in rows:
         rates.append(transients / wall)
         print(f"{name:<5} {sessions:>8} {transients:>10} {wall:>8.1f} {spice:>9.1f} "
-              f"{rates[-1]:>11.2f} {sessions * loading:>9.2f} {100 * sessions * loading / wall:>9.1f}")
+              f"{rates[-1]:>11.2f} {sessions * loading[name]:>9.2f} {100 * sessions * loading[name] / wall:>9.1f}")
     print(f"\nours/bare transients per second per core: {rates[0] / rates[1]:.3f}")
-    print(f"Wall time includes model loading in both runs, about {loading:.2f} s a session "
-          "(an ngspice session with no transient).")
+    print(f"Wall time includes model loading in both runs, {loading['ours']:.2f} s a session ours and "
+          f"{loading['bare']:.2f} s bare through .lib (an ngspice session with no transient).")
     if result["transients"] != ours_ran:
         print(f"Note that run_task reported {result['transients']} transients but ngspice ran {ours_ran}.")
     print(f"bench took {time.monotonic() - began:.0f} s")

@@ -39,8 +39,10 @@ def arguments() -> argparse.ArgumentParser:
                        ("write", "write Liberty from the result tables"),
                        ("run", "characterise and write")):
         command = commands.add_parser(name, help=text)
-        command.add_argument("--cells", nargs="+", default=list(flow.CELLS))
-        command.add_argument("--conditions", nargs="+", default=list(flow.CI_CONDITIONS))
+        command.add_argument("--cells", nargs="+", default=None,
+                             help="default: the CI sample, or every built cell where --conditions is given")
+        command.add_argument("--conditions", nargs="+", default=None,
+                             help=f"default: {' '.join(flow.CI_CONDITIONS)}")
         command.add_argument("--build", type=Path, default=Path("build"))
         command.add_argument("--jobs", type=int, default=None)
     commands.choices["run"].add_argument("--rerun-cells", nargs="+", default=None,
@@ -95,6 +97,14 @@ def check(args) -> list[Condition]:
         check_cells(args.cells)
         return []
 
+    if args.command != "misses":
+        # the CI sample leaves fa_1 out of ff_n40C_1v95; naming either list takes every pair
+        if args.cells is None and args.conditions is None:
+            args.chosen = flow.CI_SAMPLE
+        else:
+            args.chosen = list(args.cells or flow.CELLS)
+        args.cells = list(args.cells or flow.CELLS)
+    args.conditions = list(args.conditions or flow.CI_CONDITIONS)
     conditions = [parse(name) for name in args.conditions]
     if args.command == "misses":
         return conditions
@@ -123,7 +133,7 @@ def dispatch(args, conditions: list[Condition]) -> int:
         return 0
 
     if args.command == "characterise":
-        for report in flow.characterise_all(args.cells, conditions, args.build, args.jobs):
+        for report in flow.characterise_all(args.chosen, conditions, args.build, args.jobs):
             print(report)
         return 0
 
@@ -136,7 +146,7 @@ def dispatch(args, conditions: list[Condition]) -> int:
             except kitlib.KitLibertyError:
                 other.append(condition)
         if kit:
-            flow.write_libraries(args.cells, kit, args.build)
+            flow.write_libraries(args.chosen, kit, args.build)
         if other:
             grid.write(grid.SETS[args.grid], other, args.build)
         return 0
@@ -144,7 +154,7 @@ def dispatch(args, conditions: list[Condition]) -> int:
     rerun = None
     if args.rerun_cells or args.rerun_conditions:
         rerun = (args.rerun_cells or args.cells, args.rerun_conditions or args.conditions)
-    return flow.run(args.cells, conditions, args.build, args.jobs, rerun)
+    return flow.run(args.chosen, conditions, args.build, args.jobs, rerun)
 
 
 def fail(error: Exception, code: int) -> int:

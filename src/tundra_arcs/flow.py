@@ -20,6 +20,13 @@ CELLS = ("sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_
          "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
 CI_CONDITIONS = ("tt_025C_1v80", "ff_n40C_1v95")
 
+# fa_1 costs about half of the sample's ngspice time, so CI characterises it at the
+# typical condition only and signs the cold condition off without it (signoff/tundra-ff.toml)
+CI_SAMPLE = {
+    "tt_025C_1v80": CELLS,
+    "ff_n40C_1v95": tuple(cell for cell in CELLS if cell != "sky130_fd_sc_hd__fa_1"),
+}
+
 
 class MissesError(ValueError):
     pass
@@ -33,9 +40,29 @@ def _run(task: characterise.Task) -> dict:
     return characterise.run_task(task)
 
 
+def by_condition(cells, conditions) -> dict[str, tuple[str, ...]]:
+    """Cells by condition name. cells is one list for every condition, or a mapping of
+    condition names to lists, as CI_SAMPLE is."""
+    names = [c.name if isinstance(c, Condition) else c for c in conditions]
+    if isinstance(cells, dict):
+        unknown = sorted(set(names) - set(cells))
+        if unknown:
+            raise MissesError(f"no cells chosen for {', '.join(unknown)}")
+        return {name: tuple(cells[name]) for name in names}
+    return {name: tuple(cells) for name in names}
+
+
+def cost(task: characterise.Task) -> int:
+    """A guess of a task's ngspice time, so that the pool starts the longest first."""
+    return len(task.edges) * len(read_cell(task.cell).devices) * len(task.conditions)
+
+
 def characterise_all(cells, conditions: list[Condition], build: Path, jobs: int | None = None) -> list[dict]:
-    """Runs every task in a process pool and prints a line as each one ends."""
-    tasks = characterise.tasks_for(cells, conditions, build)
+    """Runs every task in a process pool, longest first, and prints a line as each one ends."""
+    tasks = []
+    for name, chosen in by_condition(cells, conditions).items():
+        tasks += characterise.tasks_for(chosen, [parse(name)], build)
+    tasks.sort(key=cost, reverse=True)
     jobs = min(jobs or workers(), len(tasks))
     reports: dict[int, dict] = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -51,14 +78,17 @@ def characterise_all(cells, conditions: list[Condition], build: Path, jobs: int 
 
 def write_libraries(cells, conditions: list[Condition], build: Path) -> dict[str, list[dict]]:
     """Writes each condition's library from the complete tables and returns the misses by condition."""
-    recognised = {characterise.full(c): recognise(read_cell(characterise.full(c))) for c in cells}
+    chosen = by_condition(cells, conditions)
+    every = dict.fromkeys(characterise.full(c) for names in chosen.values() for c in names)
+    recognised = {name: recognise(read_cell(name)) for name in every}
     areas = {name: kitlib.read_area(name) for name in recognised}
     misses: dict[str, list[dict]] = {}
     ranges: dict[tuple, list[tuple[float, float]]] = {}
-    for condition in conditions:
+    for name, names in chosen.items():
+        condition = parse(name)
         tables = []
         left_out = []
-        for cell in recognised:
+        for cell in map(characterise.full, names):
             table = liberty.read_table(characterise.result_path(build / "results", condition, cell))
             if liberty.complete(table):
                 tables.append(table)
@@ -77,16 +107,17 @@ def write_libraries(cells, conditions: list[Condition], build: Path) -> dict[str
     return misses
 
 
-def run(cells=CELLS, conditions=CI_CONDITIONS, build: Path = Path("build"), jobs: int | None = None,
+def run(cells=CI_SAMPLE, conditions=CI_CONDITIONS, build: Path = Path("build"), jobs: int | None = None,
         rerun: tuple[list, list] | None = None) -> int:
     """Characterises and writes. With rerun (cells, conditions), only those are characterised
     and the other result tables are taken as they are, as a faulted copy's build does."""
     parsed = [parse(c) if isinstance(c, str) else c for c in conditions]
+    chosen = by_condition(cells, parsed)
     started = time.monotonic()
     if rerun:
         reports = characterise_all(rerun[0], [parse(c) for c in rerun[1]], build, jobs)
     else:
-        reports = characterise_all(cells, parsed, build, jobs)
+        reports = characterise_all(chosen, parsed, build, jobs)
     wall = time.monotonic() - started
     transients = sum(r["transients"] for r in reports)
     cpu = sum(r["seconds"] for r in reports)
@@ -100,7 +131,7 @@ def run(cells=CELLS, conditions=CI_CONDITIONS, build: Path = Path("build"), jobs
               f"{transients / cpu:.2f} transients per second per core")
 
     for condition in parsed:
-        for cell in cells:
+        for cell in chosen[condition.name]:
             table = liberty.read_table(characterise.result_path(build / "results", condition, characterise.full(cell)))
             for arc, points in table.get("added_points", {}).items():
                 if points["slews"] or points["loads"]:

@@ -121,6 +121,52 @@ def _pair(field: str, where: str) -> tuple[str, str]:
     return name, value
 
 
+def combined_models() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NgspiceError("PDK_ROOT is not set")
+    return Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def model_section(process: str, library: Path | None = None) -> str:
+    """The lines of the kit's `.lib` section for a process, with its includes made absolute.
+
+    Finding a section through `.lib` costs ngspice 6 to 8 s a session, where the same
+    includes given directly load in under half a second and give the same numbers. The
+    section may hold only comments, `.param` and `.include` lines, so that nothing the
+    kit adds later is dropped unseen.
+    """
+    library = library or combined_models()
+    try:
+        lines = library.read_text().splitlines()
+    except OSError as error:
+        raise NgspiceError(f"cannot read the device models: {error}") from error
+    starts = [i for i, line in enumerate(lines) if line.split()[:2] == [".lib", process]]
+    if len(starts) != 1:
+        raise NgspiceError(f"{library}: expected one .lib {process} section, found {len(starts)}")
+    section = []
+    for number in range(starts[0] + 1, len(lines)):
+        line = lines[number].strip()
+        where = f"{library}:{number + 1}"
+        words = line.split()
+        if words[:2] == [".endl", process] or words == [".endl"]:
+            if not any(entry.startswith(".include") for entry in section):
+                raise NgspiceError(f"{where}: section {process} includes no model file")
+            return "\n".join(section) + "\n"
+        if not words or line.startswith("*"):
+            continue
+        if words[0] == ".param":
+            section.append(line)
+        elif words[0] == ".include" and len(words) == 2:
+            target = library.parent / words[1].strip('"\'')
+            if not target.is_file():
+                raise NgspiceError(f"{where}: included file {target} is missing")
+            section.append(f'.include "{target}"')
+        else:
+            raise NgspiceError(f"{where}: unexpected line in section {process}: {line!r}")
+    raise NgspiceError(f"{library}: section {process} has no .endl")
+
+
 def spiceinit() -> str:
     root = os.environ.get("PDK_ROOT")
     if not root:

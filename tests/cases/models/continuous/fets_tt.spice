@@ -1,0 +1,1 @@
+* empty model file for the section reader's tests

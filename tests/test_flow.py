@@ -1,0 +1,89 @@
+"""The CI sample and the order of the characterisation pool."""
+
+import pytest
+
+from tundra_arcs import characterise, flow
+from tundra_arcs.cli import main
+from tundra_arcs.conditions import parse
+
+FA = "sky130_fd_sc_hd__fa_1"
+
+
+def test_sample_leaves_fa_1_out_of_the_cold_condition_only():
+    assert set(flow.CI_SAMPLE) == set(flow.CI_CONDITIONS)
+    assert FA in flow.CI_SAMPLE["tt_025C_1v80"]
+    assert FA not in flow.CI_SAMPLE["ff_n40C_1v95"]
+    assert set(flow.CI_SAMPLE["ff_n40C_1v95"]) == set(flow.CELLS) - {FA}
+
+
+def test_one_list_goes_to_every_condition():
+    chosen = flow.by_condition(["xnor2_1", "fa_1"], [parse("tt_025C_1v80"), "ff_n40C_1v95"])
+
+    assert chosen == {"tt_025C_1v80": ("xnor2_1", "fa_1"), "ff_n40C_1v95": ("xnor2_1", "fa_1")}
+
+
+def test_a_mapping_gives_each_condition_its_own_cells():
+    chosen = flow.by_condition(flow.CI_SAMPLE, ["ff_n40C_1v95"])
+
+    assert chosen == {"ff_n40C_1v95": flow.CI_SAMPLE["ff_n40C_1v95"]}
+
+
+def test_a_condition_the_mapping_lacks_fails():
+    with pytest.raises(flow.MissesError, match="no cells chosen for tt_100C_1v80"):
+        flow.by_condition(flow.CI_SAMPLE, ["tt_025C_1v80", "tt_100C_1v80"])
+
+
+@pytest.mark.parametrize("order", [("xnor2_1", "fa_1"), ("fa_1", "xnor2_1")])
+def test_pool_starts_the_dearest_task_first(monkeypatch, tmp_path, order):
+    started = []
+
+    class Pool:
+        def __init__(self, max_workers):
+            pass
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exc):
+            return False
+
+        def submit(self, function, task):
+            started.append(characterise.short(task.cell))
+            from concurrent.futures import Future
+            future = Future()
+            future.set_result({"task": task.name, "skipped": True, "transients": 0, "seconds": 0.0, "sessions": 0})
+            return future
+
+    monkeypatch.setattr(flow, "ProcessPoolExecutor", Pool)
+    flow.characterise_all(list(order), [parse("tt_025C_1v80")], tmp_path, jobs=1)
+
+    assert started == ["fa_1", "xnor2_1"]
+
+
+def test_run_without_lists_takes_the_sample(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_run(cells, conditions, build, jobs, rerun):
+        seen.update(cells=cells, conditions=[c.name for c in conditions], rerun=rerun)
+        return 0
+
+    monkeypatch.setattr(flow, "run", fake_run)
+    assert main(["run", "--build", str(tmp_path)]) == 0
+    assert seen == {"cells": flow.CI_SAMPLE, "conditions": list(flow.CI_CONDITIONS), "rerun": None}
+
+    assert main(["run", "--conditions", "ff_n40C_1v95", "--build", str(tmp_path)]) == 0
+    assert seen["cells"] == list(flow.CELLS)
+    assert seen["conditions"] == ["ff_n40C_1v95"]
+
+
+def test_rerun_writes_the_sample(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_run(cells, conditions, build, jobs, rerun):
+        seen.update(cells=cells, rerun=rerun)
+        return 0
+
+    monkeypatch.setattr(flow, "run", fake_run)
+    assert main(["run", "--rerun-cells", "xnor2_1", "--rerun-conditions", "ff_n40C_1v95",
+                 "--build", str(tmp_path)]) == 0
+    assert seen == {"cells": flow.CI_SAMPLE, "rerun": (["xnor2_1"], ["ff_n40C_1v95"])}
