@@ -4,7 +4,7 @@ PYTHON ?= python3
 RUN = PYTHONPATH=src $(PYTHON) -m tundra_arcs.cli
 SET ?= ci
 
-.PHONY: all setup lib lib-one grid itd ztc ztc-ci misses disable paths steps map discover test bench signoff signoff-grid ci samples report clean
+.PHONY: all setup lib lib-one grid itd ztc ztc-ci misses disable paths timed-paths sdf steps map discover test bench signoff signoff-ff signoff-grid ci samples report clean
 
 all: setup lib
 
@@ -50,6 +50,16 @@ disable:
 paths:
 	PYTHONPATH=src $(PYTHON) -m tundra_arcs.paths build/lib/*/tundra_*.lib
 
+# whole chains of cells in OpenSTA on our Liberty against ngspice on the kit netlists, within 10%;
+# reports/paths.md is written from the run even when a path fails, and the check's status is kept
+timed-paths:
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.timed_paths; status=$$?; \
+	PYTHONPATH=src $(PYTHON) tools/write_paths_report.py && exit $$status
+
+# SDF of the mapped small design written and read back by OpenSTA at each CI condition (after make map)
+sdf:
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.sdf
+
 # output step count against a run with 4000 points, every point of xnor2_1 at tt_025C_1v80
 steps:
 	PYTHONPATH=src $(PYTHON) tools/steps.py
@@ -75,6 +85,9 @@ bench:
 
 signoff:
 	signoff run signoff/tundra.toml -D set=$(SET)
+
+signoff-ff:
+	signoff run signoff/tundra-ff.toml
 
 signoff-grid:
 	signoff run signoff/tundra-grid.toml -D set=$(SET)

@@ -2,8 +2,8 @@ Design review
 =============
 
 This is our table of the failing cases found in the plan, *tundra-arcs architecture*.
-Rows R1 to R10 are the findings of *Design review of the architecture*, and R11 to R15 those of
-its review of the next parts. Rows S1 to S3 are the three cases of a second review of the plan,
+Rows R1 to R10 are the findings of *Design review of the architecture*, R11 to R15 those of
+its review of the next parts, and R16 to R19 those of its review of the third plan. Rows S1 to S3 are the three cases of a second review of the plan,
 and the C rows are changes to the architecture that the build itself made necessary.
 A part that is not built yet is named by its row in ``signoff/pending``.
 
@@ -23,7 +23,7 @@ Design review of the architecture
    * - R1
      - ebufn_2 with TE_B rising and A high. Once the driver is off only leakage moves Z, so the 50% crossing takes microseconds or longer and the disable arc never gets a number. The enable arc fails the same way, because Z starts wherever leakage left it.
      - high
-     - A three-state bench (``decks/tristate.sp``). An enable starts with the output held at the other rail by a source that is released within the first 10 ps, so nothing loads the level it drives. A disable holds the output through 100 kohm to the rail opposite its driven level and ends at a 10% move of its starting swing, with scalar transitions.
+     - A three-state bench (``decks/tristate.sp``). An enable starts with the output held at the other rail by a source that is released within the first 10 ps, so nothing loads the level it drives. A disable first held the output through 100 kohm to the opposite rail and ended at a 10% move of its swing, which timed the fixture rather than the cell. It is now timed by the driver's current (R17).
      - ``tests/test_tristate_bench.py`` runs every edge of ebufn_2 at the first and last grid points at both CI conditions and gets a number from each. The second simulation is ``make disable`` in CI (S3).
    * - R2
      - The two planted faults of the plan (mux2i_1 select arc with a side state that does not sensitise, o2bb2ai_1 A1_N with the inverted sense) leave the bench with no output edge. After three retries the faulted build stopped, and signoff does not count a crash as a catch.
@@ -91,12 +91,12 @@ Second review of the plan
    * - S2
      - The plan measures the enable's cell_rise with data high. That is right for three_state_enable, but Liberty puts 0 to Z in the cell_rise of three_state_disable. Applied to both groups the rule swaps the disable edges, and a second bench written from the same sentence agrees with the first.
      - high
-     - The case holds. In three_state_disable, cell_rise is 0 to Z (data low, resistor to VPWR) and cell_fall is 1 to Z (data high, resistor to VGND), and the enable's cell_rise is Z to 1 with data high.
+     - The case holds. In three_state_disable, cell_rise is 0 to Z (data low, the driver pulling to VGND) and cell_fall is 1 to Z (data high, the driver pulling to VPWR), and the enable's cell_rise is Z to 1 with data high.
      - ``tests/test_threestate.py`` maps each enable and disable state of ebufn_2 to its edge and writes a library whose rise and fall tables all differ, and ``tests/test_disable_check.py`` compares unequal rise and fall delays in both orders, where the swapped pair fails on both edges.
    * - S3
      - The plan checks the three-state bench against a second bench with another resistor and load, with no tolerance. Disable delay after turn-off is about 0.105RC (21 ps at 10 kohm and 20 fF, 84 ps at 20 kohm and 40 fF), so a correct bench fails, and any tolerance wide enough to pass would also pass a factor of 2 error.
      - medium
-     - The case holds for the plan as written. The second simulation is ``disable_check.py``, a deck and a crossing search written apart from the bench, with the same 100 kohm resistor, external load and input slew. Each disable edge must agree within 5% or 2 ps at the first grid point and at the largest slew and load, at every CI condition.
+     - The case holds for the plan as written. The second simulation is ``disable_check.py``, a deck and a search written apart from the bench with the same definition, external load and input slew (since R17 the driver's current with Z held by an ideal source). Each disable edge must agree within 5% or 2 ps at the first grid point and at the largest slew and load, at every CI condition.
      - ``make disable`` in CI fails on any point past the bound. ``tests/test_disable_check.py`` takes points just inside and past 5% and 2 ps, and a second-deck value twice the bench's, which fails.
 
 Review of the next parts
@@ -136,6 +136,39 @@ Review of the next parts
      - medium
      - The dense sweep (``confirm.py`` with ``decks/sweep.sp``, written apart from the search) also checks its smallest delay against the best temperature and its end order against the reported direction.
      - ``make ztc-ci`` in CI (45 checks on the named arcs, all passed on the change that added them), and ``tests/test_confirm.py`` with unequal values in both orders, end orders of both signs and limits just past 1%, 1 ps and 5 C.
+
+Review of the third plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R16
+     - The path list asked for fa_1 and ebufn_2 chains at an off-grid condition of the grid piece, which holds neither. Adding them would have cost about 49,000 and 8,200 transients (4,800 CPU s), which with the kit conditions and searches spends 6,800 of the 7,200 CPU s that two cores give in 60 minutes.
+     - high
+     - The timed paths (``timed_paths.py``, ``sta/timed_paths.tcl``) run at the two CI kit conditions through the cells written there: a chain through every cell of the library on both input edges, fa_1's carry chain (A to COUT into CIN to SUM) at tt_025C_1v80, where CI writes fa_1 (C29), and ebufn_2's A to Z into an inverter at both. At tt_n33C_1v23 a chain runs through the grid piece's own four cells. A chain that takes every cell of its library fails when the library holds a cell it passes over.
+     - ``make timed-paths`` in CI fails on any path more than 10% from ngspice and writes ``reports/paths.md``, which names its run. On the change that made it every path was within 2.9%. ``tests/test_timed_paths.py`` (the bound just inside and past 10% both ways, swapped edges, a missing cell or a cell passed over, garbled tool output).
+   * - R17
+     - With Z held by an ideal source the disable edge moves its output 0 V (ebufn_2 TE_B rise with A high at tt_025C_1v80 and 0.01 ns), so the output-swing rule names it a miss and leaves ebufn_2 out of every library, although the driver's current falls from 38 uA to 10% in 19.8 ps.
+     - medium
+     - Z is held 10% of the swing from its driven rail by a 10 S source. The disable ends at the driver current's first fall through 10% of its pre-edge value after its last fall through 50%, because the last fall through 10% jumped by 28 ps between neighbouring slews at tt_025C_1v80, where stored charge brings the 1 to Z current back to 10 to 24% just after the enable ramp. The pre-edge current must exceed 1 uA (the weakest driver of the ITD grid carries 6.0 uA, an off driver leaks at most 0.04 uA) and the window must end below 10% of it, else the edge is a named miss. Disable transitions are scalar zero. The Liberty header and README state the definition. With the output held the external load barely counts: at tt_025C_1v80 and 0.01 ns the 0 to Z delay is 31.69 ps at 3.25 fF and 31.71 ps at 128.2 fF, and 1 to Z 19.96 and 19.97 ps, where the resistor gave 1.4 ns at 128 fF (``make disable`` on the change that made it).
+     - ``tests/test_tristate_bench.py`` runs every edge of ebufn_2 at the first and last grid points at both CI conditions and fails on any miss, so ebufn_2 stays in both CI libraries. ``tests/test_characterise.py`` names a current 1% under the floor and one that ends just above 10% as misses. ``make disable`` in CI compares the bench with ``disable_check.py``, a deck written apart that holds Z with a true voltage source. On the change that made it, the two agreed at all 8 points of both CI conditions within 0.23 ps.
+   * - R18
+     - The ss study runs on signoff's ``parasitics = "c"`` netlists, which carry Cw, Rtie and Rfloat lines that a MOSFET-only reader rejects.
+     - medium
+     - Not built yet: the reader is to take two-terminal R and C elements, keep them in the characterised netlist and leave them out of pin roles and logic.
+     - Not built yet, pending row ``plan:reader:rc``.
+   * - R19
+     - OpenSTA takes the enable arc's transition at Z even under ``set_case_analysis 0`` on TE_B. With 1.5 ns on both inputs Z's rise slew was 0.212 ns against 0.085 ns from A to Z, adding 25 ps (6.7%) to an ebufn_2 to inv_1 path of 371 ps, while ngspice holds TE_B at DC.
+     - low
+     - Side inputs held at DC get zero input transition in both OpenSTA scripts (``sta/timed_paths.tcl``, ``sta/path.tcl``). A zero transition only reads the enable table below its first index, so where that table lies above the A to Z one even there, Z still takes the enable's value (C31).
+     - ``tests/test_paths.py`` runs OpenSTA on a library whose enable transitions are the larger at all but the smallest slew, and Z's slew on the A path must equal the A to Z table read at the input slew and load by hand, for both edges. ``reports/paths.md`` lists every stage's slew.
 
 Changes made during the build
 -----------------------------
@@ -177,7 +210,7 @@ Changes made during the build
    * - C6
      - fa_1 takes about 0.5 s a transient and has 36 edges, so its first session at tt_025C_1v80 had run 1469 of its 3060 points after about 13 minutes on one core. The CI budget cannot hold it beside the other cells.
      - medium
-     - No retry or DC start made fa_1 dear: its 3060 first-round points at tt_025C_1v80 all settled at the first try, and the DC start took about 20 Newton iterations of some 2,800 a transient. The cost was the deck's step count, at least 1000 uniform output points a window, and fa_1's 28 transistors against xnor2_1's 10. On the first 680 points of each cell at tt_025C_1v80, one core each, fa_1 took 0.389 s a transient and xnor2_1 0.148 s with the decks of commit aaf04bf, and 0.203 s and 0.064 s with those of commit 365ff48. The deck now runs Gear integration with ``trtol=0.15`` and ``reltol=1e-5`` and a largest step of a hundredth of the window (C8), and fa_1 is in the CI sample at both conditions.
+     - No retry or DC start made fa_1 dear: its 3060 first-round points at tt_025C_1v80 all settled at the first try, and the DC start took about 20 Newton iterations of some 2,800 a transient. The cost was the deck's step count, at least 1000 uniform output points a window, and fa_1's 28 transistors against xnor2_1's 10. On the first 680 points of each cell at tt_025C_1v80, one core each, fa_1 took 0.389 s a transient and xnor2_1 0.148 s with the decks of commit aaf04bf, and 0.203 s and 0.064 s with those of commit 365ff48. The deck now runs Gear integration with ``trtol=0.15`` and ``reltol=1e-5`` and a largest step of a hundredth of the window (C8), and fa_1 was in the CI sample at both conditions until C29.
      - The printed cost a transient of every task in CI's characterisation, and ``make steps`` (C8).
    * - C7
      - The plan has a separate prove step (a sensitisation transient per arc and side state) before characterisation. Every characterisation point already drives one edge of one state and records the direction and swing of the output edge that follows, so a separate bench would repeat those transients.
@@ -192,7 +225,7 @@ Changes made during the build
    * - C9
      - With a 10 kohm disable resistor the hvt pull-up stack of ebufn_2 holds Z at only 1.03 V at tt_025C_1v80 (0.25 V for the driven 0), so the output's 1 is barely above half the supply before the edge, and the second deck found the 1 to Z delay negative at 0.1 ns slew.
      - medium
-     - The resistor is 100 kohm. Z then starts at 1.72 V and 0.025 V at tt_025C_1v80, and the 10% move at 128 fF takes about 1.4 ns, which the Liberty header states.
+     - The resistor was raised to 100 kohm. Z then started at 1.72 V and 0.025 V at tt_025C_1v80, and the 10% move at 128 fF took about 1.4 ns. R17 later dropped the resistor.
      - ``make disable`` at both CI conditions and ``tests/test_tristate_bench.py``.
    * - C10
      - A disable driven by a 1.5 ns input ramp turns the output before the input's midpoint, so its delay is negative. The next point's window, sized from that delay, was negative, and ngspice stopped the session.
@@ -289,3 +322,18 @@ Changes made during the build
      - medium
      - An inside worst or best is reported at the top of a parabola fitted to the search's samples within 10 C of the extreme sample, which averages the noise (``ztc.vertex``). The rerun left 4 failures: the fa_1 ends, and three best temperatures where the dense sweep's own lowest delay wins by 0.001 to 0.010 ps over its delay nearest the searched temperature (xnor2_1 A to Y rise with B high at the centre, 1.95 V: 100.5 C searched, 95 C dense, the dense delays at 95 and 100 C 0.001 ps apart). They are left out of reports/ztc.md and stand in ``signoff/pending``. The 5 C of the confirmation is the specification's and is not eased.
      - ``tests/test_ztc.py`` (a noisy flat bottom whose lowest sample lies 5 C off is found within 1 C, and a fit that bends the wrong way or has too few points keeps the sample), and the confirmations of ``make ztc`` in reports/ztc.md.
+   * - C29
+     - A fresh clone of ffbaa44 with an empty HOME took 3,082 s of CI on two cores (characterisation 1,433 s), and fa_1 spent 1,433 of the sample's 2,825 CPU s. That left no room for the timed paths, the SDF check or a larger grid piece within about 40 minutes.
+     - medium
+     - CI characterises fa_1 at tt_025C_1v80 only (``flow.CI_SAMPLE``), as *tundra-arcs architecture* (Characterisation) allows. The ff_n40C_1v95 library of CI holds the other seven cells, and because signoff judges every listed cell at every corner it is signed off by ``signoff/tundra-ff.toml``, which also carries the temperature fault. The release set keeps all eight cells at every kit corner. The pool starts the dearest task first, so fa_1 no longer starts last on a two-core machine. With C30, ``make lib`` on the committed code ran 28,109 transients in 1,602 CPU s of sessions, against 33,488 in 2,408 CPU s at ffbaa44 (both on this eight-core machine while other jobs ran).
+     - The stage times that CI prints. ``tests/test_flow.py`` (the sample, the pool order in both orders of the cell list, the command line's default).
+   * - C30
+     - Every ngspice session spent 6 to 8 s finding its process section of ``libs.tech/combined/sky130.lib.spice`` through ``.lib``, before its first transient. The 45 sessions of ``make lib`` at ffbaa44 spent about 320 CPU s there, and a small cell's session was mostly loading (the first-round deck of inv_1 at tt_025C_1v80 ran in 8.9 s).
+     - medium
+     - The bench decks (``decks/characterise.sp``, ``decks/tristate.sp``, and through them the searches) hold the lines of the kit's section with their includes made absolute (``ngspice.model_section``), which load in under half a second. The same inv_1 deck then ran in 1.9 s and the first-round deck of xnor2_1 at ff_n40C_1v95 in 26.6 s against 29.3 s, each with a byte-identical results file, and the rebuilt tt_025C_1v80 sample differs from ffbaa44's only in ebufn_2's tables (R17) and template numbers. The second decks (``confirm.py``, ``disable_check.py``, ``paths.py``, ``timed_paths.py``) keep ``.lib``, so they also stand against any slip in the section's lines. The reader accepts only comments, ``.param`` and ``.include`` lines in the section, so a kit that adds anything else fails.
+     - ``tests/test_ngspice.py`` runs one inverter's operating point and a transient through ``.lib`` and through the section and compares the printed values to the last digit, and fails on a section with another line, no ``.endl``, no model file or a missing include. ``make bench`` gives our speed against a bare deck that loads through ``.lib``.
+   * - C31
+     - OpenSTA passes on the largest transition of every arc into a pin, also of arcs that case analysis has turned off, and a zero input transition only reads such an arc's table below its first index. On the timed paths at tt_025C_1v80, xnor2_1's Y rise slew after A with B high is 0.0822 ns in OpenSTA (from the negative-sense group of B low) against 0.0304 ns in ngspice, which adds about 16 ps to the following mux2i_1 stage, and o2bb2ai_1's Y rise slew is 0.121 ns against 0.065 ns (``make timed-paths`` at the change that added it, before the disable transitions were zero).
+     - low
+     - None in our Liberty: each group's table is right for its own state, and the slew that OpenSTA picks is its own choice. The timed paths stay within 10% with it. ``set_disable_timing`` on the held arcs would remove it in our scripts, but it would also hide what a user's STA sees, so the scripts keep zero transition only.
+     - ``reports/paths.md`` lists every stage's slew in OpenSTA and ngspice.

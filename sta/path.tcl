@@ -10,7 +10,6 @@ read_liberty $::env(TUNDRA_LIBERTY)
 read_verilog $::env(TUNDRA_VERILOG)
 link_design top
 
-set_input_transition $::env(TUNDRA_SLEW) [all_inputs]
 set_load $::env(TUNDRA_LOAD) [get_ports z]
 
 # name, start port, its edge, edge at z, side port, side level
@@ -24,6 +23,10 @@ set paths {
 foreach path $paths {
     lassign $path name start start_edge end_edge side level
 
+    # The held side input gets zero transition, because OpenSTA still merges the
+    # transition of every arc out of it into Z's slew under case analysis.
+    set_input_transition $::env(TUNDRA_SLEW) [get_ports $start]
+    set_input_transition 0 [get_ports $side]
     set_case_analysis $level [get_ports $side]
     set ends [find_timing_paths -unconstrained -path_delay max \
                   -${start_edge}_from [get_ports $start] -${end_edge}_to [get_ports z]]
@@ -38,7 +41,7 @@ foreach path $paths {
     if {$first != 0} {
         error "$name: arrival at $start is $first, expected 0"
     }
-    puts "path $name [get_property [lindex $points end] arrival]"
+    puts "path $name [get_property [lindex $points end] arrival] [get_property [get_pins driver/Z] slew_max_$end_edge]"
 
     unset_case_analysis [get_ports $side]
 }

@@ -164,12 +164,63 @@ def test_splits_survive_a_miss_elsewhere_on_the_grid(tmp_path):
     assert any(cut == pytest.approx(0.15) for cut in slew_cuts)
 
 
-def test_disable_points_settle_once_crossed():
-    # a released output drifts toward the resistor's rail and is far from it at the end
-    drifting = dict(RISE, vstart=0.03, vend=1.5)
+# a disable is proved by its driver's current, carried in vstart and vend in amperes
+FLOOR = characterise.CURRENT_FLOOR
+DISABLE = dict(RISE, t50=60e-12, t20=50e-12, t80=50e-12, vstart=40e-6, vend=0.01e-6)
 
-    assert judge(drifting, "rise", VDD, "three_state_disable") is None
-    assert judge(drifting, "rise", VDD)["why"] == "did not settle"
-    assert judge(dict(drifting, t80=-1), "rise", VDD, "three_state_disable")["why"] == "did not settle"
-    assert judge(dict(drifting, vend=0.9), "rise", VDD, "three_state_disable")["why"] == "did not switch"
-    assert judge(drifting, "fall", VDD, "three_state_disable")["why"] == "switched the wrong way"
+
+def judge_disable(**change):
+    return judge(dict(DISABLE, **change), "rise", VDD, "three_state_disable")
+
+
+def test_disable_with_a_falling_current_passes():
+    assert judge_disable() is None
+    assert judge(DISABLE, "fall", VDD, "three_state_disable") is None
+
+
+@pytest.mark.parametrize("before, why", [(1.01 * FLOOR, None), (0.99 * FLOOR, "driver current below the floor")])
+def test_disable_current_floor(before, why):
+    outcome = judge_disable(vstart=before, vend=0.01 * before)
+
+    assert (outcome or {}).get("why") == why
+    if why:
+        assert outcome["current_ua"] == pytest.approx(before * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("end, why", [(0.099, None), (0.101, "driver current did not fall to 10%")])
+def test_disable_current_must_end_below_a_tenth(end, why):
+    outcome = judge_disable(vstart=20e-6, vend=end * 20e-6)
+
+    assert (outcome or {}).get("why") == why
+
+
+def test_disable_current_that_never_crosses_a_tenth_is_a_miss():
+    assert judge_disable(t50=-1)["why"] == "driver current did not fall to 10%"
+
+
+def test_disable_ignores_the_output_swing():
+    # the output is held, so a swing rule would call every disable a miss
+    assert judge(dict(DISABLE, t50=60e-12), "rise", VDD) is not None
+    assert judge_disable() is None
+
+
+def test_disable_transition_is_zero_and_delay_from_the_current():
+    header = SimpleNamespace(input_threshold_pct_rise=50, slew_lower_threshold_pct_rise=20,
+                             slew_upper_threshold_pct_rise=80, slew_derate_from_library=1.0)
+    state = SimpleNamespace(timing_type="three_state_disable")
+    edge = Edge(state, "rise", "rise")
+    measured, miss = characterise.measure(DISABLE, edge, 0.06, Condition("tt", 25, VDD), header)
+
+    ramp = 0.06e-9 / 0.6
+    assert miss is None
+    assert measured["transition"] == 0.0
+    assert measured["delay"] == pytest.approx((60e-12 - characterise.START - ramp / 2) * 1e9)
+
+
+@pytest.mark.parametrize("output_edge, level", [("rise", 0.1), ("fall", 0.9)])
+def test_disable_holds_the_output_a_tenth_from_its_driven_rail(output_edge, level):
+    state = SimpleNamespace(pin="Z", timing_type="three_state_disable")
+    lines = characterise._holds(Edge(state, "rise", output_edge), ["Z"])
+
+    assert lines == [f"alter @vhold_g_z[pwl] = [ 0 {characterise.STIFF:g} 1 {characterise.STIFF:g} ]",
+                     f"alter @vhold_l_z[pwl] = [ 0 {level:g} 1 {level:g} ]"]

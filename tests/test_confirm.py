@@ -250,3 +250,53 @@ def test_deck_agrees_with_the_bench(tmp_path):
     for point, expected in zip(result["points"][0], reference):
         assert point["why"] is None
         assert abs(point["delay_ns"] - expected) <= max(0.01 * expected, 0.001)
+
+
+# disables, proved by the driver's current in vstart and vend (amperes)
+DISABLE_RISE = Edge("TE_B", "Z", "three_state_disable", "rise", "rise", (("A", 0),))
+DISABLE_FALL = Edge("TE_B", "Z", "three_state_disable", "rise", "fall", (("A", 1),))
+LET_GO = dict(runs=1, win=1e-9, tin=1.2e-10, t50=1.5e-10, t20=1.4e-10, t80=1.4e-10, vstart=40e-6, vend=1e-8, c=None)
+
+
+@pytest.mark.parametrize("before, why", [(1.01e-6, None), (0.99e-6, "driver current below the floor")])
+def test_disable_current_floor(before, why):
+    delay, miss = judge_point(dict(LET_GO, vstart=before, vend=0.01 * before), DISABLE_RISE, 1.2)
+
+    assert (miss or "").startswith(why or "")
+    assert (delay is None) is (why is not None)
+
+
+@pytest.mark.parametrize("end, why", [(0.099, None), (0.101, "driver current did not fall to 10%")])
+def test_disable_current_must_fall_to_a_tenth(end, why):
+    delay, miss = judge_point(dict(LET_GO, vend=end * 40e-6), DISABLE_FALL, 1.8)
+
+    assert (miss or "").startswith(why or "")
+    if why is None:
+        assert delay == pytest.approx(0.03)
+    assert judge_point(dict(LET_GO, t50=-1), DISABLE_FALL, 1.8)[1].startswith("driver current did not fall")
+
+
+def test_disable_settles_by_its_current():
+    settled = settle_point(LET_GO, DISABLE_RISE, 0.9)
+    weak = settle_point(dict(LET_GO, vstart=0.08e-6, vend=0.001e-6), DISABLE_FALL, 0.9)
+
+    assert settled["settled"] and settled["end_v"] is None
+    assert weak["miss"] == "driver current below the floor" and weak["miss"] in confirm.MISSES
+    judged = judge_switching(settled, weak, 0.95, 0.9)
+    assert judged["status"] == "passed"
+    assert judge_switching(weak, settled, 0.95, 0.9)["why"][0].startswith(
+        "driver current below the floor at 0.95 V in 1 ns, driver 0.08 uA before the edge")
+
+
+def test_disable_deck_agrees_with_the_bench(tmp_path):
+    # characterise.run_task at tt_025C_1v80 gave 31.69 ps (0 to Z) and 19.96 ps (1 to Z) at the
+    # first slew and load of the grid
+    runs = [Run(("sweep", 0, 0), DISABLE_RISE, 0.01, 0.0032537, 1.8, (25.0,), 0.03),
+            Run(("sweep", 1, 0), DISABLE_FALL, 0.01, 0.0032537, 1.8, (25.0,), 0.02)]
+    session = confirm.Session("ebufn_2.sweeps", "sky130_fd_sc_hd__ebufn_2", "tt", "tt_025C_1v80", tmp_path, runs)
+
+    result = confirm.run_session(session)
+
+    for points, expected in zip(result["points"], (0.03169, 0.01996)):
+        assert points[0]["why"] is None
+        assert abs(points[0]["delay_ns"] - expected) <= max(0.01 * expected, 0.001), points

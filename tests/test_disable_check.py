@@ -23,7 +23,7 @@ FALL = ("fall", 0.1, 0.005)
 BOUND = (5, 2)
 
 TYPICAL = Condition("tt", 25.0, 1.8)
-RESISTOR = 10e3
+SETTINGS = (0.1, 0.1, 1.0)
 SMALL, LARGE = 0.005, 0.105
 
 
@@ -95,32 +95,27 @@ def test_unusable_input_raises(bench, second):
 @pytest.fixture(scope="module")
 def delays(tmp_path_factory):
     points = [DisablePoint(edge, 0.1, load) for edge in ("rise", "fall") for load in (SMALL, LARGE)]
-    values = simulate(TYPICAL, RESISTOR, points, tmp_path_factory.mktemp("disable"))
+    values = simulate(TYPICAL, *SETTINGS, points, tmp_path_factory.mktemp("disable"))
     return {(point.edge, point.external_load): value for point, value in zip(points, values)}
 
 
-def test_delays_within_a_nanosecond(delays):
+def test_delays_are_tens_of_picoseconds(delays):
     rise, fall = delays["rise", SMALL], delays["fall", SMALL]
 
-    # The fall can come out negative at 10 kohm. The TE_B gate of the pull-up pfets weakens them as
-    # soon as TE_B starts to rise, and Z already sits near 1.0 V against the resistor.
-    assert 0 < rise < 1
-    assert -1 < fall < 1
+    assert 0.005 < rise < 0.2
+    assert 0.005 < fall < 0.2
 
 
 def test_rise_waits_for_the_enable_inverter(delays):
     # The pull-down is turned off through the TE_B inverter, the pull-up directly by TE_B
-    assert delays["rise", SMALL] > delays["fall", SMALL]
+    assert delays["rise", SMALL] > 1.5 * delays["fall", SMALL]
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_load_step_follows_rc(delays, edge):
-    # Once the driver is off, Z moves 10% in -ln(0.9)*R*C. The extra 0.1 pF should add about
-    # 105 ps, and we allow 25% for the driver still turning off, which a factor of 2 would leave.
-    expected = -math.log(0.9) * RESISTOR * (LARGE - SMALL) * 1e-12 * 1e9
-    measured = delays[edge, LARGE] - delays[edge, SMALL]
-
-    assert measured == pytest.approx(expected, rel=0.25)
+def test_held_output_ignores_the_load(delays, edge):
+    # Z is held by a voltage source, so 0.1 pF more moves the delay by well under a picosecond,
+    # where the resistor bench of the first build moved it by some 100 ps
+    assert abs(delays[edge, LARGE] - delays[edge, SMALL]) < 0.5e-3
 
 
 # unusable ngspice results
@@ -164,18 +159,18 @@ def test_missing_waveform_raises(tmp_path):
         run_deck(RC_DECK.format(temperature=25, write=""), tmp_path, 25.0)
 
 
-GOOD = " time v(te0) v(z0)\n 0 0 0.2\n 1e-10 0 0.2\n 2e-10 1.8 0.5\n"
+GOOD = " time v(te0) i(vhold0)\n 0 0 2e-5\n 1e-10 0 2e-5\n 2e-10 1.8 1e-6\n"
 
 
 @pytest.mark.parametrize("text", [
     "",
-    " time v(te0) v(z0)\n",
-    " v(te0) v(z0)\n 0 0 0.2\n 1e-10 0 0.2\n",
-    GOOD.replace("0.5", "0.5x"),
-    GOOD.replace(" 0.5\n", "\n"),
-    GOOD.replace("0.5", "nan"),
+    " time v(te0) i(vhold0)\n",
+    " v(te0) i(vhold0)\n 0 0 2e-5\n 1e-10 0 2e-5\n",
+    GOOD.replace("1e-6", "1e-6x"),
+    GOOD.replace(" 1e-6\n", "\n"),
+    GOOD.replace("1e-6", "nan"),
     GOOD.replace("2e-10", "1e-10"),
-    GOOD.replace("v(z0)", "v(te0)"),
+    GOOD.replace("i(vhold0)", "v(te0)"),
 ])
 def test_garbled_waveform_raises(text):
     with pytest.raises(DisableCheckError):
@@ -185,31 +180,77 @@ def test_garbled_waveform_raises(text):
 def test_good_waveform_parses():
     waves = parse_waves(GOOD)
 
-    assert list(waves.columns) == ["v(te0)", "v(z0)"]
-    assert waves.columns["v(z0)"][-1] == 0.5
+    assert list(waves.columns) == ["v(te0)", "i(vhold0)"]
+    assert waves.columns["i(vhold0)"][-1] == 1e-6
 
 
-def ramp_waves(output):
-    time = [0.0, 1e-10, 2e-10, 3e-10, 4e-10]
-    return Waves(np.array(time), {"v(te0)": np.array([0, 0, 0.9, 1.8, 1.8]), "v(z0)": np.array(output)})
+# TE_B ramps from 1e-10 to 3e-10 s, so its 50% point is at 2e-10 s
+TIME = [0.0, 1e-10, 2e-10, 3e-10, 4e-10, 5e-10, 6e-10, 7e-10]
+FLOOR = 1e-6
+
+
+def hand_waves(current):
+    return Waves(np.array(TIME), {"v(te0)": np.array([0, 0, 0.9, 1.8, 1.8, 1.8, 1.8, 1.8]),
+                                  "i(vhold0)": np.array(current, dtype=float)})
+
+
+def hand_measure(current, edge="fall", floor=FLOOR):
+    return measure(hand_waves(current), 0, edge, 1.8, 2e-10, 0.1, floor)
 
 
 def test_measure_on_a_hand_waveform():
-    # Z from 0.2 V toward 1.8 V crosses 0.36 V halfway through 3e-10 to 4e-10
-    delay = measure(ramp_waves([0.2, 0.2, 0.2, 0.2, 0.52]), 0, 1.8, 1.8, 2e-10)
+    # 4 uA falls through 2 uA halfway from 3e-10 to 4e-10 s
+    delay = hand_measure([20e-6, 20e-6, 20e-6, 4e-6, 0.0, 0.0, 0.0, 0.0])
 
     assert delay == pytest.approx(3.5e-10 - 2e-10)
 
 
-@pytest.mark.parametrize("output", [[0.2] * 5, [1.8] * 5, [0.2, 0.2, 0.1, 0.0, 0.0]])
-def test_no_move_toward_the_rail_raises(output):
-    with pytest.raises(DisableCheckError):
-        measure(ramp_waves(output), 0, 1.8, 1.8, 2e-10)
+def test_rise_reads_the_current_with_the_other_sign():
+    # the driver pulling Z down draws current out of the holding source
+    current = [-20e-6, -20e-6, -20e-6, -4e-6, 0.0, 0.0, 0.0, 0.0]
+
+    assert measure(hand_waves(current), 0, "rise", 1.8, 2e-10, 0.1, FLOOR) == pytest.approx(1.5e-10)
+    with pytest.raises(DisableCheckError, match="below the floor"):
+        hand_measure(current, "fall")
+
+
+def test_spike_and_bump_are_passed_over():
+    # a spike above the start during the edge, a dip below 10% that comes back above half,
+    # and a bump to 30% after the fall: the end is the fall through 10% after the last through half
+    current = [20e-6, 20e-6, 30e-6, 1e-6, 16e-6, 0.0, 6e-6, 0.0]
+
+    assert hand_measure(current) == pytest.approx(4e-10 + 1e-10 * 14 / 16 - 2e-10)
+
+
+@pytest.mark.parametrize("before, passed", [(1.01 * FLOOR, True), (0.99 * FLOOR, False)])
+def test_current_floor(before, passed):
+    current = [before, before, before, 0.0, 0.0, 0.0, 0.0, 0.0]
+    if passed:
+        assert hand_measure(current) == pytest.approx(3e-10 - 1e-10 * 0.1 - 2e-10)
+    else:
+        with pytest.raises(DisableCheckError, match="below the floor"):
+            hand_measure(current)
+
+
+@pytest.mark.parametrize("end, passed", [(0.099, True), (0.101, False)])
+def test_current_must_end_below_a_tenth(end, passed):
+    current = [20e-6, 20e-6, 20e-6, 0.0, 0.0, 0.0, 0.0, end * 20e-6]
+    if passed:
+        hand_measure(current)
+    else:
+        with pytest.raises(DisableCheckError, match="did not fall to 10%"):
+            hand_measure(current)
+
+
+@pytest.mark.parametrize("current", [[20e-6] * 8, [20e-6] * 4 + [8e-6] * 4])
+def test_current_that_never_falls_raises(current):
+    with pytest.raises(DisableCheckError, match="never falls through half|did not fall"):
+        hand_measure(current)
 
 
 def test_missing_point_raises():
     with pytest.raises(DisableCheckError):
-        measure(ramp_waves([0.2] * 5), 1, 1.8, 1.8, 2e-10)
+        measure(hand_waves([20e-6] * 8), 1, "fall", 1.8, 2e-10, 0.1, FLOOR)
 
 
 # inputs rejected before ngspice
@@ -223,7 +264,14 @@ def test_missing_point_raises():
 ])
 def test_bad_inputs_raise(tmp_path, condition, points):
     with pytest.raises(DisableCheckError):
-        simulate(condition, RESISTOR, points, tmp_path)
+        simulate(condition, *SETTINGS, points, tmp_path)
+
+
+@pytest.mark.parametrize("settings", [(0.0, 0.1, 1.0), (0.5, 0.1, 1.0), (0.1, 0.5, 1.0), (0.1, 0.1, 0.0),
+                                      (0.1, math.nan, 1.0), (0.1, 0.1, "1")])
+def test_bad_settings_raise(tmp_path, settings):
+    with pytest.raises(DisableCheckError):
+        simulate(TYPICAL, *settings, [DisablePoint("rise", 0.1, 0.005)], tmp_path)
 
 
 def test_cell_missing_from_netlist_raises(tmp_path):

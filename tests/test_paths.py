@@ -4,15 +4,15 @@ import pytest
 
 from tundra_arcs.conditions import Condition, parse
 from tundra_arcs.paths import (
-    LOAD, PATH_NAMES, PATHS, PathCheckError, compare, compare_one, main, parse_sta,
-    read_condition, run_sta, spice_delays,
+    LOAD, PATH_NAMES, PATHS, SLEW, PathCheckError, compare, compare_one, main, parse_sta,
+    parse_sta_lines, read_condition, run_sta, run_sta_slews, spice_delays,
 )
 
 GOOD = """\
-path a_z_rise 0.090321
-path a_z_fall 0.122481
-path te_b_z_rise 0.070405
-path te_b_z_fall 0.092085
+path a_z_rise 0.090321 0.051000
+path a_z_fall 0.122481 0.042000
+path te_b_z_rise 0.070405 0.061000
+path te_b_z_fall 0.092085 0.052000
 end
 """
 
@@ -106,17 +106,24 @@ def test_parse_reads_every_path():
 @pytest.mark.parametrize("bad", [
     "path a_z_fall 0.12x481",
     "path a_z_fall",
-    "path a_z_fall 0.122481 ns",
+    "path a_z_fall 0.122481 0.042000 ns",
+    "path a_z_fall 0.122481 0.04x000",
     "Warning: t.lib line 3, unknown attribute",
 ])
 def test_parse_fails_on_a_garbled_line(bad):
-    text = GOOD.replace("path a_z_fall 0.122481", bad)
+    text = GOOD.replace("path a_z_fall 0.122481 0.042000", bad)
     with pytest.raises(PathCheckError):
         parse_sta(text)
 
 
+def test_parse_keeps_each_slew_with_its_path():
+    lines = parse_sta_lines(GOOD)
+    assert lines["a_z_rise"] == (0.090321, 0.051)
+    assert lines["a_z_fall"] == (0.122481, 0.042)
+
+
 def test_parse_fails_on_a_missing_path():
-    text = GOOD.replace("path te_b_z_fall 0.092085\n", "")
+    text = GOOD.replace("path te_b_z_fall 0.092085 0.052000\n", "")
     with pytest.raises(PathCheckError, match="te_b_z_fall"):
         parse_sta(text)
 
@@ -226,6 +233,48 @@ def test_sta_indexes_load_with_the_pin_capacitance(tmp_path):
         expected = value + 0.4 * (index - 0.0005) / (0.01 - 0.0005)
         assert delays[name] == pytest.approx(expected, abs=2e-6)
         assert delays[name] - value > 0.1
+
+
+# Z's slew on the A path with TE_B held at zero transition. The enable's transitions exceed
+# the A to Z ones everywhere but at the smallest slew, so at 0.1 ns on TE_B they would set
+# Z's slew, while at zero transition OpenSTA reads them below the A to Z table.
+
+SLEW_INDEX = (0.01, 0.5)
+LOAD_INDEX = (0.0005, 0.01)
+A_Z_TRANSITION = {"rise": ((0.040, 0.071), (0.083, 0.112)), "fall": ((0.031, 0.058), (0.066, 0.097))}
+ENABLE_TRANSITION = {"rise": ((0.010, 0.020), (0.900, 1.100)), "fall": ((0.012, 0.022), (0.950, 1.150))}
+
+
+def table(rows) -> str:
+    return ", ".join(f'"{row[0]}, {row[1]}"' for row in rows)
+
+
+def bilinear(rows, slew: float, load: float) -> float:
+    x = (slew - SLEW_INDEX[0]) / (SLEW_INDEX[1] - SLEW_INDEX[0])
+    y = (load - LOAD_INDEX[0]) / (LOAD_INDEX[1] - LOAD_INDEX[0])
+    return ((1 - x) * (1 - y) * rows[0][0] + (1 - x) * y * rows[0][1]
+            + x * (1 - y) * rows[1][0] + x * y * rows[1][1])
+
+
+def test_z_slew_on_the_a_path_is_the_a_to_z_table(tmp_path):
+    liberty = write_liberty(tmp_path, {name: (0.1, 0.2) for name in PATH_NAMES})
+    text = liberty.read_text()
+    a_z, enable = text.index('related_pin : "A"'), text.index('related_pin : "TE_B"')
+    flat_rise = 'rise_transition ("grid") { values ("0.05, 0.05", "0.05, 0.05"); }'
+    flat_fall = 'fall_transition ("grid") { values ("0.05, 0.05", "0.05, 0.05"); }'
+    groups = []
+    for part, tables in ((text[a_z:enable], A_Z_TRANSITION), (text[enable:], ENABLE_TRANSITION)):
+        part = part.replace(flat_rise, f'rise_transition ("grid") {{ values ({table(tables["rise"])}); }}', 1)
+        groups.append(part.replace(flat_fall, f'fall_transition ("grid") {{ values ({table(tables["fall"])}); }}', 1))
+    liberty.write_text(text[:a_z] + "".join(groups))
+
+    lines = run_sta_slews(liberty, tmp_path / "sta")
+    load = LOAD + PIN_CAPACITANCE
+    for edge in ("rise", "fall"):
+        expected = bilinear(A_Z_TRANSITION[edge], SLEW, load)
+        assert lines[f"a_z_{edge}"][1] == pytest.approx(expected, abs=2e-6)
+        assert bilinear(ENABLE_TRANSITION[edge], SLEW, load) > 1.5 * expected
+    assert lines["a_z_rise"][1] != pytest.approx(lines["a_z_fall"][1], abs=1e-3)
 
 
 # ngspice on the kit netlist

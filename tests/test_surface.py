@@ -391,11 +391,13 @@ def test_three_state_fields_are_blended_or_kept():
 
     assert table["output_capacitance"]["Z"] == pytest.approx(0.15 * 0.0028 + 0.6 * 0.0030
                                                              + 0.05 * 0.0027 + 0.2 * 0.0033, abs=1e-15)
-    assert table["disable_resistor_ohm"] == 100000.0
-    assert table["disable_move"] == 0.1
+    assert table["disable_hold_share"] == 0.1
+    assert table["disable_current_share"] == 0.1
+    assert table["disable_floor_ua"] == 1.0
 
 
-@pytest.mark.parametrize("name, value", [("disable_resistor_ohm", 50000.0), ("disable_move", 0.2)])
+@pytest.mark.parametrize("name, value", [("disable_hold_share", 0.2), ("disable_current_share", 0.05),
+                                         ("disable_floor_ua", 2.0)])
 def test_three_state_fields_must_agree(name, value):
     tables = ebufn_tables()
     tables[(-20.0, 1.3)][name] = value
@@ -407,9 +409,9 @@ def test_three_state_fields_must_agree(name, value):
 @pytest.mark.parametrize("key", [(-40.0, 1.3), (-20.0, 1.3)])
 def test_three_state_fields_missing_at_a_later_corner(key):
     tables = ebufn_tables()
-    del tables[key]["disable_resistor_ohm"]
+    del tables[key]["disable_floor_ua"]
 
-    with pytest.raises(SurfaceError, match="disable_resistor_ohm (differs|is missing)"):
+    with pytest.raises(SurfaceError, match="disable_floor_ua (differs|is missing)"):
         table_at(tables, [-40.0, -20.0], [1.2, 1.3], at(-30.0, 1.25))
 
     tables = ebufn_tables()
@@ -420,7 +422,7 @@ def test_three_state_fields_missing_at_a_later_corner(key):
 
 def test_three_state_fields_missing_at_the_first_corner():
     tables = ebufn_tables()
-    for name in ("output_capacitance", "disable_resistor_ohm", "disable_move"):
+    for name in ("output_capacitance", "disable_hold_share", "disable_current_share", "disable_floor_ua"):
         del tables[(-40.0, 1.2)][name]
 
     with pytest.raises(SurfaceError):

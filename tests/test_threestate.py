@@ -94,12 +94,27 @@ def test_disable_edges_and_scalar_transitions(written):
     text, library = written
     (disable,) = groups(library, DISABLE)
 
-    # cell_rise is 0 to Z (data low), cell_fall is 1 to Z (data high)
-    assert values(disable, "cell_rise") == pytest.approx([0.097, 1.429, 0.110, 1.423])
-    assert values(disable, "cell_fall") == pytest.approx([0.116, 1.440, -0.165, 1.078])
-    assert values(disable, "rise_transition") == pytest.approx([0.363])
-    assert values(disable, "fall_transition") == pytest.approx([0.366])
-    assert "100 kohm" in text and "10% of its starting swing" in text
+    # cell_rise is 0 to Z (data low), cell_fall is 1 to Z (data high), both the table's; the
+    # case's disable transitions are not zero, so a writer passing them on would show here
+    assert values(disable, "cell_rise") == pytest.approx([0.0317, 0.0318, 0.0616, 0.0614])
+    assert values(disable, "cell_fall") == pytest.approx([0.0200, 0.0201, -0.0343, -0.0345])
+    for name in ("rise_transition", "fall_transition"):
+        (group,) = disable.get_groups(name)
+        assert str(group.args[0]) == "scalar"
+        assert values(disable, name) == [0.0]
+    assert "10% of the swing from its driven rail" in text
+    assert "exceed 1 uA before the edge" in text
+    assert "so the\n   disable transitions are 0." in text
+
+
+def test_disable_settings_must_agree_in_one_library(tmp_path):
+    other = table()
+    other.update(cell=EBUFN, disable_floor_ua=2.0)
+    header = characterise.kitlib.read_header(CONDITION.name)
+    recognised = {EBUFN: recognise(read_cell(EBUFN))}
+
+    with pytest.raises(liberty.LibertyError, match="different disable settings"):
+        liberty.library(CONDITION, [table(), other], header, recognised, {EBUFN: 1.0})
 
 
 def test_output_capacitance_and_conditional_buffer_group(written):
@@ -139,7 +154,7 @@ def test_bench_points_take_the_external_load():
     points = threestate.bench_points(table())
 
     assert {(k[0], k[1]): v for k, v in points.items()} == {
-        ("rise", 0.01): 0.097, ("rise", 1.5): 1.423, ("fall", 0.01): 0.116, ("fall", 1.5): 1.078}
+        ("rise", 0.01): 0.0317, ("rise", 1.5): 0.0614, ("fall", 0.01): 0.0200, ("fall", 1.5): -0.0345}
     loads = sorted({k[2] for k in points})
     assert loads == pytest.approx([0.0035 - 0.00283, 0.13 - 0.00283])
 
@@ -149,6 +164,12 @@ def test_bench_points_fail_on_bad_tables():
     del no_capacitance["output_capacitance"]
     with pytest.raises(threestate.ThreeStateError, match="no three-state"):
         threestate.bench_points(no_capacitance)
+
+    for name in characterise.DISABLE_SETTINGS:
+        no_setting = table()
+        del no_setting[name]
+        with pytest.raises(threestate.ThreeStateError, match="no three-state"):
+            threestate.bench_points(no_setting)
 
     one_edge = table()
     one_edge["states"] = [s for s in one_edge["states"] if s.get("when") != "A" or s["timing_type"] != DISABLE]
@@ -164,3 +185,10 @@ def test_bench_points_fail_on_bad_tables():
     next(s for s in empty["states"] if s["timing_type"] == DISABLE)["edges"]["rise"]["delay"][0][0] = None
     with pytest.raises(threestate.ThreeStateError, match="no disable rise delay"):
         threestate.bench_points(empty)
+
+
+def test_load_spread_gives_the_first_slew_end_loads():
+    rows = threestate.load_spread(table())
+
+    assert sorted(rows) == [("fall", 0.01, 0.0035, 0.0200, 0.13, 0.0201),
+                            ("rise", 0.01, 0.0035, 0.0317, 0.13, 0.0318)]

@@ -1,11 +1,13 @@
-"""The three-state bench of ebufn_2 in ngspice: a number at every CI condition, and Z's capacitance."""
+"""The three-state bench of ebufn_2 in ngspice: a number at every CI condition, the disable against
+the second deck, and Z's capacitance."""
 
 import math
 
 import pytest
 
-from tundra_arcs import characterise, kitlib
+from tundra_arcs import characterise, disable_check, kitlib
 from tundra_arcs.ac_capacitance import ac_capacitance
+from tundra_arcs.arcs import DISABLE
 from tundra_arcs.conditions import parse
 from tundra_arcs.flow import CI_CONDITIONS
 
@@ -37,12 +39,45 @@ def test_every_edge_gives_a_number(bench):
     task, points, values, condition, _ = bench
     header = kitlib.read_header(condition.name)
 
+    kinds = set()
     for index, slew, load in points:
+        edge = task.edges[index]
         point = values[(task.conditions[0], index, characterise._key(slew), characterise._key(load))]
-        measured, miss = characterise.measure(point, task.edges[index], slew, task.conditions[0], header)
-        assert miss is None, (task.edges[index].kind, task.edges[index].output_edge, slew, load, miss)
+        measured, miss = characterise.measure(point, edge, slew, task.conditions[0], header)
+        assert miss is None, (edge.kind, edge.output_edge, slew, load, miss)
         assert math.isfinite(measured["delay"]) and -2 < measured["delay"] < 5
-        assert measured["transition"] > 0
+        if edge.kind == DISABLE:
+            assert measured["transition"] == 0.0
+            assert point["vstart"] > 2 * characterise.CURRENT_FLOOR
+        else:
+            assert measured["transition"] > 0
+        kinds.add((edge.kind, edge.output_edge))
+
+    assert {("three_state_disable", "rise"), ("three_state_disable", "fall")} <= kinds
+
+
+def test_disable_against_the_second_deck(bench):
+    task, points, values, condition, build = bench
+    header = kitlib.read_header(condition.name)
+    own = values[(task.conditions[0], "capacitance", "Z")] * 1e12
+    ours, wanted = {}, []
+    for index, slew, load in points:
+        edge = task.edges[index]
+        if edge.kind != DISABLE or (slew, load) != (points[0][1], points[0][2]):
+            continue
+        point = values[(task.conditions[0], index, characterise._key(slew), characterise._key(load))]
+        measured, _ = characterise.measure(point, edge, slew, task.conditions[0], header)
+        ours[(edge.output_edge, slew, load)] = measured["delay"]
+        wanted.append(disable_check.DisablePoint(edge.output_edge, slew, load - own))
+    settings = (characterise.HOLD_SHARE, characterise.CURRENT_SHARE, characterise.CURRENT_FLOOR * 1e6)
+    second = dict(zip(ours, disable_check.simulate(condition, *settings, wanted, build / "second")))
+    swapped = {("rise" if key[0] == "fall" else "fall", *key[1:]): value for key, value in second.items()}
+    doubled = {key: 2 * value for key, value in second.items()}
+
+    assert sorted(key[0] for key in ours) == ["fall", "rise"]
+    assert all(row["passed"] for row in disable_check.compare(ours, second, characterise.limits())), (ours, second)
+    assert not any(row["passed"] for row in disable_check.compare(ours, swapped, characterise.limits()))
+    assert not any(row["passed"] for row in disable_check.compare(ours, doubled, characterise.limits()))
 
 
 def test_driver_off_capacitance_against_ac(bench):

@@ -46,9 +46,23 @@ ROUNDS = 3              # sessions a task, the first on the kit grid
 
 # three-state bench
 HOLD = 1e-3             # siemens, holds an output at its starting rail until just after t = 0
-RESISTOR = 100e3        # ohms, from a released output to the rail opposite its driven level
-DISABLE_MOVE = 0.1      # a disable ends when the output has moved this share of its starting swing
 CAPACITANCE_RAMP = 100e-12
+
+# disable: the output is held HOLD_SHARE of the swing from its driven rail and the delay
+# ends when the driver's current has fallen to CURRENT_SHARE of its value before the edge
+HOLD_SHARE = 0.1
+CURRENT_SHARE = 0.1
+# The disable hold is a conductance of 10 S, so the largest driver current we measured
+# (193 uA, ff_n40C_1v95) moves the held level by 19 uV.
+STIFF = 10.0
+# The weakest driver that the grid runs carries 6.0 uA before the edge (1 to Z at 1.20 V, -40 C),
+# and an off driver leaks at most 0.04 uA at the window's end (tt 150 C and ff 100 C). A floor of
+# 1 uA keeps its 10% above that leakage. At 0.90 V and -40 C the 1 to Z driver carries 0.08 uA,
+# so the searches name that edge a miss there.
+CURRENT_FLOOR = 1e-6
+DISABLE_SETTINGS = ("disable_hold_share", "disable_current_share", "disable_floor_ua")
+MISS_FLOOR = "driver current below the floor"
+MISS_FALL = "driver current did not fall to 10%"
 
 
 class CharacteriseError(Exception):
@@ -79,8 +93,8 @@ def subckt_text(cell_name: str) -> str:
 class Edge:
     """One output edge of one sensitised state.
 
-    For a three-state group the output edge is Liberty's: an enable's rise ends at 1,
-    a disable's rise starts at 0 (0 to Z), and so the output moves up in both.
+    For a three-state group the output edge is Liberty's: an enable's rise ends at 1 and
+    a disable's rise starts at 0 (0 to Z), where the output is held and does not move.
     """
     state: object
     input_edge: str
@@ -238,7 +252,8 @@ def render(task: Task, points: list[tuple[int, float, float]]) -> str:
         ]
 
     fields = dict(
-        cell=task.cell, process=task.process, models=models_path(), netlist="cell.spice", options=OPTIONS,
+        cell=task.cell, process=task.process, models=ngspice.model_section(task.process).rstrip(),
+        netlist="cell.spice", options=OPTIONS,
         vdd=f"{task.supplies[0]:g}", inputs="\n".join(inputs), ports=" ".join(ports),
         loads="\n".join(loads), span=f"{FIRST_SPAN:.6g}",
         temperatures=" ".join(f"{t:g}" for t in task.temperatures),
@@ -304,8 +319,8 @@ def _holds(edge: Edge, floating: list[str]) -> list[str]:
             conductance = f"[ 0 {HOLD:g} {START / 4:.6g} {HOLD:g} {START / 2:.6g} 0 ]"
             level = 0 if edge.output_edge == "rise" else 1
         elif edge.state.pin == pin and edge.kind == DISABLE:
-            conductance = f"[ 0 {1 / RESISTOR:.6g} 1 {1 / RESISTOR:.6g} ]"
-            level = 1 if edge.output_edge == "rise" else 0
+            conductance = f"[ 0 {STIFF:g} 1 {STIFF:g} ]"
+            level = HOLD_SHARE if edge.output_edge == "rise" else 1 - HOLD_SHARE
         lines += [f"alter @vhold_g_{node}[pwl] = {conductance}",
                   f"alter @vhold_l_{node}[pwl] = [ 0 {level} 1 {level} ]"]
     return lines
@@ -350,17 +365,23 @@ def _body(task: Task, points, header, floating=(), outputs=()) -> list[str]:
         lines += [f"alter c{other.lower()} = {load * 1e-12:.6g}" for other in outputs
                   if other != state.pin and other not in floating]
         if edge.kind == DISABLE:
-            rail = 1 if edge.output_edge == "rise" else 0
+            # The ammeter reads the driver's current negative while it pulls down (0 to Z).
+            # t20 is its last fall through half and t50 its first fall through the share
+            # after that, so a spike during the enable edge and the bump of stored charge
+            # after the ramp's end are both passed over.
+            sign, way = (-1, "rise") if edge.output_edge == "rise" else (1, "fall")
             measures = [
-                f"  meas tran vpre find v({out}) at={START:.6g}",
-                f"  let th_end = vpre + {DISABLE_MOVE:g}*({rail}*$vdd_v - vpre)",
-                f"  let th_a = vpre + {header.slew_lower_threshold_pct_rise / 100:g}*({rail}*$vdd_v - vpre)",
-                f"  let th_b = vpre + {header.slew_upper_threshold_pct_rise / 100:g}*({rail}*$vdd_v - vpre)",
-                f"  meas tran t50 when v({out})=$&th_end cross=1 td={START:.6g}",
-                f"  meas tran t20 when v({out})=$&th_a cross=1 td={START:.6g}",
-                f"  meas tran t80 when v({out})=$&th_b cross=1 td={START:.6g}",
+                f"  let vstart = {sign}*i(vi{out}h)[0]",
+                f"  let vend = {sign}*i(vi{out}h)[length(i(vi{out}h))-1]",
+                f"  let th_half = {sign * 0.5:g}*vstart",
+                f"  let th_end = {sign * CURRENT_SHARE:g}*vstart",
+                f"  meas tran t20 when i(vi{out}h)=$&th_half {way}=last",
+                "  if t20 > 0",
+                f"    meas tran t50 when i(vi{out}h)=$&th_end {way}=1 td=$&t20",
+                "  end",
+                "  let t80 = t20",
             ]
-            settled = "(t50 > 0) & (t20 > 0) & (t80 > 0)"
+            settled = f"(vstart < {CURRENT_FLOOR:g}) | ((t50 > 0) & (vend < {CURRENT_SHARE:g}*vstart))"
         else:
             measures = [
                 f"  meas tran t50 when v({out})=$&th_out cross=1 td={START:.6g}",
@@ -380,8 +401,8 @@ def _body(task: Task, points, header, floating=(), outputs=()) -> list[str]:
             "  let q = 0",
             *measures,
             f"  meas tran q integ i(vi{pin}) from=0 to=$&win",
-            f"  let vstart = v({out})[0]",
-            f"  let vend = v({out})[length(v({out}))-1]",
+            *([] if edge.kind == DISABLE else [f"  let vstart = v({out})[0]",
+                                               f"  let vend = v({out})[length(v({out}))-1]"]),
             f"  if {settled}",
             "    break",
             "  end",
@@ -425,7 +446,7 @@ def inputs_hash(task: Task, netlist: str) -> str:
                             [(e.pair, e.state.when, e.input_edge) for e in task.edges],
                             START, FIRST_SPAN, RAIL_MARGIN, RETRIES, STEPS, OPTIONS, ROUNDS, limits()])
     for part in (template, Path(__file__).read_text(), netlist, str(models),
-                 str(models.stat().st_size), ngspice.spiceinit(), plan_text):
+                 str(models.stat().st_size), ngspice.model_section(task.process), ngspice.spiceinit(), plan_text):
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()
@@ -487,16 +508,18 @@ def session(task: Task, points: list[tuple[int, float, float]], folder: Path) ->
 def measure(values: dict, edge: Edge, slew: float, condition: Condition, header) -> tuple[dict | None, dict | None]:
     """Delay and transition in ns of one point, or the miss it is.
 
-    For a disable the delay ends at the output's move of DISABLE_MOVE of its starting
-    swing and the transition is its 20% to 80% move toward the resistor's rail.
+    A disable's delay ends at the driver current's first fall through CURRENT_SHARE of its
+    value before the edge after its last fall through half of it, and its transition is
+    zero, because the output is held.
     """
     outcome = judge(values, edge.output_edge, condition.voltage, edge.kind)
     if outcome is not None:
         return None, outcome
     input_cross = START + _ramp(header, slew) * header.input_threshold_pct_rise / 100
+    transition = abs(values["t80"] - values["t20"]) * 1e9 / header.slew_derate_from_library
     return {
         "delay": (values["t50"] - input_cross) * 1e9,
-        "transition": abs(values["t80"] - values["t20"]) * 1e9 / header.slew_derate_from_library,
+        "transition": 0.0 if edge.kind == DISABLE else transition,
         "charge": abs(values["q"]),
     }, None
 
@@ -723,8 +746,8 @@ def _condition_table(task: Task, condition: Condition, grids, known, header, bou
         "centre_error_ratio": worst_centre,
     }
     if output_capacitance:
-        table.update(output_capacitance=output_capacitance, disable_resistor_ohm=RESISTOR,
-                     disable_move=DISABLE_MOVE)
+        table.update(output_capacitance=output_capacitance,
+                     **dict(zip(DISABLE_SETTINGS, (HOLD_SHARE, CURRENT_SHARE, CURRENT_FLOOR * 1e6))))
     return table
 
 
@@ -736,18 +759,27 @@ def pair_name(pair) -> str:
 def judge(values: dict, expected_edge: str, vdd: float, kind: str = COMBINATIONAL) -> dict | None:
     """None when the point switched the expected way and settled, else the miss it is.
 
-    A disabled output drifts toward the resistor's rail with the RC of its net and
-    never reaches it in the window, so it is settled once its last crossing is made.
+    A disable is proved by its driver's current, which the bench reports in vstart (before
+    the edge) and vend (at the window's end), in amperes. It must start above CURRENT_FLOOR,
+    fall through CURRENT_SHARE of its start after its last fall through half (t50) and end
+    the window below that share.
     """
     for name in KEYS:
         if values.get(name) is None:
             raise CharacteriseError(f"ngspice gave no {name}, which every point must have")
+    if kind == DISABLE:
+        before, end = values["vstart"], values["vend"]
+        currents = {"swing_v": None, "direction": None,
+                    "current_ua": round(before * 1e6, 4), "end_current_ua": round(end * 1e6, 4)}
+        if before < CURRENT_FLOOR:
+            return {"why": MISS_FLOOR, **currents}
+        if values["t50"] <= 0 or end >= CURRENT_SHARE * before:
+            return {"why": MISS_FALL, **currents}
+        return None
     swing = values["vend"] - values["vstart"]
     direction = "rise" if swing > 0 else "fall"
     crossed = all(values[name] > 0 for name in ("t50", "t20", "t80"))
     at_rail = min(values["vend"], vdd - values["vend"]) < RAIL_MARGIN * vdd
-    if kind == DISABLE:
-        at_rail = True
     if abs(swing) < 0.5 * vdd:
         return {"why": "did not switch", "swing_v": round(abs(swing), 4), "direction": direction}
     if direction != expected_edge:

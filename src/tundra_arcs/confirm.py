@@ -54,25 +54,32 @@ OPTIONS = "reltol=1e-5 trtol=1"
 POINTS = 200
 RAIL_MARGIN = 0.02
 
-# The window runs five searched delays past the ramp (eight for a disable, which drifts with the
-# resistor's RC). A transient that has not settled runs again with a window four times longer.
+# The window runs five searched delays past the ramp. A transient that has not settled runs
+# again with a window four times longer.
 RETRIES = 3
 LEAST_GUESS_NS = 0.02
 SETTLE_FACTOR = 5
-DISABLE_FACTOR = 8
 TAIL = 100e-12
 
 # three-state outputs
 HOLD = 1e-3
-RESISTOR = 100e3
-DISABLE_MOVE = 0.1
 CAPACITANCE_RAMP = 100e-12
+
+# A disable holds the output HELD_SHARE of the swing from its driven rail through a 10 S
+# conductance and ends at the driver current's first fall through DRIVER_SHARE of its value
+# before the edge after its last fall through half. A P or S line of a disable carries that
+# current in amperes in vstart (before the edge) and vend (at the window's end).
+DISABLE_HOLD = 10.0
+HELD_SHARE = 0.1
+DRIVER_SHARE = 0.1
+DRIVER_FLOOR = 1e-6
+DISABLE_MISSES = ("driver current below the floor", "driver current did not fall to 10%")
 
 # Where an edge stops switching, each end runs once to the window the search gave it, with the
 # largest step fixed at a 2000th of that window. On the xnor2_1 ends of up to 2 us, a step four
 # times smaller moved the end voltages by under 0.1 mV and the 50% crossings by under 0.02%.
 WINDOW_STEPS = 2000
-MISSES = ("did not switch", "switched the wrong way", "did not settle")
+MISSES = ("did not switch", "switched the wrong way", "did not settle", *DISABLE_MISSES)
 
 TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+) and TNOM", re.M)
 KEYS = {
@@ -399,8 +406,7 @@ def ramp_seconds(header, slew_ns: float) -> float:
 
 
 def window(run: Run, header) -> float:
-    factor = DISABLE_FACTOR if run.edge.timing_type == DISABLE else SETTLE_FACTOR
-    return START + ramp_seconds(header, run.slew_ns) + factor * max(run.guess_ns, LEAST_GUESS_NS) * 1e-9 + TAIL
+    return START + ramp_seconds(header, run.slew_ns) + SETTLE_FACTOR * max(run.guess_ns, LEAST_GUESS_NS) * 1e-9 + TAIL
 
 
 def _copy_name(pin: str, number: int) -> str:
@@ -418,7 +424,8 @@ def _netlist_parts(bench: CellBench) -> dict[str, str]:
         node = pin.lower()
         threestate += [f"vg_{node} g_{node} 0 pwl(0 0 1 0)",
                        f"vl_{node} l_{node} 0 0",
-                       f"bh_{node} {node} 0 i = v(g_{node})*(v({node}) - v(l_{node}))"]
+                       f"vih_{node} {node} h_{node} 0",
+                       f"bh_{node} h_{node} 0 i = v(g_{node})*(v(h_{node}) - v(l_{node}))"]
         for number, vector in enumerate(vectors):
             copy = _copy_name(pin, number)
             nodes = {"vpwr": "vpwr", "vpb": "vpb", "vgnd": "vgnd", "vnb": "vnb"}
@@ -465,8 +472,8 @@ def _run_lines(number: int, run: Run, bench: CellBench, header) -> list[str]:
             conductance = f"[ 0 {HOLD:g} {_n(START / 4)} {HOLD:g} {_n(START / 2)} 0 ]"
             level = 0.0 if edge.output_edge == "rise" else vdd
         elif pin == edge.pin and edge.timing_type == DISABLE:
-            conductance = f"[ 0 {_n(1 / RESISTOR)} 1 {_n(1 / RESISTOR)} ]"
-            level = vdd if edge.output_edge == "rise" else 0.0
+            conductance = f"[ 0 {_n(DISABLE_HOLD)} 1 {_n(DISABLE_HOLD)} ]"
+            level = HELD_SHARE * vdd if edge.output_edge == "rise" else (1 - HELD_SHARE) * vdd
         lines += [f"alter @vg_{node}[pwl] = {conductance}", f"alter vl_{node} dc = {_n(level)}"]
         for copy_number, vector in enumerate(vectors):
             copy = _copy_name(pin, copy_number)
@@ -477,10 +484,8 @@ def _run_lines(number: int, run: Run, bench: CellBench, header) -> list[str]:
     threshold = header.output_threshold_pct_rise / 100 * vdd
     crossing = "rise" if edge.output_edge == "rise" else "fall"
     if edge.timing_type == DISABLE:
-        rail = vdd if edge.output_edge == "rise" else 0.0
-        measure = [f"    let th_move = vstart + {DISABLE_MOVE:g}*({_n(rail)} - vstart)",
-                   f"    meas tran t50 when v({out})=$&th_move {crossing}=last"]
-        settled = f"(t50 > 0) & (abs(vend - vstart) > {_n(0.5 * vdd)})"
+        measure = _driver_lines(edge, out, "    ")
+        settled = f"(vstart < {DRIVER_FLOOR:g}) | ((t50 > 0) & (vend < {DRIVER_SHARE:g}*vstart))"
     else:
         measure = [f"    meas tran t50 when v({out})={_n(threshold)} {crossing}=last"]
         if edge.output_edge == "rise":
@@ -521,8 +526,8 @@ def _run_lines(number: int, run: Run, bench: CellBench, header) -> list[str]:
         "    let tin = -1",
         f"    meas tran tin when v({driven})={_n(header.input_threshold_pct_rise / 100 * vdd)} cross=1",
         "    let t50 = -1",
-        f"    let vstart = v({out})[0]",
-        f"    let vend = v({out})[length(v({out}))-1]",
+        *([] if edge.timing_type == DISABLE else [f"    let vstart = v({out})[0]",
+                                                  f"    let vend = v({out})[length(v({out}))-1]"]),
         *measure,
         f"    if {settled}",
         "      break",
@@ -540,6 +545,24 @@ def _run_lines(number: int, run: Run, bench: CellBench, header) -> list[str]:
     return lines
 
 
+def _driver_lines(edge: Edge, out: str, indent: str) -> list[str]:
+    """vstart, vend, t20 (last fall through half) and t50 (the end) of a disable's driver current.
+
+    The ammeter reads the current negative while the driver pulls down (0 to Z).
+    """
+    sign, way = (-1, "rise") if edge.output_edge == "rise" else (1, "fall")
+    current = f"i(vih_{out})"
+    return [f"{indent}let vstart = {sign}*{current}[0]",
+            f"{indent}let vend = {sign}*{current}[length({current})-1]",
+            f"{indent}let t20 = -1",
+            f"{indent}let th_half = {sign * 0.5:g}*vstart",
+            f"{indent}let th_end = {sign * DRIVER_SHARE:g}*vstart",
+            f"{indent}meas tran t20 when {current}=$&th_half {way}=last",
+            f"{indent}if t20 > 0",
+            f"{indent}  meas tran t50 when {current}=$&th_end {way}=1 td=$&t20",
+            f"{indent}end"]
+
+
 def _window_lines(number: int, run: Run, header, driven: str, out: str, end: float) -> list[str]:
     """One transient to the window end, measuring what the bench needs to call the point settled."""
     edge = run.edge
@@ -548,23 +571,20 @@ def _window_lines(number: int, run: Run, header, driven: str, out: str, end: flo
     direction = "rise" if edge.output_edge == "rise" else "fall"
     shares = {"t50": header.output_threshold_pct_rise / 100, "t20": header.slew_lower_threshold_pct_rise / 100,
               "t80": header.slew_upper_threshold_pct_rise / 100}
-    if edge.timing_type == DISABLE:
-        rail = vdd if edge.output_edge == "rise" else 0.0
-        shares["t50"] = DISABLE_MOVE
-        levels = {name: f"vstart + {share:g}*({_n(rail)} - vstart)" for name, share in shares.items()}
-    else:
-        levels = {name: _n(share * vdd) for name, share in shares.items()}
+    levels = {name: _n(share * vdd) for name, share in shares.items()}
 
     lines = ["  option temp = $temp_c",
              f"  tran {_n(step)} {_n(end)} 0 {_n(step)}",
              f'  echo "T run={number} temp=$temp_c" >> results.txt',
              "  let tin = -1",
-             f"  meas tran tin when v({driven})={_n(header.input_threshold_pct_rise / 100 * vdd)} cross=1",
-             f"  let vstart = v({out})[0]",
-             f"  let vend = v({out})[length(v({out}))-1]"]
-    for name, level in levels.items():
-        lines += [f"  let {name} = -1", f"  let th_{name} = {level}",
-                  f"  meas tran {name} when v({out})=$&th_{name} {direction}=1 td={_n(START)}"]
+             f"  meas tran tin when v({driven})={_n(header.input_threshold_pct_rise / 100 * vdd)} cross=1"]
+    if edge.timing_type == DISABLE:
+        lines += ["  let t50 = -1", *_driver_lines(edge, out, "  "), "  let t80 = t20"]
+    else:
+        lines += [f"  let vstart = v({out})[0]", f"  let vend = v({out})[length(v({out}))-1]"]
+        for name, level in levels.items():
+            lines += [f"  let {name} = -1", f"  let th_{name} = {level}",
+                      f"  meas tran {name} when v({out})=$&th_{name} {direction}=1 td={_n(START)}"]
     return lines + [f'  echo "S run={number} temp=$temp_c win=$&win tin=$&tin t50=$&t50 t20=$&t20 t80=$&t80 '
                     f'vstart=$&vstart vend=$&vend" >> results.txt',
                     "  destroy all",
@@ -664,12 +684,17 @@ def judge_point(values: dict, edge: Edge, vdd: float, load_pf: float | None = No
     """Delay in ns of one transient, or why it has none (with the swing it made)."""
     if values["tin"] <= 0:
         raise ConfirmError("the input ramp never crossed its threshold")
-    swing = values["vend"] - values["vstart"]
-    moved = "rise" if swing > 0 else "fall"
-    text = f"swing {abs(swing):.3f} V {moved}"
     capacitance = values.get("c")
     if capacitance is not None and load_pf is not None and capacitance > load_pf * 1e-12:
         return None, f"load below the output's own {capacitance * 1e15:.2f} fF"
+    if edge.timing_type == DISABLE:
+        miss = _driver_miss(values)
+        if miss:
+            return None, f"{miss} ({_current_text(values)})"
+        return (values["t50"] - values["tin"]) * 1e9, None
+    swing = values["vend"] - values["vstart"]
+    moved = "rise" if swing > 0 else "fall"
+    text = f"swing {abs(swing):.3f} V {moved}"
     if abs(swing) < 0.5 * vdd:
         return None, f"did not switch ({text})"
     if moved != edge.output_edge:
@@ -683,19 +708,42 @@ def judge_point(values: dict, edge: Edge, vdd: float, load_pf: float | None = No
     return (values["t50"] - values["tin"]) * 1e9, None
 
 
+def _driver_miss(values: dict) -> str | None:
+    if values["vstart"] < DRIVER_FLOOR:
+        return DISABLE_MISSES[0]
+    if values["t50"] <= 0 or values["vend"] >= DRIVER_SHARE * values["vstart"]:
+        return DISABLE_MISSES[1]
+    return None
+
+
+def _current_text(values: dict) -> str:
+    return f"driver {values['vstart'] * 1e6:.4g} uA before the edge, {values['vend'] * 1e6:.4g} uA at the end"
+
+
 def settle_point(values: dict, edge: Edge, vdd: float, load_pf: float | None = None) -> dict:
     """Whether one transient settled by its window end as the bench judges it, or the miss it is.
 
     Settled means a swing over half the supply the expected way, the 50%, 20% and 80% crossings
-    made, and the end within 2% of the supply from its rail (a disable needs the crossings only).
+    made, and the end within 2% of the supply from its rail. A disable is settled by its driver's
+    current instead, and its end_v and swing_v are None.
     """
     if values["tin"] <= 0:
         raise ConfirmError("the input ramp never crossed its threshold")
+    if edge.timing_type == DISABLE:
+        capacitance = values.get("c")
+        if capacitance is not None and load_pf is not None and capacitance > load_pf * 1e-12:
+            miss = f"load below the output's own {capacitance * 1e15:.2f} fF"
+        else:
+            miss = _driver_miss(values)
+        return {"window_ns": round(values["win"] * 1e9, 6), "settled": miss is None, "miss": miss,
+                "end_v": None, "swing_v": None, "current_ua": round(values["vstart"] * 1e6, 5),
+                "end_current_ua": round(values["vend"] * 1e6, 5),
+                "t50_ns": round(values["t50"] * 1e9, 6) if values["t50"] > 0 else None}
     swing = values["vend"] - values["vstart"]
     moved = "rise" if swing > 0 else "fall"
     rail = vdd if edge.output_edge == "rise" else 0.0
     crossed = all(values[name] > 0 for name in ("t50", "t20", "t80"))
-    at_rail = edge.timing_type == DISABLE or abs(values["vend"] - rail) < RAIL_MARGIN * vdd
+    at_rail = abs(values["vend"] - rail) < RAIL_MARGIN * vdd
     capacitance = values.get("c")
 
     if capacitance is not None and load_pf is not None and capacitance > load_pf * 1e-12:
@@ -860,6 +908,9 @@ def judge_crossing(spreads, misses=()) -> dict:
 
 def _end_text(supply: float, end: dict) -> str:
     state = "settled" if end["settled"] else end["miss"]
+    if end.get("current_ua") is not None:
+        return (f"{state} at {supply:g} V in {end['window_ns']:.4g} ns, driver {end['current_ua']:.4g} uA "
+                f"before the edge and {end['end_current_ua']:.4g} uA at the end")
     return (f"{state} at {supply:g} V in {end['window_ns']:.4g} ns, ending at {end['end_v']:.3f} V "
             f"after a swing of {end['swing_v']:+.3f} V")
 

@@ -1,8 +1,9 @@
 """Second simulation of the ebufn_2 disable delays, written apart from the main three-state bench.
 
-Every point gets its own copy of the cell, TE_B ramp, pull resistor and load capacitor in one
-netlist, and one ngspice run covers a whole table at one condition. ngspice writes the TE_B and
-Z waveforms with wrdata, and we find the TE_B 50% point and the 10% move of Z here in Python.
+Every point gets its own copy of the cell, TE_B ramp, load capacitor and an ideal voltage source
+holding Z at its share of the swing from the driven rail, in one netlist, and one ngspice run
+covers a whole table at one condition. ngspice writes TE_B and the holding sources' currents with
+wrdata, and the TE_B 50% point and the moment the driver lets go are found here in Python.
 compare() judges the bench's delays against ours point by point.
 """
 
@@ -29,13 +30,9 @@ MODELS = Path("sky130A/libs.tech/combined/sky130.lib.spice")
 SPINIT = Path("sky130A/libs.tech/combined/spinit")
 
 EDGES = ("rise", "fall")
-MOVE = 0.1
-MINIMUM_SWING = 0.01
+HALF = 0.5
 LEAD = 0.1e-9
 STEP = 1e-12
-
-# The window allows 20 fF for Z's own capacitance, which is not known before the run
-SELF_LOAD = 20e-15
 SETTLE = 1e-9
 
 # Any ngspice line with these words fails the run, even when ngspice exits with 0
@@ -60,15 +57,20 @@ class Waves:
     columns: dict[str, np.ndarray]
 
 
-def simulate(condition, resistor_ohm: float, points: list[DisablePoint], folder: Path) -> list[float]:
+def simulate(condition, hold_share: float, current_share: float, floor_ua: float,
+             points: list[DisablePoint], folder: Path) -> list[float]:
     """Disable delays in ns for the points, in their order.
 
-    condition needs .process (tt, ff, ss and so on), .temperature (C) and .voltage (V).
+    condition needs .process (tt, ff, ss and so on), .temperature (C) and .voltage (V). Z is
+    held hold_share of the swing from the rail its driver pulls to, and a delay ends where
+    the driver's current first falls through current_share of its value before the edge
+    after its last fall through HALF. A current below floor_ua before the edge, or one
+    that never falls through the share or ends above it, fails the run.
     """
-    _check_inputs(condition, resistor_ohm, points)
+    _check_inputs(condition, (hold_share, current_share, floor_ua), points)
     root = _pdk_root()
     subckt = read_subckt(root / CELLS)
-    deck, stop = write_deck(condition, resistor_ohm, points, subckt, root / MODELS)
+    deck, stop = write_deck(condition, hold_share, points, subckt, root / MODELS)
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -84,8 +86,8 @@ def simulate(condition, resistor_ohm: float, points: list[DisablePoint], folder:
 
     delays = []
     for index, point in enumerate(points):
-        rail = condition.voltage if point.edge == "rise" else 0.0
-        delay = measure(waves, index, rail, condition.voltage, point.slew * 1e-9 / 0.6)
+        delay = measure(waves, index, point.edge, condition.voltage, point.slew * 1e-9 / 0.6,
+                        current_share, floor_ua * 1e-6)
         delays.append(delay * 1e9)
     return delays
 
@@ -151,7 +153,8 @@ def read_subckt(path: Path) -> str:
     return "\n".join(lines[start:end + 1]) + "\n"
 
 
-def write_deck(condition, resistor_ohm: float, points: list[DisablePoint], subckt: str, models: Path) -> tuple[str, float]:
+def write_deck(condition, hold_share: float, points: list[DisablePoint], subckt: str,
+               models: Path) -> tuple[str, float]:
     ports = subckt.splitlines()[0].split()[2:]
     vdd = condition.voltage
     lines = [
@@ -168,22 +171,21 @@ def write_deck(condition, resistor_ohm: float, points: list[DisablePoint], subck
     stop = 0.0
     for index, point in enumerate(points):
         ramp = point.slew * 1e-9 / 0.6
-        load = point.external_load * 1e-12
-        stop = max(stop, LEAD + ramp + 0.5 * resistor_ohm * (load + SELF_LOAD) + SETTLE)
+        stop = max(stop, LEAD + ramp + SETTLE)
 
-        # rise is 0 to Z (A low, resistor to VPWR), fall is 1 to Z
-        data, rail = ("0", "vpwr") if point.edge == "rise" else ("vpwr", "0")
+        # rise is 0 to Z (A low, pulled to VGND), fall is 1 to Z (A high, pulled to VPWR)
+        data, held = ("0", hold_share * vdd) if point.edge == "rise" else ("vpwr", (1 - hold_share) * vdd)
         nodes = {"A": data, "TE_B": f"te{index}", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", "Z": f"z{index}"}
         lines += [
             f"* point {index}: {point.edge}, slew {point.slew:g} ns, load {point.external_load:g} pF",
             f"vte{index} te{index} 0 pwl(0 0 {_spice(LEAD)} 0 {_spice(LEAD + ramp)} {_spice(vdd)})",
             f"x{index} " + " ".join(nodes[port] for port in ports) + f" {CELL}",
-            f"rpull{index} z{index} {rail} {_spice(resistor_ohm)}",
-            f"cload{index} z{index} 0 {_spice(load)}",
+            f"vhold{index} z{index} 0 {_spice(held)}",
+            f"cload{index} z{index} 0 {_spice(point.external_load * 1e-12)}",
             "",
         ]
 
-    vectors = " ".join(f"v(te{index}) v(z{index})" for index in range(len(points)))
+    vectors = " ".join(f"v(te{index}) i(vhold{index})" for index in range(len(points)))
     lines += [
         f".tran {_spice(STEP)} {_spice(stop)} 0 {_spice(STEP)}",
         "",
@@ -254,19 +256,25 @@ def parse_waves(text: str) -> Waves:
     return Waves(time, {name: table[:, column] for column, name in enumerate(names) if column})
 
 
-def measure(waves: Waves, index: int, rail: float, vdd: float, ramp: float) -> float:
-    """Delay in seconds from TE_B's 50% point to Z's 10% move toward rail."""
+def measure(waves: Waves, index: int, edge: str, vdd: float, ramp: float,
+            current_share: float, floor: float) -> float:
+    """Delay in seconds from TE_B's 50% point to the moment Z's driver lets go.
+
+    A current into vhold is positive, so the driver pulling Z up (fall, 1 to Z) gives a
+    positive current and the one pulling it down (rise, 0 to Z) a negative one.
+    """
     try:
         enable = waves.columns[f"v(te{index})"]
-        output = waves.columns[f"v(z{index})"]
+        current = waves.columns[f"i(vhold{index})"]
     except KeyError as error:
         raise DisableCheckError(f"point {index}: no waveform {error}") from error
     time = waves.time
+    driver = current if edge == "fall" else -current
 
-    # Z already at the resistor's rail means the data level or the resistor is on the wrong side
-    start = float(np.interp(LEAD, time, output))
-    if abs(rail - start) < MINIMUM_SWING * vdd:
-        raise DisableCheckError(f"point {index}: Z starts at {start:.4f} V, at the resistor's rail {rail:g} V")
+    before = float(np.interp(LEAD, time, driver))
+    if before < floor:
+        raise DisableCheckError(f"point {index}: driver current below the floor, {before * 1e6:.4g} uA "
+                                f"before the edge against {floor * 1e6:g} uA")
 
     middle = _crossing(time, enable - vdd / 2, LEAD)
     if middle is None:
@@ -276,12 +284,26 @@ def measure(waves: Waves, index: int, rail: float, vdd: float, ramp: float) -> f
     if abs(middle - (LEAD + ramp / 2)) > 1e-14:
         raise DisableCheckError(f"point {index}: TE_B 50% at {middle:.6e} s, expected {LEAD + ramp / 2:.6e} s")
 
-    threshold = start + MOVE * (rail - start)
-    direction = 1.0 if rail > start else -1.0
-    moved = _crossing(time, direction * (output - threshold), LEAD)
-    if moved is None:
-        raise DisableCheckError(f"point {index}: Z never crosses {threshold:.4f} V, window ends at {time[-1]:.4g} s")
-    return moved - middle
+    # the first fall through the share after the last fall through half
+    halves = _falls(time, driver - HALF * before, LEAD)
+    if not halves:
+        raise DisableCheckError(f"point {index}: driver current never falls through half of {before * 1e6:.4g} uA")
+    threshold = current_share * before
+    ends = _falls(time, driver - threshold, halves[-1])
+    if not ends:
+        raise DisableCheckError(f"point {index}: driver current did not fall to {current_share:.0%}, "
+                                f"window ends at {time[-1]:.4g} s")
+    if driver[-1] >= threshold:
+        raise DisableCheckError(f"point {index}: driver current did not fall to {current_share:.0%}, "
+                                f"{driver[-1] * 1e6:.4g} uA at the window's end")
+    return ends[0] - middle
+
+
+def _falls(time: np.ndarray, values: np.ndarray, after: float) -> list[float]:
+    """Every time after `after` at which values falls through zero, linearly interpolated."""
+    hits = np.flatnonzero((values[:-1] > 0) & (values[1:] <= 0))
+    times = [float(time[k] + (time[k + 1] - time[k]) * values[k] / (values[k] - values[k + 1])) for k in hits]
+    return [t for t in times if t >= after]
 
 
 def _crossing(time: np.ndarray, values: np.ndarray, after: float) -> float | None:
@@ -294,7 +316,7 @@ def _crossing(time: np.ndarray, values: np.ndarray, after: float) -> float | Non
 
 
 # input checks
-def _check_inputs(condition, resistor_ohm, points) -> None:
+def _check_inputs(condition, settings, points) -> None:
     try:
         process, temperature, voltage = condition.process, condition.temperature, condition.voltage
     except AttributeError as error:
@@ -304,8 +326,9 @@ def _check_inputs(condition, resistor_ohm, points) -> None:
     _number(temperature, "temperature")
     if _number(voltage, "voltage") <= 0:
         raise DisableCheckError(f"supply must be positive, got {voltage}")
-    if _number(resistor_ohm, "resistor") <= 0:
-        raise DisableCheckError(f"resistor must be positive, got {resistor_ohm}")
+    hold_share, current_share, floor_ua = (_number(value, "setting") for value in settings)
+    if not 0 < hold_share < 0.5 or not 0 < current_share < HALF or floor_ua <= 0:
+        raise DisableCheckError(f"held share, current share and floor out of range: {settings}")
     if not points:
         raise DisableCheckError("no points to simulate")
     for point in points:

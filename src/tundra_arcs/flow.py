@@ -145,8 +145,15 @@ def run(cells=CI_SAMPLE, conditions=CI_CONDITIONS, build: Path = Path("build"), 
         print(f"write {build}/lib/{condition}/tundra_{condition}.lib: {len(rows)} missed points")
         for row in rows:
             print(f"  miss {row['cell']} {row['arc']} {row['edge']} at slew {row['slew']} ns, "
-                  f"load {row['load']} pF: {row['why']}, swing {row['swing_v']} V {row['direction']}")
+                  f"load {row['load']} pF: {row['why']}, {measured(row)}")
     return 0
+
+
+def measured(miss: dict) -> str:
+    """What a miss measured: a disable's driver current, any other edge's swing and direction."""
+    if miss.get("current_ua") is not None:
+        return f"driver {miss['current_ua']} uA before the edge, {miss['end_current_ua']} uA at the end"
+    return f"swing {miss['swing_v']} V {miss['direction']}"
 
 
 def check_misses(conditions, build: Path = Path("build")) -> int:
@@ -168,7 +175,7 @@ def check_misses(conditions, build: Path = Path("build")) -> int:
             raise MissesError(f"{path} does not hold a list of misses")
         for row in rows:
             print(f"{name}: {row['cell']} {row['arc']} {row['edge']} at slew {row['slew']} ns, "
-                  f"load {row['load']} pF: {row['why']}, swing {row['swing_v']} V {row['direction']}")
+                  f"load {row['load']} pF: {row['why']}, {measured(row)}")
             count += 1
     print(f"sensitisation: {count} missed points in {len(conditions)} conditions")
     return count

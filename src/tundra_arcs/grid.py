@@ -50,7 +50,7 @@ class GridSet:
     # supplies a task by cell; the dear cells take fewer, so that an interrupted run loses little
     slices: tuple[tuple[str, int], ...] = ()
     # one task a cell for each block of new conditions, and one check session a cell, because
-    # loading the models costs about 10 s a session; for a small grid that must end soon
+    # each session pays its start and model loading; for a small grid that must end soon
     whole: bool = False
 
 

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from . import kitlib
 from .arcs import COMBINATIONAL, DISABLE, ENABLE
+from .characterise import DISABLE_SETTINGS
 from .conditions import Condition
 
 TABLE_NAMES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -166,8 +167,8 @@ def _three_state_groups(states: list[dict], templates: dict) -> list[str]:
 
     Each state of a three-state group makes one output edge (an enable with the data
     high can only rise), so a group takes each edge from the states that make it, the
-    slowest point by point. A disable's transition is a scalar, its value at the first
-    slew and load of the grid.
+    slowest point by point. A disable's transitions are scalar zero, because a released
+    output has no driven edge and OpenSTA would pass any other value on as Z's slew.
     """
     lines = []
     groups: dict[tuple, list[dict]] = {}
@@ -179,7 +180,7 @@ def _three_state_groups(states: list[dict], templates: dict) -> list[str]:
         edges = slowest_edges(members, f"{timing_type} from {related}")
         if timing_type == DISABLE:
             for edge in edges.values():
-                edge["transition"] = edge["transition"][0][0]
+                edge["transition"] = 0.0
         lines += _timing(related, sense, timing_type, None, None, edges, templates)
     return lines
 
@@ -205,25 +206,27 @@ def library(condition: Condition, tables: list[dict], header: kitlib.KitHeader, 
         "   are 20% to 80% times, under a linear input ramp from rail to rail. Pin capacitance",
         "   is the charge the input draws over a full switching edge divided by the supply.",
     ]
-    resistors = {table["disable_resistor_ohm"] for table in tables if "disable_resistor_ohm" in table}
-    if len(resistors) > 1:
-        raise LibertyError(f"cells of one library were measured with different disable resistors {resistors}")
-    if resistors:
-        ohms = resistors.pop()
-        moves = {table["disable_move"] for table in tables if "disable_move" in table}
-        if len(moves) != 1:
-            raise LibertyError(f"cells of one library end their disables at different moves {moves}")
-        move = moves.pop()
+    settings = {tuple(table.get(name) for name in DISABLE_SETTINGS) for table in tables if "output_capacitance" in table}
+    if len(settings) > 1:
+        raise LibertyError(f"cells of one library were measured with different disable settings {settings}")
+    if settings:
+        hold, share, floor = settings.pop()
+        if None in (hold, share, floor):
+            raise LibertyError(f"a three-state cell's table lacks one of {', '.join(DISABLE_SETTINGS)}")
         comment += [
             "   Three-state outputs: the load index is the total net capacitance, the output's",
             "   own capacitance included, as OpenSTA adds it, so the bench places the index less",
             "   that capacitance. The output capacitance is the charge over a rail-to-rail ramp",
             "   with the driver off. An enable starts with the output at the other rail and",
-            "   nothing loading it. A disable holds the output through a resistor of",
-            f"   {ohms / 1e3:g} kohm to the rail opposite its driven level (to VPWR for cell_rise,",
-            "   0 to Z, to VGND for cell_fall, 1 to Z); its delay ends when the output has moved",
-            f"   {move * 100:g}% of its starting swing, and its scalar transition is the 20% to 80% move at",
-            "   the first slew and load of the grid.",
+            "   nothing loading it. A disable holds the output with a stiff source",
+            f"   {hold * 100:g}% of the swing from its driven rail ({hold * 100:g}% of VPWR for cell_rise, 0 to Z,",
+            f"   and {100 - hold * 100:g}% for cell_fall, 1 to Z), so the driver carries a current into it.",
+            "   The delay runs from the enable's 50% point to the moment that current falls through",
+            f"   {share * 100:g}% of its value before the edge, taken as the first such fall after its last",
+            "   fall through 50% of that value, so a spike during the enable edge and a small bump",
+            f"   after it are passed over. The current must exceed {floor:g} uA before the edge and end",
+            f"   the window below {share * 100:g}% of it. A released output has no driven edge, so the",
+            "   disable transitions are 0.",
         ]
     comment[-1] += " */"
     lines = comment + [

@@ -96,7 +96,11 @@ def read_condition(liberty: Path) -> Condition:
     cells = [_text(group.args[0]) for group in library.get_groups("cell")]
     if CELL not in cells:
         raise PathCheckError(f"{liberty}: no cell {CELL}")
+    return header_condition(library, liberty)
 
+
+def header_condition(library, liberty: Path) -> Condition:
+    """The condition of a parsed library, after checking its units and thresholds are the ones we simulate."""
     expected = {
         "time_unit": "1ns",
         "input_threshold_pct_rise": "50",
@@ -148,6 +152,11 @@ def _number_text(value) -> str:
 
 def run_sta(liberty: Path, folder: Path, slew: float = SLEW, load: float = LOAD) -> dict[str, float]:
     """Arrival at z (ns) of every path, as OpenSTA reports it from one Liberty file."""
+    return {name: delay for name, (delay, _) in run_sta_slews(liberty, folder, slew, load).items()}
+
+
+def run_sta_slews(liberty: Path, folder: Path, slew: float = SLEW, load: float = LOAD) -> dict[str, tuple]:
+    """Arrival at z and z's slew (ns) of every path."""
     sta = shutil.which("sta")
     if sta is None:
         raise PathCheckError("sta (OpenSTA) is not on PATH")
@@ -165,7 +174,7 @@ def run_sta(liberty: Path, folder: Path, slew: float = SLEW, load: float = LOAD)
         TUNDRA_LOAD=repr(load),
     )
     result = run_tool([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)], folder, "sta", environment, liberty)
-    return parse_sta(result.stdout, str(folder / "sta.out"))
+    return parse_sta_lines(result.stdout, str(folder / "sta.out"))
 
 
 def run_tool(command: list[str], folder: Path, name: str, environment: dict, what) -> subprocess.CompletedProcess:
@@ -180,12 +189,17 @@ def run_tool(command: list[str], folder: Path, name: str, environment: dict, wha
     return result
 
 
-_STA_LINE = re.compile(r"path (\S+) ([-+]?\d+\.\d+(?:[eE][-+]?\d+)?)")
+_NUMBER = r"[-+]?\d+\.\d+(?:[eE][-+]?\d+)?"
+_STA_LINE = re.compile(rf"path (\S+) ({_NUMBER}) ({_NUMBER})")
 
 
 def parse_sta(text: str, source: str = "sta") -> dict[str, float]:
+    return {name: delay for name, (delay, _) in parse_sta_lines(text, source).items()}
+
+
+def parse_sta_lines(text: str, source: str = "sta") -> dict[str, tuple[float, float]]:
     """Reads exactly one line per path and the end line. Anything else, OpenSTA's warnings included, fails."""
-    delays: dict[str, float] = {}
+    delays: dict[str, tuple[float, float]] = {}
     ended = False
     for number, line in enumerate(text.splitlines(), 1):
         where = f"{source}:{number}"
@@ -197,12 +211,12 @@ def parse_sta(text: str, source: str = "sta") -> dict[str, float]:
         match = _STA_LINE.fullmatch(line)
         if not match:
             raise PathCheckError(f"{where}: unrecognised line {line!r}")
-        name, value = match.groups()
+        name, value, slew = match.groups()
         if name not in PATH_NAMES:
             raise PathCheckError(f"{where}: unknown path {name!r}")
         if name in delays:
             raise PathCheckError(f"{where}: path {name} reported twice")
-        delays[name] = float(value)
+        delays[name] = (float(value), float(slew))
     missing = [name for name in PATH_NAMES if name not in delays]
     if missing:
         raise PathCheckError(f"{source}: no arrival for {', '.join(missing)}")

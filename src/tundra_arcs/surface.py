@@ -12,7 +12,7 @@ from __future__ import annotations
 from bisect import bisect_right
 
 from . import liberty
-from .characterise import CharacteriseError, bilinear
+from .characterise import DISABLE_SETTINGS, CharacteriseError, bilinear
 from .conditions import Condition
 
 
@@ -143,7 +143,7 @@ def table_at(tables: dict[tuple[float, float], dict], temperatures, supplies, co
         "grid_corner": first["grid_corner"], "states": states, "capacitance": capacitance,
         "misses": [], "surface": {"corners": names, "weights": [w for _, w in around]},
     }
-    three_state = [name for name in ("output_capacitance", "disable_resistor_ohm", "disable_move")
+    three_state = [name for name in ("output_capacitance", *DISABLE_SETTINGS)
                    if any(name in table for table, _ in around)]
     for name in three_state:
         if any(name not in table for table, _ in around):
@@ -156,7 +156,7 @@ def table_at(tables: dict[tuple[float, float], dict], temperatures, supplies, co
             except KeyError:
                 raise SurfaceError(f"{first['cell']}: no output capacitance of {pin} at one of "
                                    f"{', '.join(names)}") from None
-        for name in ("disable_resistor_ohm", "disable_move"):
+        for name in DISABLE_SETTINGS:
             values = {t.get(name) for t, _ in around}
             if len(values) != 1 or None in values:
                 raise SurfaceError(f"{first['cell']}: {name} differs between {', '.join(names)}")

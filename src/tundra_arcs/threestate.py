@@ -2,8 +2,10 @@
 
 For every three-state cell of a written condition we take each disable edge at the first
 point of its grid and at its largest slew and load, place the same external load as the
-bench did (the index less the output's driver-off capacitance) and the same resistor,
-and let disable_check run its own deck. Every point must agree within the arc bound.
+bench did (the index less the output's driver-off capacitance), hold the output as the
+bench did and let disable_check run its own deck. Every point must agree within the arc
+bound. The first slew's smallest and largest load are printed too, to show how little the
+load moves a disable.
 """
 
 from __future__ import annotations
@@ -26,7 +28,7 @@ class ThreeStateError(Exception):
 
 def bench_points(table: dict) -> dict[tuple[str, float, float], float]:
     """Disable delays (ns) of the bench by (edge, slew, external load), at the checked grid points."""
-    if "output_capacitance" not in table or "disable_resistor_ohm" not in table:
+    if "output_capacitance" not in table or any(name not in table for name in characterise.DISABLE_SETTINGS):
         raise ThreeStateError(f"{table.get('cell')}: no three-state measurements in the result table")
     delays = {}
     for state in table["states"]:
@@ -52,8 +54,23 @@ def check(table: dict, folder: Path, bound: tuple[float, float]) -> list[dict]:
     bench = bench_points(table)
     condition = parse(table["condition"])
     points = [disable_check.DisablePoint(edge, slew, load) for edge, slew, load in bench]
-    second = dict(zip(bench, disable_check.simulate(condition, table["disable_resistor_ohm"], points, folder)))
+    settings = [table[name] for name in characterise.DISABLE_SETTINGS]
+    second = dict(zip(bench, disable_check.simulate(condition, *settings, points, folder)))
     return disable_check.compare(bench, second, bound)
+
+
+def load_spread(table: dict) -> list[tuple[str, float, float, float, float, float]]:
+    """(edge, slew, smallest load, its delay, largest load, its delay) of every disable edge at its first slew."""
+    rows = []
+    for state in table["states"]:
+        if state["timing_type"] != DISABLE:
+            continue
+        for edge, data in state["edges"].items():
+            first = data["delay"][0]
+            if first[0] is None or first[-1] is None:
+                raise ThreeStateError(f"{table['cell']}: no disable {edge} delay at the first slew's end loads")
+            rows.append((edge, data["slews"][0], data["loads"][0], first[0], data["loads"][-1], first[-1]))
+    return rows
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -83,6 +100,10 @@ def main(argv: list[str] | None = None) -> int:
                           f"{row['allowed_ps']:.2f} ps allowed")
                     failed += not row["passed"]
                     checked += 1
+                for edge, slew, small, small_delay, large, large_delay in load_spread(table):
+                    print(f"load {name} {characterise.short(cell)} disable {edge} at slew {slew:g} ns: "
+                          f"{small_delay * 1e3:.2f} ps at {small * 1e3:.4g} fF, "
+                          f"{large_delay * 1e3:.2f} ps at {large * 1e3:.4g} fF")
     except (ThreeStateError, ConditionError, characterise.CharacteriseError, liberty.LibertyError,
             disable_check.DisableCheckError) as error:
         print(f"threestate: {error}", file=sys.stderr)

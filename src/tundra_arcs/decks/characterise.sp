@@ -1,5 +1,6 @@
 * tundra-arcs delay, slew and input charge of @{cell} at process @{process}
-.lib "@{models}" @{process}
+* device models: the kit's section for the process
+@{models}
 .include "@{netlist}"
 .option noinit @{options}
 

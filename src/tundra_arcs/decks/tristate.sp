@@ -1,6 +1,7 @@
 * tundra-arcs three-state bench of @{cell} at process @{process}: delay, slew, input charge
 * and driver-off output capacitance
-.lib "@{models}" @{process}
+* device models: the kit's section for the process
+@{models}
 .include "@{netlist}"
 .option noinit @{options}
 
@@ -15,8 +16,8 @@ vnb vnb 0 0
 
 xdut @{ports} @{cell}
 
-* loads, and on each three-state output a source that holds it at a rail or pulls it
-* through the stated resistor, with an ammeter for the driver-off charge
+* loads, and on each three-state output a source that holds it at a set share of the
+* supply, with an ammeter for the driver-off charge and the disabled driver's current
 @{loads}
 
 .control

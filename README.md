@@ -2,7 +2,7 @@
 
 tundra-arcs characterises standard cells over temperature and supply from their transistor netlists alone. It reads a cell's SPICE subcircuit from the sky130 kit, works out the pin roles, the logic function and every timing arc, runs the arcs in ngspice and writes Liberty that OpenSTA and Yosys read. The aim is a library that shows, arc by arc, where the slow corner of the -40 to 150 C range lies at each supply, because near the zero-temperature-coefficient voltage it can sit at the cold end or inside the range.
 
-This first release builds the method end to end on eight cells at two kit corners (tt_025C_1v80 and ff_n40C_1v95): sky130_fd_sc_hd__clkbuf_8, xnor2_1, mux2i_1, o2bb2ai_1, fa_1 and the three-state buffer ebufn_2 of the plan, and inv_1 and nand2_1, which Yosys needs before it maps with the library. It also builds the ITD grid over temperature and supply, with a surface that writes Liberty at any condition inside it, and finds for every arc edge the supply where its delay stops depending on temperature and its slowest and fastest temperature at each grid supply. CI builds a piece of that grid, signs off Liberty written between its points, and searches and confirms three named arc edges. Everything not built yet is listed in `signoff/pending`.
+This first release builds the method end to end on eight cells at two kit corners (tt_025C_1v80 and ff_n40C_1v95): sky130_fd_sc_hd__clkbuf_8, xnor2_1, mux2i_1, o2bb2ai_1, fa_1 and the three-state buffer ebufn_2 of the plan, and inv_1 and nand2_1, which Yosys needs before it maps with the library. It also builds the ITD grid over temperature and supply, with a surface that writes Liberty at any condition inside it, and finds for every arc edge the supply where its delay stops depending on temperature and its slowest and fastest temperature at each grid supply. CI builds a piece of that grid, signs off Liberty written between its points, searches and confirms three named arc edges, and times whole paths in OpenSTA against ngspice. To keep CI near 40 minutes on two cores it characterises fa_1 at tt_025C_1v80 only, so the ff_n40C_1v95 library of CI holds the other seven cells and is signed off by a configuration of its own. Everything not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -10,7 +10,7 @@ On a fresh machine with the tools below, these two commands do all set-up themse
 
 | command | what it does |
 |---|---|
-| `make` | installs the package and runs the main job: characterises the built cells at the CI conditions and writes `build/lib/<condition>/tundra_<condition>.lib` and the functional Verilog models `build/verilog/<cell>.v` |
+| `make` | installs the package and runs the main job: characterises the CI sample (every built cell at tt_025C_1v80, all but fa_1 at ff_n40C_1v95) and writes `build/lib/<condition>/tundra_<condition>.lib` and the functional Verilog models `build/verilog/<cell>.v` |
 | `make test` | installs the package with pytest and runs the tests |
 
 Other targets:
@@ -24,13 +24,15 @@ Other targets:
 | `make ztc-ci` | the same on the named arcs of CI, failing on any failed search or confirmation |
 | `make signoff-grid` | runs signoff on the grid's off-grid Liberty (`SET=ci` by default, `SET=release` after `make itd`) |
 | `make misses` | prints every missed point of the written conditions and fails if there is one |
-| `make disable` | runs the disable delays of ebufn_2 again in a separately written deck and fails on any point off by more than 5% or 2 ps |
+| `make disable` | runs the disable delays of ebufn_2 again in a separately written deck, fails on any point off by more than 5% or 2 ps, and prints each disable edge at the smallest and largest load |
 | `make paths` | times the paths through ebufn_2 in OpenSTA on each written library and in ngspice, at 0.5 fF external load and at 20 fF between grid points, within 5% or 2 ps |
+| `make timed-paths` | times the fixed list of cell chains in OpenSTA on our Liberty and in ngspice on the kit netlists, fails on any path more than 10% off, and writes `reports/paths.md` |
+| `make sdf` | OpenSTA writes SDF for the mapped small design at each CI condition and reads it back, failing on any warning, and one IOPATH entry is compared with our own interpolation of the table it came from |
 | `make steps` | compares every point of xnor2_1 at tt_025C_1v80 with a run of 4000 output points and fails above a tenth of the arc bound |
 | `make discover` | prints pins, functions and arcs of the eight cells |
 | `make report` | regenerates `reports/arcs.md` and `reports/findings.md` (our arcs against the kit's arc list) |
 | `make bench` | compares our characterisation speed with a bare ngspice deck of the same transients (`tools/bench.py --help`) |
-| `make signoff`, `make ci` | run the sign-off and `.ci/run` |
+| `make signoff`, `make signoff-ff`, `make ci` | run the sign-off of the kit corners (`SET=ci` or `SET=release`), of the CI sample's ff_n40C_1v95 library, and `.ci/run` |
 
 The command line is `tundra-arcs` with the subcommands `discover`, `characterise`, `write`, `run` and `misses`, for example:
 
@@ -40,7 +42,7 @@ tundra-arcs run --cells clkbuf_8 --conditions tt_025C_1v80
 tundra-arcs write --conditions tt_037C_1v33
 ```
 
-`write` takes a kit corner from the result tables of `run`, and any other condition from the surface of the ITD grid (`--grid release` by default, or `--grid ci`). A condition outside the grid stops with an error, because the surface never extrapolates. Refined conditions are named with a fraction where they need one (tt_n37p5C_1v225 is -37.5 C and 1.225 V).
+With neither `--cells` nor `--conditions`, `run` takes the CI sample, and naming either takes every cell at every condition named. `write` takes a kit corner from the result tables of `run`, and any other condition from the surface of the ITD grid (`--grid release` by default, or `--grid ci`). A condition outside the grid stops with an error, because the surface never extrapolates. Refined conditions are named with a fraction where they need one (tt_n37p5C_1v225 is -37.5 C and 1.225 V).
 
 ## Tools needed
 
@@ -51,7 +53,7 @@ tundra-arcs write --conditions tt_037C_1v33
 | sky130A in `$PDK_ROOT` | the cell netlists, the combined device models, and the shipped Liberty, which is read for its header, index grids and arc list only |
 | `signoff` | the project's sign-off, which re-simulates the written libraries; OpenSTA (`sta`) and Yosys are used by it |
 
-Only a run of `signoff run signoff/tundra.toml` (the kit corners) or `signoff run signoff/tundra-grid.toml` (the ITD grid's off-grid conditions) whose last line is `SIGNOFF PASS` is signed off. The kit-corner run ends `SIGNOFF OPEN` for now. signoff places the load index of ebufn_2 as its external capacitor, where OpenSTA adds Z's own capacitance to the net, so its delay and slew items of ebufn_2 stand open under a `tool:` row of `signoff/pending`, and `make paths` stands in for them. `signoff/tundra.limits.toml` is a locked copy of the specification's limits and is not edited here.
+Only a run of `signoff run signoff/tundra.toml` (the kit corners, with CI's tt_025C_1v80 library), `signoff run signoff/tundra-ff.toml` (CI's ff_n40C_1v95 library, which holds seven cells) or `signoff run signoff/tundra-grid.toml` (the ITD grid's off-grid conditions) whose last line is `SIGNOFF PASS` is signed off. signoff judges every cell of a configuration at every one of its corners, so a corner with other cells needs a configuration of its own. The kit-corner run ends `SIGNOFF OPEN` for now. signoff places the load index of ebufn_2 as its external capacitor, where OpenSTA adds Z's own capacitance to the net, so its delay and slew items of ebufn_2 stand open under a `tool:` row of `signoff/pending`, and `make paths` stands in for them. `signoff/tundra.limits.toml` is a locked copy of the specification's limits and is not edited here.
 
 ## How it works
 
@@ -59,11 +61,11 @@ The reader parses the kit's `.subckt` blocks with a lark grammar and stops with 
 
 For an output and an input, every state of the other inputs under which the output follows or opposes the input is a sensitised state. Each becomes a conditional timing group with `when` and `sdf_cond`, and each (input, output, sense) also gets a default group holding the slowest of its states, point by point.
 
-One ngspice session runs one cell at one process section. It loads the combined models once and loops over temperature (coldest first, set at the top of every iteration) and supply. Each point drives one edge of one state with a linear ramp whose 20% to 80% time is the table's slew, from that edge's own DC state, and measures whichever output edge follows, with its direction and swing. Its window is sized from the neighbouring point and retried at most three times four times longer. A point that does not switch, switches the wrong way or does not settle is a named miss, and the cell is then left out of that condition's Liberty and listed. Input capacitance is the charge drawn over a full edge divided by the supply.
+One ngspice session runs one cell at one process section. It loads the combined models once, as the lines of the kit's `.lib` section for that process with their includes made absolute, because ngspice takes 6 to 8 s to find a section through `.lib` and well under one to read the same includes (the numbers are the same to the last digit, which `tests/test_ngspice.py` checks). It loops over temperature (coldest first, set at the top of every iteration) and supply. Each point drives one edge of one state with a linear ramp whose 20% to 80% time is the table's slew, from that edge's own DC state, and measures whichever output edge follows, with its direction and swing. Its window is sized from the neighbouring point and retried at most three times four times longer. A point that does not switch, switches the wrong way or does not settle is a named miss, and the cell is then left out of that condition's Liberty and listed. Input capacitance is the charge drawn over a full edge divided by the supply.
 
 Each transient runs with Gear integration and tight truncation and relative tolerances (`trtol=0.15`, `reltol=1e-5`) and a largest step of a hundredth of its window, so the time points gather on the output edge. `make steps` compares every point of xnor2_1 at tt_025C_1v80 with a run of 4000 points a window. Its run on the decks of commit 365ff48 found the worst point at 0.070 of the arc bound (a transition 0.14 ps off), within the tenth that the check allows.
 
-A three-state output gets its own bench, `decks/tristate.sp`. Its load index is the total net capacitance, because OpenSTA adds the output's own capacitance to its net, so the bench places the index less the output's driver-off capacitance. That capacitance is measured first at every condition, as the charge a rail-to-rail ramp draws with the driver off, averaged over the input states that release the output, and it is the output pin's `capacitance`. An enable edge starts with the output held at the other rail by a source that is released before the edge, so nothing loads the level it drives. A disable holds the output through a resistor of 100 kohm to the rail opposite its driven level (to VPWR for cell_rise, 0 to Z, and to VGND for cell_fall, 1 to Z). Its delay ends when the output has moved 10% of its starting swing, and its transition is a scalar, the 20% to 80% move at the first slew and load of the grid. signoff does not simulate disable groups, so `make disable` checks them against a second deck written apart from the bench.
+A three-state output gets its own bench, `decks/tristate.sp`. Its load index is the total net capacitance, because OpenSTA adds the output's own capacitance to its net, so the bench places the index less the output's driver-off capacitance. That capacitance is measured first at every condition, as the charge a rail-to-rail ramp draws with the driver off, averaged over the input states that release the output, and it is the output pin's `capacitance`. An enable edge starts with the output held at the other rail by a source that is released before the edge, so nothing loads the level it drives. A disable output does not move, so we time the driver letting go. The output is held by a 10 S source 10% of the swing from its driven rail (at 0.1 of the supply for cell_rise, 0 to Z, and at 0.9 for cell_fall, 1 to Z), and the driver carries a current into it until it turns off. The delay runs from the enable's 50% point to the moment that current falls through 10% of its value before the edge, taken as the first such fall after its last fall through 50% of that value. We take it that way because the current is not monotonic. It can rise above its start during the enable ramp, and on ebufn_2's 1 to Z edge it comes back to between 10% and 24% of its start just after the ramp ends, so a last fall through 10% jumped by 28 ps between neighbouring slews at tt_025C_1v80. A disable edge is proved by its current rather than by a swing. It is a miss ("driver current below the floor") when the current before the edge is below 1 uA, and a miss ("driver current did not fall to 10%") when it never makes that fall or is still above 10% at the end of the window, which is retried like any other. The floor sits below the weakest driver of the ITD grid (6.0 uA, 1 to Z at 1.20 V and -40 C) and keeps its 10% above the leakage of an off driver (at most 0.04 uA at 150 C). At 0.90 V and -40 C the 1 to Z driver carries 0.08 uA, so the searches report that edge as not switching there. The disable transitions are scalar zero, because a released output has no driven edge and OpenSTA would pass any other value on as Z's slew. The external load is still placed, and with the output held it moves the delay by well under a picosecond. signoff does not simulate disable groups, so `make disable` checks them against a second deck written apart from the bench, which holds Z with a true voltage source.
 
 The index grids start as the kit's. Each session also runs the centre of every grid cell, and a centre whose interpolated delay or transition is off by more than half the specification's arc bound splits the slew or load interval that bends most, for at most three sessions. The added points are printed by the run and kept in the result tables (`added_points`).
 
@@ -96,16 +98,31 @@ Two confirmations are written apart from the search, in `confirm.py` with its ow
 
 `make ztc-ci` searches and confirms the named arcs of CI (xnor2_1 A to Y with B low, both edges, and clkbuf_8 A to X rise) and fails on any failed search or confirmation. `make ztc` does every edge of the eight cells and writes `reports/ztc.md` with its plots in `reports/ztc/`. A figure whose search or confirmation failed is left out of the report's tables and listed below them with its measured error. Points above 125 C extrapolate the sky130 device models.
 
+## Timed paths and SDF
+
+signoff judges each table on its own. `make timed-paths` checks what a user's STA makes of them together: pin capacitance, slew propagation and the choice of group along a chain. Each chain is a fixed list of cells in one Verilog netlist with every side input held at a state that sensitises its stage.
+
+| condition | chains |
+|---|---|
+| tt_025C_1v80 | every cell of the library, fa_1's carry (A to COUT into CIN to SUM), ebufn_2's A to Z into inv_1 |
+| ff_n40C_1v95 | every cell of CI's library there (fa_1 is not written there in CI), ebufn_2's A to Z into inv_1 |
+| tt_n33C_1v23 (off the grid piece's points) | xnor2_1, clkbuf_8, inv_1 and nand2_1, the piece's own cells |
+
+OpenSTA times each chain on our Liberty on both input edges, with the side inputs under case analysis and at zero input transition, because OpenSTA passes on the transition of every arc into a pin, a held one included. ngspice runs the same chain from the kit's cell netlists with the same input ramp and end capacitor. The path delay, input 50% to output 50%, must lie within 10% of ngspice's, and `reports/paths.md` lists every path with the group and slew of each stage.
+
+`make sdf` has OpenSTA write SDF for the small design that `make map` mapped at each CI condition and read it back in a fresh session, failing on any warning. The first conditioned IOPATH of xnor2_1 is compared, rise and fall, with our own bilinear reading of the Liberty table that its COND names, at the slew and load of OpenSTA's delay calculation, within 1 fs.
+
 ## Layout
 
 | path | content |
 |---|---|
-| `src/tundra_arcs/` | the package: `netlist.py` and `spice.lark` (reader), `recognise.py` and `logic.py`, `arcs.py`, `kitlib.py` (kit header and grids), `characterise.py`, `ngspice.py`, `grid.py` (ITD grid and refinement), `surface.py`, `ztc.py` (crossing voltage and temperature searches), `liberty.py`, `flow.py`, `cli.py`, and the own checks `threestate.py` with `disable_check.py`, `paths.py`, `ac_capacitance.py` and `confirm.py` |
-| `sta/` | the OpenSTA script of `make paths` |
+| `src/tundra_arcs/` | the package: `netlist.py` and `spice.lark` (reader), `recognise.py` and `logic.py`, `arcs.py`, `kitlib.py` (kit header and grids), `characterise.py`, `ngspice.py`, `grid.py` (ITD grid and refinement), `surface.py`, `ztc.py` (crossing voltage and temperature searches), `liberty.py`, `flow.py`, `cli.py`, and the own checks `threestate.py` with `disable_check.py`, `paths.py`, `timed_paths.py`, `sdf.py`, `ac_capacitance.py` and `confirm.py` |
+| `sta/` | the OpenSTA scripts of `make paths`, `make timed-paths` and `make sdf` |
 | `src/tundra_arcs/decks/` | SPICE deck templates |
-| `signoff/` | sign-off configurations (`tundra.toml` for the kit corners, `tundra-grid.toml` for the ITD grid's off-grid conditions), their corner sets (`corners-ci.toml`, `corners-release.toml`, `grid-ci.toml`, `grid-release.toml`) and the open list `pending` |
+| `signoff/` | sign-off configurations (`tundra.toml` for the kit corners, `tundra-ff.toml` for CI's seven-cell ff_n40C_1v95 library, `tundra-grid.toml` for the ITD grid's off-grid conditions), their corner sets (`corners-ci.toml`, `corners-release.toml`, `grid-ci.toml`, `grid-release.toml`) and the open list `pending` |
 | `lib/samples/` | the committed tt_025C_1v80 library, generated by `make samples` and compared with the rebuilt one by signoff |
 | `reports/arcs.md`, `reports/findings.md` | the derived arc list and its differences from the kit's arc list, generated by `make report` |
+| `reports/paths.md` | every timed path at every condition, OpenSTA against ngspice with the groups OpenSTA used, generated by `make timed-paths` |
 | `reports/ztc.md`, `reports/ztc/` | crossing voltages and worst and best temperatures of every edge, with delay against supply plots, generated by `make ztc` |
 | `doc/design_review.rst` | the project's review table |
 | `tests/` | tests, with inputs we wrote in `tests/cases/` and planted faults in `tests/faults/` |
