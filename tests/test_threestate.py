@@ -192,3 +192,27 @@ def test_load_spread_gives_the_first_slew_end_loads():
 
     assert sorted(rows) == [("fall", 0.01, 0.0035, 0.0200, 0.13, 0.0201),
                             ("rise", 0.01, 0.0035, 0.0317, 0.13, 0.0318)]
+
+
+def test_main_takes_the_ci_sample(monkeypatch, tmp_path):
+    """fa_1 has no table at ff_n40C_1v95 in CI, so the default run must not ask for one;
+    naming the conditions asks for every cell there, and the missing table fails."""
+    for name, cells in flow.CI_SAMPLE.items():
+        for cell in cells:
+            path = characterise.result_path(tmp_path / "results", parse(name), cell)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            data = dict(table(), condition=name) if cell == EBUFN else {"cell": cell, "states": []}
+            path.write_text(json.dumps(data))
+    asked = []
+
+    def fake_check(data, folder, bound):
+        asked.append(data["condition"])
+        return [{"key": ("rise", 0.01, 0.0004), "passed": True, "bench": 0.03, "second": 0.03,
+                 "error_ps": 0.0, "allowed_ps": 2.0}]
+
+    monkeypatch.setattr(threestate, "check", fake_check)
+    monkeypatch.chdir(Path(__file__).parents[1])
+
+    assert threestate.main(["--build", str(tmp_path)]) == 0
+    assert asked == list(flow.CI_SAMPLE)
+    assert threestate.main(["--build", str(tmp_path), "--conditions", "ff_n40C_1v95"]) == 2

@@ -17,7 +17,7 @@ from pathlib import Path
 from . import characterise, disable_check, liberty
 from .arcs import DISABLE
 from .conditions import ConditionError, parse
-from .flow import CELLS, CI_CONDITIONS
+from .flow import CELLS, CI_CONDITIONS, CI_SAMPLE, by_condition
 
 POINTS = ("first", "last")
 
@@ -76,16 +76,19 @@ def load_spread(table: dict) -> list[tuple[str, float, float, float, float, floa
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m tundra_arcs.threestate",
                                      description="disable delays against their second simulation")
-    parser.add_argument("--conditions", nargs="+", default=list(CI_CONDITIONS))
-    parser.add_argument("--cells", nargs="+", default=list(CELLS))
+    parser.add_argument("--conditions", nargs="+", default=None,
+                        help=f"default: {' '.join(CI_CONDITIONS)}")
+    parser.add_argument("--cells", nargs="+", default=None,
+                        help="default: the CI sample, or every built cell where --conditions is given")
     parser.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
+    chosen = CI_SAMPLE if args.cells is None and args.conditions is None else list(args.cells or CELLS)
     failed = checked = 0
     try:
         bound = characterise.limits()
-        for name in args.conditions:
+        for name, cells in by_condition(chosen, args.conditions or CI_CONDITIONS).items():
             condition = parse(name)
-            for cell in args.cells:
+            for cell in cells:
                 table = liberty.read_table(characterise.result_path(args.build / "results", condition,
                                                                     characterise.full(cell)))
                 if not any(state["timing_type"] == DISABLE for state in table["states"]):
