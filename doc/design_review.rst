@@ -331,7 +331,7 @@ Changes made during the build
      - Every ngspice session spent 6 to 8 s finding its process section of ``libs.tech/combined/sky130.lib.spice`` through ``.lib``, before its first transient. The 45 sessions of ``make lib`` at ffbaa44 spent about 320 CPU s there, and a small cell's session was mostly loading (the first-round deck of inv_1 at tt_025C_1v80 ran in 8.9 s).
      - medium
      - The bench decks (``decks/characterise.sp``, ``decks/tristate.sp``, and through them the searches) hold the lines of the kit's section with their includes made absolute (``ngspice.model_section``), which load in under half a second. The same inv_1 deck then ran in 1.9 s and the first-round deck of xnor2_1 at ff_n40C_1v95 in 26.6 s against 29.3 s, each with a byte-identical results file, and the rebuilt tt_025C_1v80 sample differs from ffbaa44's only in ebufn_2's tables (R17) and template numbers. The second decks (``confirm.py``, ``disable_check.py``, ``paths.py``, ``timed_paths.py``) keep ``.lib``, so they also stand against any slip in the section's lines. The reader accepts only comments, ``.param`` and ``.include`` lines in the section, so a kit that adds anything else fails.
-     - ``tests/test_ngspice.py`` runs one inverter's operating point and a transient through ``.lib`` and through the section and compares the printed values to the last digit, and fails on a section with another line, no ``.endl``, no model file or a missing include. ``make bench`` gives our speed against a bare deck that loads through ``.lib``.
+     - ``tests/test_ngspice.py`` runs one inverter's operating point and a transient through ``.lib`` and through the section and compares the printed values to the last digit, and fails on a section with another line, no ``.endl``, no model file or a missing include. ``make bench`` gives our speed against a bare deck of the same transients that loads through ``.lib``: on commit 1fc7ad5, xnor2_1 at tt_025C_1v80 on one core, ours ran 26.05 transients a second in 3 sessions and the bare deck 24.79 in one, a ratio of 1.051, with 0.25 s of loading a session against 7.58 s.
    * - C31
      - OpenSTA passes on the largest transition of every arc into a pin, also of arcs that case analysis has turned off, and a zero input transition only reads such an arc's table below its first index. On the timed paths at tt_025C_1v80, xnor2_1's Y rise slew after A with B high is 0.0822 ns in OpenSTA (from the negative-sense group of B low) against 0.0304 ns in ngspice, which adds about 16 ps to the following mux2i_1 stage, and o2bb2ai_1's Y rise slew is 0.121 ns against 0.065 ns (``make timed-paths`` at the change that added it, before the disable transitions were zero).
      - low

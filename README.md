@@ -31,7 +31,7 @@ Other targets:
 | `make steps` | compares every point of xnor2_1 at tt_025C_1v80 with a run of 4000 output points and fails above a tenth of the arc bound |
 | `make discover` | prints pins, functions and arcs of the eight cells |
 | `make report` | regenerates `reports/arcs.md` and `reports/findings.md` (our arcs against the kit's arc list) |
-| `make bench` | compares our characterisation speed with a bare ngspice deck of the same transients (`tools/bench.py --help`) |
+| `make bench` | compares our characterisation speed with a bare ngspice deck of the same transients that loads the models through `.lib` (`tools/bench.py --help`); on commit 1fc7ad5 ours ran xnor2_1 at tt_025C_1v80 at 1.051 times the bare deck's rate |
 | `make signoff`, `make signoff-ff`, `make ci` | run the sign-off of the kit corners (`SET=ci` or `SET=release`), of the CI sample's ff_n40C_1v95 library, and `.ci/run` |
 
 The command line is `tundra-arcs` with the subcommands `discover`, `characterise`, `write`, `run` and `misses`, for example:
