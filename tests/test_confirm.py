@@ -300,3 +300,16 @@ def test_disable_deck_agrees_with_the_bench(tmp_path):
     for points, expected in zip(result["points"], (0.03169, 0.01996)):
         assert points[0]["why"] is None
         assert abs(points[0]["delay_ns"] - expected) <= max(0.01 * expected, 0.001), points
+
+
+def test_disable_deck_steps_finely_at_a_slow_ramp(tmp_path):
+    # At 1.5 ns and 128 fF, 1.95 V and 150 C, disable_check.simulate (a true voltage source and
+    # 1 ps steps) gave 52.84 ps and the bench 53.11 ps; at 200 points a window this deck read 54.49 ps.
+    runs = [Run(("sweep", 0, 0), DISABLE_RISE, 1.5, 0.128191, 1.95, (150.0,), 0.053)]
+    session = confirm.Session("ebufn_2.sweeps", "sky130_fd_sc_hd__ebufn_2", "tt", "tt_025C_1v80", tmp_path, runs)
+
+    point = confirm.run_session(session)["points"][0][0]
+
+    assert point["why"] is None
+    assert abs(point["delay_ns"] - 0.05284) <= 0.001, point
+    assert f"    let tmax = win/{confirm.DISABLE_POINTS}" in (tmp_path / "sweep.sp").read_text().splitlines()

@@ -70,6 +70,11 @@ CAPACITANCE_RAMP = 100e-12
 # before the edge after its last fall through half. A P or S line of a disable carries that
 # current in amperes in vstart (before the edge) and vend (at the window's end).
 DISABLE_HOLD = 10.0
+# The held output does not move, so the truncation control gathers no steps where the driver's
+# current falls, and the trapezoidal current is off by the step. The ebufn_2 disable rise at
+# 1.5 ns and 128 fF, 1.95 V and 150 C read 54.49 ps at 200 points a window, 53.05 at 500 and
+# 52.71 ps at 1000 and at 4000.
+DISABLE_POINTS = 1000
 HELD_SHARE = 0.1
 DRIVER_SHARE = 0.1
 DRIVER_FLOOR = 1e-6
@@ -519,7 +524,7 @@ def _run_lines(number: int, run: Run, bench: CellBench, header) -> list[str]:
         "  let runs = 0",
         f"  while runs < {RETRIES + 1}",
         "    let runs = runs + 1",
-        f"    let tmax = win/{POINTS}",
+        f"    let tmax = win/{DISABLE_POINTS if edge.timing_type == DISABLE else POINTS}",
         "    option temp = $temp_c",
         "    tran $&tmax $&win 0 $&tmax",
         f'    echo "T run={number} temp=$temp_c" >> results.txt',
