@@ -338,7 +338,7 @@ Changes made during the build
      - None in our Liberty: each group's table is right for its own state, and the slew that OpenSTA picks is its own choice. The timed paths stay within 10% with it. ``set_disable_timing`` on the held arcs would remove it in our scripts, but it would also hide what a user's STA sees, so the scripts keep zero transition only.
      - ``reports/paths.md`` lists every stage's slew in OpenSTA and ngspice.
    * - C32
-     - Under the driver-current definition (R17), 3 of ebufn_2's 93 confirmations of ``make ztc`` fail (searches at d8256a3, confirmations at 454802b). Two are best temperatures on flat bottoms as in C28 (the disable fall at the centre at 1.2 V, 55.5 C searched and 50 C dense, 0.086 ps apart; the disable rise at the corner at 1.4 V, 146.9 C searched and 135 C dense, 0.55 ps apart). The third is a worst delay: the disable rise at the corner (1.5 ns, 128 fF) at 1.95 V, 53.1 ps searched against 54.5 ps dense at 150 C, 1.36 ps apart against the 1 ps allowed. Every other cell's searches and confirmations gave the same figures as at fa069c2.
+     - Under the driver-current definition (R17), 3 of ebufn_2's 93 confirmations of ``make ztc`` failed (searches at d8256a3, confirmations at 454802b). The clearest was a worst delay: the disable rise at the corner (1.5 ns, 128 fF) at 1.95 V, 53.1 ps searched against 54.5 ps dense at 150 C, 1.36 ps apart against the 1 ps allowed. The other two were best temperatures 6 and 12 C apart. Every other cell's searches and confirmations gave the same figures as at fa069c2.
      - medium
-     - None yet. The bench is not the outlier: one bench session of that point on commit 454802b gave 53.11 ps at 100 and at 400 points a window and 52.73 ps at 2000, and ``disable_check.simulate``, which holds Z with a true voltage source and steps by 1 ps, gave 52.84 ps at the same point. The dense sweep's deck runs the trapezoidal method with ``trtol=1`` and 200 points a window, and with the output held its time steps need not gather where the driver's current falls. That has not been run to a conclusion.
-     - The three figures are left out of reports/ztc.md and stand in ``signoff/pending`` as ``plan:ztc:ebufn_2``.
+     - The dense sweep's deck was the outlier. One bench session of that point gave 53.11 ps at 100 and at 400 points a window and 52.73 ps at 2000, and ``disable_check.simulate``, which holds Z with a true voltage source and steps by 1 ps, gave 52.84 ps. The sweep deck runs the trapezoidal method with ``trtol=1`` and 200 points a window, and with the output held nothing makes it shorten its steps where the driver's current falls: the same run read 54.49 ps at 200 points, 53.05 at 500 and 52.71 at 1000 and at 4000. A disable now takes 1000 points a window in that deck (``confirm.DISABLE_POINTS``), and the confirmations run again at eb83535 passed all 93 of ebufn_2 (1446 of 1450 in all, the four failures of C28 unchanged).
+     - ``tests/test_confirm.py`` runs that point in the sweep deck and fails more than 1 ps from the second deck's 52.84 ps (it read 54.41 ps at 200 points a window), and reports/ztc.md.

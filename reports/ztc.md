@@ -7,7 +7,7 @@ A supply column reads worst / best in C, and each temperature is followed by e w
 
 Points above 125 C extrapolate the sky130 device models.
 
-The files come from commits 454802b and d8256a3, so each cell's section names its own.
+The files come from commits d8256a3 and eb83535, so each cell's section names its own.
 
 ## Summary
 
@@ -29,19 +29,19 @@ Confirmations count each supply, each VZTC and each supply below which an edge m
 
 | cell | passed | failed | unconfirmed | search transients | search sessions | search seconds | confirmation transients | confirmation sessions | confirmation seconds |
 |---|---|---|---|---|---|---|---|---|---|
-| clkbuf_8 | 30 | 0 | 0 | 3,062 | 4 | 220 | 1,121 | 3 | 125 |
-| ebufn_2 | 90 | 3 | 0 | 11,017 | 5 | 396 | 6,738 | 3 | 969 |
-| fa_1 | 546 | 2 | 0 | 59,580 | 24 | 7097 | 20,244 | 18 | 2794 |
-| inv_1 | 31 | 0 | 0 | 3,430 | 3 | 37 | 1,148 | 3 | 53 |
-| mux2i_1 | 190 | 0 | 0 | 20,506 | 7 | 706 | 6,846 | 6 | 292 |
-| nand2_1 | 62 | 0 | 0 | 7,116 | 3 | 118 | 2,296 | 3 | 60 |
-| o2bb2ai_1 | 371 | 1 | 0 | 37,524 | 13 | 1332 | 13,626 | 11 | 592 |
-| xnor2_1 | 123 | 1 | 0 | 12,447 | 4 | 418 | 4,542 | 6 | 248 |
-| total | 1443 | 7 | 0 | 154,682 | 63 | 10325 | 56,561 | 53 | 5132 |
+| clkbuf_8 | 30 | 0 | 0 | 3,062 | 4 | 220 | 1,121 | 3 | 114 |
+| ebufn_2 | 93 | 0 | 0 | 11,017 | 5 | 396 | 6,738 | 3 | 1326 |
+| fa_1 | 546 | 2 | 0 | 59,580 | 24 | 7097 | 20,244 | 18 | 2542 |
+| inv_1 | 31 | 0 | 0 | 3,430 | 3 | 37 | 1,148 | 3 | 39 |
+| mux2i_1 | 190 | 0 | 0 | 20,506 | 7 | 706 | 6,846 | 6 | 331 |
+| nand2_1 | 62 | 0 | 0 | 7,116 | 3 | 118 | 2,296 | 3 | 71 |
+| o2bb2ai_1 | 371 | 1 | 0 | 37,524 | 13 | 1332 | 13,626 | 11 | 750 |
+| xnor2_1 | 123 | 1 | 0 | 12,447 | 4 | 418 | 4,542 | 6 | 233 |
+| total | 1446 | 4 | 0 | 154,682 | 63 | 10325 | 56,561 | 53 | 5406 |
 
 ## clkbuf_8
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 454802b by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and conf
 
 ## ebufn_2
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 454802b by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -60,24 +60,18 @@ Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and conf
 | A->Z | fall | !TE_B | corner (1.5 ns, 128 fF) | none in range, inverted | - | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 142.469 i |
 | A->Z | rise | !TE_B | centre (0.122 ns, 10.7 fF) | none in range, inverted | below 0.905 V (did not settle at -40 C in 94.3 ns) | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e |
 | A->Z | rise | !TE_B | corner (1.5 ns, 128 fF) | none in range, inverted | below 0.990 V (did not settle at -40 C in 241 ns) | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e |
-| TE_B->Z | fall, disable | A | centre (0.122 ns, 10.7 fF) | 1.200 V (inverted below) | below 1.040 V (driver current below the floor at -40 C in 1.47 ns) | failed | 150 e / -9.038 i | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e |
+| TE_B->Z | fall, disable | A | centre (0.122 ns, 10.7 fF) | 1.200 V (inverted below) | below 1.040 V (driver current below the floor at -40 C in 1.47 ns) | -40 e / 55.545 i | 150 e / -9.038 i | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e |
 | TE_B->Z | fall, disable | A | corner (1.5 ns, 128 fF) | none in range, direct | below 1.040 V (driver current below the floor at -40 C in 3.77 ns) | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e |
 | TE_B->Z | rise, disable | !A | centre (0.122 ns, 10.7 fF) | 1.184 V (inverted below) | - | flat | 150 e / -40 e | 150 e / -40 e | 149.75 i / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e |
-| TE_B->Z | rise, disable | !A | corner (1.5 ns, 128 fF) | 1.768 V (inverted below) | - | -40 e / 150 e | -40 e / 150 e | failed | -40 e / 125.697 i | -40 e / 93.684 i | 150 e / 30.109 i | failed |
+| TE_B->Z | rise, disable | !A | corner (1.5 ns, 128 fF) | 1.768 V (inverted below) | - | -40 e / 150 e | -40 e / 150 e | -40 e / 146.947 i | -40 e / 125.697 i | -40 e / 93.684 i | 150 e / 30.109 i | 150 e / -23.695 i |
 | TE_B->Z | fall, enable | !A | centre (0.122 ns, 10.7 fF) | none in range, inverted | - | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e |
 | TE_B->Z | fall, enable | !A | corner (1.5 ns, 128 fF) | none in range, inverted | - | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 114.896 i |
 | TE_B->Z | rise, enable | A | centre (0.122 ns, 10.7 fF) | none in range, inverted | below 0.905 V (did not settle at -40 C in 94.3 ns) | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e |
 | TE_B->Z | rise, enable | A | corner (1.5 ns, 128 fF) | none in range, inverted | below 0.990 V (did not settle at -40 C in 241 ns) | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e |
 
-Left out of the table:
-
-- `TE_B->Z three_state_disable fall when A at centre` at 1.2 V: the confirmation failed (worst 0.110 ps off against 1.00 ps allowed, searched at -40 C and dense at -40 C; best 0.111 ps off against 1.00 ps allowed, searched at 55.545 C and dense at 50 C, where the dense delay at 55 C differs from it by 0.086 ps; dense best at 50 C against 55.545 C searched).
-- `TE_B->Z three_state_disable rise when !A at corner` at 1.4 V: the confirmation failed (worst 0.540 ps off against 3.68 ps allowed, searched at -40 C and dense at -40 C; best 2.217 ps off against 2.49 ps allowed, searched at 146.947 C and dense at 135 C, where the dense delay at 145 C differs from it by 0.550 ps; dense best at 135 C against 146.947 C searched).
-- `TE_B->Z three_state_disable rise when !A at corner` at 1.95 V: the confirmation failed (worst 1.360 ps off against 1.00 ps allowed, searched at 150 C and dense at 150 C; best 0.472 ps off against 1.00 ps allowed, searched at -23.695 C and dense at -10 C, where the dense delay at -25 C differs from it by 0.690 ps; dense worst 0.0545 ns against 0.0531 ns searched, off 1.36 ps of 1.00 ps allowed; dense best at -10 C against -23.695 C searched).
-
 ## fa_1
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 454802b by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -161,7 +155,7 @@ Left out of the table:
 
 ## inv_1
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 454802b by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -172,7 +166,7 @@ Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and conf
 
 ## mux2i_1
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 454802b by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -203,7 +197,7 @@ Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and conf
 
 ## nand2_1
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 454802b by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -218,7 +212,7 @@ Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and conf
 
 ## o2bb2ai_1
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 454802b by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -277,7 +271,7 @@ Left out of the table:
 
 ## xnor2_1
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at 454802b by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
