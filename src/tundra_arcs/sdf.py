@@ -21,9 +21,9 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .flow import CI_CONDITIONS as CONDITIONS
 from .mapping import NETLIST, TOP
 
-CONDITIONS = ("tt_025C_1v80", "ff_n40C_1v95")
 CELL = "sky130_fd_sc_hd__xnor2_1"
 
 SLEW = 0.1  # ns, on every input

@@ -14,7 +14,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -23,6 +22,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .conditions import Condition, parse
+from .confirm import commit
 from .paths import PathCheckError, control_head, header_condition, kit_root, run_ngspice, run_tool
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -75,11 +75,7 @@ class Chain:
     whole_library: bool = False  # the chain must pass through every cell of its library
 
     def end_edge(self, start_edge: str) -> str:
-        edge = start_edge
-        for stage in self.stages:
-            if stage.sense == "negative_unate":
-                edge = "fall" if edge == "rise" else "rise"
-        return edge
+        return stage_edges(self, start_edge)[-1]
 
 
 # chain list
@@ -497,24 +493,10 @@ def compare(sta: dict, spice: dict) -> dict:
 
 # whole run
 
-def source_commit() -> str:
-    """The commit of the code that ran, marked where the work tree differs from it."""
-    root = Path(__file__).resolve().parents[2]
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                                 capture_output=True, text=True)
-    except OSError:
-        return "no git"
-    if head.returncode != 0 or changed.returncode != 0:
-        return "no git checkout"
-    return head.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
-
-
 def run(chains=CHAINS, liberty: dict[str, str] | None = None, work: Path = Path("build/timed_paths"),
         echo=print) -> dict:
     liberty = dict(LIBERTY, **(liberty or {}))
-    results = {"command": COMMAND, "commit": source_commit(), "tolerance_pct": TOLERANCE * 100, "conditions": {},
+    results = {"command": COMMAND, "commit": commit(), "tolerance_pct": TOLERANCE * 100, "conditions": {},
                "chains": [], "paths": [], "errors": []}
 
     def error(chain: Chain, message: str):
