@@ -11,6 +11,8 @@ moves the wrong way is a named miss and gets no value.
 
 from __future__ import annotations
 
+import ast
+import functools
 import hashlib
 import json
 import os
@@ -437,6 +439,43 @@ def limits(root: Path = Path(".")) -> tuple[float, float]:
     return float(table["arc_error_pct"]), float(table["arc_error_ps"])
 
 
+def source_key(text: str) -> str:
+    """The syntax tree of a module's source without its docstrings.
+
+    A result table's key holds this rather than the text, so a changed comment or
+    docstring keeps finished tables and any change to the code voids them.
+    """
+    tree = ast.parse(text)
+    for node in ast.walk(tree):
+        if isinstance(node, (ast.Module, ast.ClassDef, ast.FunctionDef, ast.AsyncFunctionDef)):
+            body = node.body
+            if body and isinstance(body[0], ast.Expr) and isinstance(body[0].value, ast.Constant) \
+                    and isinstance(body[0].value.value, str):
+                node.body = body[1:] or [ast.Pass()]
+    return ast.dump(tree, annotate_fields=False, include_attributes=False)
+
+
+@functools.cache
+def code_key() -> str:
+    """The measuring code: this module and the ngspice runner that parses its results."""
+    return "\0".join(source_key(Path(path).read_text()) for path in (ngspice.__file__, __file__))
+
+
+def point_key(task: Task, netlist: str) -> str:
+    """What sets a point's raw values at a condition: decks, code, netlist, models and the edges."""
+    digest = hashlib.sha256()
+    models = models_path()
+    template = (DECKS / "characterise.sp").read_text() + (DECKS / "tristate.sp").read_text()
+    plan_text = json.dumps([task.cell, task.process, task.grid_corner,
+                            [(e.pair, e.state.when, e.state.side, e.input_edge) for e in task.edges],
+                            START, FIRST_SPAN, MIN_SPAN, RAIL_MARGIN, RETRIES, STEPS, OPTIONS])
+    for part in (template, code_key(), netlist, str(models), str(models.stat().st_size),
+                 ngspice.model_section(task.process), ngspice.spiceinit(), plan_text):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
 def inputs_hash(task: Task, netlist: str) -> str:
     digest = hashlib.sha256()
     models = models_path()
@@ -445,7 +484,7 @@ def inputs_hash(task: Task, netlist: str) -> str:
                             sorted((list(k), [list(a) for a in v]) for k, v in task.grids.items()),
                             [(e.pair, e.state.when, e.input_edge) for e in task.edges],
                             START, FIRST_SPAN, RAIL_MARGIN, RETRIES, STEPS, OPTIONS, ROUNDS, limits()])
-    for part in (template, Path(__file__).read_text(), netlist, str(models),
+    for part in (template, code_key(), netlist, str(models),
                  str(models.stat().st_size), ngspice.model_section(task.process), ngspice.spiceinit(), plan_text):
         digest.update(part.encode())
         digest.update(b"\0")

@@ -20,7 +20,7 @@ import os
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, as_completed, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -281,6 +281,198 @@ def grid_tasks(grid: GridSet, conditions: list[Condition], build: Path) -> list[
     return tasks
 
 
+# one index a cell and edge over the whole grid
+
+def store_path(grid: GridSet, build: Path, condition: Condition, cell: str) -> Path:
+    return folder(grid, build) / "points" / condition.name / f"{characterise.short(cell)}.json"
+
+
+def read_store(path: Path, key: str) -> dict:
+    """The raw values run at one condition of a cell, keyed (edge index, slew, load), and its
+    three-state output capacitances keyed ("capacitance", pin). Values of other inputs are
+    not used, so a changed deck or netlist starts the condition afresh."""
+    empty = {"values": {}, "transients": 0.0, "seconds": 0.0, "sessions": 0.0}
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        return empty
+    except (OSError, ValueError) as error:
+        raise GridError(f"{path}: {error}") from None
+    if data.get("key") != key:
+        return empty
+    try:
+        values = {(int(index), characterise._key(slew), characterise._key(load)): dict(raw)
+                  for index, slew, load, raw in data["points"]}
+        values.update({("capacitance", pin): float(farads) for pin, farads in data["capacitance"].items()})
+        return {"values": values, **{name: float(data[name]) for name in ("transients", "seconds", "sessions")}}
+    except (KeyError, TypeError, ValueError) as error:
+        raise GridError(f"{path}: garbled point store ({error!r})") from None
+
+
+def _write_store(path: Path, key: str, cell: str, condition: Condition, store: dict) -> None:
+    points, capacitance = [], {}
+    for point, raw in store["values"].items():
+        if point[0] == "capacitance":
+            capacitance[point[1]] = raw
+        else:
+            points.append([point[0], float(point[1]), float(point[2]), raw])
+    characterise._write_atomic(path, {"key": key, "cell": cell, "condition": condition.name, "points": points,
+                                      "capacitance": capacitance,
+                                      **{name: store[name] for name in ("transients", "seconds", "sessions")}})
+
+
+@dataclass
+class PointJob:
+    """A session of one grid task over the points that its conditions still lack."""
+    task: characterise.Task
+    points: list
+    key: str
+    round: int
+    stores: Path
+
+    @property
+    def folder(self) -> Path:
+        return self.task.folder
+
+
+def run_points(job: PointJob) -> dict:
+    """Runs the points at every condition of the task and adds them to each condition's store.
+
+    A point already in a store keeps its first values. The session's transients and
+    seconds are shared out evenly over the task's conditions.
+    """
+    task = job.task
+    values, transients, seconds = characterise.session(task, job.points, task.folder / f"round{job.round + 1}")
+    share = 1 / len(task.conditions)
+    for condition in task.conditions:
+        path = job.stores / condition.name / f"{characterise.short(task.cell)}.json"
+        store = read_store(path, job.key)
+        for index, slew, load in job.points:
+            point = (index, characterise._key(slew), characterise._key(load))
+            store["values"].setdefault(point, values[(condition, index, point[1], point[2])])
+        for key, farads in values.items():
+            if key[0] == condition and key[1] == "capacitance":
+                store["values"].setdefault(("capacitance", key[2]), farads)
+        store["transients"] += transients * share
+        store["seconds"] += seconds * share
+        store["sessions"] += share
+        _write_store(path, job.key, task.cell, condition, store)
+    return {"task": f"{task.name}.round{job.round + 1}", "skipped": False, "transients": transients,
+            "seconds": seconds, "sessions": 1}
+
+
+def index_points(task: characterise.Task, grids: dict) -> list[tuple[int, float, float]]:
+    """Every point of the index and the centre of every index cell, as run_task runs them."""
+    points = []
+    for index, edge in enumerate(task.edges):
+        slews, loads = grids[edge.pair]
+        for slew in sorted(set(slews) | set(characterise.centres(slews))):
+            for load in sorted(set(loads) | set(characterise.centres(loads))):
+                if (slew in slews) == (load in loads):
+                    points.append((index, slew, load))
+    return points
+
+
+def _known(grid: GridSet, build: Path, cell: str, conditions, key: str) -> tuple[dict, dict]:
+    known, stores = {}, {}
+    for condition in conditions:
+        store = read_store(store_path(grid, build, condition, cell), key)
+        stores[condition] = store
+        for point, raw in store["values"].items():
+            known[(condition, *point)] = raw
+    return known, stores
+
+
+def _executor(jobs: int | None, count: int):
+    return ProcessPoolExecutor(max_workers=max(1, min(jobs or flow.workers(), count)))
+
+
+def characterise_grid(grid: GridSet, temperatures, supplies, build: Path, jobs: int | None) -> tuple[list, dict]:
+    """Every cell over the grid on one index a cell and edge, and its result table at every condition.
+
+    The rounds are run_task's, each over the whole grid: the index and its cell centres at
+    every condition, then the slew or load intervals that miss half the bound at any
+    condition split everywhere, up to characterise.ROUNDS sessions. A point already in a
+    condition's store is not run again, so a stopped run resumes and an added condition
+    runs only what it lacks. Returns the session reports and each cell's index.
+    """
+    conditions = [Condition(grid.process, t, v) for t in temperatures for v in supplies]
+    header = kitlib.read_header(grid.grid_corner)
+    bound = characterise.limits(ROOT)
+    whole = {cell: characterise.plan(cell, grid.process, temperatures, supplies, grid.grid_corner,
+                                     folder(grid, build), label="index") for cell in grid.cells}
+    keys = {cell: characterise.point_key(task, characterise.subckt_text(cell)) for cell, task in whole.items()}
+    grids = {cell: {pair: (list(s), list(l)) for pair, (s, l) in task.grids.items()} for cell, task in whole.items()}
+    rounds = {cell: 0 for cell in grid.cells}
+    by_cell: dict[str, list] = {}
+    for task in grid_tasks(grid, conditions, build):
+        by_cell.setdefault(task.cell, []).append(task)
+    stores = folder(grid, build) / "points"
+    reports: list[dict] = []
+    waiting = {cell: 0 for cell in grid.cells}
+    pending = {}
+
+    def finish(cell: str) -> None:
+        known, found = _known(grid, build, cell, conditions, keys[cell])
+        digest = hashlib.sha256(json.dumps([keys[cell], sorted((list(k), v) for k, v in grids[cell].items()),
+                                            list(bound), characterise.ROUNDS]).encode()).hexdigest()
+        for condition in conditions:
+            single = dataclasses.replace(whole[cell], temperatures=(condition.temperature,),
+                                         supplies=(condition.voltage,))
+            table = characterise._condition_table(single, condition, grids[cell], known, header, bound)
+            store = found[condition]
+            table.update(hash=digest, index_rounds=rounds[cell] + 1, transients=round(store["transients"]),
+                         seconds=round(store["seconds"], 2), sessions=round(store["sessions"], 3))
+            characterise._write_atomic(characterise.result_path(folder(grid, build) / "results", condition, cell),
+                                       table)
+        print(f"grid {grid.name}: {characterise.short(cell)} done on one index after "
+              f"{rounds[cell] + 1} rounds", flush=True)
+
+    def start(cell: str, pool) -> None:
+        while True:
+            wanted = index_points(whole[cell], grids[cell])
+            submitted = 0
+            for task in by_cell[cell]:
+                have = [read_store(store_path(grid, build, c, cell), keys[cell])["values"] for c in task.conditions]
+                missing = [p for p in wanted
+                           if any((p[0], characterise._key(p[1]), characterise._key(p[2])) not in h for h in have)]
+                if missing:
+                    job = PointJob(task, missing, keys[cell], rounds[cell], stores)
+                    pending[pool.submit(run_points, job)] = cell
+                    submitted += 1
+            if submitted:
+                waiting[cell] = submitted
+                return
+            known, _ = _known(grid, build, cell, conditions, keys[cell])
+            split = characterise._splits(whole[cell], grids[cell], known, header, bound)
+            if not split or rounds[cell] == characterise.ROUNDS - 1:
+                finish(cell)
+                return
+            for pair, (slew_cuts, load_cuts) in split.items():
+                slews, loads = grids[cell][pair]
+                grids[cell][pair] = (sorted(set(slews) | slew_cuts), sorted(set(loads) | load_cuts))
+            rounds[cell] += 1
+
+    count = sum(len(tasks) for tasks in by_cell.values())
+    with _executor(jobs, count) as pool:
+        for cell in grid.cells:
+            start(cell, pool)
+        while pending:
+            done, _ = wait(list(pending), return_when=FIRST_COMPLETED)
+            for future in done:
+                cell = pending.pop(future)
+                report = future.result()
+                reports.append(report)
+                print(f"task {report['task']} done: {report['transients']} transients, "
+                      f"{report['seconds']:.1f} s", flush=True)
+                waiting[cell] -= 1
+                if waiting[cell] == 0:
+                    start(cell, pool)
+    index = {characterise.short(cell): {characterise.pair_name(pair): {"slews": s, "loads": l}
+                                        for pair, (s, l) in grids[cell].items()} for cell in grid.cells}
+    return reports, index
+
+
 def blocks(by_temperature: dict[float, list[float]]) -> list[tuple[list[float], list[float]]]:
     """Temperatures that share their set of supplies, each group with that set, coldest first."""
     groups: dict[tuple[float, ...], list[float]] = {}
@@ -506,7 +698,8 @@ def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = No
         new = [c for c in conditions if c not in done]
         print(f"grid {grid.name}: {len(temperatures)} temperatures by {len(supplies)} supplies, "
               f"{len(new)} conditions to characterise", flush=True)
-        reports += _pool(grid_tasks(grid, new, build), functools.partial(shared, flow._run), jobs)
+        spent, index = characterise_grid(grid, temperatures, supplies, build, jobs)
+        reports += spent
         done.update(new)
 
         points, found, ratios, spent = check_midpoints(grid, temperatures, supplies, build, jobs, samples,
@@ -555,7 +748,7 @@ def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = No
         "wall": round(time.monotonic() - started, 1),
         "tasks": [{key: report[key] for key in ("task", "skipped", "transients", "seconds", "sessions")}
                   for report in reports],
-        "bound": list(bound), "split_at": SPLIT_AT, "added_limit": grid.added_limit,
+        "bound": list(bound), "split_at": SPLIT_AT, "added_limit": grid.added_limit, "index": index,
     }
     characterise._write_atomic(folder(grid, build) / "grid.json", state)
     return state
@@ -691,10 +884,9 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("set", choices=sorted(SETS))
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--build", type=Path, default=Path("build"))
-    parser.add_argument("--temperatures", type=float, nargs="+", default=None,
-                        help="only characterise the base grid at these temperatures, in this order, with no "
-                             "refinement or writing; a second pool (or machine) shares a run this way, because "
-                             "a task whose result tables exist with the same inputs is skipped")
+    parser.add_argument("--base", action="store_true",
+                        help="only characterise the base grid on its one index and write its result tables, "
+                             "with no midpoint checks, refinement or Liberty")
     parser.add_argument("--check-temperatures", type=float, nargs="+", default=None,
                         help="check the midpoints of the base grid between these temperatures, at every supply, "
                              "once they are characterised; prints each midpoint's error, writes "
@@ -707,14 +899,14 @@ def main(argv: list[str] | None = None) -> int:
         except (GridError, surface.SurfaceError, characterise.CharacteriseError, liberty.LibertyError) as error:
             print(f"grid: {error}", file=sys.stderr)
             return 1
-    if args.temperatures:
-        unknown = [t for t in args.temperatures if t not in grid.temperatures]
-        if unknown:
-            print(f"grid: {', '.join(f'{t:g}' for t in unknown)} C not in the {grid.name} grid", file=sys.stderr)
-            return 2
-        for temperature in args.temperatures:
-            conditions = [Condition(grid.process, temperature, v) for v in grid.supplies]
-            _pool(grid_tasks(grid, conditions, args.build), functools.partial(shared, flow._run), args.jobs)
+    if args.base:
+        try:
+            reports, _ = characterise_grid(grid, list(grid.temperatures), list(grid.supplies), args.build, args.jobs)
+        except (GridError, characterise.CharacteriseError) as error:
+            print(f"grid: {error}", file=sys.stderr)
+            return 1
+        print(f"grid {grid.name}: base grid on one index, {sum(r['transients'] for r in reports)} transients in "
+              f"{len(reports)} sessions, {sum(r['seconds'] for r in reports):.1f} s in sessions")
         return 0
     try:
         state = build_grid(grid, args.build, args.jobs)
