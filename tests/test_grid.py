@@ -221,13 +221,14 @@ def test_ci_corners_read_and_no_halving_reaches_them():
     ci = grid.SETS["ci"]
     conditions = grid.off_grid(ci)
 
-    assert [c.name for c in conditions] == ["tt_n37C_1v21", "tt_n33C_1v23", "tt_n23C_1v29"]
+    assert [c.name for c in conditions] == ["tt_n37C_1v21", "tt_n13C_1v37", "tt_019C_1v47"]
 
-    temperatures = halvings(*ci.temperatures, 2)
-    supplies = halvings(*ci.supplies, 3)
-    # 20 C halves four times to 1.25 C; once more gives 0.625 C, whose midpoints need a thousandth
-    assert len(temperatures) == 15 and -38.75 in temperatures and -21.25 in temperatures
-    assert sorted(supplies) == pytest.approx([1.225, 1.25, 1.275])
+    temperatures = set().union(*(halvings(a, b, 2) for a, b in zip(ci.temperatures, ci.temperatures[1:])))
+    supplies = set().union(*(halvings(a, b, 3) for a, b in zip(ci.supplies, ci.supplies[1:])))
+    # 20 C halves four times to 1.25 C and 25 C twice to 6.25 C; once more needs a thousandth
+    assert len(temperatures) == 15 + 15 + 3
+    assert {-38.75, -21.25, 6.25, 18.75} <= temperatures
+    assert sorted(supplies) == pytest.approx([1.225, 1.25, 1.275, 1.325, 1.35, 1.375, 1.425, 1.45, 1.475])
     for condition in conditions:
         assert all(abs(condition.temperature - t) > 1e-6 for t in temperatures)
         assert all(abs(condition.voltage - v) > 1e-6 for v in supplies)
@@ -478,9 +479,52 @@ def test_write_off_the_grid(tmp_path, monkeypatch):
         grid.write(small, [Condition("tt", -35.0, 1.35)], tmp_path)
 
 
-def test_shared_run_refuses_a_temperature_off_the_base_grid(capsys):
-    assert grid.main(["release", "--temperatures", "150", "42"]) == 2
-    assert capsys.readouterr().err.strip() == "grid: 42 C not in the release grid"
+def test_base_characterises_the_base_grid_only(tmp_path, monkeypatch, capsys):
+    release = grid.SETS["release"]
+    calls = []
+
+    def characterised(grid_set, temperatures, supplies, build, jobs):
+        calls.append((grid_set, temperatures, supplies, build, jobs))
+        return [{"transients": 12, "seconds": 1.5}, {"transients": 30, "seconds": 2.0}], {}
+
+    def never(*arguments, **options):
+        raise AssertionError("--base must not check, refine or write")
+    monkeypatch.setattr(grid, "characterise_grid", characterised)
+    for name in ("build_grid", "check_midpoints", "check_part", "write", "off_grid"):
+        monkeypatch.setattr(grid, name, never)
+
+    assert grid.main(["release", "--base", "--jobs", "3", "--build", str(tmp_path)]) == 0
+
+    assert calls == [(release, list(release.temperatures), list(release.supplies), tmp_path, 3)]
+    assert capsys.readouterr().out.strip() == \
+        "grid release: base grid on one index, 42 transients in 2 sessions, 3.5 s in sessions"
+
+
+@pytest.mark.parametrize("error", [GridError("garbled point store"),
+                                   characterise.CharacteriseError("garbled point store")])
+def test_base_reports_a_failed_run(tmp_path, monkeypatch, capsys, error):
+    def fails(*arguments):
+        raise error
+    monkeypatch.setattr(grid, "characterise_grid", fails)
+
+    assert grid.main(["ci", "--base", "--build", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.err.strip() == "grid: garbled point store"
+    assert captured.out == ""
+
+
+@pytest.mark.parametrize("arguments", [["release", "--temperatures", "150", "125"], ["nokit", "--base"],
+                                       ["release", "--base", "--jobs", "two"]])
+def test_grid_refuses_unknown_arguments(arguments, monkeypatch, capsys):
+    def never(*arguments, **options):
+        raise AssertionError("nothing must run")
+    monkeypatch.setattr(grid, "characterise_grid", never)
+    monkeypatch.setattr(grid, "build_grid", never)
+
+    with pytest.raises(SystemExit) as stop:
+        grid.main(arguments)
+    assert stop.value.code == 2
+    assert "error:" in capsys.readouterr().err
 
 
 # pools sharing a run

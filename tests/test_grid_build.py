@@ -2,12 +2,16 @@
 
 import dataclasses
 import json
+import re
 import shutil
 from bisect import bisect_right
+from concurrent.futures import Future
 
+import numpy
 import pytest
 
-from tundra_arcs import characterise, flow, grid, kitlib, ngspice
+from tundra_arcs import characterise, grid, kitlib, ngspice
+from tundra_arcs.characterise import CharacteriseError
 from tundra_arcs.conditions import Condition
 from tundra_arcs.grid import GridError
 from tundra_arcs.liberty import LibertyError
@@ -15,6 +19,8 @@ from tundra_arcs.liberty import LibertyError
 CELL = "sky130_fd_sc_hd__inv_1"
 HEADER = kitlib.read_header("tt_025C_1v80")
 LIMITS = grid.ROOT / "signoff" / "tundra.limits.toml"
+KIT_LOADS = [0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284]
+INDEX_POINTS = 2 * (7 * 7 + 6 * 6)
 
 
 # stand-in simulator
@@ -27,34 +33,41 @@ def transition_of(slew, load):
     return 0.05 + 0.1 * slew + 2 * load
 
 
-def fake_session(shape):
-    """A session whose delay is shape(T, V) times a plane in slew and load.
+def raw_values(condition, edge, slew, delay):
+    crossing = characterise.START + characterise._ramp(HEADER, slew) * HEADER.input_threshold_pct_rise / 100
+    t50 = crossing + delay * 1e-9
+    swing = (0.0, condition.voltage) if edge.output_edge == "rise" else (condition.voltage, 0.0)
+    return {"tries": 0.0, "win": t50 + 1e-9, "t50": t50, "t20": t50, "t80": t50, "vstart": swing[0],
+            "vend": swing[1], "q": 2e-15}
+
+
+def fake_session(shape, bend=None, calls=None):
+    """A session whose delay is shape(T, V) times a plane in slew and load, plus bend(T, edge index, load).
 
     The plane keeps every delay and transition exact under the slew and load
-    interpolation, so run_task adds no table point and the only misses are in
+    interpolation, so without a bend no index point is added and the only misses are in
     temperature and supply. Every delay stays over 40 ps, where 5% beats the
     2 ps floor, so a midpoint's ratio is its miss in shape over 5% of shape.
     """
     def session(task, points, folder):
+        if calls is not None:
+            calls.append({"task": task.name, "conditions": [c.name for c in task.conditions],
+                          "points": list(points)})
         values = {}
         for condition in task.conditions:
             for index, slew, load in points:
-                edge = task.edges[index]
                 delay = shape(condition.temperature, condition.voltage) * load_shape(slew, load)
-                crossing = characterise.START + characterise._ramp(HEADER, slew) * HEADER.input_threshold_pct_rise / 100
-                t50 = crossing + delay * 1e-9
-                swing = (0.0, condition.voltage) if edge.output_edge == "rise" else (condition.voltage, 0.0)
-                values[(condition, index, characterise._key(slew), characterise._key(load))] = {
-                    "tries": 0.0, "win": t50 + 1e-9, "t50": t50, "t20": t50,
-                    "t80": t50 + transition_of(slew, load) * HEADER.slew_derate_from_library * 1e-9,
-                    "vstart": swing[0], "vend": swing[1], "q": 2e-15,
-                }
+                if bend is not None:
+                    delay += bend(condition.temperature, index, load)
+                raw = raw_values(condition, task.edges[index], slew, delay)
+                raw["t80"] = raw["t50"] + transition_of(slew, load) * HEADER.slew_derate_from_library * 1e-9
+                values[(condition, index, characterise._key(slew), characterise._key(load))] = raw
         return values, len(points) * len(task.conditions), 0.0
     return session
 
 
 def broken_line(knots):
-    """Straight between (x, y) knots, so a halving that lands on a knot leaves no miss."""
+    """Straight between (x, y) knots."""
     xs = [x for x, _ in knots]
     ys = [y for _, y in knots]
 
@@ -79,15 +92,34 @@ def bent_in_supply(T, V):
 
 # build setup
 
+class InProcess:
+    """A pool that runs each job as it is submitted, so that monkeypatched sessions are seen."""
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def submit(self, function, *arguments):
+        future = Future()
+        try:
+            future.set_result(function(*arguments))
+        except Exception as error:
+            future.set_exception(error)
+        return future
+
+
 @pytest.fixture
 def build(tmp_path, monkeypatch):
     """tmp_path as both the root and the build folder, with every pool run in this process."""
     (tmp_path / "signoff").mkdir()
     shutil.copy(LIMITS, tmp_path / "signoff")
-    # run_task and inputs_hash read the limits from the working folder
+    # inputs_hash reads the limits from the working folder
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(grid, "ROOT", tmp_path)
     monkeypatch.setattr(grid, "_pool", lambda tasks, function, jobs: [function(task) for task in tasks])
+    monkeypatch.setattr(grid, "_executor", lambda jobs, count: InProcess())
 
     def never(*arguments, **options):
         raise AssertionError("ngspice must not run in these tests")
@@ -124,6 +156,16 @@ def result_table(root, temperature, voltage):
     return json.loads(path.read_text())
 
 
+def tables_of(root):
+    results = root / "grid" / "small" / "results"
+    return {path.relative_to(results).as_posix(): json.loads(path.read_text())
+            for path in sorted(results.rglob("*.json"))}
+
+
+def index_sessions(calls):
+    return [call for call in calls if ".check_" not in call["task"]]
+
+
 # no split
 
 @pytest.mark.parametrize("whole", [True, False])
@@ -149,54 +191,60 @@ def test_linear_delay_needs_no_split(build, monkeypatch, whole):
     assert fall["transition"][0][0] == pytest.approx(0.052, rel=1e-12)
 
 
-def test_second_build_reuses_tables_and_checks(build, monkeypatch):
+def test_second_build_runs_nothing_and_writes_the_same_tables(build, monkeypatch):
     grid_set, first = run(monkeypatch, build, bent_in_temperature)
+    tables = tables_of(build)
+    assert len(tables) == 6
 
     def never(*arguments):
         raise AssertionError("a second build must not simulate")
     monkeypatch.setattr(characterise, "session", never)
+    # the tables come back from the point stores alone
+    shutil.rmtree(build / "grid" / "small" / "results")
     second = grid.build_grid(grid_set, build)
 
     assert second["temperatures"] == first["temperatures"]
     assert second["added"] == first["added"]
     assert second["sessions"] == 0 and second["transients"] == 0
-    assert len(second["tasks"]) == 2 and all(task["skipped"] for task in second["tasks"])
+    assert second["tasks"] == []
+    assert second["index"] == first["index"]
     assert ratios(second) == ratios(first)
+    assert tables_of(build) == tables
 
 
 # splits
 
 @pytest.mark.parametrize("whole", [True, False])
 def test_temperature_curvature_adds_the_middle_temperature(build, monkeypatch, whole):
-    characterised = []
+    jobs = []
+    real = grid.run_points
 
-    def recorded(task):
-        characterised.append([c.name for c in task.conditions])
-        return characterise.run_task(task)
-    monkeypatch.setattr(flow, "_run", recorded)
+    def recorded(job):
+        jobs.append([c.name for c in job.task.conditions])
+        return real(job)
+    monkeypatch.setattr(grid, "run_points", recorded)
     grid_set, state = run(monkeypatch, build, bent_in_temperature, whole=whole)
 
-    # whole runs one task a round and otherwise one a temperature, and no condition runs twice
-    assert len(characterised) == (2 if whole else 3)
-    assert characterised[-1] == ["tt_n30C_1v20", "tt_n30C_1v30"]
-    assert sorted(sum(characterised, [])) == sorted(state["conditions"])
+    # whole runs one job a round and otherwise one a temperature, and no condition runs twice
+    assert len(jobs) == (2 if whole else 3)
+    assert jobs[-1] == ["tt_n30C_1v20", "tt_n30C_1v30"]
+    assert sorted(sum(jobs, [])) == sorted(state["conditions"])
     assert state["temperatures"] == [-40.0, -30.0, -20.0]
     assert state["supplies"] == [1.2, 1.3]
     assert state["added"] == ["tt_n30C_1v20", "tt_n30C_1v30"]
 
-    # at -30 C both neighbours hold 1.05 of the plane and the direct run 1.00, so the
-    # miss is 0.05 against 5% of 1.00, one whole bound
+    # at -30 C the line between -40 and -20 C holds 1.05 of the plane and the direct run 1.00,
+    # so the miss is 0.05 against 5% of 1.00, one whole bound
     first, second = state["rounds"]
     assert first["worst_ratio"] == pytest.approx(1.0, rel=1e-9)
     assert first["added_temperatures"] == [-30.0] and first["added_supplies"] == []
-    # at -35 C the table gives (1.05 + 1) / 2 = 1.025 and the run 1.0125, so 0.0125 / 0.050625
-    assert second["worst_ratio"] == pytest.approx(20 / 81, rel=1e-9)
+    # three temperatures give the parabola through them, which is the shape itself
+    assert second["worst_ratio"] == pytest.approx(0.0, abs=1e-9)
     assert second["added_temperatures"] == [] and second["added_supplies"] == []
 
-    assert ratios(state, "temperature") == pytest.approx({"tt_n35C_1v20": 20 / 81, "tt_n35C_1v30": 20 / 81,
-                                                          "tt_n25C_1v20": 20 / 81, "tt_n25C_1v30": 20 / 81})
-    assert ratios(state, "centre") == pytest.approx({"tt_n35C_1v25": 20 / 81, "tt_n25C_1v25": 20 / 81})
-    assert all(ratio < 1e-9 for ratio in ratios(state, "supply").values())
+    assert sorted(ratios(state, "temperature")) == ["tt_n25C_1v20", "tt_n25C_1v30", "tt_n35C_1v20", "tt_n35C_1v30"]
+    assert sorted(ratios(state, "centre")) == ["tt_n25C_1v25", "tt_n35C_1v25"]
+    assert all(ratio < 1e-9 for ratio in ratios(state).values())
     assert result_table(build, -30.0, 1.3)["states"][0]["edges"]["rise"]["delay"][0][0] == \
         pytest.approx(0.104, rel=1e-12)
 
@@ -211,10 +259,9 @@ def test_supply_curvature_adds_the_middle_supply(build, monkeypatch, whole):
     first, second = state["rounds"]
     assert first["worst_ratio"] == pytest.approx(1.0, rel=1e-9)
     assert first["added_temperatures"] == [] and first["added_supplies"] == [1.25]
-    assert second["worst_ratio"] == pytest.approx(20 / 81, rel=1e-9)
-    assert ratios(state, "supply") == pytest.approx({"tt_n40C_1v225": 20 / 81, "tt_n20C_1v225": 20 / 81,
-                                                     "tt_n40C_1v275": 20 / 81, "tt_n20C_1v275": 20 / 81})
-    assert all(ratio < 1e-9 for ratio in ratios(state, "temperature").values())
+    assert second["worst_ratio"] == pytest.approx(0.0, abs=1e-9)
+    assert sorted(ratios(state, "supply")) == ["tt_n20C_1v225", "tt_n20C_1v275", "tt_n40C_1v225", "tt_n40C_1v275"]
+    assert all(ratio < 1e-9 for ratio in ratios(state).values())
 
 
 def test_curvature_in_both_axes_takes_the_whole_limit(build, monkeypatch):
@@ -249,13 +296,22 @@ def test_split_over_the_limit_stays_a_grid_miss(build, monkeypatch, shape, kind,
     assert state["added_limit"] == 1
 
 
+def spline_ratio(knots, line, T):
+    """A midpoint's ratio from the polynomial through the grid temperatures, which is what a
+    not-a-knot spline is on four values or fewer."""
+    xs, ys = zip(*knots)
+    guess = numpy.polyval(numpy.polyfit(xs, ys, len(xs) - 1), T)
+    return abs(guess - line(T)) / (0.05 * line(T))
+
+
 @pytest.mark.parametrize("cold, warm, split, left", [
-    (1.08, 1.12, -10.0, "tt_n30C_1v20"),
-    (1.12, 1.08, -30.0, "tt_n10C_1v20"),
+    (1.16, 1.24, -10.0, "tt_n30C_1v20"),
+    (1.24, 1.16, -30.0, "tt_n10C_1v20"),
 ])
 def test_worse_interval_takes_the_only_split(build, monkeypatch, cold, warm, split, left):
-    # at -30 C the table gives (1.08 + 1) / 2 against 1.00, a miss of 0.04 or 0.8 of the bound,
-    # and 1.12 gives 1.2 at -10 C. A limit of three allows one temperature split, which costs two.
+    # The parabola through -40, -20 and 0 C weighs the ends 3/8 and -1/8 at -30 C, so
+    # 1.16 and 1.24 read 1 + 0.06 - 0.03 = 1.03 there against 1.00, 0.6 of the bound, and
+    # 1.07 at -10 C, 1.4. A limit of three allows one temperature split, which costs two.
     line = broken_line([(-40.0, cold), (-30.0, 1.0), (-20.0, 1.0), (-10.0, 1.0), (0.0, warm)])
     grid_set, state = run(monkeypatch, build, lambda T, V: line(T), temperatures=(-40.0, -20.0, 0.0), limit=3)
 
@@ -263,11 +319,206 @@ def test_worse_interval_takes_the_only_split(build, monkeypatch, cold, warm, spl
     assert state["supplies"] == [1.2, 1.3]
     assert state["added"] == [Condition("tt", split, v).name for v in (1.2, 1.3)]
     first, second = state["rounds"]
-    assert first["worst_ratio"] == pytest.approx(1.2, rel=1e-9)
+    assert first["worst_ratio"] == pytest.approx(1.4, rel=1e-9)
     assert first["added_temperatures"] == [split]
-    assert second["worst_ratio"] == pytest.approx(0.8, rel=1e-9)
+    assert ratios(state)[left] == pytest.approx(spline_ratio([(T, line(T)) for T in state["temperatures"]],
+                                                             line, grid.parse(left).temperature), rel=1e-9)
+    worst = max(spline_ratio([(T, line(T)) for T in state["temperatures"]], line, (a + b) / 2)
+                for a, b in zip(state["temperatures"], state["temperatures"][1:]))
+    assert second["worst_ratio"] == pytest.approx(worst, rel=1e-9)
     assert second["added_temperatures"] == [] and second["added_supplies"] == []
-    assert ratios(state)[left] == pytest.approx(0.8, rel=1e-9)
+
+
+# one index a cell and edge
+
+def load_bend_at(bent, flat):
+    """10 ns/pF^2 of load curvature on the fall edge at one temperature, falling linearly to
+    nothing at the other."""
+    def bend(T, index, load):
+        return 10 * load ** 2 * (T - flat) / (bent - flat) if index == 0 else 0.0
+    return bend
+
+
+@pytest.mark.parametrize("bent, flat", [(-40.0, -20.0), (-20.0, -40.0)], ids=["cold", "warm"])
+def test_split_at_one_condition_runs_at_every_condition(build, monkeypatch, bent, flat):
+    calls = []
+    monkeypatch.setattr(characterise, "session", fake_session(linear, load_bend_at(bent, flat), calls))
+    grid_set = small_set(build)
+    state = grid.build_grid(grid_set, build)
+
+    # Where it bends, the last load interval misses 10 * 0.1134^2 / 4 = 32 ps at its centre,
+    # about 0.7 of the bound on a delay of 0.8 to 0.9 ns. The line in temperature leaves
+    # every midpoint exact.
+    added = 0.12458615
+    assert state["added"] == [] and len(state["rounds"]) == 1
+    assert state["index"]["inv_1"]["A->Y fall"]["loads"] == sorted(KIT_LOADS + [added])
+    assert state["index"]["inv_1"]["A->Y rise"]["loads"] == KIT_LOADS
+
+    # the second session runs the new grid points and centres of the fall edge only
+    first, second = index_sessions(calls)
+    assert len(first["points"]) == INDEX_POINTS
+    assert second["conditions"] == state["conditions"]
+    assert {index for index, _, _ in second["points"]} == {0}
+    assert len(second["points"]) == 7 + 6 * 2
+
+    for T in (-40.0, -20.0):
+        for V in (1.2, 1.3):
+            table = result_table(build, T, V)
+            edges = table["states"][0]["edges"]
+            assert edges["fall"]["loads"] == sorted(KIT_LOADS + [added])
+            assert edges["rise"]["loads"] == KIT_LOADS
+            assert edges["fall"]["slews"] == edges["rise"]["slews"]
+            assert table["added_points"] == {"A->Y fall": {"slews": [], "loads": [added]},
+                                             "A->Y rise": {"slews": [], "loads": []}}
+            assert table["index_rounds"] == 2
+            column = edges["fall"]["loads"].index(added)
+            assert all(row[column] is not None for row in edges["fall"]["delay"])
+            assert all(row[column] is not None for row in edges["fall"]["transition"])
+            assert table["misses"] == []
+
+    # at the first slew 0.01 ns and 1.2 V: 1.248 (-20 C) or 1.096 (-40 C) times
+    # 0.1 + 0.002 + 4 * 0.12458615 ns, plus 10 * 0.12458615^2 ns where it bends
+    plane = {-20.0: 0.7492300608, -40.0: 0.6579776816}
+    column = sorted(KIT_LOADS + [added]).index(added)
+    for T in (-40.0, -20.0):
+        delay = result_table(build, T, 1.2)["states"][0]["edges"]["fall"]["delay"][0][column]
+        assert delay == pytest.approx(plane[T] + (0.1552170877 if T == bent else 0.0), rel=1e-9)
+
+
+def test_stopped_run_resumes_with_what_the_stores_lack(build, monkeypatch):
+    grid_set = small_set(build, whole=False)
+    calls = []
+    session = fake_session(bent_in_temperature, calls=calls)
+
+    def stops(task, points, folder):
+        if calls:
+            raise CharacteriseError("ngspice stopped")
+        return session(task, points, folder)
+    monkeypatch.setattr(characterise, "session", stops)
+    with pytest.raises(CharacteriseError, match="ngspice stopped"):
+        grid.build_grid(grid_set, build / "stopped")
+    assert [call["conditions"] for call in calls] == [["tt_n40C_1v20", "tt_n40C_1v30"]]
+
+    calls.clear()
+    monkeypatch.setattr(characterise, "session", session)
+    resumed = grid.build_grid(grid_set, build / "stopped")
+
+    # -20 C and the added -30 C run the whole index, and -40 C runs nothing
+    assert [(call["conditions"], len(call["points"])) for call in index_sessions(calls)] == [
+        (["tt_n20C_1v20", "tt_n20C_1v30"], INDEX_POINTS),
+        (["tt_n30C_1v20", "tt_n30C_1v30"], INDEX_POINTS),
+    ]
+
+    unbroken = grid.build_grid(grid_set, build / "unbroken")
+    assert resumed["added"] == unbroken["added"] == ["tt_n30C_1v20", "tt_n30C_1v30"]
+    assert tables_of(build / "stopped") == tables_of(build / "unbroken")
+    assert len(tables_of(build / "unbroken")) == 6
+
+
+def store_of(grid_set, root, temperature, voltage):
+    return grid.store_path(grid_set, root, Condition("tt", temperature, voltage), CELL)
+
+
+def rewritten(change):
+    def spoil(path):
+        data = json.loads(path.read_text())
+        change(data)
+        path.write_text(json.dumps(data))
+    return spoil
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda path: path.write_text(path.read_text()[:len(path.read_text()) // 2]),
+    lambda path: path.write_text("[]"),
+    rewritten(lambda data: data.update(points="none")),
+    rewritten(lambda data: data.update(points=[point[:3] for point in data["points"]])),
+    rewritten(lambda data: data["points"][0].__setitem__(2, "large")),
+    rewritten(lambda data: data["points"][0].__setitem__(3, [1.0, 2.0])),
+    rewritten(lambda data: data["points"][0][3].update(t50="late")),
+    rewritten(lambda data: data.update(capacitance=[])),
+    rewritten(lambda data: data.update(transients="many")),
+    rewritten(lambda data: data.pop("sessions")),
+], ids=["truncated", "not an object", "points a string", "point without values", "load a word",
+        "values a list", "time a word", "capacitance a list", "transients a word", "without sessions"])
+def test_garbled_store_fails_the_build(build, monkeypatch, spoil):
+    grid_set, _ = run(monkeypatch, build, linear)
+    path = store_of(grid_set, build, -20.0, 1.3)
+    spoil(path)
+
+    with pytest.raises(GridError, match=re.escape(str(path))):
+        grid.build_grid(grid_set, build)
+
+
+def test_store_of_another_key_is_run_again(build, monkeypatch):
+    grid_set, _ = run(monkeypatch, build, linear, whole=False)
+    before = tables_of(build)
+    path = store_of(grid_set, build, -20.0, 1.3)
+    data = json.loads(path.read_text())
+    key = data["key"]
+    path.write_text(json.dumps(dict(data, key="0" * 64)))
+
+    calls = []
+    monkeypatch.setattr(characterise, "session", fake_session(linear, calls=calls))
+    grid.build_grid(grid_set, build)
+
+    # 1.2 V may run again in the same task, but it keeps its first values
+    (call,) = calls
+    assert "tt_n20C_1v30" in call["conditions"] and len(call["points"]) == INDEX_POINTS
+    assert all(name.startswith("tt_n20C_") for name in call["conditions"])
+    assert json.loads(path.read_text())["key"] == key
+    after = tables_of(build)
+    assert without_cost(after) == without_cost(before)
+    # the fresh store holds the cost of its own run only: 170 points of one transient each
+    assert after["tt_n20C_1v30/inv_1.json"]["transients"] == before["tt_n20C_1v30/inv_1.json"]["transients"] \
+        == INDEX_POINTS
+
+
+def without_cost(tables):
+    return {name: {k: v for k, v in table.items() if k not in ("transients", "seconds", "sessions")}
+            for name, table in tables.items()}
+
+
+def test_run_points_keeps_first_values_and_shares_cost(tmp_path):
+    task = characterise.plan(CELL, "tt", [-40.0], [1.2, 1.3], "tt_025C_1v80", tmp_path, label="unit")
+    low, high = task.conditions
+    stores = tmp_path / "points"
+    kept = (0, characterise._key(0.01), characterise._key(0.0005))
+    first = raw_values(low, task.edges[0], 0.01, 0.3)
+    grid._write_store(stores / low.name / "inv_1.json", "k", CELL, low,
+                      {"values": {kept: first, ("capacitance", "Z"): 1e-15},
+                       "transients": 4.0, "seconds": 1.0, "sessions": 1.0})
+    folders = []
+
+    def session(task, points, folder):
+        folders.append(folder)
+        values = {}
+        for number, condition in enumerate(task.conditions):
+            for index, slew, load in points:
+                values[(condition, index, characterise._key(slew), characterise._key(load))] = \
+                    raw_values(condition, task.edges[index], slew, 0.5 + number)
+            values[(condition, "capacitance", "Z")] = (3 + number) * 1e-15
+        return values, 10, 3.0
+
+    points = [(0, 0.01, 0.0005), (1, 1.5, 0.181284)]
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterise, "session", session)
+        report = grid.run_points(grid.PointJob(task, points, "k", 1, stores))
+
+    assert folders == [task.folder / "round2"]
+    assert report == {"task": "inv_1.tt.unit.round2", "skipped": False, "transients": 10, "seconds": 3.0,
+                      "sessions": 1}
+    at_low = grid.read_store(stores / low.name / "inv_1.json", "k")
+    at_high = grid.read_store(stores / high.name / "inv_1.json", "k")
+    other = (1, "1.5", "0.181284")
+    assert at_low["values"][kept] == first
+    assert at_low["values"][other] == raw_values(low, task.edges[1], 1.5, 0.5)
+    assert at_low["values"][("capacitance", "Z")] == 1e-15
+    assert at_high["values"][kept] == raw_values(high, task.edges[0], 0.01, 1.5)
+    assert at_high["values"][other] == raw_values(high, task.edges[1], 1.5, 1.5)
+    assert at_high["values"][("capacitance", "Z")] == 4e-15
+    # 10 transients, 3 s and one session over two conditions, added to what 1.2 V held
+    assert [at_low[name] for name in ("transients", "seconds", "sessions")] == [9.0, 2.5, 1.5]
+    assert [at_high[name] for name in ("transients", "seconds", "sessions")] == [5.0, 1.5, 0.5]
 
 
 # refusals
@@ -296,18 +547,18 @@ def without_states(path):
 @pytest.mark.parametrize("spoil, error, message", [
     (lambda path: path.unlink(), LibertyError, "missing result table"),
     (truncate, LibertyError, "tt_n20C_1v30"),
-    # the 2 by 2 surface reads every corner table, even at weight zero, so no midpoint is left
-    (without_states, GridError, "no midpoint of 2 temperatures by 2 supplies could be checked"),
+    (without_states, GridError, "tt_n20C_1v30"),
 ], ids=["missing", "truncated", "without states"])
 def test_spoilt_result_table_fails_the_build(build, monkeypatch, spoil, error, message):
     grid_set = small_set(build)
     monkeypatch.setattr(characterise, "session", fake_session(linear))
+    real = grid.characterise_grid
 
-    def run_and_spoil(task):
-        report = characterise.run_task(task)
-        spoil(characterise.result_path(task.results, Condition("tt", -20.0, 1.3), task.cell))
-        return report
-    monkeypatch.setattr(flow, "_run", run_and_spoil)
+    def characterise_and_spoil(*arguments):
+        found = real(*arguments)
+        spoil(characterise.result_path(build / "grid" / "small" / "results", Condition("tt", -20.0, 1.3), CELL))
+        return found
+    monkeypatch.setattr(grid, "characterise_grid", characterise_and_spoil)
 
     with pytest.raises(error, match=message):
         grid.build_grid(grid_set, build)
@@ -336,8 +587,7 @@ def test_band_checks_report_without_splitting(build, monkeypatch, capsys):
     monkeypatch.setattr(characterise, "session", fake_session(bent_in_temperature))
     grid_set = small_set(build, temperatures=(-40.0, -20.0, 0.0))
     monkeypatch.setattr(grid, "SETS", {"small": grid_set})
-    band = [Condition("tt", t, v) for t in (-40.0, -20.0) for v in grid_set.supplies]
-    grid._pool(grid.grid_tasks(grid_set, band, build), flow._run, 1)
+    grid.characterise_grid(grid_set, [-40.0, -20.0], list(grid_set.supplies), build, 1)
 
     assert grid.check_part(grid_set, [-40.0, -20.0], build, 1) == 0
 

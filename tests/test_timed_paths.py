@@ -177,7 +177,7 @@ def test_verilog_ties_side_inputs_to_ports():
 def test_every_chain_starts_and_ends_on_the_edges_its_senses_give():
     assert EVERY_CELL.end_edge("rise") == "fall"
     assert CARRY.end_edge("fall") == "fall"
-    assert {chain.condition for chain in CHAINS} == {"tt_025C_1v80", "ff_n40C_1v95", "tt_n33C_1v23"}
+    assert {chain.condition for chain in CHAINS} == {"tt_025C_1v80", "ff_n40C_1v95", "tt_n13C_1v37"}
     tt_cells = {stage.cell for stage in EVERY_CELL.stages}
     assert len(tt_cells) == 8
     assert tt_cells - {stage.cell for stage in EVERY_CELL_FF.stages} == {"fa_1"}

@@ -55,7 +55,8 @@ class GridSet:
 
 
 SETS = {
-    "ci": GridSet("ci", "tt", (-40.0, -20.0), (1.20, 1.30),
+    # the release grid's first four temperatures and supplies, so the spline is cubic along both
+    "ci": GridSet("ci", "tt", (-40.0, -20.0, 0.0, 25.0), (1.20, 1.30, 1.40, 1.50),
                   ("sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__clkbuf_8",
                    "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"),
                   added_limit=5, corners="signoff/grid-ci.toml", whole=True),
@@ -298,11 +299,19 @@ def read_store(path: Path, key: str) -> dict:
         return empty
     except (OSError, ValueError) as error:
         raise GridError(f"{path}: {error}") from None
+    if not isinstance(data, dict):
+        raise GridError(f"{path}: garbled point store (not a JSON object)")
     if data.get("key") != key:
         return empty
     try:
-        values = {(int(index), characterise._key(slew), characterise._key(load)): dict(raw)
-                  for index, slew, load, raw in data["points"]}
+        values = {}
+        for index, slew, load, raw in data["points"]:
+            if not isinstance(raw, dict) or set(raw) != set(characterise.KEYS) or \
+                    any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in raw.values()):
+                raise ValueError(f"point {index}, {slew}, {load} holds {raw!r}")
+            values[(int(index), characterise._key(slew), characterise._key(load))] = dict(raw)
+        if not isinstance(data["capacitance"], dict):
+            raise TypeError(f"capacitance is {data['capacitance']!r}")
         values.update({("capacitance", pin): float(farads) for pin, farads in data["capacitance"].items()})
         return {"values": values, **{name: float(data[name]) for name in ("transients", "seconds", "sessions")}}
     except (KeyError, TypeError, ValueError) as error:
@@ -404,9 +413,6 @@ def characterise_grid(grid: GridSet, temperatures, supplies, build: Path, jobs: 
     keys = {cell: characterise.point_key(task, characterise.subckt_text(cell)) for cell, task in whole.items()}
     grids = {cell: {pair: (list(s), list(l)) for pair, (s, l) in task.grids.items()} for cell, task in whole.items()}
     rounds = {cell: 0 for cell in grid.cells}
-    by_cell: dict[str, list] = {}
-    for task in grid_tasks(grid, conditions, build):
-        by_cell.setdefault(task.cell, []).append(task)
     stores = folder(grid, build) / "points"
     reports: list[dict] = []
     waiting = {cell: 0 for cell in grid.cells}
@@ -430,16 +436,18 @@ def characterise_grid(grid: GridSet, temperatures, supplies, build: Path, jobs: 
 
     def start(cell: str, pool) -> None:
         while True:
-            wanted = index_points(whole[cell], grids[cell])
+            wanted = [(p, (p[0], characterise._key(p[1]), characterise._key(p[2])))
+                      for p in index_points(whole[cell], grids[cell])]
+            have = {c: read_store(store_path(grid, build, c, cell), keys[cell])["values"] for c in conditions}
+            # tasks over the conditions that lack points only, so that a whole-grid block
+            # does not run its finished conditions again
+            lacking = [c for c in conditions if any(key not in have[c] for _, key in wanted)]
             submitted = 0
-            for task in by_cell[cell]:
-                have = [read_store(store_path(grid, build, c, cell), keys[cell])["values"] for c in task.conditions]
-                missing = [p for p in wanted
-                           if any((p[0], characterise._key(p[1]), characterise._key(p[2])) not in h for h in have)]
-                if missing:
-                    job = PointJob(task, missing, keys[cell], rounds[cell], stores)
-                    pending[pool.submit(run_points, job)] = cell
-                    submitted += 1
+            for task in grid_tasks(dataclasses.replace(grid, cells=(cell,)), lacking, build):
+                missing = [p for p, key in wanted if any(key not in have[c] for c in task.conditions)]
+                job = PointJob(task, missing, keys[cell], rounds[cell], stores)
+                pending[pool.submit(run_points, job)] = cell
+                submitted += 1
             if submitted:
                 waiting[cell] = submitted
                 return
@@ -453,7 +461,7 @@ def characterise_grid(grid: GridSet, temperatures, supplies, build: Path, jobs: 
                 grids[cell][pair] = (sorted(set(slews) | slew_cuts), sorted(set(loads) | load_cuts))
             rounds[cell] += 1
 
-    count = sum(len(tasks) for tasks in by_cell.values())
+    count = len(grid.cells) * len(conditions)
     with _executor(jobs, count) as pool:
         for cell in grid.cells:
             start(cell, pool)
@@ -587,7 +595,10 @@ def _tables(grid: GridSet, build: Path, cell: str, temperatures, supplies) -> di
     for t in temperatures:
         for v in supplies:
             path = characterise.result_path(results, Condition(grid.process, t, v), cell)
-            tables[(t, v)] = liberty.read_table(path)
+            table = liberty.read_table(path)
+            if not isinstance(table, dict) or not table.get("states"):
+                raise GridError(f"{path}: result table without states")
+            tables[(t, v)] = table
     return tables
 
 

@@ -43,7 +43,7 @@ RAIL_MARGIN = 0.05  # of the supply, at the start and end of every stage output
 LIBERTY = {
     "tt_025C_1v80": "build/lib/tt_025C_1v80/tundra_tt_025C_1v80.lib",
     "ff_n40C_1v95": "build/lib/ff_n40C_1v95/tundra_ff_n40C_1v95.lib",
-    "tt_n33C_1v23": "build/grid/ci/lib/tt_n33C_1v23/tundra_tt_n33C_1v23.lib",
+    "tt_n13C_1v37": "build/grid/ci/lib/tt_n13C_1v37/tundra_tt_n13C_1v37.lib",
 }
 
 
@@ -104,7 +104,7 @@ CHAINS = (
     Chain("every_cell", "ff_n40C_1v95", 0.07, 0.008, MID_GRID,
           (CLKBUF, XNOR_B_HIGH, MUX_A0, O2BB2AI_A1_N, EBUFN_A, INV, NAND_A), True),
     Chain("ebufn_inv", "ff_n40C_1v95", 0.25, 0.005, SLOW_INTO_EBUFN, (EBUFN_A, INV)),
-    Chain("grid_cells", "tt_n33C_1v23", 0.1, 0.01, MID_GRID,
+    Chain("grid_cells", "tt_n13C_1v37", 0.1, 0.01, MID_GRID,
           (XNOR_B_LOW, CLKBUF, INV, NAND_A)),
 )
 

@@ -18,7 +18,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make map` | Yosys maps `synth/small.v` with every written library and the netlist is proven equal to the RTL |
-| `make grid` | builds the CI piece of the ITD grid (xnor2_1, clkbuf_8, inv_1 and nand2_1 from -40 to -20 C and 1.20 to 1.30 V) with its refinement, and writes Liberty at each of its conditions and at the off-grid conditions of `signoff/grid-ci.toml` |
+| `make grid` | builds the CI piece of the ITD grid (xnor2_1, clkbuf_8, inv_1 and nand2_1 at -40, -20, 0 and 25 C and 1.20, 1.30, 1.40 and 1.50 V) with its refinement, and writes Liberty at each of its conditions and at the off-grid conditions of `signoff/grid-ci.toml` |
 | `make itd` | the same for the whole ITD grid of every cell (tt, -40 to 150 C, 1.20 to 1.95 V) and the off-grid conditions of `signoff/grid-release.toml`, then writes `reports/itd.md`; it resumes where an interrupted run stopped |
 | `make ztc` | searches every edge of the eight cells for its crossing voltage and its worst and best temperature at each ITD supply, confirms them in separate decks and writes `reports/ztc.md` and its plots; it resumes where an interrupted run stopped |
 | `make ztc-ci` | the same on the named arcs of CI, failing on any failed search or confirmation |
@@ -71,15 +71,17 @@ The index grids start as the kit's. Each session also runs the centre of every g
 
 ## The ITD grid and its surface
 
-The ITD grid runs every cell at process tt over -40, -20, 0, 25, 50, 75, 100, 125 and 150 C and 1.20, 1.30, 1.40, 1.50, 1.60, 1.80 and 1.95 V, on the same slew and load grids and with the same refinement as a kit corner. The index grids and thresholds come from the kit's tt_025C_1v80 Liberty. A task runs one cell at one temperature, and all its supplies in one session (the dearer cells take their supplies a few at a time).
+The ITD grid runs every cell at process tt over -40, -20, 0, 25, 50, 75, 100, 125 and 150 C and 1.20, 1.30, 1.40, 1.50, 1.60, 1.80 and 1.95 V. The index grids and thresholds come from the kit's tt_025C_1v80 Liberty. A task runs one cell at one temperature and a few of its supplies in one session (the whole CI piece of a cell runs in one session).
 
-Delay bends steeply in temperature and supply near the hvt threshold, so the grid is refined. Each interval of temperature is checked at its midpoint at every grid supply, each interval of supply at every grid temperature, and each grid cell at its centre. The check is a direct run at the reference table points of every edge, which are the centre of the kit's index grid and its four corners. Where the interpolated delay or transition is off by more than half the arc bound, the interval is split, which adds the midpoint's temperature (or supply) to the whole grid. A grid-cell centre splits whichever axis misses more at the midpoints around it. Splitting stops at a fixed count of added conditions (5 for the CI piece, 40 for the whole grid). A midpoint still over half the bound after that is printed and listed in the grid's state (`build/grid/<set>/grid.json`), and a cell whose grid cell still misses the whole bound is left out of the Liberty written inside it. So is a cell with a missed point at a grid condition or a midpoint around the condition, because no split mends a miss.
+Each cell and edge has one index over the whole grid, because the surface reads every condition's table at the same points. The rounds are those of a kit corner, but each runs over every condition of the grid: the index and the centre of every index cell first, and where a centre's interpolated delay or transition misses half the arc bound at any condition, the slew or load interval that bends most is split at every condition, for at most three sessions. Every condition keeps the raw values of the points it has run in a store (`build/grid/<set>/points/<condition>/<cell>.json`), keyed by what sets them (decks, netlist, models, edges and the measuring code), so a stopped run resumes where it stopped and a condition added later runs only what it lacks.
 
-The whole grid is a long run. It resumes from its result tables, and a second pool or machine can share it by temperature (`python3 -m tundra_arcs.grid release --temperatures 150 125`), because a task whose tables exist with the same inputs is skipped, and a task that another pool is running is waited for. `--check-temperatures -40 -20 0` runs the first round's midpoint checks on a finished band while the rest still runs, and `reports/itd.md` shows them.
+Across temperature and supply, `surface.py` reads each grid condition's table bilinearly at the slew and load, as OpenSTA reads it, and runs a not-a-knot cubic spline through every grid supply and then through every grid temperature, so every grid condition of a cell takes part with its own weight (two values on an axis give a straight line, three a parabola). A straight line between conditions is not enough. At 1.5 ns and 0.5 fF the inv_1 fall delay at -10 C runs 37.5, 5.8, -21.9, -45.3 and -64.9 ps from 1.60 to 1.80 V in 50 mV steps, so a line between 1.60 and 1.80 V misses its middle by 8.2 ps. No axis is logarithmic, because delays can be zero or negative at large slews and small loads. The surface never extrapolates.
 
-`surface.py` interpolates linearly in slew, load, temperature and supply, with no log axis, because delays can be zero or negative at large slews and small loads. Inside a grid cell each of the four corner conditions' tables is read bilinearly at the slew and load, and the four values are blended bilinearly in temperature and supply. A written table's index is the union of the four corners' indices, and the default groups are the slowest state point by point, as at a grid condition.
+Each interval of temperature is checked at its midpoint at every grid supply, each interval of supply at every grid temperature, and each grid cell at its centre, by a direct run at the reference table points of every edge (the centre of the kit's index grid and its four corners) judged against the spline. Where the spline still misses half the arc bound, the interval is split, which adds the midpoint's temperature (or supply) to the whole grid, up to a fixed count of added conditions (5 for the CI piece, 40 for the whole grid). A grid-cell centre splits whichever axis misses more at the midpoints around it. A midpoint still over half the bound after that is printed and listed in the grid's state (`build/grid/<set>/grid.json`), and a cell whose grid cell still misses the whole bound is left out of the Liberty written inside it. So is a cell with a missed point at a grid condition, because no split mends a miss.
 
-The off-grid conditions are the corners of `signoff/grid-ci.toml` and `signoff/grid-release.toml`, which the grid build reads, so signoff and the build share one list. Each lies at a fraction of its interval that no halving reaches (-33 C between -40 and -20 C, 1.23 V between 1.20 and 1.30 V), and the build fails if refinement ever puts a grid temperature or supply on one. `signoff run signoff/tundra-grid.toml` judges the Liberty written there against fresh ngspice runs, and its reference check has no kit table to compare at such a condition. Points above 125 C extrapolate the sky130 device models.
+The whole grid is a long run, and `make itd` resumes it from the stores and the checks on disk. `python3 -m tundra_arcs.grid release --base` runs only the base grid, and `--check-temperatures -40 -20 0` runs the midpoint checks on a finished band and prints them.
+
+The off-grid conditions are the corners of `signoff/grid-ci.toml` and `signoff/grid-release.toml`, which the grid build reads, so signoff and the build share one list. Each lies at a fraction of its interval that no halving reaches (-13 C between -20 and 0 C, 1.37 V between 1.30 and 1.40 V), and the build fails if refinement ever puts a grid temperature or supply on one. `signoff run signoff/tundra-grid.toml` judges the Liberty written there against fresh ngspice runs, and its reference check has no kit table to compare at such a condition. Points above 125 C extrapolate the sky130 device models.
 
 ## Crossing voltage and worst temperature
 
@@ -106,7 +108,7 @@ signoff judges each table on its own. `make timed-paths` checks what a user's ST
 |---|---|
 | tt_025C_1v80 | every cell of the library, fa_1's carry (A to COUT into CIN to SUM), ebufn_2's A to Z into inv_1 |
 | ff_n40C_1v95 | every cell of CI's library there (fa_1 is not written there in CI), ebufn_2's A to Z into inv_1 |
-| tt_n33C_1v23 (off the grid piece's points) | xnor2_1, clkbuf_8, inv_1 and nand2_1, the piece's own cells |
+| tt_n13C_1v37 (off the grid piece's points) | xnor2_1, clkbuf_8, inv_1 and nand2_1, the piece's own cells |
 
 OpenSTA times each chain on our Liberty on both input edges, with the side inputs under case analysis and at zero input transition, because OpenSTA passes on the transition of every arc into a pin, a held one included. ngspice runs the same chain from the kit's cell netlists with the same input ramp and end capacitor. The path delay, input 50% to output 50%, must lie within 10% of ngspice's, and `reports/paths.md` lists every path with the group and slew of each stage.
 
