@@ -55,11 +55,12 @@ class GridSet:
 
 
 SETS = {
-    # the release grid's first four temperatures and supplies, so the spline is cubic along both
+    # The release grid's first four temperatures and supplies, so the spline is cubic along both.
+    # xnor2_1 took 47% of the piece's 1,640 CPU s on one index (5fe4f42), so the piece keeps
+    # the three cheaper cells.
     "ci": GridSet("ci", "tt", (-40.0, -20.0, 0.0, 25.0), (1.20, 1.30, 1.40, 1.50),
-                  ("sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__clkbuf_8",
-                   "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"),
-                  added_limit=5, corners="signoff/grid-ci.toml", whole=True),
+                  ("sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__inv_1"),
+                  added_limit=12, corners="signoff/grid-ci.toml", whole=True),
     # cells dearest first, so that each temperature's long tasks start early
     "release": GridSet("release", "tt", (-40.0, -20.0, 0.0, 25.0, 50.0, 75.0, 100.0, 125.0, 150.0),
                        (1.20, 1.30, 1.40, 1.50, 1.60, 1.80, 1.95),

@@ -82,7 +82,6 @@ class Chain:
 
 CLKBUF = Stage("clkbuf_8", "A", "X", "positive_unate")
 XNOR_B_HIGH = Stage("xnor2_1", "A", "Y", "positive_unate", (("B", 1),))
-XNOR_B_LOW = Stage("xnor2_1", "A", "Y", "negative_unate", (("B", 0),))
 MUX_A0 = Stage("mux2i_1", "A0", "Y", "negative_unate", (("A1", 0), ("S", 0)))
 O2BB2AI_A1_N = Stage("o2bb2ai_1", "A1_N", "Y", "positive_unate", (("A2_N", 1), ("B1", 1), ("B2", 0)))
 FA_A_COUT = Stage("fa_1", "A", "COUT", "positive_unate", (("B", 1), ("CIN", 0)))
@@ -105,7 +104,7 @@ CHAINS = (
           (CLKBUF, XNOR_B_HIGH, MUX_A0, O2BB2AI_A1_N, EBUFN_A, INV, NAND_A), True),
     Chain("ebufn_inv", "ff_n40C_1v95", 0.25, 0.005, SLOW_INTO_EBUFN, (EBUFN_A, INV)),
     Chain("grid_cells", "tt_n13C_1v37", 0.1, 0.01, MID_GRID,
-          (XNOR_B_LOW, CLKBUF, INV, NAND_A)),
+          (CLKBUF, INV, NAND_A)),
 )
 
 

@@ -18,7 +18,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make map` | Yosys maps `synth/small.v` with every written library and the netlist is proven equal to the RTL |
-| `make grid` | builds the CI piece of the ITD grid (xnor2_1, clkbuf_8, inv_1 and nand2_1 at -40, -20, 0 and 25 C and 1.20, 1.30, 1.40 and 1.50 V) with its refinement, and writes Liberty at each of its conditions and at the off-grid conditions of `signoff/grid-ci.toml` |
+| `make grid` | builds the CI piece of the ITD grid (clkbuf_8, nand2_1 and inv_1 at -40, -20, 0 and 25 C and 1.20, 1.30, 1.40 and 1.50 V) with its refinement, and writes Liberty at each of its conditions and at the off-grid conditions of `signoff/grid-ci.toml` |
 | `make itd` | the same for the whole ITD grid of every cell (tt, -40 to 150 C, 1.20 to 1.95 V) and the off-grid conditions of `signoff/grid-release.toml`, then writes `reports/itd.md`; it resumes where an interrupted run stopped |
 | `make ztc` | searches every edge of the eight cells for its crossing voltage and its worst and best temperature at each ITD supply, confirms them in separate decks and writes `reports/ztc.md` and its plots; it resumes where an interrupted run stopped |
 | `make ztc-ci` | the same on the named arcs of CI, failing on any failed search or confirmation |
@@ -108,7 +108,7 @@ signoff judges each table on its own. `make timed-paths` checks what a user's ST
 |---|---|
 | tt_025C_1v80 | every cell of the library, fa_1's carry (A to COUT into CIN to SUM), ebufn_2's A to Z into inv_1 |
 | ff_n40C_1v95 | every cell of CI's library there (fa_1 is not written there in CI), ebufn_2's A to Z into inv_1 |
-| tt_n13C_1v37 (off the grid piece's points) | xnor2_1, clkbuf_8, inv_1 and nand2_1, the piece's own cells |
+| tt_n13C_1v37 (off the grid piece's points) | clkbuf_8, inv_1 and nand2_1, the piece's own cells |
 
 OpenSTA times each chain on our Liberty on both input edges, with the side inputs under case analysis and at zero input transition, because OpenSTA passes on the transition of every arc into a pin, a held one included. ngspice runs the same chain from the kit's cell netlists with the same input ramp and end capacitor. The path delay, input 50% to output 50%, must lie within 10% of ngspice's, and `reports/paths.md` lists every path with the group and slew of each stage.
 
