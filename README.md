@@ -77,7 +77,7 @@ Each cell and edge has one index over the whole grid, because the surface reads 
 
 Across temperature and supply, `surface.py` reads each grid condition's table bilinearly at the slew and load, as OpenSTA reads it, and runs a not-a-knot cubic spline through every grid supply and then through every grid temperature, so every grid condition of a cell takes part with its own weight (two values on an axis give a straight line, three a parabola). A straight line between conditions is not enough. At 1.5 ns and 0.5 fF the inv_1 fall delay at -10 C runs 37.5, 5.8, -21.9, -45.3 and -64.9 ps from 1.60 to 1.80 V in 50 mV steps, so a line between 1.60 and 1.80 V misses its middle by 8.2 ps. No axis is logarithmic, because delays can be zero or negative at large slews and small loads. The surface never extrapolates.
 
-Each interval of temperature is checked at its midpoint at every grid supply, each interval of supply at every grid temperature, and each grid cell at its centre, by a direct run at the reference table points of every edge (the centre of the kit's index grid and its four corners) judged against the spline. Where the spline still misses half the arc bound, the interval is split, which adds the midpoint's temperature (or supply) to the whole grid, up to a fixed count of added conditions (5 for the CI piece, 40 for the whole grid). A grid-cell centre splits whichever axis misses more at the midpoints around it. A midpoint still over half the bound after that is printed and listed in the grid's state (`build/grid/<set>/grid.json`), and a cell whose grid cell still misses the whole bound is left out of the Liberty written inside it. So is a cell with a missed point at a grid condition, because no split mends a miss.
+Each interval of temperature is checked at its midpoint at every grid supply, each interval of supply at every grid temperature, and each grid cell at its centre, by a direct run at the reference table points of every edge (the centre of the kit's index grid and its four corners) judged against the spline. Where the spline still misses half the arc bound, the interval is split, which adds the midpoint's temperature (or supply) to the whole grid, up to a fixed count of added conditions (12 for the CI piece, 40 for the whole grid). A grid-cell centre splits whichever axis misses more at the midpoints around it. A midpoint still over half the bound after that is printed and listed in the grid's state (`build/grid/<set>/grid.json`), and a cell whose grid cell still misses the whole bound is left out of the Liberty written inside it. So is a cell with a missed point at a grid condition, because no split mends a miss.
 
 The whole grid is a long run, and `make itd` resumes it from the stores and the checks on disk. `python3 -m tundra_arcs.grid release --base` runs only the base grid, and `--check-temperatures -40 -20 0` runs the midpoint checks on a finished band and prints them.
 
