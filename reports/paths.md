@@ -3,7 +3,7 @@
 
 Each timed path is a fixed chain of library cells in one Verilog netlist, with every side input held at a state that sensitises its stage. OpenSTA times the chain on our Liberty with the side inputs under case analysis at zero input transition, and ngspice runs the same chain built from the kit's cell netlists at the Liberty's temperature and supply, with the same input ramp at the first pin, DC side inputs and the same capacitor at the end. Each stage is loaded by the next stage's transistors in ngspice and by its Liberty pin capacitance in OpenSTA. The path delay runs from the input's 50% point to the output's, and OpenSTA's must lie within 10% of ngspice's.
 
-The run at commit b480a59 gave 12 passing and 0 failing paths (every edge of every chain counts once, and a path that could not be run counts as failed). It took 34 s of wall time.
+The run at commit ee39b5b+dirty gave 12 passing and 0 failing paths (every edge of every chain counts once, and a path that could not be run counts as failed). It took 49 s of wall time.
 
 ## Chains
 
@@ -16,7 +16,7 @@ The input slew and end load of each chain lie inside every grid they reach and o
 | tt_025C_1v80 | ebufn_inv | ebufn_2 A to Z (TE_B=0); inv_1 A to Y | 0.25 | 5 | a slow ramp into ebufn_2 and a light end load, so the inverter's delay leans on the slew it gets from Z |
 | ff_n40C_1v95 | every_cell | clkbuf_8 A to X; xnor2_1 A to Y (B=1); mux2i_1 A0 to Y (A1=0, S=0); o2bb2ai_1 A1_N to Y (A2_N=1, B1=1, B2=0); ebufn_2 A to Z (TE_B=0); inv_1 A to Y; nand2_1 A to Y (B=1) | 0.07 | 8 | off every index point in the middle of the grids, so every table interpolates on both axes |
 | ff_n40C_1v95 | ebufn_inv | ebufn_2 A to Z (TE_B=0); inv_1 A to Y | 0.25 | 5 | a slow ramp into ebufn_2 and a light end load, so the inverter's delay leans on the slew it gets from Z |
-| tt_n33C_1v23 | grid_cells | xnor2_1 A to Y (B=0); clkbuf_8 A to X; inv_1 A to Y; nand2_1 A to Y (B=1) | 0.1 | 10 | off every index point in the middle of the grids, so every table interpolates on both axes |
+| tt_n13C_1v37 | grid_cells | clkbuf_8 A to X; inv_1 A to Y; nand2_1 A to Y (B=1) | 0.1 | 10 | off every index point in the middle of the grids, so every table interpolates on both axes |
 
 ## Paths
 
@@ -32,8 +32,8 @@ The input slew and end load of each chain lie inside every grid they reach and o
 | ff_n40C_1v95 | every_cell | fall to rise | 0.4258 | 0.4220 | +0.90 | 0.0894 | 0.0832 | pass |
 | ff_n40C_1v95 | ebufn_inv | rise to fall | 0.1161 | 0.1177 | -1.38 | 0.0204 | 0.0237 | pass |
 | ff_n40C_1v95 | ebufn_inv | fall to rise | 0.2070 | 0.2084 | -0.63 | 0.0522 | 0.0535 | pass |
-| tt_n33C_1v23 | grid_cells | rise to fall | 0.8893 | 0.8933 | -0.44 | 0.1631 | 0.1700 | pass |
-| tt_n33C_1v23 | grid_cells | fall to rise | 1.5367 | 1.5020 | +2.31 | 0.5697 | 0.5412 | pass |
+| tt_n13C_1v37 | grid_cells | rise to rise | 0.4006 | 0.4070 | -1.57 | 0.2717 | 0.2615 | pass |
+| tt_n13C_1v37 | grid_cells | fall to fall | 0.4446 | 0.4470 | -0.54 | 0.1211 | 0.1247 | pass |
 
 ## Errors
 
@@ -135,23 +135,21 @@ For each stage the table gives the timing group OpenSTA used (related pin, pin, 
 | u1 | ebufn_2 | A | Z | fall to fall | positive_unate | !TE_B | 0.1563 | 0.1563 | 0.0220 | 0.0229 |
 | u2 | inv_1 | A | Y | fall to rise | negative_unate | - | 0.0507 | 0.0521 | 0.0522 | 0.0535 |
 
-### tt_n33C_1v23 grid_cells, rise to fall
+### tt_n13C_1v37 grid_cells, rise to rise
 
 | stage | cell | related pin | pin | edge | sense | when | delay OpenSTA (ns) | delay ngspice (ns) | slew OpenSTA (ns) | slew ngspice (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| u1 | xnor2_1 | A | Y | rise to fall | negative_unate | !B | 0.1278 | 0.1204 | 0.0744 | 0.0567 |
-| u2 | clkbuf_8 | A | X | fall to fall | positive_unate | - | 0.4172 | 0.4269 | 0.0634 | 0.0613 |
-| u3 | inv_1 | A | Y | fall to rise | negative_unate | - | 0.1472 | 0.1433 | 0.1168 | 0.0958 |
-| u4 | nand2_1 | A | Y | rise to fall | negative_unate | B | 0.1971 | 0.2027 | 0.1631 | 0.1700 |
+| u1 | clkbuf_8 | A | X | rise to rise | positive_unate | - | 0.1585 | 0.1576 | 0.0274 | 0.0269 |
+| u2 | inv_1 | A | Y | rise to fall | negative_unate | - | 0.0294 | 0.0307 | 0.0152 | 0.0167 |
+| u3 | nand2_1 | A | Y | fall to rise | negative_unate | B | 0.2127 | 0.2187 | 0.2717 | 0.2615 |
 
-### tt_n33C_1v23 grid_cells, fall to rise
+### tt_n13C_1v37 grid_cells, fall to fall
 
 | stage | cell | related pin | pin | edge | sense | when | delay OpenSTA (ns) | delay ngspice (ns) | slew OpenSTA (ns) | slew ngspice (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| u1 | xnor2_1 | A | Y | fall to rise | negative_unate | !B | 0.6088 | 0.5760 | 0.5062 | 0.4390 |
-| u2 | clkbuf_8 | A | X | rise to rise | positive_unate | - | 0.4468 | 0.4363 | 0.0502 | 0.0524 |
-| u3 | inv_1 | A | Y | rise to fall | negative_unate | - | 0.0470 | 0.0520 | 0.0191 | 0.0219 |
-| u4 | nand2_1 | A | Y | fall to rise | negative_unate | B | 0.4340 | 0.4376 | 0.5697 | 0.5412 |
+| u1 | clkbuf_8 | A | X | fall to fall | positive_unate | - | 0.2438 | 0.2425 | 0.0317 | 0.0312 |
+| u2 | inv_1 | A | Y | fall to rise | negative_unate | - | 0.0728 | 0.0722 | 0.0578 | 0.0492 |
+| u3 | nand2_1 | A | Y | rise to fall | negative_unate | B | 0.1280 | 0.1323 | 0.1211 | 0.1247 |
 
 ## Libraries
 
@@ -159,4 +157,4 @@ For each stage the table gives the timing group OpenSTA used (related pin, pin, 
 |---|---|---|
 | tt_025C_1v80 | `build/lib/tt_025C_1v80/tundra_tt_025C_1v80.lib` | read |
 | ff_n40C_1v95 | `build/lib/ff_n40C_1v95/tundra_ff_n40C_1v95.lib` | read |
-| tt_n33C_1v23 | `build/grid/ci/lib/tt_n33C_1v23/tundra_tt_n33C_1v23.lib` | read |
+| tt_n13C_1v37 | `build/grid/ci/lib/tt_n13C_1v37/tundra_tt_n13C_1v37.lib` | read |
