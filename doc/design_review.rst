@@ -342,3 +342,23 @@ Changes made during the build
      - medium
      - The dense sweep's deck was the outlier. One bench session of that point gave 53.11 ps at 100 and at 400 points a window and 52.73 ps at 2000, and ``disable_check.simulate``, which holds Z with a true voltage source and steps by 1 ps, gave 52.84 ps. The sweep deck runs the trapezoidal method with ``trtol=1`` and 200 points a window, and with the output held nothing makes it shorten its steps where the driver's current falls: the same run read 54.49 ps at 200 points, 53.05 at 500 and 52.71 at 1000 and at 4000. A disable now takes 1000 points a window in that deck (``confirm.DISABLE_POINTS``), and the confirmations run again at eb83535 passed all 93 of ebufn_2 (1446 of 1450 in all, the four failures of C28 unchanged).
      - ``tests/test_confirm.py`` runs that point in the sweep deck and fails more than 1 ps from the second deck's 52.84 ps (it read 54.41 ps at 200 points a window), and reports/ztc.md.
+   * - C33
+     - A linear blend across temperature and supply misses between grid points. The first whole-grid run found every supply interval over half the bound at base spacing, up to 4.85 times it (nand2_1 B to Y fall at 1.5 ns and 0.5 fF, centre 37.5 C and 1.70 V, C19), and at 1.5 ns and 0.5 fF the inv_1 fall delay at -10 C runs 37.5, 5.8, -21.9, -45.3 and -64.9 ps from 1.60 to 1.80 V, so a line misses the middle by 8.2 ps. Direct runs of 16 edges of six cells at 11 conditions off the base grid, against the 63 base conditions with no refinement, missed by at most 4.55 of the bound for linear interpolation, 1.22 for monotone cubic and 0.41 for a not-a-knot cubic spline (*Design review of the architecture*, Review of the third plan).
+     - high
+     - ``surface.py`` runs a not-a-knot cubic spline through every grid supply and then every grid temperature at each table point, as one weight for each grid condition (``surface.weights``), and never extrapolates. Slew and load are still read bilinearly inside a condition's table. The midpoint checks are judged against the spline, and an interval is split only where it still misses half the bound.
+     - ``tests/test_surface.py`` (a surface cubic in both axes comes back exact off the grid and in the last interval, x to the fourth on four points reads 1.0 at 0.5 as the hand calculation of the interpolating cubic's error gives, a five-point case by hand that tells not-a-knot from a natural spline, weights one-hot on a grid value). The CI piece's ``make grid`` at 9fe7ff5 ran 189 midpoint checks against the spline with a median of 0.028 and a largest of 0.429 of the bound, and signoff's arcs check passed 156 of 156 items at its three off-grid conditions.
+   * - C34
+     - The spline reads every condition's table at the same table point, but each task refined its own slew and load index, so a point that one temperature's task added was read at the other temperatures by interpolation inside their coarser tables, and their error there entered the surface unseen.
+     - medium
+     - ``grid.characterise_grid`` keeps one index a cell and edge over the whole grid. Its rounds are those of a kit corner, each over every condition: a slew or load interval whose centre misses half the bound at any condition is split at every condition. Each condition keeps a store of the raw values it has run, so a stopped run resumes and an added condition runs only what it lacks. The index costs more than one a task. In the CI piece's first build xnor2_1's second round ran 9,185 transients against 10,880 in its first, and inv_1's final index holds 299 points over its two edges against the kit's 98.
+     - ``tests/test_grid_build.py`` (load curvature at one temperature only gives every condition the same index with the added point run everywhere, a stopped run resumes with only the missing points, a second build runs nothing, a garbled store fails and a store of other inputs is run again). reports/itd.md gives each cell's index.
+   * - C35
+     - A result table's key held the characteriser's whole source text, so a changed comment voided every finished table, and with it hours of the whole grid.
+     - medium
+     - The key holds the syntax tree of ``characterise.py`` and ``ngspice.py`` without docstrings (``characterise.source_key``), so a comment or docstring keeps the tables and any change to the code voids them. A grid point store's key (``characterise.point_key``) holds what sets a point's raw values and not the conditions, grids or limits.
+     - ``tests/test_result_key.py`` (changed comments and docstrings keep the key, a changed constant or statement changes it, garbled source fails, and the point key does not follow the conditions or grids but follows the edges and the netlist).
+   * - C36
+     - The CI piece of two temperatures by two supplies gave the spline only straight lines. At four by four the clkbuf_8 A to X fall transition at 1.5 ns and 0.5 fF missed the spline by 1.308 of the bound at -20 C and 1.25 V (52.76 ps against 49.52 ps). At -40 C it falls from 77.6 ps at 1.20 V to 46.3 ps at 1.30 V and then only to 42.4 ps at 1.50 V, and with 1.25 V added the spline still rang by 0.76 and 0.81 of the bound at 1.35 and 1.45 V. The piece's limit of 5 added conditions allowed one supply split.
+     - medium
+     - The piece runs clkbuf_8, nand2_1 and inv_1 at -40, -20, 0 and 25 C and 1.20 to 1.50 V with its corners in the first, a middle and the last interval of both axes (tt_n37C_1v21, tt_n13C_1v37, tt_019C_1v47), and may add 12 conditions, three supply splits. xnor2_1 took 857 of the four-cell piece's 1,638 CPU s of base grid and first checks (52%), so it was left out. The first round added 1.25, 1.35 and 1.45 V, and the second found no midpoint over half the bound.
+     - ``make grid`` in CI, and ``signoff run signoff/tundra-grid.toml`` on its Liberty (SIGNOFF PASS at 9fe7ff5). The stage's wall time is printed by CI.

@@ -1,5 +1,6 @@
 """The ITD run report on small made-up run folders (ci set, no ngspice)."""
 
+import dataclasses
 import hashlib
 import importlib.util
 import json
@@ -80,6 +81,15 @@ def write_state(build, midpoints=(), **changes):
     return path
 
 
+@pytest.fixture(autouse=True)
+def pinned_set(monkeypatch):
+    # the ci set's own cells and axes change with the project, so the tests pin their own
+    pinned = dataclasses.replace(itd.grid.SETS["ci"], temperatures=(-40.0, -20.0, 0.0, 25.0),
+                                 supplies=(1.2, 1.3, 1.4, 1.5),
+                                 cells=tuple(KIT + cell for cell in ("xnor2_1", "clkbuf_8", "inv_1", "nand2_1")))
+    monkeypatch.setitem(itd.grid.SETS, "ci", pinned)
+
+
 @pytest.fixture
 def build(tmp_path):
     # xnor2_1 at three conditions, inv_1 at one with a miss and no added points
@@ -150,6 +160,20 @@ def test_index_from_grid_json(build, tmp_path):
     assert code == 0
     assert "The final index is grid.json's, and every result table holds the same one." in text
     assert "| xnor2_1 | 2 | 2 x 2 | A->Y fall, 2 x 2 to 4 x 3 | 8 to 18 | 2 |" in text
+
+
+def test_tables_outside_grid_json(build, tmp_path):
+    write_state(build, cells=[KIT + "inv_1"], index={"inv_1": index_with()},
+                conditions=["tt_n40C_1v20", "tt_n40C_1v30"])
+    write_table(build, "tt_n20C_1v20", "inv_1", 400, 10.0, 0.25, rounds=1, added=NONE_ADDED)
+
+    code, text = run(build, tmp_path)
+
+    assert code == 0
+    assert ("| other result tables | 4 outside grid.json's cells and conditions, left out of every figure "
+            "(inv_1 at 1 condition and xnor2_1 at 3 conditions) |") in text
+    assert "| inv_1 | 1 | 0.25 | 400 | 10 | 0.025 | 10 | 1 |" in text
+    assert "| xnor2_1 |" not in text
 
 
 def test_largest_edge_in_both_orders():
@@ -251,6 +275,33 @@ def test_finished_grid(build, tmp_path):
     assert worst[1] == "| xnor2_1 | supply | tt_n40C_1v25 | 1.250 | A->Y rise when 1 delay at 0.01 ns, 70 fF |"
     assert worst[2].startswith("| inv_1 | supply | tt_n40C_1v25 | 0.750 |")
     assert "not-a-knot cubic spline" in text
+
+
+def test_worst_checks_in_both_orders():
+    rows = [midpoint("inv_1", "supply", "tt_n40C_1v25", 0.6), midpoint("xnor2_1", "centre", "tt_n30C_1v25", 0.9),
+            midpoint("nand2_1", "temperature", "tt_n30C_1v20", 0.5)]
+
+    for order in (rows, rows[::-1]):
+        lines = itd.worst_checks(order, 0.5, Path("grid.json"))
+        shown = [line.split("|")[1].strip() for line in lines if "tt_n" in line]
+        assert shown == ["xnor2_1", "inv_1"]
+
+
+def test_surface_method_from_grid_json(build, tmp_path):
+    write_state(build, surface="made-up method")
+
+    _, text = run(build, tmp_path)
+
+    assert "judged against the surface, a made-up method through every grid value (grid.json)." in text
+
+
+def test_garbled_surface_method(build, tmp_path, capsys):
+    write_state(build, surface=["spline"])
+
+    code, _ = run(build, tmp_path)
+
+    assert code != 0
+    assert "grid.json surface" in errors_of(capsys)[0]
 
 
 @pytest.mark.parametrize("row", [

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Write reports/itd.md from the files of one run of the ITD grid build, finished or not.
 
-The result tables say which conditions are done and what each task cost, grid.json
-(written only once refinement has ended) gives the refined grid and its midpoints, and
-signoff's report gives the verdict at the off-grid conditions. Everything is read from
-disk, so the report can also be written while a run is going or after it was stopped.
+The result tables say which conditions are done, what each cost and which index each
+cell ran on. grid.json (written only once refinement has ended) gives the refined grid,
+the final index and the midpoint checks, and signoff's report gives the verdict at the
+off-grid conditions. Everything is read from disk, so the report can also be written
+while a run is going or after it was stopped.
 """
 
 from __future__ import annotations
@@ -12,6 +13,7 @@ from __future__ import annotations
 import argparse
 import hashlib
 import json
+import math
 import os
 import subprocess
 import sys
@@ -20,7 +22,7 @@ from pathlib import Path
 
 from report_file import listing, markdown_table
 
-from tundra_arcs import characterise, grid
+from tundra_arcs import characterise, grid, surface
 from tundra_arcs.conditions import Condition, ConditionError, parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,6 +32,9 @@ EXTRAPOLATED = ("Points above 125 C extrapolate the device models, because the s
                 "are specified up to 125 C.")
 STATE_KEYS = ("temperatures", "supplies", "conditions", "added", "midpoints", "transients",
               "seconds", "sessions", "wall", "split_at", "added_limit")
+KINDS = ("temperature", "supply", "centre")
+BIN_EDGES = (0.1, 0.25, 0.5, 0.75, 1.0)     # upper edges, each value on an edge in the lower bin
+WORST_ROWS = 12
 
 
 class ReportError(Exception):
@@ -46,6 +51,57 @@ def read_json(path: Path, what: str):
         raise ReportError(f"{path}: {what} does not read ({message})") from None
 
 
+def number(value, name: str) -> float:
+    """A finite value of zero or more; anything else is a ValueError."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise ValueError(f"{name} is {value!r}, not a number of zero or more")
+    return float(value)
+
+
+def whole(value, name: str, least: int = 0) -> int:
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise ValueError(f"{name} is {value!r}, not a whole number of {least} or more")
+    return value
+
+
+def axis(value, name: str, empty: bool = False) -> tuple[str, ...]:
+    """An index axis as its values' keys, rising strictly."""
+    if not isinstance(value, list) or not (value or empty):
+        raise ValueError(f"{name} is {value!r:.60}, not a list of values")
+    numbers = [number(x, name) for x in value]
+    if any(b <= a for a, b in zip(numbers, numbers[1:])):
+        raise ValueError(f"{name} {numbers} is not rising")
+    return tuple(characterise._key(x) for x in numbers)
+
+
+def table_index(data: dict) -> tuple[dict, dict]:
+    """Each pin pair's index in a result table and the points added to its kit grid.
+
+    Every state of one pair must carry the same index, and added_points must name
+    exactly the pairs that the states hold.
+    """
+    final: dict[str, tuple] = {}
+    for state in data["states"]:
+        for edge_name, edge in state["edges"].items():
+            pair = characterise.pair_name((state["related_pin"], state["pin"], state["timing_type"], edge_name))
+            axes = (axis(edge["slews"], f"{pair} slews"), axis(edge["loads"], f"{pair} loads"))
+            if final.setdefault(pair, axes) != axes:
+                raise ValueError(f"the states of {pair} hold different indices")
+    added_points = data["added_points"]
+    if not isinstance(added_points, dict):
+        raise ValueError(f"added_points is {added_points!r:.60}, not a table of pairs")
+    if set(added_points) != set(final):
+        raise ValueError(f"added_points names {sorted(added_points)} where the states hold {sorted(final)}")
+    added = {}
+    for pair, points in added_points.items():
+        slews = set(axis(points["slews"], f"{pair} added slews", empty=True))
+        loads = set(axis(points["loads"], f"{pair} added loads", empty=True))
+        if not slews <= set(final[pair][0]) or not loads <= set(final[pair][1]):
+            raise ValueError(f"added_points of {pair} are not in its index")
+        added[pair] = (slews, loads)
+    return final, added
+
+
 def read_tables(results: Path) -> list[dict]:
     """Every result table under results/<condition>/<cell>.json, with the fields the report uses."""
     tables = []
@@ -60,14 +116,35 @@ def read_tables(results: Path) -> list[dict]:
             misses = data["misses"]
             if not isinstance(misses, list) or not all(isinstance(miss, dict) for miss in misses):
                 raise ReportError(f"{path}: misses is not a list of records")
+            final, added = table_index(data)
             tables.append({
-                "cell": str(data["cell"]), "condition": condition, "hash": str(data["hash"]),
-                "transients": int(data["transients_task"]), "seconds": float(data["seconds_task"]),
-                "sessions": int(data["sessions"]), "misses": misses, "mtime": path.stat().st_mtime,
+                "cell": str(data["cell"]), "condition": condition,
+                "transients": whole(data["transients"], "transients"),
+                "seconds": number(data["seconds"], "seconds"), "sessions": number(data["sessions"], "sessions"),
+                "rounds": whole(data["index_rounds"], "index_rounds", 1), "index": final, "added": added,
+                "misses": misses, "mtime": path.stat().st_mtime,
             })
-        except (KeyError, TypeError, ValueError, ConditionError) as error:
+        except (KeyError, TypeError, ValueError, AttributeError, ConditionError) as error:
             raise ReportError(f"{path}: result table is garbled ({type(error).__name__}: {error})") from None
     return tables
+
+
+def check_rows(rows, path: Path) -> None:
+    """Each midpoint row names its cell, kind and condition, and has a ratio or says why not."""
+    if not isinstance(rows, list):
+        raise ReportError(f"{path}: no list of midpoints")
+    for row in rows:
+        try:
+            if not isinstance(row, dict) or row["kind"] not in KINDS or not isinstance(row["cell"], str):
+                raise ValueError("no cell or a kind of its own")
+            parse(row["condition"])
+            if row["ratio"] is None:
+                if not isinstance(row.get("why"), str) or not row["why"]:
+                    raise ValueError("no ratio and no reason")
+            else:
+                number(row["ratio"], "ratio")
+        except (KeyError, TypeError, ValueError, ConditionError) as error:
+            raise ReportError(f"{path}: garbled midpoint {row!r:.80} ({error})") from None
 
 
 def read_state(path: Path) -> dict | None:
@@ -76,12 +153,28 @@ def read_state(path: Path) -> dict | None:
     state = read_json(path, "grid.json")
     if not isinstance(state, dict) or any(key not in state for key in STATE_KEYS):
         raise ReportError(f"{path}: grid.json lacks one of {', '.join(STATE_KEYS)}")
-    if not isinstance(state["midpoints"], list):
-        raise ReportError(f"{path}: grid.json has no list of midpoints")
-    for row in state["midpoints"]:
-        if not isinstance(row, dict) or any(key not in row for key in ("cell", "kind", "condition", "ratio")):
-            raise ReportError(f"{path}: grid.json has a garbled midpoint ({row!r:.80})")
+    check_rows(state["midpoints"], path)
+    if "surface" in state and (not isinstance(state["surface"], str) or not state["surface"]):
+        raise ReportError(f"{path}: grid.json surface is {state['surface']!r}, not the name of a method")
+    if "index" in state:
+        state["index"] = read_index(state["index"], path)
     return state
+
+
+def read_index(index, path: Path) -> dict[str, dict[str, tuple]]:
+    """grid.json's final index: short cell to pair name to (slew keys, load keys)."""
+    try:
+        if not isinstance(index, dict) or not index:
+            raise ValueError("it is not a table of cells")
+        found = {}
+        for cell, pairs in index.items():
+            if not isinstance(pairs, dict) or not pairs:
+                raise ValueError(f"{cell} has no table of edges")
+            found[cell] = {pair: (axis(axes["slews"], f"{cell} {pair} slews"),
+                                  axis(axes["loads"], f"{cell} {pair} loads")) for pair, axes in pairs.items()}
+        return found
+    except (KeyError, TypeError, ValueError) as error:
+        raise ReportError(f"{path}: grid.json index is garbled ({type(error).__name__}: {error})") from None
 
 
 def read_signoff(path: Path) -> dict | None:
@@ -124,25 +217,76 @@ def commit_of_tree() -> str:
 # figures
 
 def cell_costs(tables: list[dict]) -> dict[str, dict]:
-    """Tasks, transients and CPU seconds by cell, each task counted once.
-
-    A task writes one table per condition and repeats its own totals in each, so the
-    tables are grouped by (cell, hash) first.
-    """
-    tasks = {}
-    for table in tables:
-        tasks.setdefault((table["cell"], table["hash"]), table)
+    """Conditions, sessions, transients and CPU seconds by cell, summed over its result tables."""
     costs: dict[str, dict] = {}
-    for (cell, _), table in tasks.items():
-        cost = costs.setdefault(cell, {"tasks": 0, "transients": 0, "seconds": 0.0, "sessions": 0,
-                                       "conditions": 0})
-        cost["tasks"] += 1
+    for table in tables:
+        cost = costs.setdefault(table["cell"], {"conditions": 0, "sessions": 0.0, "transients": 0, "seconds": 0.0})
+        cost["conditions"] += 1
+        cost["sessions"] += table["sessions"]
         cost["transients"] += table["transients"]
         cost["seconds"] += table["seconds"]
-        cost["sessions"] += table["sessions"]
-    for table in tables:
-        costs[table["cell"]]["conditions"] += 1
     return costs
+
+
+def cell_indices(tables: list[dict], index: dict | None, path: Path) -> dict[str, dict]:
+    """Each cell's rounds and, by pair, its kit grid and final index sizes (slews, loads).
+
+    Every result table of a cell must hold the same index, added points and rounds, and
+    grid.json's index, when given, must name the same cells and agree with the tables.
+    """
+    by_cell: dict[str, list[dict]] = {}
+    for table in tables:
+        by_cell.setdefault(characterise.short(table["cell"]), []).append(table)
+    found = {}
+    for cell, group in by_cell.items():
+        first = group[0]
+        for other in group[1:]:
+            for field in ("index", "added", "rounds"):
+                if other[field] != first[field]:
+                    raise ReportError(f"the result tables of {cell} at {first['condition'].name} and "
+                                      f"{other['condition'].name} differ in {field}")
+        if index is not None:
+            if cell not in index:
+                raise ReportError(f"{path}: grid.json index lacks {cell}, which has result tables")
+            if index[cell] != first["index"]:
+                pairs = sorted(p for p in set(index[cell]) | set(first["index"])
+                               if index[cell].get(p) != first["index"].get(p))
+                raise ReportError(f"{path}: grid.json index of {cell} differs from its result table at "
+                                  f"{first['condition'].name} ({listing(pairs)})")
+        pairs = {}
+        for pair, (slews, loads) in first["index"].items():
+            added_slews, added_loads = first["added"][pair]
+            pairs[pair] = {"kit": (len(slews) - len(added_slews), len(loads) - len(added_loads)),
+                           "final": (len(slews), len(loads))}
+        found[cell] = {"rounds": first["rounds"], "pairs": pairs}
+    if index is not None:
+        lacking = sorted(set(index) - set(found))
+        if lacking:
+            raise ReportError(f"{path}: grid.json index names {listing(lacking)}, with no result table on disk")
+    return found
+
+
+def largest_edge(pairs: dict[str, dict]) -> str:
+    """The pair whose final index holds the most points, the first by name among equals."""
+    return min(pairs, key=lambda pair: (-pairs[pair]["final"][0] * pairs[pair]["final"][1], pair))
+
+
+def bin_of(ratio: float) -> int:
+    for i, edge in enumerate(BIN_EDGES):
+        if ratio <= edge:
+            return i
+    return len(BIN_EDGES)
+
+
+def percentile(values: list[float], share: float) -> float:
+    """The share-quantile, read linearly between the ranked values (a median at share 0.5)."""
+    if not values:
+        raise ValueError("no values")
+    ranked = sorted(values)
+    position = (len(ranked) - 1) * share
+    low = math.floor(position)
+    high = min(low + 1, len(ranked) - 1)
+    return ranked[low] + (ranked[high] - ranked[low]) * (position - low)
 
 
 def share_of_bound(item: dict, bound: tuple[float, float]) -> float:
@@ -178,12 +322,60 @@ def values(numbers, unit: str) -> str:
     return ", ".join(f"{number:g}" for number in numbers) + f" {unit}"
 
 
+def size(slews_loads: tuple[int, int]) -> str:
+    return f"{slews_loads[0]} x {slews_loads[1]}"
+
+
+def distribution(rows: list[dict]) -> list[str]:
+    """Counts of the midpoint checks by share of the bound and kind, with their median,
+    90th percentile and largest."""
+    labels = [f"at most {BIN_EDGES[0]:g}"]
+    labels += [f"{a:g} to {b:g}" for a, b in zip(BIN_EDGES, BIN_EDGES[1:])]
+    labels += [f"over {BIN_EDGES[-1]:g}", "no value"]
+    groups = [[row for row in rows if row["kind"] == kind] for kind in KINDS] + [rows]
+    counts = [[0] * len(labels) for _ in groups]
+    for column, group in zip(counts, groups):
+        for row in group:
+            column[len(labels) - 1 if row["ratio"] is None else bin_of(row["ratio"])] += 1
+    table = [[label, *(column[i] for column in counts)] for i, label in enumerate(labels)]
+    for name, pick in (("median", lambda v: percentile(v, 0.5)), ("90th percentile", lambda v: percentile(v, 0.9)),
+                       ("largest", max)):
+        known = [[row["ratio"] for row in group if row["ratio"] is not None] for group in groups]
+        table.append([name, *(f"{pick(v):.3f}" if v else "-" for v in known)])
+    return markdown_table(["share of the bound", *KINDS, "total"], table)
+
+
+def worst_checks(rows: list[dict], split_at: float, path: Path) -> list[str]:
+    """The checks over split_at of the bound or with no value, those with no value first, then worst first."""
+    over = [row for row in rows if row["ratio"] is None or row["ratio"] > split_at]
+    if not over:
+        return []
+    shown = sorted(over, key=lambda row: (row["ratio"] is not None, -(row["ratio"] or 0.0)))[:WORST_ROWS]
+    table = []
+    for row in shown:
+        point = row.get("worst")
+        if row["ratio"] is None:
+            where = row["why"]
+        else:
+            try:
+                where = (f"{point['edge']} {point['quantity']} at {number(point['slew'], 'slew'):g} ns, "
+                         f"{number(point['load'], 'load') * 1e3:g} fF")
+            except (KeyError, TypeError, ValueError) as error:
+                raise ReportError(f"{path}: midpoint {row['condition']} of {row['cell']} has a garbled worst "
+                                  f"point ({type(error).__name__}: {error})") from None
+        table.append([characterise.short(row["cell"]), row["kind"], row["condition"],
+                      "no value" if row["ratio"] is None else f"{row['ratio']:.3f}", where])
+    text = (f"The {len(shown)} worst of them:" if len(over) > len(shown) else "They are:")
+    return ["", text, ""] + markdown_table(["cell", "kind", "midpoint", "share of the bound", "worst point"], table)
+
+
 # report
 
 def report(args) -> str:
     gridset = grid.SETS[args.set]
     folder = grid.folder(gridset, args.build)
-    state = read_state(folder / "grid.json")
+    state_path = folder / "grid.json"
+    state = read_state(state_path)
     tables = read_tables(folder / "results")
     signoff_path = args.build / "signoff" / "tundra-grid" / "report.json"
     signoff = read_signoff(signoff_path)
@@ -200,13 +392,22 @@ def report(args) -> str:
             planned = [parse(name) for name in state["conditions"]]
             added = [parse(name) for name in state["added"]]
         except ConditionError as error:
-            raise ReportError(f"{folder / 'grid.json'}: {error}") from None
+            raise ReportError(f"{state_path}: {error}") from None
     else:
         on_disk = {table["condition"] for table in tables}
         temperatures = sorted(set(gridset.temperatures) | {c.temperature for c in on_disk})
         supplies = sorted(set(gridset.supplies) | {c.voltage for c in on_disk})
         planned = sorted(base)
         added = sorted(on_disk - base)
+
+    # tables that a finished build did not write, such as those of a cell since dropped from the set
+    others: dict[str, int] = {}
+    if state:
+        inside = set(planned)
+        for table in tables:
+            if table["cell"] not in cells or table["condition"] not in inside:
+                others[characterise.short(table["cell"])] = others.get(characterise.short(table["cell"]), 0) + 1
+        tables = [t for t in tables if t["cell"] in cells and t["condition"] in inside]
 
     present: dict[Condition, set[str]] = {}
     missed: set[Condition] = set()
@@ -217,7 +418,8 @@ def report(args) -> str:
     done = [c for c in planned if all(cell in present.get(c, ()) for cell in cells)]
 
     lines = ["# ITD grid run", "",
-             f"This file is generated by {TOOL} from the run's files and must not be edited by hand.", ""]
+             f"This file is generated by `{TOOL} --set {args.set}` from the run's files and must not be "
+             f"edited by hand.", ""]
 
     # the run
     started = None
@@ -240,13 +442,23 @@ def report(args) -> str:
     else:
         wall = "not known (grid.json is absent and no --started was given)"
     lines += ["## Run", ""]
+    if args.command:
+        lines += ["The run was made by these commands:" if len(args.command) > 1 else "The run was made by:", ""]
+        lines += [f"- `{command}`" for command in args.command]
+    else:
+        lines += [f"No command was given to the report, so the set's build command is shown: "
+                  f"`python3 -m tundra_arcs.grid {args.set}`."]
+    lines.append("")
     lines += markdown_table(["item", "value"], [
-        ["command", f"`{args.command or f'python3 -m tundra_arcs.grid {args.set}'}`"],
         ["commit", args.commit or commit_of_tree()],
         ["started", args.started or "not given"],
         ["cores", os.cpu_count()],
         ["wall time", wall],
         ["grid folder", f"{folder} ({len(tables)} result tables, grid.json {'present' if state else 'absent'})"],
+        *([["other result tables",
+            f"{sum(others.values())} outside grid.json's cells and conditions, left out of every figure "
+            f"({listing(f'{cell} at {n} condition' + ('s' if n > 1 else '') for cell, n in sorted(others.items()))})"]]
+          if others else []),
         ["signoff report", f"{signoff_path} ({'present' if signoff else 'absent'})"],
     ])
 
@@ -271,21 +483,63 @@ def report(args) -> str:
     if max(temperatures) > MODELS_UP_TO:
         lines += ["", EXTRAPOLATED]
 
-    # refinement
-    lines += ["", "## Refinement", ""]
+    # index
+    index = state.get("index") if state else None
+    indices = cell_indices(tables, index, state_path)
+    lines += ["", "## Index", ""]
+    if not indices:
+        lines.append("No result table is on disk, so there is no index to show.")
+    else:
+        if index is not None:
+            source = "The final index is grid.json's, and every result table holds the same one."
+        else:
+            why = "grid.json holds no index" if state else "grid.json is absent"
+            source = f"{why}, so the index is the one the result tables hold, which may still grow."
+        lines += [f"Each cell runs on one index for each edge over the whole grid. {source} The kit grid is the "
+                  f"final index less the points that the rounds added (added_points), and a size is slews by "
+                  f"loads.", ""]
+        rows = []
+        names = [characterise.short(c) for c in cells]
+        for cell in names + sorted(set(indices) - set(names)):
+            found = indices.get(cell)
+            if found is None:
+                rows.append([cell, "-", "no result table yet", "-", "-", "-"])
+                continue
+            pairs = found["pairs"]
+            kits = sorted({pair["kit"] for pair in pairs.values()})
+            largest = largest_edge(pairs)
+            kit_points = sum(p["kit"][0] * p["kit"][1] for p in pairs.values())
+            final_points = sum(p["final"][0] * p["final"][1] for p in pairs.values())
+            rows.append([cell, len(pairs), listing(size(k) for k in kits),
+                         f"{largest}, {size(pairs[largest]['kit'])} to {size(pairs[largest]['final'])}",
+                         f"{kit_points} to {final_points}", found["rounds"]])
+        lines += markdown_table(["cell", "edges", "kit grid", "largest final index", "points over its edges",
+                                 "rounds"], rows)
+
+    # refinement and checks
+    lines += ["", "## Refinement and checks", ""]
+    method = state.get("surface") if state else None
+    method_line = (f"The midpoint checks are judged against the surface, a {method} through every grid value "
+                   f"(grid.json)." if method else
+                   f"The midpoint checks are judged against the surface, a {surface.METHOD} through every grid "
+                   f"value, as surface.py names it at the report's commit (grid.json does not record it).")
     if state:
         split_at = float(state["split_at"])
+        rows = state["midpoints"]
         lines.append(f"Refinement added {len(added)} conditions (at most {state['added_limit']}): "
                      f"{listing(c.name for c in added)}.")
-        over = [row for row in state["midpoints"] if row["ratio"] is None or row["ratio"] > split_at]
-        lines += ["", f"{len(over)} of {len(state['midpoints'])} midpoint checks are still over {split_at:g} "
-                  f"of the bound."]
-        if over:
-            lines.append("")
-            lines += markdown_table(["cell", "kind", "condition", "share of the bound"], [
-                [characterise.short(row["cell"]), row["kind"], row["condition"],
-                 f"no value ({row.get('why') or 'no reason given'})" if row["ratio"] is None
-                 else f"{row['ratio']:.3f}"] for row in over])
+        lines += ["", method_line]
+        if rows:
+            lines += ["", f"Each of the {len(rows)} checks is a cell at a midpoint with its worst error at the "
+                      f"reference table points, as a share of the bound. A value on a bin's upper edge is "
+                      f"counted in that bin, and percentiles are read linearly between the ranked values.", ""]
+            lines += distribution(rows)
+        else:
+            lines += ["", "grid.json holds no midpoint check."]
+        over = [row for row in rows if row["ratio"] is None or row["ratio"] > split_at]
+        lines += ["", f"{len(over)} of {len(rows)} midpoint checks are still over {split_at:g} "
+                  f"of the bound or have no value."]
+        lines += worst_checks(rows, split_at, state_path)
     else:
         checks = sorted((folder / "checks").glob("*/*.json")) if (folder / "checks").is_dir() else []
         if added or checks:
@@ -297,55 +551,63 @@ def report(args) -> str:
             lines.append(text)
         else:
             lines.append("grid.json is absent, so the build did not finish and refinement did not run.")
+        lines += ["", method_line]
         lines += band_checks(folder)
 
     # cost
     costs = cell_costs(tables)
     left = {cell: sum(1 for c in planned if cell not in present.get(c, ())) for cell in cells}
-    rows = []
-    estimate = 0.0
-    unrated = []
-    for cell in cells + sorted(set(costs) - set(cells)):
-        cost = costs.get(cell)
-        if cost is None:
-            rows.append([characterise.short(cell), 0, 0, 0, 0, "-", "-", left.get(cell, 0)])
-            if left.get(cell):
-                unrated.append(characterise.short(cell))
-            continue
-        per_condition = cost["seconds"] / cost["conditions"]
-        estimate += per_condition * left.get(cell, 0)
-        per_transient = f"{cost['seconds'] / cost['transients']:.3f}" if cost["transients"] else "-"
-        rows.append([characterise.short(cell), cost["tasks"], cost["conditions"], f"{cost['transients']:,}",
-                     f"{cost['seconds']:.0f}", per_transient, f"{per_condition:.0f}", left.get(cell, 0)])
-    transients = sum(cost["transients"] for cost in costs.values())
-    seconds = sum(cost["seconds"] for cost in costs.values())
-    rows.append(["total", sum(cost["tasks"] for cost in costs.values()),
-                 sum(cost["conditions"] for cost in costs.values()), f"{transients:,}", f"{seconds:.0f}",
-                 f"{seconds / transients:.3f}" if transients else "-", "", sum(left.values())])
-    lines += ["", "## Cost", "",
-              "Costs are those of the result tables on disk, each task counted once. CPU seconds are "
-              "the time spent in ngspice sessions.", ""]
-    lines += markdown_table(["cell", "tasks", "conditions", "transients", "CPU s", "s a transient",
-                             "CPU s a condition", "conditions left"], rows)
-    lines.append("")
-    if seconds:
-        rate = transients / seconds
-        lines.append(f"The measured rate is {rate:.1f} transients a CPU second, or {rate * 3600 * args.jobs:,.0f} "
-                     f"an hour on {args.jobs} cores.")
+    lines += ["", "## Cost", ""]
+    if not costs:
+        lines.append("No result table is on disk, so there is no cost to show.")
     else:
-        lines.append("No task has finished, so there is no measured rate and no estimate of the time left.")
-    if seconds and sum(left.values()):
-        text = (f"For the {len(planned) - len(done)} conditions not done, an estimate from each cell's measured "
-                f"CPU seconds a condition gives {estimate / 3600:.2g} CPU hours left, about "
-                f"{hours(estimate / args.jobs)} on {args.jobs} cores.")
-        if unrated:
-            text += f" Cells with no table yet are not in it ({listing(unrated)})."
-        if not state:
-            text += " It leaves out the conditions that refinement will add."
-        lines.append(text)
+        rows = []
+        estimate = 0.0
+        unrated = []
+        for cell in cells + sorted(set(costs) - set(cells)):
+            cost = costs.get(cell)
+            if cost is None:
+                rows.append([characterise.short(cell), 0, "0.00", 0, 0, "-", "-", left.get(cell, 0)])
+                if left.get(cell):
+                    unrated.append(characterise.short(cell))
+                continue
+            per_condition = cost["seconds"] / cost["conditions"]
+            estimate += per_condition * left.get(cell, 0)
+            per_transient = f"{cost['seconds'] / cost['transients']:.3f}" if cost["transients"] else "-"
+            rows.append([characterise.short(cell), cost["conditions"], f"{cost['sessions']:.2f}",
+                         f"{cost['transients']:,}", f"{cost['seconds']:.0f}", per_transient,
+                         f"{per_condition:.0f}", left.get(cell, 0)])
+        transients = sum(cost["transients"] for cost in costs.values())
+        seconds = sum(cost["seconds"] for cost in costs.values())
+        rows.append(["total", sum(cost["conditions"] for cost in costs.values()),
+                     f"{sum(cost['sessions'] for cost in costs.values()):.2f}", f"{transients:,}", f"{seconds:.0f}",
+                     f"{seconds / transients:.3f}" if transients else "-", "", sum(left.values())])
+        lines += ["Each result table holds its own condition's share of the sessions that ran it, and the "
+                  "costs below are summed over the tables on disk. The build rounds each share (transients to "
+                  "a whole number), so a total can differ from the sessions' own count by that rounding. CPU "
+                  "seconds are the time spent in ngspice sessions.", ""]
+        lines += markdown_table(["cell", "conditions", "sessions", "transients", "CPU s", "s a transient",
+                                 "CPU s a condition", "conditions left"], rows)
+        lines.append("")
+        if seconds:
+            rate = transients / seconds
+            lines.append(f"The measured rate is {rate:.1f} transients a CPU second, or {rate * 3600 * args.jobs:,.0f} "
+                         f"an hour on {args.jobs} cores.")
+        else:
+            lines.append("The tables on disk record no CPU time, so there is no measured rate and no estimate "
+                         "of the time left.")
+        if seconds and sum(left.values()):
+            text = (f"For the {len(planned) - len(done)} conditions not done, an estimate from each cell's measured "
+                    f"CPU seconds a condition gives {estimate / 3600:.2g} CPU hours left, about "
+                    f"{hours(estimate / args.jobs)} on {args.jobs} cores.")
+            if unrated:
+                text += f" Cells with no table yet are not in it ({listing(unrated)})."
+            if not state:
+                text += " It leaves out the conditions that refinement will add."
+            lines.append(text)
     if state:
         lines.append(f"grid.json counts {int(state['transients']):,} transients and {float(state['seconds']):.0f} "
-                     f"CPU s in {state['sessions']} sessions, midpoint runs included, for the tasks its own "
+                     f"CPU s in {state['sessions']} sessions, midpoint runs included, for the sessions its own "
                      f"invocation ran.")
 
     # misses
@@ -353,7 +615,12 @@ def report(args) -> str:
     rows = [[characterise.short(table["cell"]), table["condition"].name, miss.get("arc", "-"),
              miss.get("edge", "-"), miss.get("why", "-")]
             for table in sorted(tables, key=lambda t: (t["condition"], t["cell"])) for miss in table["misses"]]
-    lines += markdown_table(["cell", "condition", "arc", "edge", "why"], rows) if rows else ["None."]
+    if rows:
+        lines += markdown_table(["cell", "condition", "arc", "edge", "why"], rows)
+    elif tables:
+        lines.append("None of the result tables on disk records a miss.")
+    else:
+        lines.append("No result table is on disk, so there is no miss to show.")
 
     # off-grid conditions
     lines += ["", "## Off-grid conditions", ""]
@@ -402,6 +669,7 @@ def band_checks(folder: Path) -> list[str]:
     data = read_json(path, "partial_midpoints.json")
     try:
         temperatures, split_at, rows = data["temperatures"], float(data["split_at"]), data["midpoints"]
+        check_rows(rows, path)
         over = [row for row in rows if row["ratio"] is None or row["ratio"] > split_at]
         intervals = sorted({(row["kind"], tuple(row["interval"])) for row in over if row["kind"] != "centre"})
         lines = ["", "### Checks of a finished band", "",
@@ -409,26 +677,20 @@ def band_checks(folder: Path) -> list[str]:
                  f"{' '.join(f'{t:g}' for t in temperatures)}` ran the first round's direct runs at every "
                  f"midpoint between {temperatures[0]:g} and {temperatures[-1]:g} C, at every supply, "
                  f"and split nothing. Its last invocation ran {data['transients']} transients in "
-                 f"{data['sessions']} sessions ({data['seconds']:.0f} s) and reused the checks already on disk. {len(over)} of {len(rows)} checks (a cell at a midpoint) are over "
+                 f"{data['sessions']} sessions ({data['seconds']:.0f} s) and reused the checks already on disk. "
+                 f"{len(over)} of {len(rows)} checks (a cell at a midpoint) are over "
                  f"{split_at:g} of the bound or have no value."]
+        if rows:
+            lines += [""] + distribution(rows)
         if over:
-            temperature_axis = list(temperatures)
             named = []
             for kind, (i, j) in intervals:
                 if kind == "temperature":
-                    named.append(f"{temperature_axis[i]:g} to {temperature_axis[i + 1]:g} C")
+                    named.append(f"{temperatures[i]:g} to {temperatures[i + 1]:g} C")
                 else:
                     named.append(f"{data['supplies'][j]:g} to {data['supplies'][j + 1]:g} V")
-            lines += ["", f"The intervals whose midpoints miss are {listing(named)}. The worst checks:", ""]
-            worst = sorted(over, key=lambda row: (row["ratio"] is not None, -(row["ratio"] or 0.0)))[:12]
-            table = []
-            for row in worst:
-                point = row["worst"] or {}
-                where = (f"{point.get('edge')} {point.get('quantity')} at {point.get('slew'):g} ns, "
-                         f"{point.get('load') * 1e3:g} fF") if point else row.get("why") or "-"
-                table.append([characterise.short(row["cell"]), row["kind"], row["condition"],
-                              "no value" if row["ratio"] is None else f"{row['ratio']:.3f}", where])
-            lines += markdown_table(["cell", "kind", "midpoint", "share of the bound", "worst point"], table)
+            lines += ["", f"The intervals whose midpoints miss are {listing(named)}."]
+            lines += worst_checks(rows, split_at, path)
     except (KeyError, TypeError, ValueError, IndexError) as error:
         raise ReportError(f"{path}: partial_midpoints.json is garbled ({type(error).__name__}: {error})") from None
     return lines
@@ -465,7 +727,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--set", default="release", choices=sorted(grid.SETS))
     parser.add_argument("--started", help="start of the run as an ISO time")
-    parser.add_argument("--command", help="the command that ran the build")
+    parser.add_argument("--command", action="append",
+                        help="a command that ran the build; give it once for each command")
     parser.add_argument("--commit", help="commit of the run (default: git rev-parse --short HEAD)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="cores the rate is scaled to")
     parser.add_argument("--output", type=Path, default=Path("reports/itd.md"))

@@ -56,7 +56,7 @@ class GridSet:
 
 SETS = {
     # The release grid's first four temperatures and supplies, so the spline is cubic along both.
-    # xnor2_1 took 47% of the piece's 1,640 CPU s on one index (5fe4f42), so the piece keeps
+    # xnor2_1 took 52% of the piece's 1,638 CPU s on one index (5fe4f42), so the piece keeps
     # the three cheaper cells.
     "ci": GridSet("ci", "tt", (-40.0, -20.0, 0.0, 25.0), (1.20, 1.30, 1.40, 1.50),
                   ("sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__inv_1"),
@@ -761,6 +761,7 @@ def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = No
         "tasks": [{key: report[key] for key in ("task", "skipped", "transients", "seconds", "sessions")}
                   for report in reports],
         "bound": list(bound), "split_at": SPLIT_AT, "added_limit": grid.added_limit, "index": index,
+        "surface": surface.METHOD,
     }
     characterise._write_atomic(folder(grid, build) / "grid.json", state)
     return state
