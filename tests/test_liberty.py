@@ -143,6 +143,28 @@ def test_table_of_another_condition_is_refused():
         liberty.library(CONDITION, [other], None, {}, {})
 
 
+def header_of(tables, **options) -> str:
+    from tundra_arcs import kitlib
+    from tundra_arcs.netlist import read_cell
+    from tundra_arcs.recognise import recognise
+    cell = tables[0]["cell"]
+    text = liberty.library(CONDITION, tables, kitlib.read_header("tt_025C_1v80"),
+                           {cell: recognise(read_cell(cell))}, {cell: kitlib.read_area(cell)}, **options)
+    return text[:text.index("*/")]
+
+
+def test_header_names_the_generator_and_a_surface():
+    plain = table("a21oi_1")
+    between = copy.deepcopy(plain)
+    between["surface"] = {"method": "not-a-knot cubic spline in supply then temperature"}
+
+    assert "(tundra-arcs write)" in header_of([plain])
+    assert "spline" not in header_of([plain])
+    text = header_of([between], generator="make itd, python3 -m tundra_arcs.grid release")
+    assert "(make itd, python3 -m tundra_arcs.grid release)" in text
+    assert "by a not-a-knot cubic spline in supply then temperature." in text
+
+
 def test_misses_check_counts_and_fails_on_bad_input(tmp_path, capsys):
     from tundra_arcs import flow
 

@@ -849,7 +849,8 @@ def write(grid: GridSet, conditions: list[Condition], build: Path = Path("build"
                 ranges.setdefault((cell, *key), []).append(low_high)
         path = library_path(grid, condition, build)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(liberty.library(condition, tables, header, recognised, areas))
+        generator = f"make {'grid' if grid.name == 'ci' else 'itd'}, python3 -m tundra_arcs.grid {grid.name}"
+        path.write_text(liberty.library(condition, tables, header, recognised, areas, generator))
         (path.parent / "misses.json").write_text(json.dumps(misses, indent=1) + "\n")
         left[condition.name] = misses
         print(f"write {path}: {len(tables)} cells, {len(misses)} left out", flush=True)
