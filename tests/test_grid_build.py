@@ -603,3 +603,49 @@ def test_band_checks_report_without_splitting(build, monkeypatch, capsys):
         grid.check_part(grid_set, [-40.0, -10.0], build, 1)
     with pytest.raises(LibertyError, match="missing result table"):
         grid.check_part(grid_set, [-20.0, 0.0], build, 1)
+
+
+# a miss at one grid condition
+
+@pytest.mark.parametrize("missed", [(-40.0, 1.2), (-20.0, 1.3)])
+def test_miss_at_one_grid_condition_leaves_the_cell_out_everywhere(build, monkeypatch, missed):
+    # the spline reads every grid condition, so a miss at one of them gives none of the
+    # cell's midpoints a ratio; nand2_1's own bend still splits the grid
+    plain = fake_session(bent_in_temperature)
+    nand = "sky130_fd_sc_hd__nand2_1"
+
+    def session(task, points, folder):
+        values, count, seconds = plain(task, points, folder)
+        for key, raw in values.items():
+            condition, index = key[0], key[1]
+            if task.cell == CELL and (condition.temperature, condition.voltage) == missed and index == 0:
+                raw["vend"] = condition.voltage / 2
+        return values, count, seconds
+    monkeypatch.setattr(characterise, "session", session)
+    grid_set = dataclasses.replace(small_set(build), cells=(CELL, nand))
+    state = grid.build_grid(grid_set, build)
+    name = Condition("tt", *missed).name
+    rows = [row for row in state["midpoints"] if row["cell"] == CELL]
+
+    assert state["added"] == ["tt_n30C_1v20", "tt_n30C_1v30"]
+    assert rows and all(row["ratio"] is None for row in rows)
+    assert all(row["why"] == f"misses at grid conditions {name}" for row in rows)
+    assert all(row["ratio"] is not None for row in state["midpoints"] if row["cell"] == nand)
+    left = grid.write(grid_set, [Condition("tt", -33.0, 1.23)], build)
+    assert left["tt_n33C_1v23"] and {miss["cell"] for miss in left["tt_n33C_1v23"]} == {CELL}
+    assert all(f"misses at grid conditions {name}" in miss["why"] for miss in left["tt_n33C_1v23"])
+
+
+def test_miss_in_the_only_cell_fails_the_build(build, monkeypatch):
+    plain = fake_session(linear)
+
+    def session(task, points, folder):
+        values, count, seconds = plain(task, points, folder)
+        for key, raw in values.items():
+            if key[1] == 0:
+                raw["vend"] = key[0].voltage / 2
+        return values, count, seconds
+    monkeypatch.setattr(characterise, "session", session)
+
+    with pytest.raises(GridError, match="no midpoint of 2 temperatures by 2 supplies could be checked"):
+        grid.build_grid(small_set(build), build)

@@ -383,10 +383,17 @@ def index_points(task: characterise.Task, grids: dict) -> list[tuple[int, float,
     return points
 
 
-def _known(grid: GridSet, build: Path, cell: str, conditions, key: str) -> tuple[dict, dict]:
+def _known(grid: GridSet, build: Path, cell: str, conditions, key: str, cache: dict | None = None) -> tuple[dict, dict]:
+    """The raw values of every condition's store in one mapping keyed as run_task's, and the stores.
+
+    cache holds stores already read, by (cell, condition), and takes the ones read here.
+    """
+    cache = {} if cache is None else cache
     known, stores = {}, {}
     for condition in conditions:
-        store = read_store(store_path(grid, build, condition, cell), key)
+        if (cell, condition) not in cache:
+            cache[(cell, condition)] = read_store(store_path(grid, build, condition, cell), key)
+        store = cache[(cell, condition)]
         stores[condition] = store
         for point, raw in store["values"].items():
             known[(condition, *point)] = raw
@@ -417,10 +424,11 @@ def characterise_grid(grid: GridSet, temperatures, supplies, build: Path, jobs: 
     stores = folder(grid, build) / "points"
     reports: list[dict] = []
     waiting = {cell: 0 for cell in grid.cells}
+    cache: dict = {}
     pending = {}
 
     def finish(cell: str) -> None:
-        known, found = _known(grid, build, cell, conditions, keys[cell])
+        known, found = _known(grid, build, cell, conditions, keys[cell], cache)
         digest = hashlib.sha256(json.dumps([keys[cell], sorted((list(k), v) for k, v in grids[cell].items()),
                                             list(bound), characterise.ROUNDS]).encode()).hexdigest()
         for condition in conditions:
@@ -439,7 +447,8 @@ def characterise_grid(grid: GridSet, temperatures, supplies, build: Path, jobs: 
         while True:
             wanted = [(p, (p[0], characterise._key(p[1]), characterise._key(p[2])))
                       for p in index_points(whole[cell], grids[cell])]
-            have = {c: read_store(store_path(grid, build, c, cell), keys[cell])["values"] for c in conditions}
+            _, stores_of = _known(grid, build, cell, conditions, keys[cell], cache)
+            have = {c: stores_of[c]["values"] for c in conditions}
             # tasks over the conditions that lack points only, so that a whole-grid block
             # does not run its finished conditions again
             lacking = [c for c in conditions if any(key not in have[c] for _, key in wanted)]
@@ -452,7 +461,7 @@ def characterise_grid(grid: GridSet, temperatures, supplies, build: Path, jobs: 
             if submitted:
                 waiting[cell] = submitted
                 return
-            known, _ = _known(grid, build, cell, conditions, keys[cell])
+            known, _ = _known(grid, build, cell, conditions, keys[cell], cache)
             split = characterise._splits(whole[cell], grids[cell], known, header, bound)
             if not split or rounds[cell] == characterise.ROUNDS - 1:
                 finish(cell)
@@ -475,6 +484,8 @@ def characterise_grid(grid: GridSet, temperatures, supplies, build: Path, jobs: 
                 print(f"task {report['task']} done: {report['transients']} transients, "
                       f"{report['seconds']:.1f} s", flush=True)
                 waiting[cell] -= 1
+                for key in [key for key in cache if key[0] == cell]:
+                    del cache[key]
                 if waiting[cell] == 0:
                     start(cell, pool)
     index = {characterise.short(cell): {characterise.pair_name(pair): {"slews": s, "loads": l}
@@ -651,6 +662,7 @@ def check_midpoints(grid: GridSet, temperatures, supplies, build: Path, jobs: in
     for cell in grid.cells:
         sample = samples[cell]
         tables = _tables(grid, build, cell, temperatures, supplies)
+        missed = [table["condition"] for table in tables.values() if not liberty.complete(table)]
         for point in points:
             single = dataclasses.replace(sample, temperatures=(point.condition.temperature,),
                                          supplies=(point.condition.voltage,))
@@ -659,12 +671,15 @@ def check_midpoints(grid: GridSet, temperatures, supplies, build: Path, jobs: in
             if direct is None:
                 raise GridError(f"no direct run of {characterise.short(cell)} at {point.condition.name}")
             try:
+                # the spline reads every grid condition, so a miss at any of them leaves the cell out
+                if missed:
+                    raise surface.SurfaceError(f"misses at grid conditions {', '.join(missed)}")
                 rows = midpoint_errors(sample, point, direct, tables, temperatures, supplies, header, bound)
             except surface.SurfaceError as error:
                 rows = [{"edge": None, "why": str(error), "ratio": None}]
             checked[(cell, point.condition)] = rows
-            # a point with a miss around it gets no ratio, because no split mends a miss;
-            # it stays listed, and the cell is left out of the Liberty written in that grid cell
+            # a point with a miss in its cell's tables gets no ratio, because no split mends a miss;
+            # it stays listed, and the cell is left out of the Liberty written off the grid
             known = [r["ratio"] for r in rows if r["ratio"] is not None]
             if known:
                 ratios[point] = max(ratios.get(point, 0.0), max(known))
