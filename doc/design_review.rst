@@ -362,3 +362,8 @@ Changes made during the build
      - medium
      - The piece runs clkbuf_8, nand2_1 and inv_1 at -40, -20, 0 and 25 C and 1.20 to 1.50 V with its corners in the first, a middle and the last interval of both axes (tt_n37C_1v21, tt_n13C_1v37, tt_019C_1v47), and may add 12 conditions, three supply splits. xnor2_1 took 857 of the four-cell piece's 1,638 CPU s of base grid and first checks (52%), so it was left out. The first round added 1.25, 1.35 and 1.45 V, and the second found no midpoint over half the bound.
      - ``make grid`` in CI, and ``signoff run signoff/tundra-grid.toml`` on its Liberty (SIGNOFF PASS at 9fe7ff5). The stage's wall time is printed by CI.
+   * - C37
+     - ebufn_2's disable fall (TE_B to Z with A high, 1 to Z) jumps between neighbouring slews on the whole grid. At tt_n40C_1v20 its delay is 99.0 ps at 0.0456 ns and 54.3 ps at 0.0531 ns at every load, and at tt_125C_1v95 61.8 ps at 0.2424 ns and 86.1 ps at 0.2823 ns. Refinement on one index left it off between points by up to 22.12 ps at 20 of the 63 base conditions (1.20 V from -40 to 75 C, 1.30 V from -40 to 25 C, 1.40 V at -40 and -20 C, 1.80 V from 100 to 150 C and 1.95 V from 50 to 150 C), and by none at tt_025C_1v80 (``python3 -m tundra_arcs.grid release --base`` at dee280f). The delay ends at the first fall of the driver's current through 10% after its last fall through half of it (R17), and where the bump of stored charge after the ramp reaches half the current before the edge, that last fall moves from before the bump to after it.
+     - high
+     - None yet. The disable definition needs a reference moment that does not move with the bump, which is a change to the bench that was not made here. ebufn_2 is left out of the release grid's Liberty at those conditions and, because the spline reads every grid condition, at every condition off the grid. Its midpoint checks get no ratio, so they drive no split, and it stands in ``signoff/pending`` with its measured error. The kit-corner libraries are not affected at tt_025C_1v80, where its worst centre error is 0.539 of the bound.
+     - ``tests/test_grid_build.py`` (a miss at one grid condition gives the cell no midpoint ratio and leaves it out off the grid). The result tables of the release run, listed in reports/itd.md.

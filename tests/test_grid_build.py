@@ -649,3 +649,16 @@ def test_miss_in_the_only_cell_fails_the_build(build, monkeypatch):
 
     with pytest.raises(GridError, match="no midpoint of 2 temperatures by 2 supplies could be checked"):
         grid.build_grid(small_set(build), build)
+
+
+def test_without_refinement_nothing_is_split(build, monkeypatch):
+    # the same bend adds -30 C when refinement runs
+    monkeypatch.setattr(characterise, "session", fake_session(bent_in_temperature))
+    grid_set = small_set(build)
+    state = grid.build_grid(grid_set, build, refine=False)
+
+    assert state["refined"] is False
+    assert state["temperatures"] == [-40.0, -20.0] and state["added"] == []
+    assert len(state["rounds"]) == 1 and state["rounds"][0]["added_temperatures"] == []
+    assert max(ratios(state, "temperature").values()) > grid.SPLIT_AT
+    assert grid.build_grid(grid_set, build)["added"] == ["tt_n30C_1v20", "tt_n30C_1v30"]

@@ -705,8 +705,12 @@ def midpoint_rows(grid: GridSet, points: list[Midpoint], checked: dict) -> list[
     return rows
 
 
-def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = None) -> dict:
-    """Characterises and refines the grid, and returns its state (axes, checks, misses, counts)."""
+def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = None, refine: bool = True) -> dict:
+    """Characterises and refines the grid, and returns its state (axes, checks, misses, counts).
+
+    Without refine the base grid is checked and nothing is split, so a midpoint over half
+    the bound stays listed in the state, which says so.
+    """
     targets = off_grid(grid)
     temperatures, supplies = list(grid.temperatures), list(grid.supplies)
     base = len(temperatures) * len(supplies)
@@ -744,7 +748,7 @@ def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = No
                   flush=True)
 
         added = len(temperatures) * len(supplies) - base
-        new_t, new_v = choose_splits(temperatures, supplies, ratios, added, grid.added_limit)
+        new_t, new_v = choose_splits(temperatures, supplies, ratios, added, grid.added_limit) if refine else ([], [])
         if not ratios:
             raise GridError(f"grid {grid.name}: no midpoint of {len(temperatures)} temperatures by "
                             f"{len(supplies)} supplies could be checked")
@@ -768,7 +772,7 @@ def build_grid(grid: GridSet, build: Path = Path("build"), jobs: int | None = No
         "cells": list(grid.cells), "temperatures": temperatures, "supplies": supplies,
         "conditions": [c.name for c in conditions],
         "added": [c.name for c in conditions if c not in base_conditions],
-        "off_grid": [c.name for c in targets], "rounds": rounds, "midpoints": intervals,
+        "off_grid": [c.name for c in targets], "rounds": rounds, "midpoints": intervals, "refined": refine,
         "transients": sum(r["transients"] for r in reports),
         "seconds": round(sum(r["seconds"] for r in reports), 1),
         "sessions": sum(r["sessions"] for r in reports),
@@ -916,6 +920,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--base", action="store_true",
                         help="only characterise the base grid on its one index and write its result tables, "
                              "with no midpoint checks, refinement or Liberty")
+    parser.add_argument("--no-refine", action="store_true",
+                        help="check the grid's midpoints and write Liberty without splitting any interval")
     parser.add_argument("--check-temperatures", type=float, nargs="+", default=None,
                         help="check the midpoints of the base grid between these temperatures, at every supply, "
                              "once they are characterised; prints each midpoint's error, writes "
@@ -938,7 +944,7 @@ def main(argv: list[str] | None = None) -> int:
               f"{len(reports)} sessions, {sum(r['seconds'] for r in reports):.1f} s in sessions")
         return 0
     try:
-        state = build_grid(grid, args.build, args.jobs)
+        state = build_grid(grid, args.build, args.jobs, refine=not args.no_refine)
         conditions = [parse(name) for name in state["conditions"]] + off_grid(grid)
         left = write(grid, conditions, args.build, models=True)
     except (GridError, surface.SurfaceError, characterise.CharacteriseError, liberty.LibertyError) as error:
