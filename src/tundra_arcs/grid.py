@@ -825,10 +825,9 @@ def write(grid: GridSet, conditions: list[Condition], build: Path = Path("build"
           models: bool = False) -> dict[str, list[dict]]:
     """Liberty at grid conditions from their tables and at any other condition from the surface.
 
-    A cell with a miss at a grid condition around the point, or whose grid cell misses
-    the whole bound at a midpoint, is left out of that library and listed. With models,
-    the set's Verilog is written too, its specify delays inside every given library's
-    range, so the build passes its whole list of conditions and a single write does not.
+    A cell with a miss at a grid condition, or whose grid cell misses the whole bound at
+    a midpoint, is left out of that library and listed. With models, the set's Verilog is
+    written too, its specify delays inside the range of every off-grid library given.
     """
     state = read_state(grid, build)
     temperatures, supplies = state["temperatures"], state["supplies"]
@@ -837,6 +836,9 @@ def write(grid: GridSet, conditions: list[Condition], build: Path = Path("build"
     header = kitlib.read_header(state["grid_corner"])
     left: dict[str, list[dict]] = {}
     ranges: dict[tuple, list[tuple[float, float]]] = {}
+    # signoff reads the Verilog with the Liberty of the off-grid conditions only, and the
+    # whole grid's delays (1.20 V at -40 C against 1.95 V at 150 C) need not overlap
+    signed = set(off_grid(grid)) if models else set()
     for condition in conditions:
         if condition.process != state["process"]:
             raise GridError(f"{condition.name} is not at the grid's process {state['process']}")
@@ -864,8 +866,9 @@ def write(grid: GridSet, conditions: list[Condition], build: Path = Path("build"
                     misses.append({"cell": cell, "why": str(error)})
                     continue
             tables.append(table)
-            for key, low_high in verilog.delay_ranges(table).items():
-                ranges.setdefault((cell, *key), []).append(low_high)
+            if condition in signed:
+                for key, low_high in verilog.delay_ranges(table).items():
+                    ranges.setdefault((cell, *key), []).append(low_high)
         path = library_path(grid, condition, build)
         path.parent.mkdir(parents=True, exist_ok=True)
         generator = f"make {'grid' if grid.name == 'ci' else 'itd'}, python3 -m tundra_arcs.grid {grid.name}"
@@ -876,7 +879,16 @@ def write(grid: GridSet, conditions: list[Condition], build: Path = Path("build"
         for miss in misses:
             print(f"  left out {miss['cell']}: {miss.get('why')} {miss.get('arc', '')} {miss.get('edge', '')}")
     if models:
-        verilog.write(recognised.values(), folder(grid, build) / "verilog", ranges)
+        for cell, model in recognised.items():
+            # over the whole grid a path's delays at 1.21 V and -37 C and at 1.87 V and 137 C
+            # can share no value, and then the model carries its function only
+            try:
+                verilog.module(model, ranges)
+                chosen = ranges
+            except verilog.VerilogError as error:
+                print(f"verilog {characterise.short(cell)}: {error}, so it is written without specify delays")
+                chosen = None
+            verilog.write([model], folder(grid, build) / "verilog", chosen)
     return left
 
 
