@@ -367,3 +367,8 @@ Changes made during the build
      - high
      - None yet. The disable definition needs a reference moment that does not move with the bump, which is a change to the bench that was not made here. ebufn_2 is left out of the release grid's Liberty at those conditions and, because the spline reads every grid condition, at every condition off the grid. Its midpoint checks get no ratio, so they drive no split, and it stands in ``signoff/pending`` with its measured error. The kit-corner libraries are not affected at tt_025C_1v80, where its worst centre error is 0.539 of the bound.
      - ``tests/test_grid_build.py`` (a miss at one grid condition gives the cell no midpoint ratio and leaves it out off the grid). The result tables of the release run, listed in reports/itd.md.
+   * - C38
+     - The grid wrote one Verilog model a cell with specify delays inside the range of every library it wrote, grid conditions included. Over the whole grid fa_1's A to COUT fall tables share no value (1.20 V at -40 C against 1.95 V at 150 C), and even over the six off-grid release conditions they share none, so the build stopped in ``verilog.specify_delay`` after writing every library (``python3 -m tundra_arcs.grid release --no-refine`` at b67ef3a).
+     - medium
+     - The specify delays come from the off-grid libraries only, which signoff reads the models with, and a model whose paths share no value across them is written with its function only and printed. signoff then fails fa_1's specify item at the release conditions, which stands in ``signoff/pending``. One configuration a corner, each with its own Verilog, would give fa_1 delays again and is not built.
+     - ``tests/test_grid.py`` (a model whose ranges do not overlap is written with its function and no specify block). The release sign-off in reports/itd.md.

@@ -79,7 +79,9 @@ Across temperature and supply, `surface.py` reads each grid condition's table bi
 
 Each interval of temperature is checked at its midpoint at every grid supply, each interval of supply at every grid temperature, and each grid cell at its centre, by a direct run at the reference table points of every edge (the centre of the kit's index grid and its four corners) judged against the spline. Where the spline still misses half the arc bound, the interval is split, which adds the midpoint's temperature (or supply) to the whole grid, up to a fixed count of added conditions (12 for the CI piece, 40 for the whole grid). A grid-cell centre splits whichever axis misses more at the midpoints around it. A midpoint still over half the bound after that is printed and listed in the grid's state (`build/grid/<set>/grid.json`), and a cell whose grid cell still misses the whole bound is left out of the Liberty written inside it. So is a cell with a missed point at a grid condition, because no split mends a miss.
 
-The whole grid is a long run, and `make itd` resumes it from the stores and the checks on disk. `python3 -m tundra_arcs.grid release --base` runs only the base grid, and `--check-temperatures -40 -20 0` runs the midpoint checks on a finished band and prints them.
+The whole grid is a long run, and `make itd` resumes it from the stores and the checks on disk. `python3 -m tundra_arcs.grid release --base` runs only the base grid, `--no-refine` checks the grid and writes its Liberty without splitting any interval, and `--check-temperatures -40 -20 0` runs the midpoint checks on a finished band and prints them.
+
+The grid's Verilog models take their specify delays from the off-grid libraries only, because signoff reads them with those. Over the whole grid a path's delays at 1.21 V and -37 C and at 1.87 V and 137 C can share no value (fa_1's A to COUT fall), and such a model is written with its function only, which `signoff/pending` lists.
 
 The off-grid conditions are the corners of `signoff/grid-ci.toml` and `signoff/grid-release.toml`, which the grid build reads, so signoff and the build share one list. Each lies at a fraction of its interval that no halving reaches (-13 C between -20 and 0 C, 1.37 V between 1.30 and 1.40 V), and the build fails if refinement ever puts a grid temperature or supply on one. `signoff run signoff/tundra-grid.toml` judges the Liberty written there against fresh ngspice runs, and its reference check has no kit table to compare at such a condition. Points above 125 C extrapolate the sky130 device models.
 
