@@ -370,5 +370,5 @@ Changes made during the build
    * - C38
      - The grid wrote one Verilog model a cell with specify delays inside the range of every library it wrote, grid conditions included. Over the whole grid fa_1's A to COUT fall tables share no value (1.20 V at -40 C against 1.95 V at 150 C), and even over the six off-grid release conditions they share none, so the build stopped in ``verilog.specify_delay`` after writing every library (``python3 -m tundra_arcs.grid release --no-refine`` at b67ef3a).
      - medium
-     - The specify delays come from the off-grid libraries only, which signoff reads the models with, and a model whose paths share no value across them is written with its function only and printed. signoff then fails fa_1's specify item at the release conditions, which stands in ``signoff/pending``. One configuration a corner, each with its own Verilog, would give fa_1 delays again and is not built.
-     - ``tests/test_grid.py`` (a model whose ranges do not overlap is written with its function and no specify block). The release sign-off in reports/itd.md.
+     - The specify delays come from the off-grid libraries only, which signoff reads the models with. A path whose ranges share no value across them is written as min:typ:max (the least, lower median and greatest of each condition's mid-range delay), so every figure lies in one condition's table range. signoff reads the three figures of such a path against the tables of all its corners (a trial at build/grid/release with 9.5 ns as typ failed the item, and 0.3:1.0:2.0 passed). Only a condition whose own tables leave a path no delay of zero or more still gives a model with its function only.
+     - ``tests/test_verilog.py`` (min:typ:max in both orders of the ranges, a negative low end clamped, an empty range and a missing table fail), ``tests/test_grid.py`` (an empty range leaves the function only). The release sign-off in reports/itd.md.

@@ -475,12 +475,12 @@ def test_write_off_the_grid(tmp_path, monkeypatch):
     grid.write(small, [Condition("tt", -35.0, 1.27)], tmp_path, models=True)
     assert (tmp_path / "grid" / "ci" / "verilog" / "sky130_fd_sc_hd__a21oi_1.v").is_file()
 
-    # delays of the off-grid libraries that share no value leave the model its function only
+    # a path with no delay at a condition leaves the model its function only
     real = grid.verilog.module
 
     def no_overlap(recognised, ranges=None):
         if ranges is not None:
-            raise grid.verilog.VerilogError("the A1 to Y rise tables of the conditions do not overlap")
+            raise grid.verilog.VerilogError("the A1 to Y rise range of a condition is empty")
         return real(recognised, ranges)
     monkeypatch.setattr(grid.verilog, "module", no_overlap)
     monkeypatch.setattr(grid, "off_grid", lambda grid_set: [Condition("tt", -35.0, 1.27)])

@@ -36,11 +36,32 @@ def test_specify_delay_lies_in_every_condition_range():
     assert verilog.specify_delay("c", "A", "Y", "rise", ranges) == pytest.approx(0.6)
 
 
-def test_specify_delay_fails_without_overlap_or_table():
+def test_specify_delay_without_overlap_is_min_typ_max_in_both_orders():
+    spans = [(0.1, 0.2), (0.5, 0.9), (0.3, 0.4)]
+    for order in (spans, spans[::-1]):
+        value = verilog.specify_delay("c", "A", "Y", "rise", {("c", "A", "Y", "rise"): order})
+        assert value == pytest.approx((0.15, 0.35, 0.7))
+
+
+def test_specify_delay_clamps_a_negative_low_end():
+    ranges = {("c", "A", "Y", "rise"): [(-0.2, 0.4), (0.1, 0.6)]}
+    assert verilog.specify_delay("c", "A", "Y", "rise", ranges) == pytest.approx(0.25)
+
+
+def test_specify_delay_fails_on_an_empty_range_or_no_table():
     with pytest.raises(verilog.VerilogError):
-        verilog.specify_delay("c", "A", "Y", "rise", {("c", "A", "Y", "rise"): [(0.1, 0.2), (0.3, 0.4)]})
+        verilog.specify_delay("c", "A", "Y", "rise", {("c", "A", "Y", "rise"): [(0.1, 0.2), (0.4, 0.3)]})
+    with pytest.raises(verilog.VerilogError):
+        verilog.specify_delay("c", "A", "Y", "rise", {("c", "A", "Y", "rise"): [(-0.3, -0.1)]})
     with pytest.raises(verilog.VerilogError):
         verilog.specify_delay("c", "A", "Y", "fall", {})
+
+
+def test_model_writes_min_typ_max_where_conditions_share_no_value():
+    model = recognise(read_cell("inv_1"))
+    ranges = {("sky130_fd_sc_hd__inv_1", "A", "Y", "rise"): [(0.1, 0.3), (0.5, 0.7)],
+              ("sky130_fd_sc_hd__inv_1", "A", "Y", "fall"): [(0.1, 0.3), (0.2, 0.4)]}
+    assert "(A => Y) = (0.2000:0.2000:0.6000, 0.2500);" in verilog.module(model, ranges)
 
 
 def test_three_state_model_floats_on_its_enable():

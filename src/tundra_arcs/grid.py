@@ -827,7 +827,8 @@ def write(grid: GridSet, conditions: list[Condition], build: Path = Path("build"
 
     A cell with a miss at a grid condition, or whose grid cell misses the whole bound at
     a midpoint, is left out of that library and listed. With models, the set's Verilog is
-    written too, its specify delays inside the range of every off-grid library given.
+    written too from the off-grid libraries given: a path's delay lies in every one's table
+    range, or is min:typ:max across them where those ranges share no value.
     """
     state = read_state(grid, build)
     temperatures, supplies = state["temperatures"], state["supplies"]
@@ -880,8 +881,8 @@ def write(grid: GridSet, conditions: list[Condition], build: Path = Path("build"
             print(f"  left out {miss['cell']}: {miss.get('why')} {miss.get('arc', '')} {miss.get('edge', '')}")
     if models:
         for cell, model in recognised.items():
-            # over the whole grid a path's delays at 1.21 V and -37 C and at 1.87 V and 137 C
-            # can share no value, and then the model carries its function only
+            # a condition whose own tables leave a path no delay of zero or more gives the
+            # model its function only
             try:
                 verilog.module(model, ranges)
                 chosen = ranges

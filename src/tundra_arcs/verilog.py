@@ -53,17 +53,34 @@ def delay_ranges(table: dict) -> dict[tuple[str, str, str], tuple[float, float]]
     return ranges
 
 
-def specify_delay(cell: str, related: str, pin: str, edge: str, ranges: dict) -> float:
-    """A delay inside every condition's table range: the middle of their overlap."""
+def specify_delay(cell: str, related: str, pin: str, edge: str, ranges: dict) -> float | tuple[float, float, float]:
+    """A delay inside every condition's table range, or min:typ:max where the ranges share none.
+
+    Where they overlap the delay is the middle of the overlap. Where they don't (fa_1 between
+    1.21 V at -37 C and 1.93 V at -13 C), each condition gives the middle of its own range,
+    and the model carries the least, the lower median and the greatest of those.
+    """
     spans = ranges.get((cell, related, pin, edge))
     if not spans:
         raise VerilogError(f"{cell}: no table for {related} to {pin} {edge}")
     # a slow ramp can give a negative delay, which a specify path cannot hold
-    low = max(max(span[0] for span in spans), 0.0)
+    spans = [(max(low, 0.0), high) for low, high in spans]
+    for low, high in spans:
+        if low > high:
+            raise VerilogError(f"{cell}: the {related} to {pin} {edge} range of a condition is empty "
+                               f"({low:g} to {high:g} ns)")
+    low = max(span[0] for span in spans)
     high = min(span[1] for span in spans)
-    if low > high:
-        raise VerilogError(f"{cell}: the {related} to {pin} {edge} tables of the conditions do not overlap")
-    return (low + high) / 2
+    if low <= high:
+        return (low + high) / 2
+    middles = sorted((span[0] + span[1]) / 2 for span in spans)
+    return middles[0], middles[(len(middles) - 1) // 2], middles[-1]
+
+
+def _delay_text(value: float | tuple[float, float, float]) -> str:
+    if isinstance(value, tuple):
+        return ":".join(f"{part:.4f}" for part in value)
+    return f"{value:.4f}"
 
 
 def module(recognised, ranges: dict | None = None) -> str:
@@ -93,13 +110,12 @@ def module(recognised, ranges: dict | None = None) -> str:
             for related, pin in paths:
                 rise = specify_delay(name, related, pin, "rise", ranges)
                 fall = specify_delay(name, related, pin, "fall", ranges)
-                lines.append(f"    ({related} => {pin}) = ({rise:.4f}, {fall:.4f});")
+                lines.append(f"    ({related} => {pin}) = ({_delay_text(rise)}, {_delay_text(fall)});")
             for related, pin in enables:
                 # (t01, t10, t0z, tz1, t1z, tz0), with the enable's edges for 0 to 1 and 1 to 0
-                z1, z0, zero_z, one_z = (specify_delay(name, related, pin, edge, ranges)
+                z1, z0, zero_z, one_z = (_delay_text(specify_delay(name, related, pin, edge, ranges))
                                          for edge in ("z1", "z0", "0z", "1z"))
-                lines.append(f"    ({related} => {pin}) = ({z1:.4f}, {z0:.4f}, {zero_z:.4f}, {z1:.4f}, "
-                             f"{one_z:.4f}, {z0:.4f});")
+                lines.append(f"    ({related} => {pin}) = ({z1}, {z0}, {zero_z}, {z1}, {one_z}, {z0});")
             lines.append("  endspecify")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"

@@ -81,7 +81,7 @@ Each interval of temperature is checked at its midpoint at every grid supply, ea
 
 The whole grid is a long run, and `make itd` resumes it from the stores and the checks on disk. `python3 -m tundra_arcs.grid release --base` runs only the base grid, `--no-refine` checks the grid and writes its Liberty without splitting any interval, and `--check-temperatures -40 -20 0` runs the midpoint checks on a finished band and prints them.
 
-The grid's Verilog models take their specify delays from the off-grid libraries only, because signoff reads them with those. Over the whole grid a path's delays at 1.21 V and -37 C and at 1.87 V and 137 C can share no value (fa_1's A to COUT fall), and such a model is written with its function only, which `signoff/pending` lists.
+The grid's Verilog models take their specify delays from the off-grid libraries only, because signoff reads them with those. A path whose tables share a value at every one of them gets the middle of that overlap. Where they share none, as fa_1's do between 1.21 V at -37 C and 1.93 V at -13 C (its A to SUM fall runs 1.64 to 2.92 ns at the first and 0.26 to 0.79 ns at the second), the path gets min:typ:max, the least, lower median and greatest of each condition's mid-range delay, and a simulator picks one with its delay-mode option (for example `+maxdelays`).
 
 The off-grid conditions are the corners of `signoff/grid-ci.toml` and `signoff/grid-release.toml`, which the grid build reads, so signoff and the build share one list. Each lies at a fraction of its interval that no halving reaches (-13 C between -20 and 0 C, 1.37 V between 1.30 and 1.40 V), and the build fails if refinement ever puts a grid temperature or supply on one. `signoff run signoff/tundra-grid.toml` judges the Liberty written there against fresh ngspice runs, and its reference check has no kit table to compare at such a condition. Points above 125 C extrapolate the sky130 device models.
 
