@@ -372,3 +372,8 @@ Changes made during the build
      - medium
      - The specify delays come from the off-grid libraries only, which signoff reads the models with. A path whose ranges share no value across them is written as min:typ:max (the least, lower median and greatest of each condition's mid-range delay), so every figure lies in one condition's table range. signoff reads the three figures of such a path against the tables of all its corners (a trial at build/grid/release with 9.5 ns as typ failed the item, and 0.3:1.0:2.0 passed). Only a condition whose own tables leave a path no delay of zero or more still gives a model with its function only.
      - ``tests/test_verilog.py`` (min:typ:max in both orders of the ranges, a negative low end clamped, an empty range and a missing table fail), ``tests/test_grid.py`` (an empty range leaves the function only). The release sign-off in reports/itd.md.
+   * - C39
+     - A grid point store's key held the syntax tree of all of ``characterise.py``, so mending ebufn_2's disable bench (C37) would have voided every cell's stores, about 77,000 CPU s of the release base grid and its refinement, of which fa_1 alone took 69,892 (``build/grid/release/points`` after the base run at dee280f and the refinement at e7c7efd).
+     - medium
+     - The store key (``pointkey.point_key``) holds the session deck rendered at 25 C and 1.8 V on two slews and two loads of every edge, the cell's netlist, the models, ngspice's runner and parser and the session code that files its answers by point. A change that leaves a cell's deck alone, such as the disable branch for a cell with no three-state output or the code that builds tables from points, keeps its stores. Result tables keep the module key of C35, because they are cheap to rebuild from the stores. The release stores written before this were moved once by ``tools/rekey_points.py``, which moves a store only when its key is the one the old function gives for its cell at the same code.
+     - ``tests/test_point_key.py`` (the key follows the edges, netlist, a deck setting and the reader and not the conditions or index, a disable setting moves ebufn_2's key and not inv_1's, table code keeps it), ``tests/test_rekey_points.py`` (old keys move, others stay, garbled or missing stores fail).

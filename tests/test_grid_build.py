@@ -10,7 +10,7 @@ from concurrent.futures import Future
 import numpy
 import pytest
 
-from tundra_arcs import characterise, grid, kitlib, ngspice
+from tundra_arcs import characterise, grid, kitlib, ngspice, pointkey
 from tundra_arcs.characterise import CharacteriseError
 from tundra_arcs.conditions import Condition
 from tundra_arcs.grid import GridError
@@ -124,6 +124,8 @@ def build(tmp_path, monkeypatch):
     def never(*arguments, **options):
         raise AssertionError("ngspice must not run in these tests")
     monkeypatch.setattr(ngspice, "run", never)
+    # the tests swap the session for fakes, whose code would otherwise void the stores
+    monkeypatch.setattr(pointkey, "reader_key", lambda: "fake reader")
     return tmp_path
 
 

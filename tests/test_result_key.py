@@ -1,4 +1,4 @@
-"""Keys of the result tables and point stores, which hold the code's syntax tree without docstrings."""
+"""Keys of the result tables, which hold the code's syntax tree without docstrings."""
 
 import ast
 import dataclasses
@@ -145,7 +145,7 @@ def netlist():
 
 
 def keys(task, netlist):
-    return characterise.inputs_hash(task, netlist), characterise.point_key(task, netlist)
+    return characterise.inputs_hash(task, netlist)
 
 
 def with_code(monkeypatch, source, text):
@@ -167,13 +167,10 @@ def test_keys_change_with_the_code(task, netlist, source, monkeypatch, name):
     before = keys(task, netlist)
     with_code(monkeypatch, source, CHANGES[name](source))
 
-    inputs, points = keys(task, netlist)
-    assert inputs != before[0]
-    assert points != before[1]
+    assert keys(task, netlist) != before
 
 
-def test_point_key_holds_no_condition_or_index(task, netlist, tmp_path):
-    # a store serves every condition and every round of the index
+def test_inputs_hash_holds_the_conditions_and_index(task, netlist, tmp_path):
     other = characterise.plan(CELL, "tt", [-40.0, 150.0], [1.2, 1.95], "tt_025C_1v80", tmp_path / "elsewhere",
                               label="index")
     pair = task.edges[0].pair
@@ -181,21 +178,4 @@ def test_point_key_holds_no_condition_or_index(task, netlist, tmp_path):
     refined = dataclasses.replace(task, grids={**task.grids, pair: (slews, sorted((*loads, 0.12458615)))})
 
     for changed in (other, refined):
-        assert characterise.point_key(changed, netlist) == characterise.point_key(task, netlist)
         assert characterise.inputs_hash(changed, netlist) != characterise.inputs_hash(task, netlist)
-
-
-def test_point_key_holds_the_edges_and_the_netlist(task, netlist):
-    before = characterise.point_key(task, netlist)
-    # points are stored by edge index, so a new order is a new key
-    reordered = dataclasses.replace(task, edges=list(reversed(task.edges)))
-    fewer = dataclasses.replace(task, edges=task.edges[:1])
-    edge = task.edges[0]
-    other_input = dataclasses.replace(task, edges=[dataclasses.replace(edge, input_edge="fall"), *task.edges[1:]])
-
-    for changed in (reordered, fewer, other_input):
-        assert characterise.point_key(changed, netlist) != before
-    assert characterise.point_key(task, netlist.replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")) \
-        != before
-    assert characterise.point_key(task, netlist + "* one more line\n") != before
-    assert characterise.point_key(task, netlist) == before

@@ -24,7 +24,7 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, as_complete
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, flow, kitlib, liberty, surface, verilog
+from . import characterise, flow, kitlib, liberty, pointkey, surface, verilog
 from .conditions import Condition, ConditionError, parse
 from .netlist import read_cell
 from .recognise import recognise
@@ -418,7 +418,7 @@ def characterise_grid(grid: GridSet, temperatures, supplies, build: Path, jobs: 
     bound = characterise.limits(ROOT)
     whole = {cell: characterise.plan(cell, grid.process, temperatures, supplies, grid.grid_corner,
                                      folder(grid, build), label="index") for cell in grid.cells}
-    keys = {cell: characterise.point_key(task, characterise.subckt_text(cell)) for cell, task in whole.items()}
+    keys = {cell: pointkey.point_key(task, characterise.subckt_text(cell)) for cell, task in whole.items()}
     grids = {cell: {pair: (list(s), list(l)) for pair, (s, l) in task.grids.items()} for cell, task in whole.items()}
     rounds = {cell: 0 for cell in grid.cells}
     stores = folder(grid, build) / "points"

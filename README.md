@@ -73,7 +73,7 @@ The index grids start as the kit's. Each session also runs the centre of every g
 
 The ITD grid runs every cell at process tt over -40, -20, 0, 25, 50, 75, 100, 125 and 150 C and 1.20, 1.30, 1.40, 1.50, 1.60, 1.80 and 1.95 V. The index grids and thresholds come from the kit's tt_025C_1v80 Liberty. A task runs one cell at one temperature and a few of its supplies in one session (the whole CI piece of a cell runs in one session).
 
-Each cell and edge has one index over the whole grid, because the surface reads every condition's table at the same points. The rounds are those of a kit corner, but each runs over every condition of the grid: the index and the centre of every index cell first, and where a centre's interpolated delay or transition misses half the arc bound at any condition, the slew or load interval that bends most is split at every condition, for at most three sessions. Every condition keeps the raw values of the points it has run in a store (`build/grid/<set>/points/<condition>/<cell>.json`), keyed by what sets them (decks, netlist, models, edges and the measuring code), so a stopped run resumes where it stopped and a condition added later runs only what it lacks.
+Each cell and edge has one index over the whole grid, because the surface reads every condition's table at the same points. The rounds are those of a kit corner, but each runs over every condition of the grid: the index and the centre of every index cell first, and where a centre's interpolated delay or transition misses half the arc bound at any condition, the slew or load interval that bends most is split at every condition, for at most three sessions. Every condition keeps the raw values of the points it has run in a store (`build/grid/<set>/points/<condition>/<cell>.json`), keyed by what sets them (the cell's rendered deck, its netlist, the models and the code that reads ngspice's answers), so a stopped run resumes where it stopped and a condition added later runs only what it lacks.
 
 Across temperature and supply, `surface.py` reads each grid condition's table bilinearly at the slew and load, as OpenSTA reads it, and runs a not-a-knot cubic spline through every grid supply and then through every grid temperature, so every grid condition of a cell takes part with its own weight (two values on an axis give a straight line, three a parabola). A straight line between conditions is not enough. At 1.5 ns and 0.5 fF the inv_1 fall delay at -10 C runs 37.5, 5.8, -21.9, -45.3 and -64.9 ps from 1.60 to 1.80 V in 50 mV steps, so a line between 1.60 and 1.80 V misses its middle by 8.2 ps. No axis is logarithmic, because delays can be zero or negative at large slews and small loads. The surface never extrapolates.
 
