@@ -4,7 +4,7 @@ PYTHON ?= python3
 RUN = PYTHONPATH=src $(PYTHON) -m tundra_arcs.cli
 SET ?= ci
 
-.PHONY: all setup lib lib-one grid itd ztc ztc-ci misses disable paths timed-paths sdf steps map discover test bench signoff signoff-ff signoff-grid ci samples report clean
+.PHONY: all setup lib lib-one grid itd itd-samples ztc ztc-ci misses disable paths timed-paths sdf steps map discover test bench signoff signoff-ff signoff-grid ci samples report clean
 
 all: setup lib
 
@@ -76,6 +76,11 @@ report:
 
 samples: lib
 	cp build/lib/tt_025C_1v80/tundra_tt_025C_1v80.lib lib/samples/
+
+# two of the whole ITD grid's off-grid libraries, after make itd
+itd-samples:
+	cp build/grid/release/lib/tt_037C_1v33/tundra_tt_037C_1v33.lib lib/samples/
+	cp build/grid/release/lib/tt_143C_1v23/tundra_tt_143C_1v23.lib lib/samples/
 
 test: setup
 	PYTHONPATH=src $(PYTHON) -m pytest -q

@@ -365,15 +365,15 @@ Changes made during the build
    * - C37
      - ebufn_2's disable fall (TE_B to Z with A high, 1 to Z) jumps between neighbouring slews on the whole grid. At tt_n40C_1v20 its delay is 99.0 ps at 0.0456 ns and 54.3 ps at 0.0531 ns at every load, and at tt_125C_1v95 61.8 ps at 0.2424 ns and 86.1 ps at 0.2823 ns. Refinement on one index left it off between points by up to 22.12 ps at 20 of the 63 base conditions (1.20 V from -40 to 75 C, 1.30 V from -40 to 25 C, 1.40 V at -40 and -20 C, 1.80 V from 100 to 150 C and 1.95 V from 50 to 150 C), and by none at tt_025C_1v80 (``python3 -m tundra_arcs.grid release --base`` at dee280f). The delay ends at the first fall of the driver's current through 10% after its last fall through half of it (R17), and where the bump of stored charge after the ramp reaches half the current before the edge, that last fall moves from before the bump to after it.
      - high
-     - None yet. The disable definition needs a reference moment that does not move with the bump, which is a change to the bench that was not made here. ebufn_2 is left out of the release grid's Liberty at those conditions and, because the spline reads every grid condition, at every condition off the grid. Its midpoint checks get no ratio, so they drive no split, and it stands in ``signoff/pending`` with its measured error. The kit-corner libraries are not affected at tt_025C_1v80, where its worst centre error is 0.539 of the bound.
-     - ``tests/test_grid_build.py`` (a miss at one grid condition gives the cell no midpoint ratio and leaves it out off the grid). The result tables of the release run, listed in reports/itd.md.
+     - The disable ends at the time the driver's current spends above each share of its pre-edge value from 5% to 15%, averaged over those shares. For a steady fall that is the 10% point, a spike over the band counts as on and no more, and a bump into the band adds only its time there, so the moment cannot jump. The spike is the output transistors carrying the charge that TE_B's edge pushes into the node between them and the enable-gated transistors, and the bump comes when the TE_B inverter's edge pulls the output transistors' common gate below ground. A point is proved when the current starts above 1 uA, makes its last fall through 5% in the first half of the window after the ramp and ends below 5%. In sweeps of the rendered bench run apart from the build, with scripts that are not committed, on 30 slews at 22 conditions, the largest step beyond its neighbours' mean fell from 47.7 ps to 5.3 ps, and against the old rule where it did not jump the rise edges moved by a median of 0.30 ps (largest 15.0 ps at tt_075C_1v20, 0.893 ns). The same scripts' refinement of the 63 base conditions gave no miss, with the fall index at 21 slews and 9 loads. The moment still follows the current into Z, TE_B's coupling included, so at 1.20 V it reaches about the end of a ramp up to 0.2 ns and its table bends in slew.
+     - ``tests/test_band_moment.py`` (a straight fall lands on its 10% point, a bump adds half its base and grows smoothly from the band's bottom, a spike changes nothing, rise and fall agree, end currents of 4.99% and 5.01%, a late return either side of the quiet half, a garbled waveform fails, and the bench's own lines run in ngspice on a known current), ``tests/test_disable_check.py`` and ``tests/test_confirm.py`` (the second deck and the confirmation deck against the bench at tt_025C_1v80 and at 1.5 ns, 128 fF, 1.95 V and 150 C). The release grid run listed in reports/itd.md.
    * - C38
      - The grid wrote one Verilog model a cell with specify delays inside the range of every library it wrote, grid conditions included. Over the whole grid fa_1's A to COUT fall tables share no value (1.20 V at -40 C against 1.95 V at 150 C), and even over the six off-grid release conditions they share none, so the build stopped in ``verilog.specify_delay`` after writing every library (``python3 -m tundra_arcs.grid release --no-refine`` at b67ef3a).
      - medium
      - The specify delays come from the off-grid libraries only, which signoff reads the models with. A path whose ranges share no value across them is written as min:typ:max (the least, lower median and greatest of each condition's mid-range delay), so every figure lies in one condition's table range. signoff reads the three figures of such a path against the tables of all its corners (a trial at build/grid/release with 9.5 ns as typ failed the item, and 0.3:1.0:2.0 passed). Only a condition whose own tables leave a path no delay of zero or more still gives a model with its function only.
      - ``tests/test_verilog.py`` (min:typ:max in both orders of the ranges, a negative low end clamped, an empty range and a missing table fail), ``tests/test_grid.py`` (an empty range leaves the function only). The release sign-off in reports/itd.md.
    * - C39
-     - A grid point store's key held the syntax tree of all of ``characterise.py``, so mending ebufn_2's disable bench (C37) would have voided every cell's stores, about 77,000 CPU s of the release base grid and its refinement, of which fa_1 alone took 69,892 (``build/grid/release/points`` after the base run at dee280f and the refinement at e7c7efd).
+     - A grid point store's key held the syntax tree of all of ``characterise.py``, so mending ebufn_2's disable bench (C37) would have voided every cell's stores, about 121,000 CPU s in the stores of the release grid's 90 conditions, of which fa_1 alone took 69,892 (the seconds of ``build/grid/release/points`` after the base run at dee280f and the refinement at e7c7efd).
      - medium
      - The store key (``pointkey.point_key``) holds the session deck rendered at 25 C and 1.8 V on two slews and two loads of every edge, the cell's netlist, the models, ngspice's runner and parser and the session code that files its answers by point. A change that leaves a cell's deck alone, such as the disable branch for a cell with no three-state output or the code that builds tables from points, keeps its stores. Result tables keep the module key of C35, because they are cheap to rebuild from the stores. The release stores written before this were moved once by ``tools/rekey_points.py``, which moves a store only when its key is the one the old function gives for its cell at the same code.
      - ``tests/test_point_key.py`` (the key follows the edges, netlist, a deck setting and the reader and not the conditions or index, a disable setting moves ebufn_2's key and not inv_1's, table code keeps it), ``tests/test_rekey_points.py`` (old keys move, others stay, garbled or missing stores fail).

@@ -187,15 +187,17 @@ def test_disable_current_floor(before, why):
         assert outcome["current_ua"] == pytest.approx(before * 1e6, rel=1e-3)
 
 
-@pytest.mark.parametrize("end, why", [(0.099, None), (0.101, "driver current did not fall to 10%")])
-def test_disable_current_must_end_below_a_tenth(end, why):
+@pytest.mark.parametrize("end, why", [(0.0499, None), (0.0501, "driver current did not settle below 5%")])
+def test_disable_current_must_end_below_a_twentieth(end, why):
     outcome = judge_disable(vstart=20e-6, vend=end * 20e-6)
 
     assert (outcome or {}).get("why") == why
 
 
-def test_disable_current_that_never_crosses_a_tenth_is_a_miss():
-    assert judge_disable(t50=-1)["why"] == "driver current did not fall to 10%"
+def test_disable_current_that_never_settles_is_a_miss():
+    # t80 holds the last fall through 5% only when it comes in the first half of the window
+    assert judge_disable(t80=-1)["why"] == "driver current did not settle below 5%"
+    assert judge_disable(t50=-1)["why"] == "driver current did not settle below 5%"
 
 
 def test_disable_ignores_the_output_swing():

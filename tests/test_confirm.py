@@ -266,14 +266,14 @@ def test_disable_current_floor(before, why):
     assert (delay is None) is (why is not None)
 
 
-@pytest.mark.parametrize("end, why", [(0.099, None), (0.101, "driver current did not fall to 10%")])
-def test_disable_current_must_fall_to_a_tenth(end, why):
+@pytest.mark.parametrize("end, why", [(0.0499, None), (0.0501, "driver current did not settle below 5%")])
+def test_disable_current_must_settle_below_a_twentieth(end, why):
     delay, miss = judge_point(dict(LET_GO, vend=end * 40e-6), DISABLE_FALL, 1.8)
 
     assert (miss or "").startswith(why or "")
     if why is None:
         assert delay == pytest.approx(0.03)
-    assert judge_point(dict(LET_GO, t50=-1), DISABLE_FALL, 1.8)[1].startswith("driver current did not fall")
+    assert judge_point(dict(LET_GO, t50=-1), DISABLE_FALL, 1.8)[1].startswith("driver current did not settle")
 
 
 def test_disable_settles_by_its_current():
@@ -289,7 +289,7 @@ def test_disable_settles_by_its_current():
 
 
 def test_disable_deck_agrees_with_the_bench(tmp_path):
-    # characterise.run_task at tt_025C_1v80 gave 31.69 ps (0 to Z) and 19.96 ps (1 to Z) at the
+    # characterise.session at tt_025C_1v80 gave 31.92 ps (0 to Z) and 25.69 ps (1 to Z) at the
     # first slew and load of the grid
     runs = [Run(("sweep", 0, 0), DISABLE_RISE, 0.01, 0.0032537, 1.8, (25.0,), 0.03),
             Run(("sweep", 1, 0), DISABLE_FALL, 0.01, 0.0032537, 1.8, (25.0,), 0.02)]
@@ -297,19 +297,19 @@ def test_disable_deck_agrees_with_the_bench(tmp_path):
 
     result = confirm.run_session(session)
 
-    for points, expected in zip(result["points"], (0.03169, 0.01996)):
+    for points, expected in zip(result["points"], (0.03192, 0.02569)):
         assert points[0]["why"] is None
         assert abs(points[0]["delay_ns"] - expected) <= max(0.01 * expected, 0.001), points
 
 
 def test_disable_deck_steps_finely_at_a_slow_ramp(tmp_path):
     # At 1.5 ns and 128 fF, 1.95 V and 150 C, disable_check.simulate (a true voltage source and
-    # 1 ps steps) gave 52.84 ps and the bench 53.11 ps; at 200 points a window this deck read 54.49 ps.
+    # 1 ps steps) gave 54.94 ps and the bench 54.65 ps.
     runs = [Run(("sweep", 0, 0), DISABLE_RISE, 1.5, 0.128191, 1.95, (150.0,), 0.053)]
     session = confirm.Session("ebufn_2.sweeps", "sky130_fd_sc_hd__ebufn_2", "tt", "tt_025C_1v80", tmp_path, runs)
 
     point = confirm.run_session(session)["points"][0][0]
 
     assert point["why"] is None
-    assert abs(point["delay_ns"] - 0.05284) <= 0.001, point
+    assert abs(point["delay_ns"] - 0.05494) <= 0.001, point
     assert f"    let tmax = win/{confirm.DISABLE_POINTS}" in (tmp_path / "sweep.sp").read_text().splitlines()

@@ -214,37 +214,37 @@ def test_rise_reads_the_current_with_the_other_sign():
         hand_measure(current, "fall")
 
 
-def test_spike_and_bump_are_passed_over():
-    # a spike above the start during the edge, a dip below 10% that comes back above half,
-    # and a bump to 30% after the fall: the end is the fall through 10% after the last through half
-    current = [20e-6, 20e-6, 30e-6, 1e-6, 16e-6, 0.0, 6e-6, 0.0]
+def test_spike_counts_as_on_and_a_bump_adds_its_time():
+    # a spike above the start during the edge, a dip to 5% and a bump to 80% after it:
+    # shares above the band count 1 and those below 0, so the trapezoids give 3.5e-10 s
+    current = [20e-6, 20e-6, 30e-6, 1e-6, 16e-6, 0.0, 0.0, 0.0]
 
-    assert hand_measure(current) == pytest.approx(4e-10 + 1e-10 * 14 / 16 - 2e-10)
+    assert hand_measure(current) == pytest.approx(3.5e-10 - 2e-10)
 
 
 @pytest.mark.parametrize("before, passed", [(1.01 * FLOOR, True), (0.99 * FLOOR, False)])
 def test_current_floor(before, passed):
     current = [before, before, before, 0.0, 0.0, 0.0, 0.0, 0.0]
     if passed:
-        assert hand_measure(current) == pytest.approx(3e-10 - 1e-10 * 0.1 - 2e-10)
+        assert hand_measure(current) == pytest.approx(3e-10 - 1e-10 * 0.5 - 2e-10)
     else:
         with pytest.raises(DisableCheckError, match="below the floor"):
             hand_measure(current)
 
 
-@pytest.mark.parametrize("end, passed", [(0.099, True), (0.101, False)])
-def test_current_must_end_below_a_tenth(end, passed):
+@pytest.mark.parametrize("end, passed", [(0.0499, True), (0.0501, False)])
+def test_current_must_end_below_a_twentieth(end, passed):
     current = [20e-6, 20e-6, 20e-6, 0.0, 0.0, 0.0, 0.0, end * 20e-6]
     if passed:
         hand_measure(current)
     else:
-        with pytest.raises(DisableCheckError, match="did not fall to 10%"):
+        with pytest.raises(DisableCheckError, match="not below 5%"):
             hand_measure(current)
 
 
 @pytest.mark.parametrize("current", [[20e-6] * 8, [20e-6] * 4 + [8e-6] * 4])
 def test_current_that_never_falls_raises(current):
-    with pytest.raises(DisableCheckError, match="never falls through half|did not fall"):
+    with pytest.raises(DisableCheckError, match="not below"):
         hand_measure(current)
 
 

@@ -66,7 +66,7 @@ def test_disable_settings_move_only_three_state_keys(tmp_path, monkeypatch):
     netlists = {task.cell: characterise.subckt_text(task.cell) for task in (inverter, three_state)}
     before = {task.cell: pointkey.point_key(task, netlists[task.cell]) for task in (inverter, three_state)}
 
-    monkeypatch.setattr(characterise, "CURRENT_SHARE", 0.2)
+    monkeypatch.setattr(characterise, "BAND_LOW", 0.04)
 
     assert pointkey.point_key(inverter, netlists[INVERTER]) == before[INVERTER]
     assert pointkey.point_key(three_state, netlists[THREE_STATE]) != before[THREE_STATE]

@@ -104,7 +104,8 @@ def test_disable_edges_and_scalar_transitions(written):
         assert values(disable, name) == [0.0]
     assert "10% of the swing from its driven rail" in text
     assert "exceed 1 uA before the edge" in text
-    assert "so the\n   disable transitions are 0." in text
+    assert "from\n   5% to 15%, averaged over those shares" in text
+    assert "driven edge, so the disable transitions are 0." in text
 
 
 def test_disable_settings_must_agree_in_one_library(tmp_path):

@@ -63,7 +63,7 @@ def test_disable_against_the_second_deck(bench):
     ours, wanted = {}, []
     for index, slew, load in points:
         edge = task.edges[index]
-        if edge.kind != DISABLE or (slew, load) != (points[0][1], points[0][2]):
+        if edge.kind != DISABLE:
             continue
         point = values[(task.conditions[0], index, characterise._key(slew), characterise._key(load))]
         measured, _ = characterise.measure(point, edge, slew, task.conditions[0], header)
@@ -74,9 +74,12 @@ def test_disable_against_the_second_deck(bench):
     swapped = {("rise" if key[0] == "fall" else "fall", *key[1:]): value for key, value in second.items()}
     doubled = {key: 2 * value for key, value in second.items()}
 
-    assert sorted(key[0] for key in ours) == ["fall", "rise"]
+    assert sorted(key[0] for key in ours) == ["fall", "fall", "rise", "rise"]
     assert all(row["passed"] for row in disable_check.compare(ours, second, characterise.limits())), (ours, second)
-    assert not any(row["passed"] for row in disable_check.compare(ours, swapped, characterise.limits()))
+    # at ff_n40C_1v95 the two edges' delays at the first grid point lie within the bound of
+    # each other, so a swap shows at the last one only
+    assert not all(row["passed"] for row in disable_check.compare(ours, swapped, characterise.limits())), \
+        (ours, swapped)
     assert not any(row["passed"] for row in disable_check.compare(ours, doubled, characterise.limits()))
 
 

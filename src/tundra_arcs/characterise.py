@@ -50,21 +50,24 @@ ROUNDS = 3              # sessions a task, the first on the kit grid
 HOLD = 1e-3             # siemens, holds an output at its starting rail until just after t = 0
 CAPACITANCE_RAMP = 100e-12
 
-# disable: the output is held HOLD_SHARE of the swing from its driven rail and the delay
-# ends when the driver's current has fallen to CURRENT_SHARE of its value before the edge
+# disable: the output is held HOLD_SHARE of the swing from its driven rail, and the delay ends
+# at the time the driver's current spends above each share of its value before the edge from
+# BAND_LOW to BAND_HIGH, averaged over those shares
 HOLD_SHARE = 0.1
 CURRENT_SHARE = 0.1
+BAND_LOW = CURRENT_SHARE / 2
+BAND_HIGH = 3 * CURRENT_SHARE / 2
 # The disable hold is a conductance of 10 S, so the largest driver current we measured
 # (193 uA, ff_n40C_1v95) moves the held level by 19 uV.
 STIFF = 10.0
 # The weakest driver that the grid runs carries 6.0 uA before the edge (1 to Z at 1.20 V, -40 C),
 # and an off driver leaks at most 0.04 uA at the window's end (tt 150 C and ff 100 C). A floor of
-# 1 uA keeps its 10% above that leakage. At 0.90 V and -40 C the 1 to Z driver carries 0.08 uA,
-# so the searches name that edge a miss there.
+# 1 uA keeps BAND_LOW of it above that leakage. At 0.90 V and -40 C the 1 to Z driver carries
+# 0.08 uA, so the searches name that edge a miss there.
 CURRENT_FLOOR = 1e-6
 DISABLE_SETTINGS = ("disable_hold_share", "disable_current_share", "disable_floor_ua")
 MISS_FLOOR = "driver current below the floor"
-MISS_FALL = "driver current did not fall to 10%"
+MISS_FALL = "driver current did not settle below 5%"
 
 
 class CharacteriseError(Exception):
@@ -368,22 +371,32 @@ def _body(task: Task, points, header, floating=(), outputs=()) -> list[str]:
                   if other != state.pin and other not in floating]
         if edge.kind == DISABLE:
             # The ammeter reads the driver's current negative while it pulls down (0 to Z).
-            # t20 is its last fall through half and t50 its first fall through the share
-            # after that, so a spike during the enable edge and the bump of stored charge
-            # after the ramp's end are both passed over.
+            # t50 is the time the current spends above each share of its start from BAND_LOW to
+            # BAND_HIGH, averaged over the shares, so a spike over the band counts as on and no
+            # more and a bump into the band adds only its time there. A single crossing jumps
+            # between neighbouring slews wherever a bump touches its level.
+            # integ() is the trapezoid rule. meas integ switches to Simpson's rule on equal steps,
+            # which misreads the clipped share by up to 1.6 ps.
+            # t80 repeats t20, the last fall through BAND_LOW, only when that fall comes in the
+            # first half of the window after the ramp.
             sign, way = (-1, "rise") if edge.output_edge == "rise" else (1, "fall")
+            width = BAND_HIGH - BAND_LOW
             measures = [
                 f"  let vstart = {sign}*i(vi{out}h)[0]",
                 f"  let vend = {sign}*i(vi{out}h)[length(i(vi{out}h))-1]",
-                f"  let th_half = {sign * 0.5:g}*vstart",
-                f"  let th_end = {sign * CURRENT_SHARE:g}*vstart",
-                f"  meas tran t20 when i(vi{out}h)=$&th_half {way}=last",
-                "  if t20 > 0",
-                f"    meas tran t50 when i(vi{out}h)=$&th_end {way}=1 td=$&t20",
+                f"  if vstart >= {CURRENT_FLOOR:g}",
+                f"    let share = {sign}*i(vi{out}h)/vstart",
+                f"    let above = (abs(share - {BAND_LOW:g}) - abs(share - {BAND_HIGH:g}) + {width:g})/{2 * width:g}",
+                "    let moment = integ(above)",
+                "    let t50 = moment[length(moment)-1]",
+                f"    let th_low = {sign * BAND_LOW:g}*vstart",
+                f"    meas tran t20 when i(vi{out}h)=$&th_low {way}=last",
+                f"    if (t20 > 0) & (t20 < ({START + ramp:.6g} + win)/2)",
+                "      let t80 = t20",
+                "    end",
                 "  end",
-                "  let t80 = t20",
             ]
-            settled = f"(vstart < {CURRENT_FLOOR:g}) | ((t50 > 0) & (vend < {CURRENT_SHARE:g}*vstart))"
+            settled = f"(vstart < {CURRENT_FLOOR:g}) | ((t80 > 0) & (vend < {BAND_LOW:g}*vstart))"
         else:
             measures = [
                 f"  meas tran t50 when v({out})=$&th_out cross=1 td={START:.6g}",
@@ -547,9 +560,9 @@ def session(task: Task, points: list[tuple[int, float, float]], folder: Path) ->
 def measure(values: dict, edge: Edge, slew: float, condition: Condition, header) -> tuple[dict | None, dict | None]:
     """Delay and transition in ns of one point, or the miss it is.
 
-    A disable's delay ends at the driver current's first fall through CURRENT_SHARE of its
-    value before the edge after its last fall through half of it, and its transition is
-    zero, because the output is held.
+    A disable's delay ends at the time the driver's current spends above each share of its
+    value before the edge from BAND_LOW to BAND_HIGH, averaged over those shares, and its
+    transition is zero, because the output is held.
     """
     outcome = judge(values, edge.output_edge, condition.voltage, edge.kind)
     if outcome is not None:
@@ -800,8 +813,8 @@ def judge(values: dict, expected_edge: str, vdd: float, kind: str = COMBINATIONA
 
     A disable is proved by its driver's current, which the bench reports in vstart (before
     the edge) and vend (at the window's end), in amperes. It must start above CURRENT_FLOOR,
-    fall through CURRENT_SHARE of its start after its last fall through half (t50) and end
-    the window below that share.
+    make its last fall through BAND_LOW of its start in the first half of the window after
+    the ramp (t80) and end the window below that share.
     """
     for name in KEYS:
         if values.get(name) is None:
@@ -812,7 +825,7 @@ def judge(values: dict, expected_edge: str, vdd: float, kind: str = COMBINATIONA
                     "current_ua": round(before * 1e6, 4), "end_current_ua": round(end * 1e6, 4)}
         if before < CURRENT_FLOOR:
             return {"why": MISS_FLOOR, **currents}
-        if values["t50"] <= 0 or end >= CURRENT_SHARE * before:
+        if values["t50"] <= 0 or values["t80"] <= 0 or end >= BAND_LOW * before:
             return {"why": MISS_FALL, **currents}
         return None
     swing = values["vend"] - values["vstart"]

@@ -66,9 +66,9 @@ HOLD = 1e-3
 CAPACITANCE_RAMP = 100e-12
 
 # A disable holds the output HELD_SHARE of the swing from its driven rail through a 10 S
-# conductance and ends at the driver current's first fall through DRIVER_SHARE of its value
-# before the edge after its last fall through half. A P or S line of a disable carries that
-# current in amperes in vstart (before the edge) and vend (at the window's end).
+# conductance and ends at the time the driver's current spends above each share of its value
+# before the edge from DRIVER_LOW to DRIVER_HIGH, averaged over those shares. A P or S line of
+# a disable carries that current in amperes in vstart (before the edge) and vend (at the end).
 DISABLE_HOLD = 10.0
 # The held output does not move, so the truncation control gathers no steps where the driver's
 # current falls, and the trapezoidal current is off by the step. The ebufn_2 disable rise at
@@ -77,8 +77,10 @@ DISABLE_HOLD = 10.0
 DISABLE_POINTS = 1000
 HELD_SHARE = 0.1
 DRIVER_SHARE = 0.1
+DRIVER_LOW = DRIVER_SHARE / 2
+DRIVER_HIGH = 3 * DRIVER_SHARE / 2
 DRIVER_FLOOR = 1e-6
-DISABLE_MISSES = ("driver current below the floor", "driver current did not fall to 10%")
+DISABLE_MISSES = ("driver current below the floor", "driver current did not settle below 5%")
 
 # Where an edge stops switching, each end runs once to the window the search gave it, with the
 # largest step fixed at a 2000th of that window. On the xnor2_1 ends of up to 2 us, a step four
@@ -489,8 +491,8 @@ def _run_lines(number: int, run: Run, bench: CellBench, header) -> list[str]:
     threshold = header.output_threshold_pct_rise / 100 * vdd
     crossing = "rise" if edge.output_edge == "rise" else "fall"
     if edge.timing_type == DISABLE:
-        measure = _driver_lines(edge, out, "    ")
-        settled = f"(vstart < {DRIVER_FLOOR:g}) | ((t50 > 0) & (vend < {DRIVER_SHARE:g}*vstart))"
+        measure = _driver_lines(edge, out, "    ", START + ramp)
+        settled = f"(vstart < {DRIVER_FLOOR:g}) | ((t50 > 0) & (vend < {DRIVER_LOW:g}*vstart))"
     else:
         measure = [f"    meas tran t50 when v({out})={_n(threshold)} {crossing}=last"]
         if edge.output_edge == "rise":
@@ -550,21 +552,28 @@ def _run_lines(number: int, run: Run, bench: CellBench, header) -> list[str]:
     return lines
 
 
-def _driver_lines(edge: Edge, out: str, indent: str) -> list[str]:
-    """vstart, vend, t20 (last fall through half) and t50 (the end) of a disable's driver current.
+def _driver_lines(edge: Edge, out: str, indent: str, ramp_end: float) -> list[str]:
+    """vstart, vend, t20 (last fall through DRIVER_LOW) and t50 (the end) of a disable's driver current.
 
-    The ammeter reads the current negative while the driver pulls down (0 to Z).
+    The ammeter reads the current negative while the driver pulls down (0 to Z). t50 integrates
+    how far the current's share of its start lies into the band from DRIVER_LOW to DRIVER_HIGH,
+    and stays -1 unless t20 comes in the first half of the window after the ramp.
     """
     sign, way = (-1, "rise") if edge.output_edge == "rise" else (1, "fall")
     current = f"i(vih_{out})"
+    width = DRIVER_HIGH - DRIVER_LOW
     return [f"{indent}let vstart = {sign}*{current}[0]",
             f"{indent}let vend = {sign}*{current}[length({current})-1]",
             f"{indent}let t20 = -1",
-            f"{indent}let th_half = {sign * 0.5:g}*vstart",
-            f"{indent}let th_end = {sign * DRIVER_SHARE:g}*vstart",
-            f"{indent}meas tran t20 when {current}=$&th_half {way}=last",
-            f"{indent}if t20 > 0",
-            f"{indent}  meas tran t50 when {current}=$&th_end {way}=1 td=$&t20",
+            f"{indent}if vstart >= {DRIVER_FLOOR:g}",
+            f"{indent}  let share = {sign}*{current}/vstart",
+            f"{indent}  let above = (abs(share - {DRIVER_LOW:g}) - abs(share - {DRIVER_HIGH:g}) + {width:g})/{2 * width:g}",
+            f"{indent}  let moment = integ(above)",
+            f"{indent}  let th_low = {sign * DRIVER_LOW:g}*vstart",
+            f"{indent}  meas tran t20 when {current}=$&th_low {way}=last",
+            f"{indent}  if (t20 > 0) & (t20 < ({_n(ramp_end)} + win)/2)",
+            f"{indent}    let t50 = moment[length(moment)-1]",
+            f"{indent}  end",
             f"{indent}end"]
 
 
@@ -584,7 +593,8 @@ def _window_lines(number: int, run: Run, header, driven: str, out: str, end: flo
              "  let tin = -1",
              f"  meas tran tin when v({driven})={_n(header.input_threshold_pct_rise / 100 * vdd)} cross=1"]
     if edge.timing_type == DISABLE:
-        lines += ["  let t50 = -1", *_driver_lines(edge, out, "  "), "  let t80 = t20"]
+        ramp_end = START + ramp_seconds(header, run.slew_ns)
+        lines += ["  let t50 = -1", *_driver_lines(edge, out, "  ", ramp_end), "  let t80 = t20"]
     else:
         lines += [f"  let vstart = v({out})[0]", f"  let vend = v({out})[length(v({out}))-1]"]
         for name, level in levels.items():
@@ -716,7 +726,7 @@ def judge_point(values: dict, edge: Edge, vdd: float, load_pf: float | None = No
 def _driver_miss(values: dict) -> str | None:
     if values["vstart"] < DRIVER_FLOOR:
         return DISABLE_MISSES[0]
-    if values["t50"] <= 0 or values["vend"] >= DRIVER_SHARE * values["vstart"]:
+    if values["t50"] <= 0 or values["vend"] >= DRIVER_LOW * values["vstart"]:
         return DISABLE_MISSES[1]
     return None
 

@@ -62,10 +62,11 @@ def simulate(condition, hold_share: float, current_share: float, floor_ua: float
     """Disable delays in ns for the points, in their order.
 
     condition needs .process (tt, ff, ss and so on), .temperature (C) and .voltage (V). Z is
-    held hold_share of the swing from the rail its driver pulls to, and a delay ends where
-    the driver's current first falls through current_share of its value before the edge
-    after its last fall through HALF. A current below floor_ua before the edge, or one
-    that never falls through the share or ends above it, fails the run.
+    held hold_share of the swing from the rail its driver pulls to, and a delay ends at the
+    time the driver's current spends above each share of its value before the edge from
+    half to three halves of current_share, averaged over those shares. A current below
+    floor_ua before the edge, or one still above the lower share in the second half of the
+    run after its ramp, fails the run.
     """
     _check_inputs(condition, (hold_share, current_share, floor_ua), points)
     root = _pdk_root()
@@ -284,19 +285,18 @@ def measure(waves: Waves, index: int, edge: str, vdd: float, ramp: float,
     if abs(middle - (LEAD + ramp / 2)) > 1e-14:
         raise DisableCheckError(f"point {index}: TE_B 50% at {middle:.6e} s, expected {LEAD + ramp / 2:.6e} s")
 
-    # the first fall through the share after the last fall through half
-    halves = _falls(time, driver - HALF * before, LEAD)
-    if not halves:
-        raise DisableCheckError(f"point {index}: driver current never falls through half of {before * 1e6:.4g} uA")
-    threshold = current_share * before
-    ends = _falls(time, driver - threshold, halves[-1])
-    if not ends:
-        raise DisableCheckError(f"point {index}: driver current did not fall to {current_share:.0%}, "
-                                f"window ends at {time[-1]:.4g} s")
-    if driver[-1] >= threshold:
-        raise DisableCheckError(f"point {index}: driver current did not fall to {current_share:.0%}, "
-                                f"{driver[-1] * 1e6:.4g} uA at the window's end")
-    return ends[0] - middle
+    # time above each share of the band, averaged over the band
+    low, high = current_share / 2, current_share * 3 / 2
+    above = np.clip((driver / before - low) / (high - low), 0.0, 1.0)
+    moment = float(np.sum((above[1:] + above[:-1]) / 2 * np.diff(time)))
+
+    # below the band for the second half of the run after the ramp
+    quiet = (LEAD + ramp + time[-1]) / 2
+    ends = _falls(time, driver - low * before, LEAD)
+    if not ends or ends[-1] > quiet or driver[-1] >= low * before:
+        raise DisableCheckError(f"point {index}: driver current not below {low:.0%} of its start from "
+                                f"{quiet:.4g} s to the run's end at {time[-1]:.4g} s")
+    return moment - middle
 
 
 def _falls(time: np.ndarray, values: np.ndarray, after: float) -> list[float]:

@@ -20,6 +20,7 @@ Other targets:
 | `make map` | Yosys maps `synth/small.v` with every written library and the netlist is proven equal to the RTL |
 | `make grid` | builds the CI piece of the ITD grid (clkbuf_8, nand2_1 and inv_1 at -40, -20, 0 and 25 C and 1.20, 1.30, 1.40 and 1.50 V) with its refinement, and writes Liberty at each of its conditions and at the off-grid conditions of `signoff/grid-ci.toml` |
 | `make itd` | the same for the whole ITD grid of every cell (tt, -40 to 150 C, 1.20 to 1.95 V) and the off-grid conditions of `signoff/grid-release.toml`, then writes `reports/itd.md`; it resumes where an interrupted run stopped |
+| `make itd-samples` | copies the whole grid's libraries at tt_037C_1v33 and tt_143C_1v23 into `lib/samples/` after `make itd` |
 | `make ztc` | searches every edge of the eight cells for its crossing voltage and its worst and best temperature at each ITD supply, confirms them in separate decks and writes `reports/ztc.md` and its plots; it resumes where an interrupted run stopped |
 | `make ztc-ci` | the same on the named arcs of CI, failing on any failed search or confirmation |
 | `make signoff-grid` | runs signoff on the grid's off-grid Liberty (`SET=ci` by default, `SET=release` after `make itd`) |
@@ -65,7 +66,7 @@ One ngspice session runs one cell at one process section. It loads the combined 
 
 Each transient runs with Gear integration and tight truncation and relative tolerances (`trtol=0.15`, `reltol=1e-5`) and a largest step of a hundredth of its window, so the time points gather on the output edge. `make steps` compares every point of xnor2_1 at tt_025C_1v80 with a run of 4000 points a window. Its run on the decks of commit 365ff48 found the worst point at 0.070 of the arc bound (a transition 0.14 ps off), within the tenth that the check allows.
 
-A three-state output gets its own bench, `decks/tristate.sp`. Its load index is the total net capacitance, because OpenSTA adds the output's own capacitance to its net, so the bench places the index less the output's driver-off capacitance. That capacitance is measured first at every condition, as the charge a rail-to-rail ramp draws with the driver off, averaged over the input states that release the output, and it is the output pin's `capacitance`. An enable edge starts with the output held at the other rail by a source that is released before the edge, so nothing loads the level it drives. A disable output does not move, so we time the driver letting go. The output is held by a 10 S source 10% of the swing from its driven rail (at 0.1 of the supply for cell_rise, 0 to Z, and at 0.9 for cell_fall, 1 to Z), and the driver carries a current into it until it turns off. The delay runs from the enable's 50% point to the moment that current falls through 10% of its value before the edge, taken as the first such fall after its last fall through 50% of that value. We take it that way because the current is not monotonic. It can rise above its start during the enable ramp, and on ebufn_2's 1 to Z edge it comes back to between 10% and 24% of its start just after the ramp ends, so a last fall through 10% jumped by 28 ps between neighbouring slews at tt_025C_1v80. A disable edge is proved by its current rather than by a swing. It is a miss ("driver current below the floor") when the current before the edge is below 1 uA, and a miss ("driver current did not fall to 10%") when it never makes that fall or is still above 10% at the end of the window, which is retried like any other. The floor sits below the weakest driver of the ITD grid (6.0 uA, 1 to Z at 1.20 V and -40 C) and keeps its 10% above the leakage of an off driver (at most 0.04 uA at 150 C). At 0.90 V and -40 C the 1 to Z driver carries 0.08 uA, so the searches report that edge as not switching there. The disable transitions are scalar zero, because a released output has no driven edge and OpenSTA would pass any other value on as Z's slew. The external load is still placed, and with the output held it moves the delay by well under a picosecond. signoff does not simulate disable groups, so `make disable` checks them against a second deck written apart from the bench, which holds Z with a true voltage source.
+A three-state output gets its own bench, `decks/tristate.sp`. Its load index is the total net capacitance, because OpenSTA adds the output's own capacitance to its net, so the bench places the index less the output's driver-off capacitance. That capacitance is measured first at every condition, as the charge a rail-to-rail ramp draws with the driver off, averaged over the input states that release the output, and it is the output pin's `capacitance`. An enable edge starts with the output held at the other rail by a source that is released before the edge, so nothing loads the level it drives. A disable output does not move, so we time the driver letting go. The output is held by a 10 S source 10% of the swing from its driven rail (at 0.1 of the supply for cell_rise, 0 to Z, and at 0.9 for cell_fall, 1 to Z), and the driver carries a current into it until it turns off. The delay runs from the enable's 50% point to the moment the driver lets go, taken as the time its current spends above each share of its value before the edge from 5% to 15%, averaged over those shares. For a current that falls steadily this is its 10% point. The current is not monotonic. It rises above its start during the enable ramp, where TE_B's edge pushes charge into the node between the enable-gated and the output transistors, and on ebufn_2's 1 to Z edge it comes back to between 10% and 24% of its start after the ramp, when the TE_B inverter's edge kicks the output transistors' common gate. Any single crossing jumps wherever such a bump touches its level (the first fall through 10% after the last through half gave 99.0 ps at 0.0456 ns and 54.3 ps at 0.0531 ns at tt_n40C_1v20), while in the band the spike counts as on and no more and a bump adds only its time there. A disable edge is proved by its current rather than by a swing. It is a miss ("driver current below the floor") when the current before the edge is below 1 uA, and a miss ("driver current did not settle below 5%") when it is above 5% of its start at the window's end or in the second half of the window after the ramp, which is retried like any other. The floor sits below the weakest driver of the ITD grid (6.0 uA, 1 to Z at 1.20 V and -40 C) and keeps its 5% above the leakage of an off driver (at most 0.04 uA at 150 C). At 0.90 V and -40 C the 1 to Z driver carries 0.08 uA, so the searches report that edge as not switching there. The disable transitions are scalar zero, because a released output has no driven edge and OpenSTA would pass any other value on as Z's slew. The external load is still placed, and with the output held it moves the delay by well under a picosecond. signoff does not simulate disable groups, so `make disable` checks them against a second deck written apart from the bench, which holds Z with a true voltage source.
 
 The index grids start as the kit's. Each session also runs the centre of every grid cell, and a centre whose interpolated delay or transition is off by more than half the specification's arc bound splits the slew or load interval that bends most, for at most three sessions. The added points are printed by the run and kept in the result tables (`added_points`).
 
@@ -124,7 +125,7 @@ OpenSTA times each chain on our Liberty on both input edges, with the side input
 | `sta/` | the OpenSTA scripts of `make paths`, `make timed-paths` and `make sdf` |
 | `src/tundra_arcs/decks/` | SPICE deck templates |
 | `signoff/` | sign-off configurations (`tundra.toml` for the kit corners, `tundra-ff.toml` for CI's seven-cell ff_n40C_1v95 library, `tundra-grid.toml` for the ITD grid's off-grid conditions), their corner sets (`corners-ci.toml`, `corners-release.toml`, `grid-ci.toml`, `grid-release.toml`) and the open list `pending` |
-| `lib/samples/` | the committed tt_025C_1v80 library, generated by `make samples` and compared with the rebuilt one by signoff |
+| `lib/samples/` | the committed tt_025C_1v80 library, generated by `make samples`, and the whole ITD grid's libraries at tt_037C_1v33 and tt_143C_1v23, generated by `make itd` and copied by `make itd-samples`; signoff compares each with the one it rebuilds (the grid's in its release run) |
 | `reports/arcs.md`, `reports/findings.md` | the derived arc list and its differences from the kit's arc list, generated by `make report` |
 | `reports/paths.md` | every timed path at every condition, OpenSTA against ngspice with the groups OpenSTA used, generated by `make timed-paths` |
 | `reports/ztc.md`, `reports/ztc/` | crossing voltages and worst and best temperatures of every edge, with delay against supply plots, generated by `make ztc` |
