@@ -49,7 +49,7 @@ Design review of the architecture
      - At ff and -40 C the kit's xnor2_1 B to Y fall at large slew and small load goes from +63 ps to -139 ps between 1.56 and 1.95 V, so a log-of-delay axis is undefined. The hvt rise interpolated across 1.1 to 1.2 V misses by 23% at -40 C.
      - high
      - Linear interpolation in all four axes, with no log axis: ``characterise.bilinear`` in slew and load, and ``surface.py`` over temperature and supply. The ITD grid (``grid.py``) starts at 1.20 V and is refined by midpoint checks.
-     - ``tests/test_surface.py`` interpolates off the grid in every axis and in the last interval, on tables whose corners all differ and with negative and zero entries, and a point outside the grid fails. signoff's arcs check in ``signoff/tundra-grid.toml`` judges the CI piece's off-grid Liberty in CI. The whole grid's run is pending as ``plan:itd_grid``.
+     - ``tests/test_surface.py`` interpolates off the grid in every axis and in the last interval, on tables whose corners all differ and with negative and zero entries, and a point outside the grid fails. signoff's arcs check in ``signoff/tundra-grid.toml`` judges the CI piece's off-grid Liberty in CI. The whole grid's run is signed off by ``signoff run signoff/tundra-grid.toml -D set=release`` (reports/itd.md).
    * - R7
      - At 1.0 V and -40 C the hvt rise of xnor2_1 does not finish in 3 ns at 5 fF. A transient that carries both edges then fails as a whole and loses the fall edge that the crossing search needs.
      - high
@@ -276,7 +276,7 @@ Changes made during the build
      - On the whole grid's 63 base conditions, the first round's checks put 397 of 1264 cell midpoints over half the arc bound (``python3 -m tundra_arcs.grid release --check-temperatures -40 -20 0 25 50 75 100 125 150`` at commit c4e8334, on the tables and checks of the run in reports/itd.md). Every temperature interval stays at or under half the bound but -40 to -20 C (0.63, two checks), and every supply interval misses, the worst by 4.85 of the bound (nand2_1 B to Y fall at the grid cell's centre at 37.5 C and 1.70 V). The worst are fall delays at 1.5 ns slew and 0.5 fF, which cross zero between 1.60 and 1.80 V, where the 2 ps floor sets the bound: the nand2_1 A to Y fall with B high at -20 C is 82.2 ps at 1.60 V and -31.3 ps at 1.80 V, and the direct run at 1.70 V gives 17.4 ps against 25.4 ps interpolated (4.0 of the bound). A split of supply costs a condition at each of the 9 or more temperatures, so the release limit of 40 added conditions cannot bring every supply interval to half the bound. The run's first round added 1.25, 1.55, 1.70 and 1.875 V (36 conditions) and left 1.30 to 1.40 V (1.17) and 1.40 to 1.50 V (1.00) as they were.
      - high
      - Not fixed in this build. The choices are a finer base supply axis (0.05 V would make 144 base conditions) or refinement local to the temperatures that need it, which the tensor surface cannot interpolate as it stands. Until one is costed, a midpoint still over the bound leaves its cell out of the Liberty written in that grid cell and is listed.
-     - reports/itd.md (checks of a finished band) and the pending row ``plan:itd_grid``.
+     - reports/itd.md (checks of a finished band). The spline surface (C33) replaced the linear blend, and the release run at abbe69e ends with no midpoint over half the bound after adding 1.25, 1.35, 1.70 and 1.875 V.
    * - C20
      - Two pools shared the whole grid's run by temperature (the second with ``--temperatures 150 125 100``) and met at fa_1, 125 C and 1.95 V. Both ran that task in the same run folder at once, and its results file held both sessions' lines with repeated point numbers. The parser would have refused it and ended the first pool's run. The pools were stopped and the run restarted as one pool, which took up every finished table.
      - medium
@@ -366,7 +366,7 @@ Changes made during the build
      - ebufn_2's disable fall (TE_B to Z with A high, 1 to Z) jumps between neighbouring slews on the whole grid. At tt_n40C_1v20 its delay is 99.0 ps at 0.0456 ns and 54.3 ps at 0.0531 ns at every load, and at tt_125C_1v95 61.8 ps at 0.2424 ns and 86.1 ps at 0.2823 ns. Refinement on one index left it off between points by up to 22.12 ps at 20 of the 63 base conditions (1.20 V from -40 to 75 C, 1.30 V from -40 to 25 C, 1.40 V at -40 and -20 C, 1.80 V from 100 to 150 C and 1.95 V from 50 to 150 C), and by none at tt_025C_1v80 (``python3 -m tundra_arcs.grid release --base`` at dee280f). The delay ends at the first fall of the driver's current through 10% after its last fall through half of it (R17), and where the bump of stored charge after the ramp reaches half the current before the edge, that last fall moves from before the bump to after it.
      - high
      - The disable ends at the time the driver's current spends above each share of its pre-edge value from 5% to 15%, averaged over those shares. For a steady fall that is the 10% point, a spike over the band counts as on and no more, and a bump into the band adds only its time there, so the moment cannot jump. The spike is the output transistors carrying the charge that TE_B's edge pushes into the node between them and the enable-gated transistors, and the bump comes when the TE_B inverter's edge pulls the output transistors' common gate below ground. A point is proved when the current starts above 1 uA, makes its last fall through 5% in the first half of the window after the ramp and ends below 5%. In sweeps of the rendered bench run apart from the build, with scripts that are not committed, on 30 slews at 22 conditions, the largest step beyond its neighbours' mean fell from 47.7 ps to 5.3 ps, and against the old rule where it did not jump the rise edges moved by a median of 0.30 ps (largest 15.0 ps at tt_075C_1v20, 0.893 ns). The same scripts' refinement of the 63 base conditions gave no miss, with the fall index at 21 slews and 9 loads. The moment still follows the current into Z, TE_B's coupling included, so at 1.20 V it reaches about the end of a ramp up to 0.2 ns and its table bends in slew.
-     - ``tests/test_band_moment.py`` (a straight fall lands on its 10% point, a bump adds half its base and grows smoothly from the band's bottom, a spike changes nothing, rise and fall agree, end currents of 4.99% and 5.01%, a late return either side of the quiet half, a garbled waveform fails, and the bench's own lines run in ngspice on a known current), ``tests/test_disable_check.py`` and ``tests/test_confirm.py`` (the second deck and the confirmation deck against the bench at tt_025C_1v80 and at 1.5 ns, 128 fF, 1.95 V and 150 C). The release grid run listed in reports/itd.md.
+     - The release grid run at abbe69e (reports/itd.md): ebufn_2 again at all 99 conditions with no miss, its disable fall driving the split that adds 1.70 V, worst midpoint 0.477 of the bound, and ebufn_2 written at every off-grid condition. ``tests/test_band_moment.py`` (a straight fall lands on its 10% point, a bump adds half its base and grows smoothly from the band's bottom, a spike changes nothing, rise and fall agree, end currents of 4.99% and 5.01%, a late return either side of the quiet half, a garbled waveform fails, and the bench's own lines run in ngspice on a known current), ``tests/test_disable_check.py`` and ``tests/test_confirm.py`` (the second deck and the confirmation deck against the bench at tt_025C_1v80 and at 1.5 ns, 128 fF, 1.95 V and 150 C). The release grid run listed in reports/itd.md.
    * - C38
      - The grid wrote one Verilog model a cell with specify delays inside the range of every library it wrote, grid conditions included. Over the whole grid fa_1's A to COUT fall tables share no value (1.20 V at -40 C against 1.95 V at 150 C), and even over the six off-grid release conditions they share none, so the build stopped in ``verilog.specify_delay`` after writing every library (``python3 -m tundra_arcs.grid release --no-refine`` at b67ef3a).
      - medium
@@ -377,3 +377,8 @@ Changes made during the build
      - medium
      - The store key (``pointkey.point_key``) holds the session deck rendered at 25 C and 1.8 V on two slews and two loads of every edge, the cell's netlist, the models, ngspice's runner and parser and the session code that files its answers by point. A change that leaves a cell's deck alone, such as the disable branch for a cell with no three-state output or the code that builds tables from points, keeps its stores. Result tables keep the module key of C35, because they are cheap to rebuild from the stores. The release stores written before this were moved once by ``tools/rekey_points.py``, which moves a store only when its key is the one the old function gives for its cell at the same code.
      - ``tests/test_point_key.py`` (the key follows the edges, netlist, a deck setting and the reader and not the conditions or index, a disable setting moves ebufn_2's key and not inv_1's, table code keeps it), ``tests/test_rekey_points.py`` (old keys move, others stay, garbled or missing stores fail).
+   * - C40
+     - With ebufn_2 back in the release grid's off-grid libraries, signoff fails 99 of its delay and slew items at the six conditions, the table below ngspice by 5% to 45% (``signoff run signoff/tundra-grid.toml -D set=release`` at 9ea8266), and 19 of them at the grid condition tt_125C_1v80 written from its own tables, so the surface is not the cause.
+     - medium
+     - None in the design. signoff places the load index as Z's external capacitor where OpenSTA adds Z's own capacitance to the net (R14). At tt_125C_1v80, 1.075 ns and 22.64 fF the bench with 22.64 fF outside Z gave the A to Z rise 332.34 ps with a 243.93 ps slew, against signoff's 332.5 and 244.1 ps, and 311.45 ps at the index. The tundra-grid rows for ebufn_2's delay and slew items stand in ``signoff/pending`` as 'tool:' rows, as for the kit corners.
+     - That one bench run, and the grid's own midpoint checks of ebufn_2 in the project's load convention (worst 0.477 of the bound, reports/itd.md). ``make paths`` judges the convention in OpenSTA at the kit corners only.

@@ -377,9 +377,32 @@ def test_off_grid_row(build, tmp_path):
     code, text = run(build, tmp_path)
 
     assert code == 0
-    assert (f"| {OFF_GRID} | written | fail (3/1) | {KIT}inv_1/{OFF_GRID}/slew/A-Y/fall | 30.00 | 20.00 | 5.000 |"
-            in text)
+    assert (f"| {OFF_GRID} | written | fail (3/1, 0 on signoff/pending) | {KIT}inv_1/{OFF_GRID}/slew/A-Y/fall | "
+            f"30.00 | 20.00 | 5.000 | {KIT}inv_1/{OFF_GRID}/slew/A-Y/fall | 5.000 |" in text)
     assert "| tt_n13C_1v37 | not written | Liberty not among signoff's inputs |" in text
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["listed first", "listed last"])
+def test_failed_items_on_the_list_open_the_condition(build, tmp_path, reverse):
+    listed = {**item(f"{KIT}inv_1/{OFF_GRID}/slew/A-Y/fall", 30.0, [20.0], status="fail"), "pending": "tool: why"}
+    unlisted = item(f"{KIT}inv_1/{OFF_GRID}/delay/A-Y/rise", 103.0, [99.0, 100.0])
+    write_signoff(build, [unlisted, listed][::-1] if reverse else [unlisted, listed])
+
+    _, text = run(build, tmp_path)
+
+    assert (f"| {OFF_GRID} | written | open (1/1, 1 on signoff/pending) | {KIT}inv_1/{OFF_GRID}/slew/A-Y/fall | "
+            f"30.00 | 20.00 | 5.000 | {KIT}inv_1/{OFF_GRID}/delay/A-Y/rise | 0.600 |" in text)
+
+
+def test_failed_item_off_the_list_fails_the_condition(build, tmp_path):
+    listed = {**item(f"{KIT}inv_1/{OFF_GRID}/slew/A-Y/fall", 30.0, [20.0], status="fail"), "pending": "tool: why"}
+    unlisted = item(f"{KIT}inv_1/{OFF_GRID}/delay/A-Y/rise", 110.0, [100.0], status="fail")
+    write_signoff(build, [listed, unlisted])
+
+    _, text = run(build, tmp_path)
+
+    assert f"| {OFF_GRID} | written | fail (0/2, 1 on signoff/pending) |" in text
+    assert f"| {KIT}inv_1/{OFF_GRID}/delay/A-Y/rise | 2.000 |" in text
 
 
 def test_rewritten_liberty_is_not_judged(build, tmp_path):
@@ -444,7 +467,9 @@ def test_garbled_table_field(build, tmp_path, capsys, field, value):
 
 
 @pytest.mark.parametrize("text", ["not json", '{"verdict": "PASS", "checks": {"arcs": {"items": '
-                                  '[{"name": "x/tt_n37C_1v21/delay/A-Y/rise", "status": "pass"}]}}}'])
+                                  '[{"name": "x/tt_n37C_1v21/delay/A-Y/rise", "status": "pass"}]}}}',
+                                  '{"verdict": "OPEN", "checks": {"arcs": {"items": [{"name": '
+                                  '"x/tt_n37C_1v21/capacitance/A", "status": "fail", "pending": 1}]}}}'])
 def test_garbled_signoff_report(build, tmp_path, capsys, text):
     path = write_signoff(build, [])
     path.write_text(text)

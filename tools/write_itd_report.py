@@ -191,7 +191,10 @@ def read_signoff(path: Path) -> dict | None:
             if len(parts) < 3 or item["status"] not in ("pass", "fail", "n/a"):
                 raise ValueError(f"arcs item {item['name']!r} with status {item['status']!r}")
             kind = parts[2]
-            record = {"name": item["name"], "status": item["status"], "kind": kind}
+            pending = item.get("pending", "")
+            if not isinstance(pending, str):
+                raise TypeError(f"arcs item {item['name']!r} has a pending reason {pending!r}")
+            record = {"name": item["name"], "status": item["status"], "kind": kind, "pending": pending}
             if kind in ("delay", "slew"):
                 record["table_ps"] = float(item["table_ps"])
                 record["ngspice_ps"] = [float(value) for value in item["ngspice_ps"]]
@@ -452,7 +455,7 @@ def report(args) -> str:
     lines += markdown_table(["item", "value"], [
         ["commit", args.commit or commit_of_tree()],
         ["started", args.started or "not given"],
-        ["cores", os.cpu_count()],
+        ["cores the rate is scaled to", args.jobs],
         ["wall time", wall],
         ["grid folder", f"{folder} ({len(tables)} result tables, grid.json {'present' if state else 'absent'})"],
         *([["other result tables",
@@ -635,7 +638,9 @@ def report(args) -> str:
         percent, picoseconds = bound
         lines.append(f"signoff's report ({signoff_path}) has the verdict {signoff['verdict']}. The share of "
                      f"the bound is the error against the largest ngspice value, over {percent:g}% of that "
-                     f"value or {picoseconds:g} ps, whichever is larger.")
+                     f"value or {picoseconds:g} ps, whichever is larger. A condition whose failed items all "
+                     f"stand on signoff/pending is open, and the last two columns give the worst item that "
+                     f"does not.")
     lines.append("")
     rows = []
     for condition in targets:
@@ -654,7 +659,8 @@ def report(args) -> str:
             written = "not written"
         rows.append([condition.name, written, *signoff_columns(signoff, gridset, condition, library, bound)])
     lines += markdown_table(["condition", "Liberty", "signoff arcs (pass/fail)", "worst arcs item",
-                             "table ps", "ngspice ps", "share of the bound"], rows)
+                             "table ps", "ngspice ps", "share of the bound", "worst item not on signoff/pending",
+                             "its share"], rows)
     hot = [c.name for c in targets if c.temperature > MODELS_UP_TO]
     if hot:
         lines += ["", f"{listing(hot)} {'lies' if len(hot) == 1 else 'lie'} above 125 C, where the device models are extrapolated."]
@@ -698,7 +704,7 @@ def band_checks(folder: Path) -> list[str]:
 
 def signoff_columns(signoff, gridset, condition: Condition, library: Path, bound) -> list:
     def missing(why: str) -> list:
-        return [why, "-", "-", "-", "-"]
+        return [why, "-", "-", "-", "-", "-", "-"]
 
     if signoff is None:
         return missing("not run")
@@ -713,13 +719,21 @@ def signoff_columns(signoff, gridset, condition: Condition, library: Path, bound
     if not items:
         return missing("no arcs item" if signoff["has_arcs"] else "no arcs check")
     passed = sum(1 for item in items if item["status"] == "pass")
-    failed = sum(1 for item in items if item["status"] == "fail")
-    verdict = f"{'fail' if failed else 'pass'} ({passed}/{failed})"
+    failed = [item for item in items if item["status"] == "fail"]
+    listed = sum(1 for item in failed if item["pending"])
+    if not failed:
+        verdict = f"pass ({passed}/0)"
+    else:
+        verdict = (f"{'open' if listed == len(failed) else 'fail'} ({passed}/{len(failed)}, "
+                   f"{listed} on signoff/pending)")
     worst = worst_item(items, bound)
     if worst is None:
-        return [verdict, "no delay or slew item", "-", "-", "-"]
+        return [verdict, "no delay or slew item", "-", "-", "-", "-", "-"]
     item, share = worst
-    return [verdict, item["name"], f"{item['table_ps']:.2f}", f"{max(item['ngspice_ps']):.2f}", f"{share:.3f}"]
+    unlisted = worst_item([entry for entry in items if not entry["pending"]], bound)
+    off_list = ["none", "-"] if unlisted is None else [unlisted[0]["name"], f"{unlisted[1]:.3f}"]
+    return [verdict, item["name"], f"{item['table_ps']:.2f}", f"{max(item['ngspice_ps']):.2f}", f"{share:.3f}",
+            *off_list]
 
 
 def main(argv: list[str] | None = None) -> int:
