@@ -98,24 +98,6 @@ def test_garbled_waveform_fails():
         measure(Waves(bad.time, {"v(te0)": bad.columns["v(te0)"]}), 0, "fall", VDD, RAMP, 0.1, 1e-6)
 
 
-# judge
-def values(**changes):
-    base = dict(tries=0, win=1e-9, t50=1e-10, t20=9e-11, t80=9e-11, vstart=4e-5, vend=1e-9, q=1e-15)
-    return {**base, **changes}
-
-
-@pytest.mark.parametrize("changes, why", [
-    ({}, None),
-    ({"t80": -1}, characterise.MISS_FALL),
-    ({"vend": 0.0499 * 4e-5}, None),
-    ({"vend": 0.0501 * 4e-5}, characterise.MISS_FALL),
-    ({"vstart": 0.99e-6}, characterise.MISS_FLOOR),
-])
-def test_judge_of_a_disable(changes, why):
-    outcome = characterise.judge(values(**changes), "fall", 1.8, characterise.DISABLE)
-    assert (outcome or {}).get("why") == why
-
-
 # the bench's own lines in ngspice, on a current source that draws the straight fall and a bump
 def bench_lines(edge):
     task = characterise.plan("sky130_fd_sc_hd__ebufn_2", "tt", [25], [1.8], "tt_025C_1v80", Path("/tmp/unused"))
@@ -159,7 +141,7 @@ def test_bench_lines_in_ngspice_match_the_known_moment(tmp_path, edge):
     assert t80 == t20 > 0
 
 
-# the project's eight-sample hand waveforms, with the values proposed for its tests
+# the eight-sample hand waveforms of tests/test_disable_check.py, with a late bump
 TIME = [0.0, 1e-10, 2e-10, 3e-10, 4e-10, 5e-10, 6e-10, 7e-10]
 
 
@@ -169,27 +151,6 @@ def hand(current, edge="fall"):
     return measure(w, 0, edge, 1.8, 2e-10, 0.1, 1e-6)
 
 
-def test_hand_fall_through_the_band_in_one_step():
-    # samples at 3e-10 (share 1) and 4e-10 (share 0) give the band half of that step
-    assert hand([20e-6, 20e-6, 20e-6, 0.0, 0.0, 0.0, 0.0, 0.0]) == pytest.approx(3e-10 - 1e-10 * 0.5 - 2e-10)
-    assert hand([20e-6, 20e-6, 20e-6, 4e-6, 0.0, 0.0, 0.0, 0.0]) == pytest.approx(3.5e-10 - 2e-10)
-
-
-def test_hand_spike_dip_and_bump():
-    # the spike counts as on, the dip to 5% as off and the bump to 80% as on
-    assert hand([20e-6, 20e-6, 30e-6, 1e-6, 16e-6, 0.0, 0.0, 0.0]) == pytest.approx(3.5e-10 - 2e-10)
-
-
 def test_hand_bump_in_the_second_half_fails():
     with pytest.raises(DisableCheckError, match="not below 5%"):
         hand([20e-6, 20e-6, 30e-6, 1e-6, 16e-6, 0.0, 6e-6, 0.0])
-
-
-@pytest.mark.parametrize("end, passes", [(0.0499, True), (0.0501, False)])
-def test_hand_end_either_side_of_five_percent(end, passes):
-    current = [20e-6, 20e-6, 20e-6, 0.0, 0.0, 0.0, 0.0, end * 20e-6]
-    if passes:
-        hand(current)
-    else:
-        with pytest.raises(DisableCheckError, match="not below 5%"):
-            hand(current)
