@@ -3,8 +3,13 @@
 PYTHON ?= python3
 RUN = PYTHONPATH=src $(PYTHON) -m tundra_arcs.cli
 SET ?= ci
+KIT_CORNERS = $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/corners-complete.toml)
+STUDY = ss_n40C_1v28
+# the corners of a signoff corner file that have a library
+written = $(shell awk '/^name =/ {gsub(/"/, "", $$3); name = $$3} /^lib =/ {print name}' $(1))
+KIT_C_CELLS = clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 inv_1 nand2_1
 
-.PHONY: all setup lib lib-one grid itd itd-samples ztc ztc-ci misses disable paths timed-paths sdf steps map discover test bench signoff signoff-ff signoff-grid ci samples report clean
+.PHONY: all setup lib lib-one corners corners-run ss-study grid itd itd-samples ztc ztc-ci misses disable paths timed-paths sdf steps map discover test bench signoff signoff-ff signoff-grid ci samples report clean
 
 all: setup lib
 
@@ -20,6 +25,34 @@ lib-one:
 
 misses:
 	$(RUN) misses
+
+# Every cell at every kit corner, signed off twice: set=complete holds every corner's library
+# and measures each median against the kit, and fails where one misses; set=release leaves such
+# corners out. The report checks that the measuring run failed on nothing else. The Verilog
+# models are written again from the corners that stay, so their specify delays lie in those
+# libraries' tables.
+corners: corners-run ss-study
+	PYTHONPATH=src $(PYTHON) tools/write_corners_report.py
+
+corners-run:
+	$(RUN) run --conditions $(KIT_CORNERS)
+	-signoff run signoff/tundra.toml -D set=complete
+	$(RUN) write --conditions $(call written,signoff/corners-release.toml)
+	signoff run signoff/tundra.toml -D set=release
+
+# the ss study: the cells on signoff's extracted netlists (kit_c) at $(STUDY) and tt_025C_1v80,
+# and a few arcs swept over process section and supply at $(STUDY) on both netlists
+ss-study:
+	signoff extract signoff/tundra-kit_c.toml --to build/kit_c/netlists
+	$(RUN) run --netlists build/kit_c/netlists --build build/kit_c --conditions tt_025C_1v80 $(STUDY) \
+		--cells $(KIT_C_CELLS)
+	-signoff run signoff/tundra-kit_c.toml -D set=complete
+	$(RUN) write --netlists build/kit_c/netlists --build build/kit_c --cells $(KIT_C_CELLS) \
+		--conditions $(call written,signoff/corners-kit_c-study.toml)
+	signoff run signoff/tundra-kit_c.toml
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.sweep --corner $(STUDY) --build build --out build/sweep/$(STUDY).json
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.sweep --corner $(STUDY) --build build/kit_c \
+		--netlists build/kit_c/netlists --out build/kit_c/sweep/$(STUDY).json
 
 # CI piece of the ITD grid with its refinement, and Liberty on it and at signoff/grid-ci.toml's conditions
 grid:

@@ -162,8 +162,8 @@ Review of the third plan
    * - R18
      - The ss study runs on signoff's ``parasitics = "c"`` netlists, which carry Cw, Rtie and Rfloat lines that a MOSFET-only reader rejects.
      - medium
-     - Not built yet: the reader is to take two-terminal R and C elements, keep them in the characterised netlist and leave them out of pin roles and logic.
-     - Not built yet, pending row ``plan:reader:rc``.
+     - The grammar and ``netlist.py`` read two-terminal R and C lines into the cell's ``passives``, and MOSFET lines take the ``ad``, ``as``, ``pd`` and ``ps`` that extraction writes. Recognition uses the transistors alone, and ``characterise.subckt_text`` copies the block as read, capacitors included. ``--netlists DIR`` reads each cell from ``DIR/<cell>.spice`` in place of the kit's SPICE, and never falls back to the kit for a cell that is missing there. signoff's extraction of our eight cells holds capacitors only (15 to 86 a cell) and no Rtie or Rfloat line. An Rtie between two ports would leave one of them touching no transistor and stop recognition with "no role". None of our cells has one, so that case is not built.
+     - ``tests/test_recognise.py`` reads signoff's extracted xnor2_1 (``tests/fixtures/extracted/``) and gets the same ports, pin roles, functions, three_state and arc list as from the plain netlist. ``tests/test_netlist.py`` covers R and C values with suffixes, and fails on a missing node, a missing or garbled value and a third node. A diode still fails, and only when its cell is asked for. ``tests/test_cli.py`` fails on a missing folder and on a folder without the cell. The ss study ran seven cells on the extracted netlists (reports/corners.md).
    * - R19
      - OpenSTA takes the enable arc's transition at Z even under ``set_case_analysis 0`` on TE_B. With 1.5 ns on both inputs Z's rise slew was 0.212 ns against 0.085 ns from A to Z, adding 25 ps (6.7%) to an ebufn_2 to inv_1 path of 371 ps, while ngspice holds TE_B at DC.
      - low

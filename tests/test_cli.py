@@ -2,13 +2,15 @@
 
 import json
 import os
+from pathlib import Path
 
 import pytest
 
-from tundra_arcs import flow, liberty, ngspice
+from tundra_arcs import flow, liberty, netlist, ngspice
 from tundra_arcs.cli import main
 
 REAL_CHECK_MISSES = flow.check_misses
+EXTRACTED = Path(__file__).parent / "fixtures" / "extracted"
 
 
 def never(*args, **kwargs):
@@ -20,6 +22,8 @@ def no_work(monkeypatch):
     for name in ("run", "characterise_all", "write_libraries", "check_misses"):
         monkeypatch.setattr(flow, name, never)
     monkeypatch.setattr(ngspice, "run", never)
+    yield
+    netlist.use_netlists(None)
 
 
 @pytest.fixture
@@ -145,3 +149,56 @@ def test_misses_before_write(kit, capsys, tmp_path, monkeypatch):
 
     assert "misses.json is missing; write the library first" in line
 
+
+
+def with_build(argv: list[str], build) -> list[str]:
+    return argv if argv[0] == "discover" else argv + ["--build", str(build)]
+
+
+@pytest.mark.parametrize("argv", [
+    ["discover", "xnor2_1"],
+    ["characterise", "--cells", "xnor2_1"],
+    ["run", "--cells", "xnor2_1"],
+    ["write", "--cells", "xnor2_1"],
+])
+def test_missing_netlist_folder(kit, capsys, tmp_path, argv):
+    line = error_line(capsys, with_build(argv, tmp_path) + ["--netlists", str(tmp_path / "nothing")])
+
+    assert line == f"tundra-arcs: netlist folder {tmp_path}/nothing not found"
+
+
+@pytest.mark.parametrize("argv", [
+    ["discover", "xnor2_1", "inv_1"],
+    ["characterise", "--cells", "inv_1"],
+    ["run", "--cells", "xnor2_1", "--rerun-cells", "inv_1"],
+    ["write", "--cells", "inv_1", "xnor2_1"],
+])
+def test_netlist_folder_without_the_cell(kit, capsys, tmp_path, argv):
+    line = error_line(capsys, with_build(argv, tmp_path) + ["--netlists", str(EXTRACTED)])
+
+    assert line == (f"tundra-arcs: {EXTRACTED}/sky130_fd_sc_hd__inv_1.spice: "
+                    "no netlist for cell sky130_fd_sc_hd__inv_1 in the chosen netlist folder")
+
+
+def test_discover_from_a_netlist_folder(kit, capsys):
+    assert main(["discover", "xnor2_1", "--netlists", str(EXTRACTED)]) == 0
+    assert "Y = (!A&!B) | (A&B)" in capsys.readouterr().out
+    assert netlist.cell_netlist("xnor2_1") == EXTRACTED / "sky130_fd_sc_hd__xnor2_1.spice"
+
+    assert main(["discover", "xnor2_1"]) == 0
+    assert netlist.cell_netlist("xnor2_1") == netlist.kit_netlist("sky130_fd_sc_hd")
+
+
+def test_characterise_reads_the_netlist_folder(kit, monkeypatch, tmp_path):
+    read = []
+
+    def characterise_all(cells, conditions, build, jobs):
+        read.extend(netlist.read_cell(cell).path for cell in cells)
+        return []
+
+    monkeypatch.setattr(flow, "characterise_all", characterise_all)
+    argv = ["characterise", "--cells", "xnor2_1", "--conditions", "tt_025C_1v80", "--build", str(tmp_path),
+            "--netlists", str(EXTRACTED)]
+
+    assert main(argv) == 0
+    assert read == [str(EXTRACTED / "sky130_fd_sc_hd__xnor2_1.spice")]

@@ -1,4 +1,7 @@
-"""The CI sample and the order of the characterisation pool."""
+"""The CI sample, the order of the characterisation pool and the record of each run."""
+
+import json
+from datetime import datetime, timezone
 
 import pytest
 
@@ -87,3 +90,25 @@ def test_rerun_writes_the_sample(monkeypatch, tmp_path):
     assert main(["run", "--rerun-cells", "xnor2_1", "--rerun-conditions", "ff_n40C_1v95",
                  "--build", str(tmp_path)]) == 0
     assert seen == {"cells": flow.CI_SAMPLE, "rerun": (["xnor2_1"], ["ff_n40C_1v95"])}
+
+
+def test_record_run_appends_one_line_a_call(tmp_path):
+    reports = [{"task": "inv_1.tt.tt_025C_1v80", "skipped": False, "transients": 170, "seconds": 9.04},
+               {"task": "nand2_1.tt.tt_025C_1v80", "skipped": True, "transients": 0, "seconds": 0.0}]
+    started = datetime(2026, 1, 2, 3, 4, 5, tzinfo=timezone.utc)
+    flow.record_run(tmp_path, started, 12.34, reports, command="tundra-arcs run --conditions tt_025C_1v80")
+    flow.record_run(tmp_path, started, 1.0, reports[1:], command="tundra-arcs run")
+    lines = (tmp_path / flow.RUNS).read_text().splitlines()
+    assert len(lines) == 2
+    first = json.loads(lines[0])
+    assert first["command"] == "tundra-arcs run --conditions tt_025C_1v80"
+    assert first["started"] == "2026-01-02T03:04:05+00:00"
+    assert first["wall_s"] == 12.3
+    assert first["tasks"] == [{"task": "inv_1.tt.tt_025C_1v80", "made": True, "transients": 170, "seconds": 9.0},
+                              {"task": "nand2_1.tt.tt_025C_1v80", "made": False, "transients": 0, "seconds": 0.0}]
+    assert first["commit"] == flow.revision()
+
+
+def test_revision_is_none_outside_a_git_tree(monkeypatch, tmp_path):
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    assert flow.revision() is None

@@ -1,15 +1,18 @@
 """Pin roles and functions, checked against an independent switch-level simulation."""
 
 import itertools
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from tundra_arcs import logic
-from tundra_arcs.netlist import read_cell, read_subckts
-from tundra_arcs.recognise import RecognitionError, recognise
+from tundra_arcs.arcs import derive_arcs
+from tundra_arcs.netlist import Passive, read_cell, read_subckts, use_netlists
+from tundra_arcs.recognise import RecognitionError, pin_roles, recognise
 
 CASES = Path(__file__).parent / "cases" / "netlists"
+EXTRACTED = Path(__file__).parent / "fixtures" / "extracted"
 CELLS = ["clkbuf_8", "xnor2_1", "mux2i_1", "o2bb2ai_1", "fa_1", "ebufn_2"]
 X, Z = "X", "Z"
 
@@ -132,3 +135,43 @@ def test_loop_between_stages_is_sequential():
     xor3 = recognise(read_cell("xor3_1"))
     assert not xor3.sequential
     assert logic.truth_table(xor3.functions["X"], "ABC") == logic.truth_table("A^B^C", "ABC")
+
+
+def summary(cell):
+    rec = recognise(cell)
+    states, _ = derive_arcs(rec)
+    arcs = [(s.related_pin, s.pin, s.timing_type, s.timing_sense, s.when) for s in states]
+    return cell.ports, pin_roles(cell), rec.functions, rec.three_state, arcs
+
+
+def test_extracted_xnor2_1_matches_the_kit_netlist():
+    kit = summary(read_cell("xnor2_1"))
+    use_netlists(EXTRACTED)
+    try:
+        extracted = read_cell("xnor2_1")
+        assert len(extracted.passives) == 43
+        assert summary(extracted) == kit
+    finally:
+        use_netlists(None)
+    assert kit[2] == {"Y": "(!A&!B) | (A&B)"} and len(kit[4]) == 4
+
+
+def test_resistors_and_capacitors_take_no_part():
+    inv = read_cell("inv_1")
+    wires = [Passive(f"C{n}", "capacitor", (port, other), 1e-15)
+             for n, (port, other) in enumerate(itertools.combinations(inv.ports, 2))]
+    wires += [Passive("R0", "resistor", ("A", "Y"), 1e3), Passive("R1", "resistor", ("VPWR", "VGND"), 1.0)]
+    wired = replace(inv, passives=wires)
+
+    assert pin_roles(wired) == pin_roles(inv) == {
+        "A": "input", "VGND": "ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "power", "Y": "output"}
+    assert recognise(wired).functions == recognise(inv).functions == {"Y": "!A"}
+
+
+def test_port_on_capacitors_alone_has_no_role():
+    inv = read_cell("inv_1")
+    lone = replace(inv, ports=inv.ports + ["SENSE"],
+                   passives=[Passive("C0", "capacitor", ("SENSE", "Y"), 1e-15)])
+
+    with pytest.raises(RecognitionError, match="port SENSE fits no pin role .it is on: no transistor"):
+        pin_roles(lone)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import characterise, flow, grid, kitlib, liberty, ngspice, recognise, surface, verilog
 from .conditions import Condition, ConditionError, parse
-from .netlist import NetlistError, kit_netlist
+from .netlist import NetlistError, cell_netlist, kit_netlist, use_netlists
 
 KIT = characterise.KIT
 
@@ -34,6 +34,7 @@ def arguments() -> argparse.ArgumentParser:
 
     discover = commands.add_parser("discover", help="print pins, functions and arcs of cells")
     discover.add_argument("cells", nargs="+")
+    netlists_option(discover)
 
     for name, text in (("characterise", "run the ngspice sessions"),
                        ("write", "write Liberty from the result tables"),
@@ -45,6 +46,7 @@ def arguments() -> argparse.ArgumentParser:
                              help=f"default: {' '.join(flow.CI_CONDITIONS)}")
         command.add_argument("--build", type=Path, default=Path("build"))
         command.add_argument("--jobs", type=int, default=None)
+        netlists_option(command)
     commands.choices["run"].add_argument("--rerun-cells", nargs="+", default=None,
                                          help="characterise only these, then write every cell")
     commands.choices["run"].add_argument("--rerun-conditions", nargs="+", default=None)
@@ -56,6 +58,12 @@ def arguments() -> argparse.ArgumentParser:
     misses.add_argument("--conditions", nargs="+", default=list(flow.CI_CONDITIONS))
     misses.add_argument("--build", type=Path, default=Path("build"))
     return parser
+
+
+def netlists_option(command: argparse.ArgumentParser) -> None:
+    command.add_argument("--netlists", type=Path, default=None, metavar="DIR",
+                         help="read each cell from DIR/<full cell name>.spice, such as an extracted netlist, "
+                              "in place of the kit's SPICE")
 
 
 def check_kit(simulates: bool) -> None:
@@ -79,6 +87,7 @@ def check_cells(cells: list[str]) -> None:
     for cell in cells:
         if characterise.full(cell) not in names:
             raise UsageError(f"unknown cell {cell} (not in {KIT})")
+        cell_netlist(cell, KIT)
 
 
 def check_liberty(conditions: list[Condition], command: str) -> None:
@@ -92,6 +101,9 @@ def check_liberty(conditions: list[Condition], command: str) -> None:
 
 def check(args) -> list[Condition]:
     """Everything the command line names, checked before any netlist is parsed or ngspice runs."""
+    # set on every call, so that a folder chosen once does not stay for the next command
+    use_netlists(getattr(args, "netlists", None))
+
     if args.command == "discover":
         check_kit(simulates=False)
         check_cells(args.cells)

@@ -4,7 +4,10 @@ from __future__ import annotations
 
 import json
 import os
+import subprocess
+import sys
 import time
+from datetime import datetime, timezone
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
@@ -30,6 +33,43 @@ CI_SAMPLE = {
 
 class MissesError(ValueError):
     pass
+
+
+ROOT = Path(__file__).resolve().parents[2]
+RUNS = "runs.jsonl"
+
+
+def revision() -> str | None:
+    """The tree's commit, with +dirty for changed tracked files, or None outside a git tree.
+
+    A faulted copy that signoff builds may have no git history, and its build must still
+    end, so a missing commit is recorded as null rather than raised.
+    """
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return commit + ("+dirty" if dirty else "")
+
+
+def record_run(build: Path, started: datetime, wall: float, reports: list[dict], command: str | None = None) -> dict:
+    """Appends what one invocation ran and reused to build/runs.jsonl, which says which
+    commit and command made each result table across sessions."""
+    record = {
+        "commit": revision(),
+        "command": command or " ".join(["tundra-arcs", *sys.argv[1:]]),
+        "started": started.isoformat(timespec="seconds"),
+        "wall_s": round(wall, 1),
+        "tasks": [{"task": r["task"], "made": not r["skipped"], "transients": r["transients"],
+                   "seconds": round(r["seconds"], 1)} for r in reports],
+    }
+    build.mkdir(parents=True, exist_ok=True)
+    with open(build / RUNS, "a") as log:
+        log.write(json.dumps(record) + "\n")
+    return record
 
 
 def workers() -> int:
@@ -113,12 +153,14 @@ def run(cells=CI_SAMPLE, conditions=CI_CONDITIONS, build: Path = Path("build"), 
     and the other result tables are taken as they are, as a faulted copy's build does."""
     parsed = [parse(c) if isinstance(c, str) else c for c in conditions]
     chosen = by_condition(cells, parsed)
+    begun = datetime.now(timezone.utc)
     started = time.monotonic()
     if rerun:
         reports = characterise_all(rerun[0], [parse(c) for c in rerun[1]], build, jobs)
     else:
         reports = characterise_all(chosen, parsed, build, jobs)
     wall = time.monotonic() - started
+    record_run(build, begun, wall, reports)
     transients = sum(r["transients"] for r in reports)
     cpu = sum(r["seconds"] for r in reports)
     for report in reports:

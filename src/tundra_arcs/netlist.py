@@ -3,10 +3,17 @@
 The text is parsed with the lark grammar in ``spice.lark``; this module turns the
 parse tree into :class:`Cell` objects and rejects anything it does not
 understand with a :class:`NetlistError` whose message starts with ``file:line``.
+A cell holds the kit's transistors and any two-terminal resistors and capacitors,
+as an extracted netlist carries them.  The R and C elements are kept as read and
+take no part in recognition.
 
 Sizes: the sky130 kit netlists are written for ``.option scale=1e-6``, so
-``w=650000u`` is 0.65 (drawn microns).  Device widths and lengths are stored in
-metres as the drawn size, i.e. the SPICE value times :data:`KIT_SCALE`.
+``w=650000u`` is 0.65 (drawn microns), as is ``w=0.65`` in an extracted netlist.
+Device widths and lengths are stored in metres as the drawn size, i.e. the SPICE
+value times :data:`KIT_SCALE`.
+
+Cells are read from the kit's SPICE unless a folder of netlists has been chosen
+with :func:`use_netlists`, which then holds one ``<full cell name>.spice`` a cell.
 """
 
 from __future__ import annotations
@@ -23,10 +30,13 @@ from lark.exceptions import UnexpectedInput
 
 __all__ = [
     "Device",
+    "Passive",
     "Cell",
     "NetlistError",
     "read_subckts",
     "read_cell",
+    "use_netlists",
+    "cell_netlist",
     "kit_netlist",
     "parse_number",
     "KIT_SCALE",
@@ -40,7 +50,10 @@ _KIT_SCALE = Decimal("1e-6")
 DEVICE_PREFIX = "sky130_fd_pr__"
 #: Transistor models: ``sky130_fd_pr__*fet*`` (e.g. nfet_01v8, pfet_01v8_hvt, special_nfet_01v8).
 _FET_MODEL = re.compile(r"^sky130_fd_pr__\w*fet\w*$", re.IGNORECASE)
-_KNOWN_PARAMS = ("w", "l")
+_SIZES = ("w", "l")
+# drain and source areas and perimeters, written by layout extraction
+_DIFFUSION = ("ad", "as", "pd", "ps")
+_PASSIVES = {"r": "resistor", "c": "capacitor"}
 
 _KITS = {
     "sky130_fd_sc_hd": ("sky130A", "sky130_fd_sc_hd"),
@@ -72,12 +85,21 @@ class Device:
         raise NetlistError(f"device {self.name}: cannot tell polarity of model {self.model}")
 
 
+@dataclass(frozen=True)
+class Passive:
+    name: str
+    kind: str  # resistor or capacitor
+    nodes: tuple[str, str]
+    value: float  # ohms or farads
+
+
 @dataclass
 class Cell:
     name: str
     ports: list[str]
     devices: list[Device] = field(default_factory=list)
     path: str = ""
+    passives: list[Passive] = field(default_factory=list)
 
 
 # --------------------------------------------------------------------------- numbers
@@ -180,7 +202,7 @@ def _device(tree: Tree, path: str) -> Device:
     for p in params:
         name, text = _param(p)
         key = name.lower()
-        if key not in _KNOWN_PARAMS:
+        if key not in _SIZES and key not in _DIFFUSION:
             raise _err(path, p.line, f"{inst}: unknown parameter {name!r}")
         if key in values:
             raise _err(path, p.line, f"{inst}: parameter {name!r} given twice")
@@ -188,9 +210,11 @@ def _device(tree: Tree, path: str) -> Device:
             values[key] = _parse_decimal(text)
         except ValueError:
             raise _err(path, p.line, f"{inst}: bad number {text!r} for {name}") from None
-        if values[key] <= 0:
+        if key in _SIZES and values[key] <= 0:
             raise _err(path, p.line, f"{inst}: {name} must be positive, got {text!r}")
-    for key in _KNOWN_PARAMS:
+        if values[key] < 0:
+            raise _err(path, p.line, f"{inst}: {name} must not be negative, got {text!r}")
+    for key in _SIZES:
         if key not in values:
             raise _err(path, line, f"{inst}: missing parameter {key}")
     d, g, s, b = nodes
@@ -204,6 +228,36 @@ def _device(tree: Tree, path: str) -> Device:
         width=float(values["w"] * _KIT_SCALE),
         length=float(values["l"] * _KIT_SCALE),
     )
+
+
+def _passive(tree: Tree, path: str) -> Passive:
+    toks: list[Token] = list(tree.children)
+    head = toks[0]
+    line = head.line
+    kind = _PASSIVES[str(head)[0].lower()]
+    words = [t for t in toks[1:] if t.type == "WORD"]
+    params = [t for t in toks[1:] if t.type == "PARAM"]
+    if params:
+        raise _err(path, params[0].line, f"{head}: unknown parameter {_param(params[0])[0]!r}"
+                   f" (a {kind} line is two nodes and a value)")
+    if len(words) > 3:
+        raise _err(path, line, f"{head}: too many nodes: a {kind} needs two nodes and a value, got {len(words)} words")
+    if len(words) < 3:
+        # with a word missing, a last word that reads as a number is the value
+        try:
+            _parse_decimal(str(words[-1]))
+            missing = "missing node"
+        except (IndexError, ValueError):
+            missing = "missing value"
+        raise _err(path, line, f"{head}: {missing}: a {kind} needs two nodes and a value, got {len(words)} words")
+    first, second, text = (str(w) for w in words)
+    try:
+        value = _parse_decimal(text)
+    except ValueError:
+        raise _err(path, words[2].line, f"{head}: bad number {text!r} for its value") from None
+    if value <= 0:
+        raise _err(path, words[2].line, f"{head}: value must be positive, got {text!r}")
+    return Passive(name=str(head), kind=kind, nodes=(first, second), value=float(value))
 
 
 @dataclass
@@ -248,22 +302,26 @@ def _build(text: str, path: str) -> _Parsed:
                 raise _err(path, line, f".ends {st.children[1]} does not close {current.name}")
             cells[current.name] = current
             current = None
-        elif st.data == "instance":
+        elif st.data in ("instance", "passive"):
             if current is None:
                 raise _err(path, line, f"device {head} outside any .subckt")
             if current.name in problems:
                 continue
             try:
-                dev = _device(st, path)
-                if dev.name in names:
-                    raise _err(path, line, f"{current.name}: device {dev.name} defined twice")
+                item = _device(st, path) if st.data == "instance" else _passive(st, path)
+                if item.name in names:
+                    raise _err(path, line, f"{current.name}: device {item.name} defined twice")
             except NetlistError as exc:
                 problems[current.name] = exc
                 continue
-            names.add(dev.name)
-            current.devices.append(dev)
+            names.add(item.name)
+            if isinstance(item, Device):
+                current.devices.append(item)
+            else:
+                current.passives.append(item)
         elif st.data == "element":
-            exc = _err(path, line, f"unknown device or element line {str(head)!r} (only X transistor lines are read)")
+            exc = _err(path, line, f"unknown device or element line {str(head)!r}"
+                       " (only X transistor, R and C lines are read)")
             if current is None:
                 raise exc
             problems.setdefault(current.name, exc)
@@ -296,8 +354,8 @@ def read_subckts(path: str | os.PathLike, *, strict: bool = True) -> dict[str, C
     """Parse every ``.subckt`` in *path*.
 
     With ``strict`` (the default) the first problem anywhere raises NetlistError.
-    With ``strict=False`` sub-circuits holding something unsupported (a resistor,
-    a diode, a sub-circuit instance, a bad line) are left out of the result;
+    With ``strict=False`` sub-circuits holding something unsupported (a diode,
+    a resistor instance, a sub-circuit instance, a bad line) are left out of the result;
     :func:`read_cell` reports their error when such a cell is asked for.
     The file is parsed once and cached (keyed on path, mtime and size)."""
     parsed = _read(path)
@@ -312,7 +370,8 @@ def _line_of(exc: NetlistError) -> int:
 
 
 def _copy(cell: Cell) -> Cell:
-    return Cell(name=cell.name, ports=list(cell.ports), devices=list(cell.devices), path=cell.path)
+    return Cell(name=cell.name, ports=list(cell.ports), devices=list(cell.devices), path=cell.path,
+                passives=list(cell.passives))
 
 
 def kit_netlist(kit: str) -> Path:
@@ -327,13 +386,49 @@ def kit_netlist(kit: str) -> Path:
     return path
 
 
+_netlists: Path | None = None
+
+
+def use_netlists(folder: str | os.PathLike | None) -> None:
+    """Read cells from *folder* (one ``<full cell name>.spice`` a cell) in place of the
+    kit's SPICE, or from the kit again with None.
+
+    This is module state, so process pool workers forked after the call read the same."""
+    global _netlists
+    if folder is None:
+        _netlists = None
+        return
+    path = Path(folder)
+    if not path.is_dir():
+        raise NetlistError(f"netlist folder {path} not found")
+    _netlists = path
+
+
+def _full(name: str, kit: str) -> str:
+    if kit not in _KITS:
+        raise NetlistError(f"unknown kit {kit!r} (known: {', '.join(sorted(_KITS))})")
+    return name if name.startswith(kit + "__") else f"{kit}__{name}"
+
+
+def cell_netlist(name: str, kit: str = "sky130_fd_sc_hd") -> Path:
+    """The file that :func:`read_cell` reads the cell from."""
+    full = _full(name, kit)
+    if _netlists is None:
+        return kit_netlist(kit)
+    path = _netlists / f"{full}.spice"
+    if not path.is_file():
+        raise NetlistError(f"{path}: no netlist for cell {full} in the chosen netlist folder")
+    return path
+
+
 def read_cell(name: str, kit: str = "sky130_fd_sc_hd") -> Cell:
     """Read one cell of *kit*; *name* may be short ('xnor2_1') or full."""
-    path = kit_netlist(kit)
-    full = name if name.startswith(kit + "__") else f"{kit}__{name}"
+    full = _full(name, kit)
+    path = cell_netlist(full, kit)
     parsed = _read(path)
     if full in parsed.problems:
         raise parsed.problems[full]
     if full not in parsed.cells:
-        raise NetlistError(f"{path}: cell {full} not found in kit {kit!r}")
+        where = f"kit {kit!r}" if _netlists is None else "the chosen netlist folder"
+        raise NetlistError(f"{path}: cell {full} not found in {where}")
     return _copy(parsed.cells[full])

@@ -1,6 +1,7 @@
 """Recognising a cell's pins, stages and logic function from its transistors.
 
-Pin roles come from where each port lands on the devices (see :func:`pin_roles`).
+Pin roles come from where each port lands on the transistors (see :func:`pin_roles`);
+a cell's resistors and capacitors take no part in roles, stages or functions.
 With the rails removed, the channel graph (nets as nodes, transistors as edges)
 splits into channel-connected stages.  For every stage output the conducting
 paths to the power and ground rails give the pull-up and pull-down networks as
@@ -137,7 +138,7 @@ def pin_roles(cell: Cell) -> dict[str, str]:
         elif "nch" in s and not s & {"g", "pch", "pb"}:
             role = "ground"
         else:
-            found = ", ".join(sorted(s)) if s else "no device"
+            found = ", ".join(sorted(s)) if s else "no transistor"
             raise RecognitionError(
                 f"{cell.name}: port {port} fits no pin role (it is on: {found}; "
                 "g=gate, pch/nch=PMOS/NMOS channel, pb/nb=PMOS/NMOS body)"

@@ -1,7 +1,7 @@
-* inverter with a resistor line nobody asked for
+* inverter with a diode line, which the reader does not take
 .subckt inv A VGND VNB VPB VPWR Y
 X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 
-R1 Y VPWR 10k
+D1 VGND Y sky130_fd_pr__diode_pw2nd_05v5 area=0.4347
 X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
