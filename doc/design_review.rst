@@ -382,3 +382,18 @@ Changes made during the build
      - medium
      - None in the design. signoff places the load index as Z's external capacitor where OpenSTA adds Z's own capacitance to the net (R14). At tt_125C_1v80, 1.075 ns and 22.64 fF the bench with 22.64 fF outside Z gave the A to Z rise 332.34 ps with a 243.93 ps slew, against signoff's 332.5 and 244.1 ps, and 311.45 ps at the index. The tundra-grid rows for ebufn_2's delay and slew items stand in ``signoff/pending`` as 'tool:' rows, as for the kit corners.
      - That one bench run, and the grid's own midpoint checks of ebufn_2 in the project's load convention (worst 0.477 of the bound, reports/itd.md). ``make paths`` judges the convention in OpenSTA at the kit corners only.
+   * - C41
+     - The plan expected every ss corner to miss the 25% kit median on plain netlists (31% at ss_100C_1v40 and 37% at ss_n40C_1v28 with signoff's decks). Our own run of all 16 kit corners measured 21.05% to 28.99% at ss, so five ss corners meet the bound and three miss it (ss_100C_1v60 25.09%, ss_n40C_1v28 28.99%, ss_n40C_1v44 25.36%). tt and ff lie between 10.84% and 11.95%. A corner left out has no library to judge, so a release-only run could not also measure its median.
+     - high
+     - ``make corners`` signs off twice. ``-D set=complete`` (``signoff/corners-complete.toml``) holds every corner's library and measures every median. It fails where a corner misses, and that failure is a measurement. ``-D set=release`` (``signoff/corners-release.toml``) has no ``lib`` for the three corners that missed, and they stand in ``signoff/pending`` with their medians. Between the runs the Verilog models are written again from the corners that stay, because their specify delays must lie in the judged libraries' tables. ``signoff/tundra.toml`` is named ``tundra-$set``, so a release-only row such as ``tundra-release:liberty:ss_n40C_1v28/present`` is not judged in CI's ``tundra-ci`` run. ``tools/write_corners_report.py`` fails unless every item that the measuring run failed is the median of a left-out corner or stands under a pending row. Our own centre check also left out ebufn_2 at ff_100C_1v95 (enable rise 2.06 ps off between points after three refinement sessions) and inv_1 at ss_100C_1v40 (A to Y fall 10.01 ps off at 8.29 ns and 0.78 fF), so those two libraries lack one cell each.
+     - The release run ``signoff run signoff/tundra.toml -D set=release`` ended SIGNOFF OPEN, with only R14's ebufn_2 tool rows and the left-out corners and cells open (reports/corners.md). ``tests/test_corners_report.py`` (medians and worsts in both orders, a missing or garbled CSV, figure or runs log, an unexplained failure of the measuring run, a left-out corner listed with its median).
+   * - C42
+     - The ss study had to run the kit's cells on signoff's extracted netlists without replacing the plain tables that ``signoff/tundra.toml`` judges. On the extracted ebufn_2 the bench stopped: Z holds 4.74 fF with the driver off at tt_025C_1v80, above the kit's first two load points (3.25 and 4.01 fF), and our three-state index is the total net capacitance.
+     - medium
+     - The kit_c build lives in ``build/kit_c/`` (``tundra-arcs run --netlists build/kit_c/netlists --build build/kit_c``) and is judged by ``signoff/tundra-kit_c.toml`` (``parasitics = "c"``, 10% median bound), whose corners come from files of its own, again as a measuring set and a study set. It holds seven cells. ebufn_2 waits for R21's index (the kit's external loads plus the cell's own Z capacitance) under ``plan:corners:ss_study:ebufn_2``. The extracted median is 5.73% at tt_025C_1v80 and 18.07% at ss_n40C_1v28, so the parasitics explain 11.5 of the 29.6 points at ss (same seven cells) and 5.1 of 10.8 at tt. ``tundra_arcs.sweep`` runs six edges at their kit grid's centre under every process section and over supply. For inv_1 and nand2_1 the kit's ss fall delays lie above all five sections and need 1.12 to 1.17 V under ss, while their rise delays lie between tt and ss and need 1.31 to 1.37 V, so no one supply shift of the ss section gives the kit's tables. clkbuf_8's two stages lie above every section both ways and need 1.20 to 1.27 V. On the single-stage edges the kit's ss is slower than our ss models in the NMOS pull-down and faster in the PMOS pull-up.
+     - ``make ss-study`` (reports/corners.md). ``tests/test_sweep.py`` (the supply list, the interpolation in both orders, in the last interval and outside, a non-monotone sweep, the two sessions' agreement just inside and past 0.5% or 0.2 ps, a missed point and a failed session, and one real ngspice run). The two sweeps ran the corner's own point in separate sessions and agreed exactly.
+   * - C43
+     - A resumable run that spans sessions could not say which commit and command made each result table, because a table records only its input hash.
+     - low
+     - Every ``tundra-arcs run`` appends its commit (with ``+dirty``), command, start, wall time and each task's made or reused to ``build/runs.jsonl``. The report takes the latest invocation that made each table. The kit-corner tables were made by a run started before the log existed, at b7b7661, and its record was written afterwards from its console log and says so.
+     - ``tests/test_flow.py`` (one line a call, reused tasks marked, no commit outside a git tree), ``tests/test_corners_report.py`` (a table no invocation made fails, a garbled line fails, a transcribed run's note is shown).

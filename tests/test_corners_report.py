@@ -157,6 +157,8 @@ class Tree:
         (root / "signoff" / "corners-kit_c-complete.toml").write_text(corner_toml(corners.STUDY_CORNERS, libraries))
         study = {name: path for name, path in libraries.items() if self.extracted[name] * 100 <= 10}
         (root / "signoff" / "corners-kit_c-study.toml").write_text(corner_toml(corners.STUDY_CORNERS, study))
+        cells = ", ".join(f'"{cell}"' for cell in CELLS if not cell.endswith("ebufn_2"))
+        (root / corners.KIT_C_CONFIG).write_text(f"[library]\ncells = [{cells}]\n")
         for name in corners.STUDY_CORNERS:
             (root / libraries[name]).parent.mkdir(parents=True, exist_ok=True)
             (root / libraries[name]).write_text(liberty(name))
@@ -578,6 +580,27 @@ def test_garbled_runs_line_fails(tree, capsys):
     assert "build/runs.jsonl: line 3 is garbled" in fails(tree, capsys)
 
 
+def test_note_of_a_transcribed_run_is_shown(tree):
+    path = tree.root / "build" / "runs.jsonl"
+    lines = [json.loads(line) for line in path.read_text().splitlines()]
+    lines[0]["note"] = "written after the run from its console log"
+    path.write_text("".join(json.dumps(line) + "\n" for line in lines))
+
+    code, text = run(tree)
+
+    assert code == 0
+    assert "` (written after the run from its console log) |" in text
+
+
+def test_note_that_is_not_text_fails(tree, capsys):
+    path = tree.root / "build" / "runs.jsonl"
+    lines = [json.loads(line) for line in path.read_text().splitlines()]
+    lines[0]["note"] = 3
+    path.write_text("".join(json.dumps(line) + "\n" for line in lines))
+
+    assert "build/runs.jsonl: line 1 is garbled (TypeError: note 3)" in fails(tree, capsys)
+
+
 def test_missing_misses_fails(tree, capsys):
     (tree.root / "build/lib/ss_n40C_1v76/misses.json").unlink()
 
@@ -632,7 +655,7 @@ def test_cell_left_out_with_its_miss(tree):
 
     assert code == 0
     assert ("| tt_100C_1v80 | fa_1 | yes | build/lib/tt_100C_1v80/misses.json | A->SUM rise at slew 1.5 ns, "
-            "load 0.2 pF: did not switch, swing 0.02 V up |") in text
+            "load 200 fF: did not switch, swing 0.02 V up |") in text
 
 
 def test_cell_left_out_under_a_pending_row(tree):
@@ -708,8 +731,8 @@ def test_study_split_and_estimate(tree):
 
     # plain 28% against extracted 12% at ss_n40C_1v28: 16 points of parasitics, 57% of the gap
     assert code == 0
-    assert "| ss_n40C_1v28 | 28.0% | 12.0% | missed | 16.0 | 12.0 |" in text
-    assert "| tt_025C_1v80 | 8.0% | 5.0% | met | 3.0 | 5.0 |" in text
+    assert "| ss_n40C_1v28 | 28.0% | 28.0% | 12.0% | missed | 16.0 | 12.0 |" in text
+    assert "| tt_025C_1v80 | 8.0% | 8.0% | 5.0% | met | 3.0 | 5.0 |" in text
     assert "At ss_n40C_1v28 the parasitics take 57% of the gap." in text
     assert "is an estimate that gives each the same shares as ss_n40C_1v28. It is not measured." in text
     # ss_100C_1v40 at 26%: 26 x 16 / 28 = 14.9 and 11.1
@@ -783,3 +806,30 @@ def test_sweep_of_the_wrong_netlists_fails(tree, capsys):
     path.write_text(json.dumps(data))
 
     assert "build/kit_c/sweep/ss_n40C_1v28.json: sweep is garbled" in fails(tree, capsys)
+
+
+def test_kit_placement_among_sections():
+    sections = {"tt": 170.0, "ss": 188.0, "ff": 148.0, "sf": 145.0, "fs": 195.0}
+
+    assert corners.placement(sections, 240.0) == "above every section (slowest fs)"
+    assert corners.placement(sections, 140.0) == "below every section (fastest sf)"
+    assert corners.placement(sections, 180.0) == "between tt and ss"
+    assert corners.placement(sections, 170.0) == "between ff and tt"
+    assert corners.placement(dict(reversed(list(sections.items()))), 180.0) == "between tt and ss"
+
+
+def test_supply_spread_on_both_sides_of_the_corner():
+    edge = {"cell": "sky130_fd_sc_hd__inv_1", "related_pin": "A", "pin": "Y", "when": "", "output_edge": "fall"}
+    falling = dict(edge, supplies=[[1.08, 260.0], [1.28, 188.0], [1.48, 150.0]])
+    rising = dict(edge, output_edge="rise", supplies=[[1.08, 4000.0], [1.28, 593.0], [1.48, 317.0]])
+    both = {"edges": [falling, rising], "kit": [224.0, 455.0]}
+    lower = {"edges": [falling, rising], "kit": [224.0, 4500.0]}
+
+    assert corners.supply_spread(both, "ss_n40C_1v28") == (
+        "Under ss the kit's delay is reached between 1.180 V (inv_1 A-Y cell_fall) and 1.380 V "
+        "(inv_1 A-Y cell_rise) against the corner's 1.28 V. These lie on both sides of the corner's supply, "
+        "so no one supply shift of our ss section gives the kit's table.")
+    assert corners.supply_spread(lower, "ss_n40C_1v28") == (
+        "Under ss the kit's delay is reached between 1.180 V (inv_1 A-Y cell_fall) and 1.180 V "
+        "(inv_1 A-Y cell_fall) against the corner's 1.28 V, and 1 of the 2 edges do not reach it in the "
+        "swept range.")

@@ -112,3 +112,16 @@ def test_record_run_appends_one_line_a_call(tmp_path):
 def test_revision_is_none_outside_a_git_tree(monkeypatch, tmp_path):
     monkeypatch.setattr(flow, "ROOT", tmp_path)
     assert flow.revision() is None
+
+
+def test_a_miss_is_described_by_what_it_measured():
+    point = {"arc": "A->Y negative_unate 1", "edge": "fall", "slew": 8.290569999999999, "load": 0.00078407}
+    centre = dict(point, why="delay between points off by 10.01 ps", swing_v=None, direction=None)
+    swing = dict(point, why="did not switch", swing_v=0.12, direction="rise")
+    disable = dict(point, why="driver current below the floor", swing_v=None, direction=None,
+                   current_ua=0.8, end_current_ua=0.01)
+
+    assert flow.described(centre) == \
+        "A->Y negative_unate 1 fall at slew 8.291 ns, load 0.7841 fF: delay between points off by 10.01 ps"
+    assert flow.described(swing).endswith("did not switch, swing 0.12 V rise")
+    assert flow.described(disable).endswith("below the floor, driver 0.8 uA before the edge, 0.01 uA at the end")

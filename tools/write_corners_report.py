@@ -16,7 +16,6 @@ import json
 import math
 import re
 import statistics
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -48,6 +47,7 @@ RUNS = {
     "kit_c-study": ("tundra-kit_c-study", "tundra-kit_c", "signoff run signoff/tundra-kit_c.toml",
                     "signoff/corners-kit_c-study.toml"),
 }
+KIT_C_CONFIG = "signoff/tundra-kit_c.toml"
 SWEEPS = {"plain": "build/sweep/ss_n40C_1v28.json", "extracted": "build/kit_c/sweep/ss_n40C_1v28.json"}
 QUANTITIES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew",
               "rise_constraint": "constraint", "fall_constraint": "constraint"}
@@ -307,6 +307,8 @@ def read_runs(root: Path, shown: str, tasks: list[str]) -> tuple[list[dict], dic
             if not isinstance(record["command"], str) or not isinstance(record["started"], str):
                 raise TypeError("command or start is not text")
             finite(record["wall_s"], "wall_s")
+            if not isinstance(record.get("note", ""), str):
+                raise TypeError(f"note {record['note']!r}")
             for task in record["tasks"]:
                 if not isinstance(task["task"], str) or not isinstance(task["made"], bool):
                     raise TypeError(f"task {task!r:.60}")
@@ -325,8 +327,21 @@ def read_runs(root: Path, shown: str, tasks: list[str]) -> tuple[list[dict], dic
     return records, {task: makers[task] for task in tasks}
 
 
-def task_names(corners) -> list[str]:
-    return [f"{characterise.short(cell)}.{parse(corner).process}.{corner}" for corner in corners for cell in flow.CELLS]
+def task_names(corners, cells=flow.CELLS) -> list[str]:
+    return [f"{characterise.short(cell)}.{parse(corner).process}.{corner}" for corner in corners for cell in cells]
+
+
+def configured_cells(root: Path, shown: str) -> list[str]:
+    """The [library] cells of a signoff configuration, which the study's variant was built for."""
+    try:
+        cells = tomllib.loads((root / shown).read_text())["library"]["cells"]
+    except FileNotFoundError:
+        raise ReportError(f"{shown}: configuration is missing") from None
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise ReportError(f"{shown}: no [library] cells ({type(error).__name__}: {error})") from None
+    if not cells or not all(isinstance(cell, str) and cell in flow.CELLS for cell in cells):
+        raise ReportError(f"{shown}: [library] cells {cells!r} are not among the project's cells")
+    return cells
 
 
 def read_misses(root: Path, shown: str) -> list[dict]:
@@ -336,9 +351,9 @@ def read_misses(root: Path, shown: str) -> list[dict]:
             raise TypeError("not a list")
         for miss in data:
             if not isinstance(miss["cell"], str) or \
-                    any(key not in miss for key in ("arc", "edge", "slew", "load", "why")):
+                    any(key not in miss for key in ("arc", "edge", "slew", "load", "why", "swing_v", "direction")):
                 raise ValueError(f"{miss!r:.80}")
-            flow.measured(miss)
+            flow.described(miss)
     except (KeyError, TypeError, ValueError) as error:
         raise ReportError(f"{shown}: misses.json is garbled ({type(error).__name__}: {error})") from None
     return data
@@ -380,14 +395,10 @@ def stated_commit(report: Path) -> str | None:
 
 
 def tree_commit(root: Path) -> str:
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise ReportError(f"{root}: not a git tree, so the report has no commit (give --commit)") from None
-    return commit + ("+dirty" if dirty else "")
+    commit = flow.revision(root)
+    if commit is None:
+        raise ReportError(f"{root}: not a git tree, so the report has no commit (give --commit)")
+    return commit
 
 
 # figures
@@ -515,6 +526,41 @@ def signed(value: float) -> str:
     return f"{100 * value:+.1f}%"
 
 
+def supply_spread(found: dict, corner: str) -> str:
+    """One sentence on the supplies at which our ss section gives each edge the kit's delay."""
+    nominal = parse(corner).voltage
+    volts = {}
+    for edge, kit in zip(found["edges"], found["kit"]):
+        supply = sweep.supply_for(edge["supplies"], kit)
+        if supply is not None:
+            volts[edge_name(edge)] = supply
+    outside = len(found["edges"]) - len(volts)
+    tail = f", and {outside} of the {len(found['edges'])} edges do not reach it in the swept range" if outside else ""
+    if not volts:
+        return f"No edge reaches the kit's delay under ss inside the swept supplies."
+    low = min(volts, key=volts.get)
+    high = max(volts, key=volts.get)
+    text = (f"Under ss the kit's delay is reached between {volts[low]:.3f} V ({low}) and {volts[high]:.3f} V "
+            f"({high}) against the corner's {nominal:g} V{tail}")
+    if volts[low] < nominal < volts[high]:
+        return text + (". These lie on both sides of the corner's supply, so no one supply shift of our ss "
+                       "section gives the kit's table.")
+    return text + "."
+
+
+def placement(sections: dict[str, float], kit: float) -> str:
+    """Where the kit's delay lies among our process sections' delays at the same point."""
+    ordered = sorted(sections.items(), key=lambda item: item[1])
+    if kit > ordered[-1][1]:
+        return f"above every section (slowest {ordered[-1][0]})"
+    if kit < ordered[0][1]:
+        return f"below every section (fastest {ordered[0][0]})"
+    for (low_name, low), (high_name, high) in zip(ordered, ordered[1:]):
+        if low <= kit <= high:
+            return f"between {low_name} and {high_name}"
+    raise ReportError(f"kit delay {kit!r} is not a number")
+
+
 def supply_text(supplies: list[list[float]], target: float, shown: str, name: str) -> str:
     try:
         volts = sweep.supply_for(supplies, target)
@@ -616,7 +662,8 @@ class Study:
         for key, corners in lists.items():
             if sorted(corners) != sorted(STUDY_CORNERS):
                 raise ReportError(f"{RUNS[key][3]}: lists {listing(sorted(corners))}, not {listing(STUDY_CORNERS)}")
-        runs_log, makers = read_runs(root, "build/kit_c/runs.jsonl", task_names(STUDY_CORNERS))
+        cells = configured_cells(root, KIT_C_CONFIG)
+        runs_log, makers = read_runs(root, "build/kit_c/runs.jsonl", task_names(STUDY_CORNERS, cells))
         complete, study = read_signoff(root, "kit_c-complete"), read_signoff(root, "kit_c-study")
         left_out = [corner for corner in STUDY_CORNERS if lists["kit_c-study"][corner]["lib"] is None]
         medians = {}
@@ -633,8 +680,13 @@ class Study:
             if corner == STUDIED:
                 points, library = corner_points, corner_library
         measuring = check_measuring(complete, "kit_c-study", left_out, "extracted", inputs.pending)
+        same_cells = {}
+        for corner in STUDY_CORNERS:
+            chosen = [point["error"] for point in inputs.corners[corner]["points"] if point["cell"] in cells]
+            same_cells[corner] = 100 * median(chosen)
         return {"complete": complete, "study": study, "runs": runs_log, "makers": makers, "left_out": left_out,
-                "medians": medians, "points": points, "library": library, "measuring": measuring}
+                "medians": medians, "points": points, "library": library, "measuring": measuring,
+                "cells": cells, "plain_same_cells": same_cells}
 
 
 def kit_value(edge: dict, points: list[dict], library: dict, run: dict) -> float:
@@ -665,7 +717,8 @@ def invocation_rows(records: list[dict], makers: dict[str, int]) -> list[list]:
         record = records[number]
         standing = sum(1 for maker in makers.values() if maker == number)
         made = sum(1 for task in record["tasks"] if task["made"])
-        rows.append([record["started"], record["commit"] or "none recorded", f"`{record['command']}`",
+        command = f"`{record['command']}`" + (f" ({record['note']})" if record.get("note") else "")
+        rows.append([record["started"], record["commit"] or "none recorded", command,
                      standing, made, len(record["tasks"]) - made])
     return rows
 
@@ -726,6 +779,14 @@ def report(inputs: Inputs, commit: str, command: str, plot_link: str) -> str:
                          top["table"], f"{slew:.4g}", f"{load:.4g}", f"{top['own_ps']:.4g}", f"{top['kit_ps']:.4g}"])
     lines += markdown_table(["corner", "quantity", "error", "cell", "arc", "table", "slew (ns)", "load (pF)",
                              "ours (ps)", "kit (ps)"], rows)
+    near_zero = [corners[corner]["delay"]["worst"] for corner in CORNERS
+                 if abs(corners[corner]["delay"]["worst"]["kit_ps"]) < 10]
+    if near_zero:
+        apart = max(abs(top["own_ps"] - top["kit_ps"]) for top in near_zero)
+        lines += ["", f"At {len(near_zero)} corners the worst delay is an entry where the kit's delay lies within "
+                      f"10 ps of zero (a slow input edge into a small load, where the output crosses half the supply "
+                      f"about when the input does), so its share of the kit's value is large while the two differ "
+                      f"by at most {apart:.0f} ps."]
 
     # arcs verdicts
     lines += ["", "## Arcs check of the release run", "",
@@ -788,8 +849,7 @@ def left_out_section(inputs: Inputs) -> list[str]:
                 continue
             if cell in listed:
                 miss = listed[cell][0]
-                figure = (f"{miss['arc']} {miss['edge']} at slew {miss['slew']} ns, load {miss['load']} pF: "
-                          f"{miss['why']}, {flow.measured(miss)}")
+                figure = flow.described(miss)
                 if len(listed[cell]) > 1:
                     figure += f" (and {len(listed[cell]) - 1} more points)"
                 source = found["misses_path"]
@@ -842,16 +902,20 @@ def study_section(inputs: Inputs, commit: str) -> list[str]:
                       f"signoff/corners-kit_c-study.toml leaves out ({counted}) or stands under a signoff/pending "
                       f"row ({held}).", "",
                   "The gap of a corner is its plain median error against the kit. The parasitics' share of it is "
-                  "the plain median less the extracted one, and the rest is left to the device models.", ""]
+                  "the plain median less the extracted one, and the rest is left to the device models. kit_c "
+                  f"holds {len(extracted['cells'])} of the {len(flow.CELLS)} cells "
+                  f"({listing(sorted(characterise.short(c) for c in set(flow.CELLS) - set(extracted['cells'])))} "
+                  "left out, see signoff/tundra-kit_c.toml), so the split uses the plain median over the same "
+                  "cells, taken from the plain run's reference CSV in the way signoff takes its figure.", ""]
         rows = []
         for corner in STUDY_CORNERS:
-            plain, found = inputs.corners[corner]["kit_median"], extracted["medians"][corner]
-            rows.append([corner, percent(plain), percent(found["median"]),
-                         "met" if found["met"] else "missed", f"{plain - found['median']:.1f}",
-                         f"{found['median']:.1f}"])
-        lines += markdown_table(["corner", "plain median", "extracted median", "10% bound",
-                                 "parasitics (points)", "models (points)"], rows)
-        plain = inputs.corners[STUDIED]["kit_median"]
+            plain, found = extracted["plain_same_cells"][corner], extracted["medians"][corner]
+            rows.append([corner, percent(inputs.corners[corner]["kit_median"]), percent(plain),
+                         percent(found["median"]), "met" if found["met"] else "missed",
+                         f"{plain - found['median']:.1f}", f"{found['median']:.1f}"])
+        lines += markdown_table(["corner", "plain median, all cells", "plain median, kit_c cells",
+                                 "extracted median", "10% bound", "parasitics (points)", "models (points)"], rows)
+        plain = extracted["plain_same_cells"][STUDIED]
         share = (plain - extracted["medians"][STUDIED]["median"]) / plain if plain else 0.0
         lines += ["", f"At {STUDIED} the parasitics take {100 * share:.0f}% of the gap. The other ss corners were "
                       f"not characterised on extracted netlists, so the split below is an estimate that gives "
@@ -888,12 +952,15 @@ def study_section(inputs: Inputs, commit: str) -> list[str]:
                    *[f"{edge['sections'][section]:.2f}" for section in sweep.SECTIONS]]
             if found["kit"] is not None:
                 kit = found["kit"][number]
-                row += [f"{kit:.2f}", supply_text(edge["supplies"], kit, found["path"], name)]
+                row += [f"{kit:.2f}", placement(edge["sections"], kit),
+                        supply_text(edge["supplies"], kit, found["path"], name)]
             rows.append(row)
         header = ["edge", "slew (ns)", "load (pF)", *sweep.SECTIONS]
         if found["kit"] is not None:
-            header += ["kit", "supply for the kit's delay"]
+            header += ["kit", "kit among our sections", "supply for the kit's delay"]
         lines += markdown_table(header, rows)
+        if found["kit"] is not None:
+            lines += ["", supply_spread(found, STUDIED)]
         supplies = sorted({volts for edge in found["edges"] for volts, _ in edge["supplies"]})
         lines += ["", "Under ss over supply:", ""]
         rows = []

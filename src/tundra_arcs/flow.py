@@ -39,16 +39,16 @@ ROOT = Path(__file__).resolve().parents[2]
 RUNS = "runs.jsonl"
 
 
-def revision() -> str | None:
+def revision(root: Path | None = None) -> str | None:
     """The tree's commit, with +dirty for changed tracked files, or None outside a git tree.
 
     A faulted copy that signoff builds may have no git history, and its build must still
     end, so a missing commit is recorded as null rather than raised.
     """
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root or ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root or ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return None
@@ -186,16 +186,25 @@ def run(cells=CI_SAMPLE, conditions=CI_CONDITIONS, build: Path = Path("build"), 
     for condition, rows in misses.items():
         print(f"write {build}/lib/{condition}/tundra_{condition}.lib: {len(rows)} missed points")
         for row in rows:
-            print(f"  miss {row['cell']} {row['arc']} {row['edge']} at slew {row['slew']} ns, "
-                  f"load {row['load']} pF: {row['why']}, {measured(row)}")
+            print(f"  miss {row['cell']} {described(row)}")
     return 0
 
 
 def measured(miss: dict) -> str:
-    """What a miss measured: a disable's driver current, any other edge's swing and direction."""
+    """What a miss measured: a disable's driver current, any other edge's swing and direction.
+    A grid-cell centre that stayed off the table has its figure in its reason and nothing here."""
     if miss.get("current_ua") is not None:
         return f"driver {miss['current_ua']} uA before the edge, {miss['end_current_ua']} uA at the end"
+    if miss.get("swing_v") is None:
+        return ""
     return f"swing {miss['swing_v']} V {miss['direction']}"
+
+
+def described(miss: dict) -> str:
+    """A miss in one line: its point, its reason and what it measured."""
+    text = (f"{miss['arc']} {miss['edge']} at slew {miss['slew']:.4g} ns, load {miss['load'] * 1e3:.4g} fF: "
+            f"{miss['why']}")
+    return ", ".join(part for part in (text, measured(miss)) if part)
 
 
 def check_misses(conditions, build: Path = Path("build")) -> int:
@@ -216,8 +225,7 @@ def check_misses(conditions, build: Path = Path("build")) -> int:
         if not isinstance(rows, list):
             raise MissesError(f"{path} does not hold a list of misses")
         for row in rows:
-            print(f"{name}: {row['cell']} {row['arc']} {row['edge']} at slew {row['slew']} ns, "
-                  f"load {row['load']} pF: {row['why']}, {measured(row)}")
+            print(f"{name}: {row['cell']} {described(row)}")
             count += 1
     print(f"sensitisation: {count} missed points in {len(conditions)} conditions")
     return count

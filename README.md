@@ -2,7 +2,7 @@
 
 tundra-arcs characterises standard cells over temperature and supply from their transistor netlists alone. It reads a cell's SPICE subcircuit from the sky130 kit, works out the pin roles, the logic function and every timing arc, runs the arcs in ngspice and writes Liberty that OpenSTA and Yosys read. The aim is a library that shows, arc by arc, where the slow corner of the -40 to 150 C range lies at each supply, because near the zero-temperature-coefficient voltage it can sit at the cold end or inside the range.
 
-This first release builds the method end to end on eight cells at two kit corners (tt_025C_1v80 and ff_n40C_1v95): sky130_fd_sc_hd__clkbuf_8, xnor2_1, mux2i_1, o2bb2ai_1, fa_1 and the three-state buffer ebufn_2 of the plan, and inv_1 and nand2_1, which Yosys needs before it maps with the library. It also builds the ITD grid over temperature and supply, with a surface that writes Liberty at any condition inside it, and finds for every arc edge the supply where its delay stops depending on temperature and its slowest and fastest temperature at each grid supply. CI builds a piece of that grid, signs off Liberty written between its points, searches and confirms three named arc edges, and times whole paths in OpenSTA against ngspice. To keep CI near 40 minutes on two cores it characterises fa_1 at tt_025C_1v80 only, so the ff_n40C_1v95 library of CI holds the other seven cells and is signed off by a configuration of its own. Everything not built yet is listed in `signoff/pending`.
+CI builds the method end to end on eight cells at two kit corners (tt_025C_1v80 and ff_n40C_1v95), and the release set characterises them at all 16 kit corners of sky130_fd_sc_hd: sky130_fd_sc_hd__clkbuf_8, xnor2_1, mux2i_1, o2bb2ai_1, fa_1 and the three-state buffer ebufn_2 of the plan, and inv_1 and nand2_1, which Yosys needs before it maps with the library. It also builds the ITD grid over temperature and supply, with a surface that writes Liberty at any condition inside it, and finds for every arc edge the supply where its delay stops depending on temperature and its slowest and fastest temperature at each grid supply. CI builds a piece of that grid, signs off Liberty written between its points, searches and confirms three named arc edges, and times whole paths in OpenSTA against ngspice. To keep CI near 40 minutes on two cores it characterises fa_1 at tt_025C_1v80 only, so the ff_n40C_1v95 library of CI holds the other seven cells and is signed off by a configuration of its own. Everything not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -21,6 +21,8 @@ Other targets:
 | `make grid` | builds the CI piece of the ITD grid (clkbuf_8, nand2_1 and inv_1 at -40, -20, 0 and 25 C and 1.20, 1.30, 1.40 and 1.50 V) with its refinement, and writes Liberty at each of its conditions and at the off-grid conditions of `signoff/grid-ci.toml` |
 | `make itd` | the same for the whole ITD grid of every cell (tt, -40 to 150 C, 1.20 to 1.95 V) and the off-grid conditions of `signoff/grid-release.toml`, then writes `reports/itd.md`; it resumes where an interrupted run stopped |
 | `make itd-samples` | copies the whole grid's libraries at tt_037C_1v33 and tt_143C_1v23 into `lib/samples/` after `make itd` |
+| `make corners` | characterises every cell at the 16 kit corners of sky130_fd_sc_hd that are missing, signs off all of them (`-D set=complete`, the measuring run), writes the Verilog again from the corners that stay and signs off the release set (`-D set=release`), runs the ss study (`make ss-study`) and writes `reports/corners.md`; it resumes where an interrupted run stopped |
+| `make ss-study` | characterises seven cells again on signoff's extracted netlists (the kit_c build in `build/kit_c/`) at ss_n40C_1v28 and tt_025C_1v80, signs them off with `signoff/tundra-kit_c.toml`, and sweeps six edges over process section and supply at ss_n40C_1v28 on both netlists |
 | `make ztc` | searches every edge of the eight cells for its crossing voltage and its worst and best temperature at each ITD supply, confirms them in separate decks and writes `reports/ztc.md` and its plots; it resumes where an interrupted run stopped |
 | `make ztc-ci` | the same on the named arcs of CI, failing on any failed search or confirmation |
 | `make signoff-grid` | runs signoff on the grid's off-grid Liberty (`SET=ci` by default, `SET=release` after `make itd`) |
@@ -43,6 +45,8 @@ tundra-arcs run --cells clkbuf_8 --conditions tt_025C_1v80
 tundra-arcs write --conditions tt_037C_1v33
 ```
 
+`--netlists DIR` reads each cell from `DIR/<cell>.spice` in place of the kit's SPICE, for example the extracted netlists that `signoff extract` writes, whose capacitors are kept in the characterised netlist. Give such a run its own `--build`, because its result tables are filed by condition and cell as the kit's are. Every `run` appends its commit, command and the tasks it made or reused to `build/runs.jsonl`.
+
 With neither `--cells` nor `--conditions`, `run` takes the CI sample, and naming either takes every cell at every condition named. `write` takes a kit corner from the result tables of `run`, and any other condition from the surface of the ITD grid (`--grid release` by default, or `--grid ci`). A condition outside the grid stops with an error, because the surface never extrapolates. Refined conditions are named with a fraction where they need one (tt_n37p5C_1v225 is -37.5 C and 1.225 V).
 
 ## Tools needed
@@ -54,7 +58,7 @@ With neither `--cells` nor `--conditions`, `run` takes the CI sample, and naming
 | sky130A in `$PDK_ROOT` | the cell netlists, the combined device models, and the shipped Liberty, which is read for its header, index grids and arc list only |
 | `signoff` | the project's sign-off, which re-simulates the written libraries; OpenSTA (`sta`) and Yosys are used by it |
 
-Only a run of `signoff run signoff/tundra.toml` (the kit corners, with CI's tt_025C_1v80 library), `signoff run signoff/tundra-ff.toml` (CI's ff_n40C_1v95 library, which holds seven cells) or `signoff run signoff/tundra-grid.toml` (the ITD grid's off-grid conditions) whose last line is `SIGNOFF PASS` is signed off. signoff judges every cell of a configuration at every one of its corners, so a corner with other cells needs a configuration of its own. The kit-corner run ends `SIGNOFF OPEN` for now. signoff places the load index of ebufn_2 as its external capacitor, where OpenSTA adds Z's own capacitance to the net, so its delay and slew items of ebufn_2 stand open under a `tool:` row of `signoff/pending`, and `make paths` stands in for them. `signoff/tundra.limits.toml` is a locked copy of the specification's limits and is not edited here.
+Only a run of `signoff run signoff/tundra.toml` (the kit corners: CI's tt_025C_1v80 library by default, run name `tundra-ci`, or every corner that met the kit median with `-D set=release`, run name `tundra-release`), `signoff run signoff/tundra-ff.toml` (CI's ff_n40C_1v95 library, which holds seven cells) or `signoff run signoff/tundra-grid.toml` (the ITD grid's off-grid conditions) whose last line is `SIGNOFF PASS` is signed off. signoff judges every cell of a configuration at every one of its corners, so a corner with other cells needs a configuration of its own. The kit-corner run ends `SIGNOFF OPEN` for now. signoff places the load index of ebufn_2 as its external capacitor, where OpenSTA adds Z's own capacitance to the net, so its delay and slew items of ebufn_2 stand open under a `tool:` row of `signoff/pending`, and `make paths` stands in for them. `signoff/tundra.limits.toml` is a locked copy of the specification's limits and is not edited here.
 
 ## How it works
 
@@ -69,6 +73,14 @@ Each transient runs with Gear integration and tight truncation and relative tole
 A three-state output gets its own bench, `decks/tristate.sp`. Its load index is the total net capacitance, because OpenSTA adds the output's own capacitance to its net, so the bench places the index less the output's driver-off capacitance. That capacitance is measured first at every condition, as the charge a rail-to-rail ramp draws with the driver off, averaged over the input states that release the output, and it is the output pin's `capacitance`. An enable edge starts with the output held at the other rail by a source that is released before the edge, so nothing loads the level it drives. A disable output does not move, so we time the driver letting go. The output is held by a 10 S source 10% of the swing from its driven rail (at 0.1 of the supply for cell_rise, 0 to Z, and at 0.9 for cell_fall, 1 to Z), and the driver carries a current into it until it turns off. The delay runs from the enable's 50% point to the moment the driver lets go, taken as the time its current spends above each share of its value before the edge from 5% to 15%, averaged over those shares. For a current that falls steadily this is its 10% point. The current is not monotonic. It rises above its start during the enable ramp, where TE_B's edge pushes charge into the node between the enable-gated and the output transistors, and on ebufn_2's 1 to Z edge it comes back to between 10% and 24% of its start after the ramp, when the TE_B inverter's edge kicks the output transistors' common gate. Any single crossing jumps wherever such a bump touches its level (the first fall through 10% after the last through half gave 99.0 ps at 0.0456 ns and 54.3 ps at 0.0531 ns at tt_n40C_1v20), while in the band the spike counts as on and no more and a bump adds only its time there. A disable edge is proved by its current rather than by a swing. It is a miss ("driver current below the floor") when the current before the edge is below 1 uA, and a miss ("driver current did not settle below 5%") when it is above 5% of its start at the window's end or in the second half of the window after the ramp, which is retried like any other. The floor sits below the weakest driver of the ITD grid (6.0 uA, 1 to Z at 1.20 V and -40 C) and keeps its 5% above the leakage of an off driver (at most 0.04 uA at 150 C). At 0.90 V and -40 C the 1 to Z driver carries 0.08 uA, so the searches report that edge as not switching there. The disable transitions are scalar zero, because a released output has no driven edge and OpenSTA would pass any other value on as Z's slew. The external load is still placed, and with the output held it moves the delay by well under a picosecond. signoff does not simulate disable groups, so `make disable` checks them against a second deck written apart from the bench, which holds Z with a true voltage source.
 
 The index grids start as the kit's. Each session also runs the centre of every grid cell, and a centre whose interpolated delay or transition is off by more than half the specification's arc bound splits the slew or load interval that bends most, for at most three sessions. The added points are printed by the run and kept in the result tables (`added_points`).
+
+## Kit corners
+
+`make corners` characterises every cell at the 16 corners for which the kit ships Liberty and signs them off twice. The measuring run (`-D set=complete`) judges every corner's library and gives each corner's median error against the kit. It fails where a median misses 25%, and that failure is the measurement. The release run (`-D set=release`) leaves such a corner out, because `signoff/corners-release.toml` gives it no library, and `signoff/pending` lists it with its median. The Verilog models are written again in between from the corners that stay, so that their specify delays lie inside the judged tables. `reports/corners.md` is generated from both runs and gives each corner's median and worst delay and slew error with the arc and point of the worst, the arcs check's counts, the cells and corners left out with their figures, and a plot of every corner's errors side by side.
+
+The run of 21 December 2026 (tables at b7b7661, sign-off as named in reports/corners.md) measured 10.84% to 11.95% at tt and ff and 21.05% to 28.99% at ss. ss_100C_1v60 (25.09%), ss_n40C_1v28 (28.99%) and ss_n40C_1v44 (25.36%) are left out, and 13 corners are in the release set. Our own centre check left ebufn_2 out of ff_100C_1v95 and inv_1 out of ss_100C_1v40.
+
+The ss study asks how much of the ss gap comes from the kit's layout parasitics. `make ss-study` runs seven cells again on signoff's extracted netlists (`signoff extract`, the kit_c build in `build/kit_c/`, signed off by `signoff/tundra-kit_c.toml` against the 10% bound for extracted netlists) and sweeps six edges over process section and supply at ss_n40C_1v28. The parasitics take the median of those cells from 29.6% to 18.1% at ss_n40C_1v28 and from 10.8% to 5.7% at tt_025C_1v80. What is left at ss follows the device models. There the kit's fall delays of inv_1 and nand2_1 are slower than every process section of the combined models, while their rise delays lie between tt and ss. ebufn_2 is not in the study yet, because its extracted Z capacitance (4.74 fF) lies above the kit's first two load points.
 
 ## The ITD grid and its surface
 
