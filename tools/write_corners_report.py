@@ -537,7 +537,7 @@ def supply_spread(found: dict, corner: str) -> str:
     outside = len(found["edges"]) - len(volts)
     tail = f", and {outside} of the {len(found['edges'])} edges do not reach it in the swept range" if outside else ""
     if not volts:
-        return f"No edge reaches the kit's delay under ss inside the swept supplies."
+        return "No edge reaches the kit's delay under ss inside the swept supplies."
     low = min(volts, key=volts.get)
     high = max(volts, key=volts.get)
     text = (f"Under ss the kit's delay is reached between {volts[low]:.3f} V ({low}) and {volts[high]:.3f} V "

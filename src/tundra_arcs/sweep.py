@@ -161,8 +161,6 @@ def use_netlists(folder: Path | None) -> None:
         return
     if not folder.is_dir():
         raise SweepError(f"no netlist folder {folder}")
-    if not hasattr(netlist, "use_netlists"):
-        raise SweepError("this netlist module cannot read netlists from a folder")
     netlist.use_netlists(folder)
 
 
