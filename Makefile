@@ -44,10 +44,10 @@ corners-run:
 # and a few arcs swept over process section and supply at $(STUDY) on both netlists
 ss-study:
 	signoff extract signoff/tundra-kit_c.toml --to build/kit_c/netlists
-	$(RUN) run --netlists build/kit_c/netlists --build build/kit_c --conditions tt_025C_1v80 $(STUDY) \
+	$(RUN) run --variant kit_c --netlists build/kit_c/netlists --conditions tt_025C_1v80 $(STUDY) \
 		--cells $(KIT_C_CELLS)
 	-signoff run signoff/tundra-kit_c.toml -D set=complete
-	$(RUN) write --netlists build/kit_c/netlists --build build/kit_c --cells $(KIT_C_CELLS) \
+	$(RUN) write --variant kit_c --netlists build/kit_c/netlists --cells $(KIT_C_CELLS) \
 		--conditions $(call written,signoff/corners-kit_c-study.toml)
 	signoff run signoff/tundra-kit_c.toml
 	PYTHONPATH=src $(PYTHON) -m tundra_arcs.sweep --corner $(STUDY) --build build --out build/sweep/$(STUDY).json

@@ -3,7 +3,7 @@ Design review
 
 This is our table of the failing cases found in the plan, *tundra-arcs architecture*.
 Rows R1 to R10 are the findings of *Design review of the architecture*, R11 to R15 those of
-its review of the next parts, and R16 to R19 those of its review of the third plan. Rows S1 to S3 are the three cases of a second review of the plan,
+its review of the next parts, R16 to R19 those of its review of the third plan, and R20 on are those of its review of the flavour plan. Rows S1 to S3 are the three cases of a second review of the plan,
 and the C rows are changes to the architecture that the build itself made necessary.
 A part that is not built yet is named by its row in ``signoff/pending``.
 
@@ -169,6 +169,11 @@ Review of the third plan
      - low
      - Side inputs held at DC get zero input transition in both OpenSTA scripts (``sta/timed_paths.tcl``, ``sta/path.tcl``). A zero transition only reads the enable table below its first index, so where that table lies above the A to Z one even there, Z still takes the enable's value (C31).
      - ``tests/test_paths.py`` runs OpenSTA on a library whose enable transitions are the larger at all but the smallest slew, and Z's slew on the A path must equal the A to Z table read at the input slew and load by hand, for both edges. ``reports/paths.md`` lists every stage's slew.
+   * - R20
+     - The kit sample, a flavour and the ss study's extracted run would all write ``build/lib/tt_025C_1v80/tundra_tt_025C_1v80.lib``, and result tables were filed by the short cell name, so whichever build ran last owned the file and ``signoff/tundra.toml`` could judge extracted tables against plain netlists.
+     - high
+     - A build on other netlists is a variant (``flow.VARIANTS``, today ``kit_c``). ``--netlists`` needs ``--variant`` and a variant needs ``--netlists``, so no other netlist reaches the kit's names. A variant builds in ``build/<variant>/`` and names its libraries ``tundra_<variant>_<condition>``, with its netlists named in the header comment (``build/kit_c/lib/tt_025C_1v80/tundra_kit_c_tt_025C_1v80.lib``). Every result table, the ITD grid's included, is filed under ``results/<full cell name>.<digest>/``, the digest taken from the cell's ``.subckt`` text, so a table is never read for a cell of the same name on another netlist. ``characterise.py`` was left as it was, so the input hashes of the finished tables, and the searches and checks keyed on them, stand. The 128 kit-corner tables and the 14 kit_c tables were moved by ``tools/move_results.py``, which moves a table only when its hash is the one the characteriser gives it now. Every signoff configuration takes its corners from a file of its own (``tundra-ff.toml`` now from ``corners-ff.toml``). The flavours are not built, so the test holds the kit and kit_c.
+     - ``tests/test_variants.py`` writes the kit and the kit_c library of one cell at tt_025C_1v80 into one build folder and finds two files with their own library names, the kit's unchanged byte for byte, and the kit's table not read for the variant's netlist. ``tests/test_move_results.py`` (a table of these inputs moves, one of other inputs or other netlists stays, one already at its place is kept, a garbled table, a table under another name and a missing folder fail). ``tests/test_cli.py`` fails ``--netlists`` without ``--variant``, a variant without its netlists and an unknown variant.
 
 Changes made during the build
 -----------------------------
@@ -390,10 +395,15 @@ Changes made during the build
    * - C42
      - The ss study had to run the kit's cells on signoff's extracted netlists without replacing the plain tables that ``signoff/tundra.toml`` judges. On the extracted ebufn_2 the bench stopped: Z holds 4.74 fF with the driver off at tt_025C_1v80, above the kit's first two load points (3.25 and 4.01 fF), and our three-state index is the total net capacitance.
      - medium
-     - The kit_c build lives in ``build/kit_c/`` (``tundra-arcs run --netlists build/kit_c/netlists --build build/kit_c``) and is judged by ``signoff/tundra-kit_c.toml`` (``parasitics = "c"``, 10% median bound), whose corners come from files of its own, again as a measuring set and a study set. It holds seven cells. ebufn_2 waits for R21's index (the kit's external loads plus the cell's own Z capacitance) under ``plan:corners:ss_study:ebufn_2``. The extracted median is 5.73% at tt_025C_1v80 and 18.07% at ss_n40C_1v28, so the parasitics explain 11.5 of the 29.6 points at ss (same seven cells) and 5.1 of 10.8 at tt. ``tundra_arcs.sweep`` runs six edges at their kit grid's centre under every process section and over supply. For inv_1 and nand2_1 the kit's ss fall delays lie above all five sections and need 1.12 to 1.17 V under ss, while their rise delays lie between tt and ss and need 1.31 to 1.37 V, so no one supply shift of the ss section gives the kit's tables. clkbuf_8's two stages lie above every section both ways and need 1.20 to 1.27 V. On the single-stage edges the kit's ss is slower than our ss models in the NMOS pull-down and faster in the PMOS pull-up.
+     - The kit_c build lives in ``build/kit_c/`` (``tundra-arcs run --variant kit_c --netlists build/kit_c/netlists``, R20) and is judged by ``signoff/tundra-kit_c.toml`` (``parasitics = "c"``, 10% median bound), whose corners come from files of its own, again as a measuring set and a study set. It holds seven cells. ebufn_2 waits for R21's index (the kit's external loads plus the cell's own Z capacitance) under ``plan:corners:ss_study:ebufn_2``. The extracted median is 5.73% at tt_025C_1v80 and 18.07% at ss_n40C_1v28, so the parasitics explain 11.5 of the 29.6 points at ss (same seven cells) and 5.1 of 10.8 at tt. ``tundra_arcs.sweep`` runs six edges at their kit grid's centre under every process section and over supply. For inv_1 and nand2_1 the kit's ss fall delays lie above all five sections and need 1.12 to 1.17 V under ss, while their rise delays lie between tt and ss and need 1.31 to 1.37 V, so no one supply shift of the ss section gives the kit's tables. clkbuf_8's two stages lie above every section both ways and need 1.20 to 1.27 V. On the single-stage edges the kit's ss is slower than our ss models in the NMOS pull-down and faster in the PMOS pull-up.
      - ``make ss-study`` (reports/corners.md). ``tests/test_sweep.py`` (the supply list, the interpolation in both orders, in the last interval and outside, a non-monotone sweep, the two sessions' agreement just inside and past 0.5% or 0.2 ps, a missed point and a failed session, and one real ngspice run). The two sweeps ran the corner's own point in separate sessions and agreed exactly.
    * - C43
      - A resumable run that spans sessions could not say which commit and command made each result table, because a table records only its input hash.
      - low
      - Every ``tundra-arcs run`` appends its commit (with ``+dirty``), command, start, wall time and each task's made or reused to ``build/runs.jsonl``. The report takes the latest invocation that made each table. The kit-corner tables were made by a run started before the log existed, at b7b7661, and its record was written afterwards from its console log and says so.
      - ``tests/test_flow.py`` (one line a call, reused tasks marked, no commit outside a git tree), ``tests/test_corners_report.py`` (a table no invocation made fails, a garbled line fails, a transcribed run's note is shown).
+   * - C44
+     - The plan gives every output pin ``max_capacitance`` and the library ``default_max_transition`` so that OpenSTA flags a table read past its last point. OpenSTA 3.1.0 applies ``default_max_transition`` to output pins only, so an input slew past a cell's last slew index went unflagged, and a library holding cells whose tables end at different slews (0.5 ns against 1.5 ns) cannot guard the shorter ones with one default. Its ``-violators`` list also drops an overshoot of less than 1 fF.
+     - medium
+     - Every output pin carries ``max_capacitance``, the largest load of any table written for it, combinational and three-state groups alike. A three-state index is the total net capacitance and OpenSTA's check counts Z's own capacitance too, so the index goes in as it is. ``default_max_transition`` is the largest slew of the library's tables, and every input pin carries ``max_transition``, the largest slew of the tables related to it, as the kit's Liberty does. A missing, empty or garbled index, an output with no timing group and an input related to none stop the writer.
+     - ``tests/test_liberty.py`` (the largest load and slew over the arcs in both orders, a three-state pin whose largest load is in either group, garbled indexes). ``tests/test_max_capacitance.py`` runs OpenSTA on a21oi_1 and ebufn_2: a load 2 fF past ``max_capacitance`` is flagged and 2 fF inside is not, on Y and on Z, where ``set_load`` 0.1287 pF with Z's 2.83 fF reads 0.13153 pF against 0.13; an output slew 1% past ``default_max_transition`` is flagged and 1% inside is not; an input slew 1% past its pin's ``max_transition`` is flagged on a21oi_1's inputs only, and 1% inside on none. A missing ``sta`` or an unparsed line fails.

@@ -152,7 +152,7 @@ def test_misses_before_write(kit, capsys, tmp_path, monkeypatch):
 
 
 def with_build(argv: list[str], build) -> list[str]:
-    return argv if argv[0] == "discover" else argv + ["--build", str(build)]
+    return argv if argv[0] == "discover" else argv + ["--build", str(build), "--variant", "kit_c"]
 
 
 @pytest.mark.parametrize("argv", [
@@ -193,12 +193,36 @@ def test_characterise_reads_the_netlist_folder(kit, monkeypatch, tmp_path):
     read = []
 
     def characterise_all(cells, conditions, build, jobs):
-        read.extend(netlist.read_cell(cell).path for cell in cells)
+        read.extend((netlist.read_cell(cell).path, build) for cell in cells)
         return []
 
     monkeypatch.setattr(flow, "characterise_all", characterise_all)
     argv = ["characterise", "--cells", "xnor2_1", "--conditions", "tt_025C_1v80", "--build", str(tmp_path),
-            "--netlists", str(EXTRACTED)]
+            "--netlists", str(EXTRACTED), "--variant", "kit_c"]
 
     assert main(argv) == 0
-    assert read == [str(EXTRACTED / "sky130_fd_sc_hd__xnor2_1.spice")]
+    assert read == [(str(EXTRACTED / "sky130_fd_sc_hd__xnor2_1.spice"), tmp_path / "kit_c")]
+
+
+@pytest.mark.parametrize("command", ["characterise", "run", "write"])
+def test_other_netlists_need_a_variant(kit, capsys, tmp_path, command):
+    line = error_line(capsys, [command, "--cells", "xnor2_1", "--build", str(tmp_path),
+                               "--netlists", str(EXTRACTED)])
+
+    assert line == "tundra-arcs: --netlists needs --variant, so that the libraries do not take the kit's names"
+
+
+@pytest.mark.parametrize("command", ["characterise", "run", "write"])
+def test_a_variant_needs_its_netlists(kit, capsys, tmp_path, command):
+    line = error_line(capsys, [command, "--cells", "xnor2_1", "--build", str(tmp_path), "--variant", "kit_c"])
+
+    assert line == "tundra-arcs: the kit_c variant reads its cells with --netlists DIR"
+
+
+def test_unknown_variant(kit, capsys, tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        main(["write", "--cells", "xnor2_1", "--build", str(tmp_path), "--variant", "nosuch",
+              "--netlists", str(EXTRACTED)])
+
+    assert stop.value.code == 2
+    assert "invalid choice: 'nosuch'" in capsys.readouterr().err

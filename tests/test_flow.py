@@ -66,8 +66,9 @@ def test_pool_starts_the_dearest_task_first(monkeypatch, tmp_path, order):
 def test_run_without_lists_takes_the_sample(monkeypatch, tmp_path):
     seen = {}
 
-    def fake_run(cells, conditions, build, jobs, rerun):
+    def fake_run(cells, conditions, build, jobs, rerun, variant):
         seen.update(cells=cells, conditions=[c.name for c in conditions], rerun=rerun)
+        assert (build, variant) == (tmp_path, "")
         return 0
 
     monkeypatch.setattr(flow, "run", fake_run)
@@ -82,7 +83,7 @@ def test_run_without_lists_takes_the_sample(monkeypatch, tmp_path):
 def test_rerun_writes_the_sample(monkeypatch, tmp_path):
     seen = {}
 
-    def fake_run(cells, conditions, build, jobs, rerun):
+    def fake_run(cells, conditions, build, jobs, rerun, variant):
         seen.update(cells=cells, rerun=rerun)
         return 0
 

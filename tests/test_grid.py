@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from tundra_arcs import characterise, grid
+from tundra_arcs import characterise, flow, grid
 from tundra_arcs.characterise import Edge
 from tundra_arcs.conditions import Condition
 from tundra_arcs.grid import GridError, Midpoint, check_off_grid, choose_splits, midpoint, midpoints
@@ -453,8 +453,7 @@ def test_write_off_the_grid(tmp_path, monkeypatch):
     small = dataclasses.replace(grid.SETS["ci"], cells=tuple(cells))
     factors = {(-40.0, 1.2): 1.0, (-40.0, 1.3): 2.0, (-20.0, 1.2): 3.0, (-20.0, 1.3): 5.0}
     for (temperature, voltage), factor in factors.items():
-        path = characterise.result_path(tmp_path / "grid" / "ci" / "results",
-                                        Condition("tt", temperature, voltage), cells[0])
+        path = flow.table_path(tmp_path / "grid" / "ci", Condition("tt", temperature, voltage), cells[0])
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(scaled(source, temperature, voltage, factor)))
     (tmp_path / "grid" / "ci" / "grid.json").write_text(json.dumps({

@@ -10,7 +10,7 @@ from concurrent.futures import Future
 import numpy
 import pytest
 
-from tundra_arcs import characterise, grid, kitlib, ngspice, pointkey
+from tundra_arcs import characterise, flow, grid, kitlib, ngspice, pointkey
 from tundra_arcs.characterise import CharacteriseError
 from tundra_arcs.conditions import Condition
 from tundra_arcs.grid import GridError
@@ -154,12 +154,15 @@ def ratios(state, kind=None):
 
 
 def result_table(root, temperature, voltage):
-    path = characterise.result_path(root / "grid" / "small" / "results", Condition("tt", temperature, voltage), CELL)
+    path = flow.table_path(root / "grid" / "small", Condition("tt", temperature, voltage), CELL)
     return json.loads(path.read_text())
 
 
 def tables_of(root):
+    """The grid's result tables by condition and cell, all under the one cell's key."""
     results = root / "grid" / "small" / "results"
+    assert [folder.name for folder in results.iterdir()] == [flow.cell_key(CELL)]
+    results = results / flow.cell_key(CELL)
     return {path.relative_to(results).as_posix(): json.loads(path.read_text())
             for path in sorted(results.rglob("*.json"))}
 
@@ -558,7 +561,7 @@ def test_spoilt_result_table_fails_the_build(build, monkeypatch, spoil, error, m
 
     def characterise_and_spoil(*arguments):
         found = real(*arguments)
-        spoil(characterise.result_path(build / "grid" / "small" / "results", Condition("tt", -20.0, 1.3), CELL))
+        spoil(flow.table_path(build / "grid" / "small", Condition("tt", -20.0, 1.3), CELL))
         return found
     monkeypatch.setattr(grid, "characterise_grid", characterise_and_spoil)
 

@@ -32,8 +32,12 @@ def edge(axes):
     return {**axes, "delay": rows, "transition": rows, "tries": rows}
 
 
+def table_path(build, condition, cell):
+    return build / "grid" / "ci" / "results" / f"{KIT}{cell}.0123456789ab" / condition / f"{cell}.json"
+
+
 def write_table(build, condition, cell, transients, seconds, sessions, rounds=2, added=ADDED, misses=()):
-    path = build / "grid" / "ci" / "results" / condition / f"{cell}.json"
+    path = table_path(build, condition, cell)
     path.parent.mkdir(parents=True, exist_ok=True)
     state = {"related_pin": "A", "pin": "Y", "timing_type": "combinational", "timing_sense": "negative_unate",
              "when": None, "sdf_cond": None, "side": {}, "edges": {"rise": edge(RISE), "fall": edge(FALL)}}
@@ -429,13 +433,25 @@ def test_missing_grid_json_and_signoff_report(build, tmp_path):
 # garbled files
 
 def test_garbled_result_table(build, tmp_path, capsys):
-    (build / "grid" / "ci" / "results" / "tt_n20C_1v20" / "xnor2_1.json").write_text('{"cell": ')
+    table_path(build, "tt_n20C_1v20", "xnor2_1").write_text('{"cell": ')
 
     code, text = run(build, tmp_path)
 
     assert code != 0 and text == ""
     errors = errors_of(capsys)
     assert len(errors) == 1 and "xnor2_1.json" in errors[0]
+
+
+def test_table_under_another_cells_key(build, tmp_path, capsys):
+    path = table_path(build, "tt_n20C_1v20", "xnor2_1")
+    moved = build / "grid" / "ci" / "results" / f"{KIT}inv_1.0123456789ab" / "tt_n20C_1v20" / "xnor2_1.json"
+    moved.parent.mkdir(parents=True)
+    path.rename(moved)
+
+    code, text = run(build, tmp_path)
+
+    assert code != 0 and text == ""
+    assert "holds sky130_fd_sc_hd__xnor2_1 at tt_n20C_1v20" in errors_of(capsys)[0]
 
 
 @pytest.mark.parametrize("field, value", [
@@ -447,7 +463,7 @@ def test_garbled_result_table(build, tmp_path, capsys):
     ("transients_task", 600),
 ])
 def test_garbled_table_field(build, tmp_path, capsys, field, value):
-    path = build / "grid" / "ci" / "results" / "tt_n20C_1v20" / "xnor2_1.json"
+    path = table_path(build, "tt_n20C_1v20", "xnor2_1")
     table = json.loads(path.read_text())
     if value is None:
         del table[field]

@@ -60,10 +60,10 @@ def test_plan_has_one_edge_per_three_state_state(tmp_path):
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    folder = build / "results" / CONDITION.name
-    folder.mkdir(parents=True)
-    shutil.copy(CASES / "ebufn_2.json", folder)
-    shutil.copy(CASES / "a21oi_1.json", folder)
+    for cell in (EBUFN, A21OI):
+        path = flow.table_path(build, CONDITION, cell)
+        path.parent.mkdir(parents=True)
+        shutil.copy(CASES / f"{characterise.short(cell)}.json", path)
     flow.write_libraries([EBUFN, A21OI], [CONDITION], build)
     text = (build / "lib" / CONDITION.name / f"tundra_{CONDITION.name}.lib").read_text()
     return text, parse_liberty(text)
@@ -132,9 +132,9 @@ def test_output_capacitance_and_conditional_buffer_group(written):
 def test_missing_output_capacitance_fails(tmp_path):
     broken = table()
     del broken["output_capacitance"]
-    folder = tmp_path / "results" / CONDITION.name
-    folder.mkdir(parents=True)
-    (folder / "ebufn_2.json").write_text(json.dumps(broken))
+    path = flow.table_path(tmp_path, CONDITION, EBUFN)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(broken))
 
     with pytest.raises(liberty.LibertyError, match="driver-off capacitance"):
         flow.write_libraries([EBUFN], [CONDITION], tmp_path)
@@ -143,9 +143,9 @@ def test_missing_output_capacitance_fails(tmp_path):
 def test_missing_disable_edge_fails(tmp_path):
     broken = table()
     broken["states"] = [s for s in broken["states"] if not (s["timing_type"] == DISABLE and s["when"] == "A")]
-    folder = tmp_path / "results" / CONDITION.name
-    folder.mkdir(parents=True)
-    (folder / "ebufn_2.json").write_text(json.dumps(broken))
+    path = flow.table_path(tmp_path, CONDITION, EBUFN)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(broken))
 
     with pytest.raises(liberty.LibertyError, match="lacks its fall edge"):
         flow.write_libraries([EBUFN], [CONDITION], tmp_path)
@@ -200,7 +200,7 @@ def test_main_takes_the_ci_sample(monkeypatch, tmp_path):
     naming the conditions asks for every cell there, and the missing table fails."""
     for name, cells in flow.CI_SAMPLE.items():
         for cell in cells:
-            path = characterise.result_path(tmp_path / "results", parse(name), cell)
+            path = flow.table_path(tmp_path, parse(name), cell)
             path.parent.mkdir(parents=True, exist_ok=True)
             data = dict(table(), condition=name) if cell == EBUFN else {"cell": cell, "states": []}
             path.write_text(json.dumps(data))

@@ -103,15 +103,16 @@ def table_index(data: dict) -> tuple[dict, dict]:
 
 
 def read_tables(results: Path) -> list[dict]:
-    """Every result table under results/<condition>/<cell>.json, with the fields the report uses."""
+    """Every result table under results/<cell key>/<condition>/<cell>.json, with the fields the report uses."""
     tables = []
     if not results.is_dir():
         return tables
-    for path in sorted(results.glob("*/*.json")):
+    for path in sorted(results.glob("*/*/*.json")):
         data = read_json(path, "result table")
         try:
             condition = parse(path.parent.name)
-            if data["condition"] != condition.name or characterise.short(data["cell"]) != path.stem:
+            if data["condition"] != condition.name or characterise.short(data["cell"]) != path.stem \
+                    or not path.parent.parent.name.startswith(characterise.full(data["cell"]) + "."):
                 raise ReportError(f"{path}: holds {data['cell']} at {data['condition']}")
             misses = data["misses"]
             if not isinstance(misses, list) or not all(isinstance(miss, dict) for miss in misses):

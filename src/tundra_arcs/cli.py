@@ -47,6 +47,7 @@ def arguments() -> argparse.ArgumentParser:
         command.add_argument("--build", type=Path, default=Path("build"))
         command.add_argument("--jobs", type=int, default=None)
         netlists_option(command)
+        variant_option(command)
     commands.choices["run"].add_argument("--rerun-cells", nargs="+", default=None,
                                          help="characterise only these, then write every cell")
     commands.choices["run"].add_argument("--rerun-conditions", nargs="+", default=None)
@@ -57,7 +58,14 @@ def arguments() -> argparse.ArgumentParser:
     misses = commands.add_parser("misses", help="print missed points and fail if there are any")
     misses.add_argument("--conditions", nargs="+", default=list(flow.CI_CONDITIONS))
     misses.add_argument("--build", type=Path, default=Path("build"))
+    variant_option(misses)
     return parser
+
+
+def variant_option(command: argparse.ArgumentParser) -> None:
+    command.add_argument("--variant", choices=sorted(flow.VARIANTS), default="",
+                         help="build a variant other than the kit's cells on the kit's netlists, in "
+                              "BUILD/VARIANT with the variant's name in its library names")
 
 
 def netlists_option(command: argparse.ArgumentParser) -> None:
@@ -103,6 +111,16 @@ def check(args) -> list[Condition]:
     """Everything the command line names, checked before any netlist is parsed or ngspice runs."""
     # set on every call, so that a folder chosen once does not stay for the next command
     use_netlists(getattr(args, "netlists", None))
+
+    # a build on other netlists is a variant, so its libraries never take the kit's names
+    variant = getattr(args, "variant", "")
+    if args.command != "discover":
+        if getattr(args, "netlists", None) is not None and not variant:
+            raise UsageError("--netlists needs --variant, so that the libraries do not take the kit's names")
+        if variant and args.command != "misses" and args.netlists is None:
+            raise UsageError(f"the {variant} variant reads its cells with --netlists DIR")
+        if variant:
+            args.build = args.build / variant
 
     if args.command == "discover":
         check_kit(simulates=False)
@@ -158,15 +176,18 @@ def dispatch(args, conditions: list[Condition]) -> int:
             except kitlib.KitLibertyError:
                 other.append(condition)
         if kit:
-            flow.write_libraries(args.chosen, kit, args.build)
+            flow.write_libraries(args.chosen, kit, args.build, args.variant)
         if other:
+            if args.variant:
+                raise flow.MissesError(f"{', '.join(c.name for c in other)}: the ITD grid has no variants, "
+                                       "and the kit has no Liberty there")
             grid.write(grid.SETS[args.grid], other, args.build)
         return 0
 
     rerun = None
     if args.rerun_cells or args.rerun_conditions:
         rerun = (args.rerun_cells or args.cells, args.rerun_conditions or args.conditions)
-    return flow.run(args.chosen, conditions, args.build, args.jobs, rerun)
+    return flow.run(args.chosen, conditions, args.build, args.jobs, rerun, args.variant)
 
 
 def fail(error: Exception, code: int) -> int:

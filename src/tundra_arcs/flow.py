@@ -2,18 +2,21 @@
 
 from __future__ import annotations
 
+import dataclasses
+import hashlib
 import json
 import os
 import subprocess
 import sys
 import time
+import functools
 from datetime import datetime, timezone
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import characterise, kitlib, liberty, verilog
 from .conditions import Condition, parse
-from .netlist import read_cell
+from .netlist import netlist_folder, read_cell
 from .recognise import recognise
 
 # inv_1 and nand2_1 are beyond the six cells of the plan; abc needs an inverter and a
@@ -28,6 +31,14 @@ CI_CONDITIONS = ("tt_025C_1v80", "ff_n40C_1v95")
 CI_SAMPLE = {
     "tt_025C_1v80": CELLS,
     "ff_n40C_1v95": tuple(cell for cell in CELLS if cell != "sky130_fd_sc_hd__fa_1"),
+}
+
+
+# Builds other than the kit's cells on the kit's netlists, each with the words its Liberty
+# header uses for where the netlists came from. A variant's name is in every path under its
+# build folder and in its library names, so no two builds write the same file.
+VARIANTS = {
+    "kit_c": "signoff's extracted netlists of the kit's cells (parasitics c)",
 }
 
 
@@ -72,6 +83,41 @@ def record_run(build: Path, started: datetime, wall: float, reports: list[dict],
     return record
 
 
+def check_variant(variant: str) -> None:
+    if variant and variant not in VARIANTS:
+        raise MissesError(f"unknown variant {variant!r} (known: {', '.join(sorted(VARIANTS))})")
+
+
+def library_name(condition: str, variant: str = "") -> str:
+    check_variant(variant)
+    return f"tundra_{variant}_{condition}" if variant else f"tundra_{condition}"
+
+
+def library_path(build: Path, condition: str, variant: str = "") -> Path:
+    return build / "lib" / condition / f"{library_name(condition, variant)}.lib"
+
+
+@functools.cache
+def _digest(cell: str, netlists: Path | None) -> str:
+    return hashlib.sha256(characterise.subckt_text(cell).encode()).hexdigest()[:12]
+
+
+def cell_key(cell: str) -> str:
+    """The full cell name and a digest of the .subckt block it is read from."""
+    name = characterise.full(cell)
+    return f"{name}.{_digest(name, netlist_folder())}"
+
+
+def table_path(build: Path, condition: Condition, cell: str) -> Path:
+    """A result table, filed by the cell's key and then by condition, so a table made on one
+    netlist is never read for a cell of the same name on another."""
+    return characterise.result_path(build / "results" / cell_key(cell), condition, characterise.full(cell))
+
+
+def read_table(build: Path, condition: Condition, cell: str) -> dict:
+    return liberty.read_table(table_path(build, condition, cell))
+
+
 def workers() -> int:
     return max(1, len(os.sched_getaffinity(0)))
 
@@ -101,7 +147,8 @@ def characterise_all(cells, conditions: list[Condition], build: Path, jobs: int 
     """Runs every task in a process pool, longest first, and prints a line as each one ends."""
     tasks = []
     for name, chosen in by_condition(cells, conditions).items():
-        tasks += characterise.tasks_for(chosen, [parse(name)], build)
+        for task in characterise.tasks_for(chosen, [parse(name)], build):
+            tasks.append(dataclasses.replace(task, results=build / "results" / cell_key(task.cell)))
     tasks.sort(key=cost, reverse=True)
     jobs = min(jobs or workers(), len(tasks))
     reports: dict[int, dict] = {}
@@ -116,8 +163,9 @@ def characterise_all(cells, conditions: list[Condition], build: Path, jobs: int 
     return [reports[number] for number in range(len(tasks))]
 
 
-def write_libraries(cells, conditions: list[Condition], build: Path) -> dict[str, list[dict]]:
+def write_libraries(cells, conditions: list[Condition], build: Path, variant: str = "") -> dict[str, list[dict]]:
     """Writes each condition's library from the complete tables and returns the misses by condition."""
+    check_variant(variant)
     chosen = by_condition(cells, conditions)
     every = dict.fromkeys(characterise.full(c) for names in chosen.values() for c in names)
     recognised = {name: recognise(read_cell(name)) for name in every}
@@ -129,7 +177,7 @@ def write_libraries(cells, conditions: list[Condition], build: Path) -> dict[str
         tables = []
         left_out = []
         for cell in map(characterise.full, names):
-            table = liberty.read_table(characterise.result_path(build / "results", condition, cell))
+            table = read_table(build, condition, cell)
             if liberty.complete(table):
                 tables.append(table)
                 for key, low_high in verilog.delay_ranges(table).items():
@@ -137,20 +185,25 @@ def write_libraries(cells, conditions: list[Condition], build: Path) -> dict[str
             else:
                 left_out += [{"cell": cell, **miss} for miss in table["misses"]]
         misses[condition.name] = left_out
-        folder = build / "lib" / condition.name
-        folder.mkdir(parents=True, exist_ok=True)
+        path = library_path(build, condition.name, variant)
+        path.parent.mkdir(parents=True, exist_ok=True)
         header = kitlib.read_header(condition.name)
-        text = liberty.library(condition, tables, header, recognised, areas)
-        (folder / f"tundra_{condition.name}.lib").write_text(text)
-        (folder / "misses.json").write_text(json.dumps(left_out, indent=1) + "\n")
+        if variant:
+            text = liberty.library(condition, tables, header, recognised, areas,
+                                   name=library_name(condition.name, variant), netlists=VARIANTS[variant])
+        else:
+            text = liberty.library(condition, tables, header, recognised, areas)
+        path.write_text(text)
+        (path.parent / "misses.json").write_text(json.dumps(left_out, indent=1) + "\n")
     verilog.write(recognised.values(), build / "verilog", ranges)
     return misses
 
 
 def run(cells=CI_SAMPLE, conditions=CI_CONDITIONS, build: Path = Path("build"), jobs: int | None = None,
-        rerun: tuple[list, list] | None = None) -> int:
+        rerun: tuple[list, list] | None = None, variant: str = "") -> int:
     """Characterises and writes. With rerun (cells, conditions), only those are characterised
     and the other result tables are taken as they are, as a faulted copy's build does."""
+    check_variant(variant)
     parsed = [parse(c) if isinstance(c, str) else c for c in conditions]
     chosen = by_condition(cells, parsed)
     begun = datetime.now(timezone.utc)
@@ -174,7 +227,7 @@ def run(cells=CI_SAMPLE, conditions=CI_CONDITIONS, build: Path = Path("build"), 
 
     for condition in parsed:
         for cell in chosen[condition.name]:
-            table = liberty.read_table(characterise.result_path(build / "results", condition, characterise.full(cell)))
+            table = read_table(build, condition, cell)
             for arc, points in table.get("added_points", {}).items():
                 if points["slews"] or points["loads"]:
                     slews = ", ".join(f"{s:.4g}" for s in points["slews"]) or "none"
@@ -182,9 +235,9 @@ def run(cells=CI_SAMPLE, conditions=CI_CONDITIONS, build: Path = Path("build"), 
                     print(f"grid {condition.name} {characterise.short(cell)} {arc}: added slews {slews} ns, "
                           f"loads {loads} fF")
 
-    misses = write_libraries(cells, parsed, build)
+    misses = write_libraries(cells, parsed, build, variant)
     for condition, rows in misses.items():
-        print(f"write {build}/lib/{condition}/tundra_{condition}.lib: {len(rows)} missed points")
+        print(f"write {library_path(build, condition, variant)}: {len(rows)} missed points")
         for row in rows:
             print(f"  miss {row['cell']} {described(row)}")
     return 0

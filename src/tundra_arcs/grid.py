@@ -438,8 +438,7 @@ def characterise_grid(grid: GridSet, temperatures, supplies, build: Path, jobs: 
             store = found[condition]
             table.update(hash=digest, index_rounds=rounds[cell] + 1, transients=round(store["transients"]),
                          seconds=round(store["seconds"], 2), sessions=round(store["sessions"], 3))
-            characterise._write_atomic(characterise.result_path(folder(grid, build) / "results", condition, cell),
-                                       table)
+            characterise._write_atomic(flow.table_path(folder(grid, build), condition, cell), table)
         print(f"grid {grid.name}: {characterise.short(cell)} done on one index after "
               f"{rounds[cell] + 1} rounds", flush=True)
 
@@ -602,11 +601,10 @@ def _pool(tasks: list, function, jobs: int | None) -> list[dict]:
 
 
 def _tables(grid: GridSet, build: Path, cell: str, temperatures, supplies) -> dict:
-    results = folder(grid, build) / "results"
     tables = {}
     for t in temperatures:
         for v in supplies:
-            path = characterise.result_path(results, Condition(grid.process, t, v), cell)
+            path = flow.table_path(folder(grid, build), Condition(grid.process, t, v), cell)
             table = liberty.read_table(path)
             if not isinstance(table, dict) or not table.get("states"):
                 raise GridError(f"{path}: result table without states")
@@ -849,7 +847,7 @@ def write(grid: GridSet, conditions: list[Condition], build: Path = Path("build"
         tables, misses = [], []
         for cell in recognised:
             if on_grid:
-                table = liberty.read_table(characterise.result_path(folder(grid, build) / "results", condition, cell))
+                table = flow.read_table(folder(grid, build), condition, cell)
                 if not liberty.complete(table):
                     misses += [{"cell": cell, **miss} for miss in table["misses"]]
                     continue

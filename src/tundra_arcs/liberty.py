@@ -9,6 +9,7 @@ cell really is.
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 from . import kitlib
@@ -76,7 +77,7 @@ def slowest_edges(members: list[dict], group: str) -> dict:
         if not making:
             raise LibertyError(f"{group} lacks its {edge} edge")
         first = making[0]["edges"][edge]
-        edges[edge] = {"slews": first["slews"], "loads": first["loads"],
+        edges[edge] = {"slews": first.get("slews"), "loads": first.get("loads"),
                        "delay": worst(making, edge, "delay"),
                        "transition": worst(making, edge, "transition")}
     return edges
@@ -123,15 +124,27 @@ def cell_group(table: dict, recognised, area: float, templates: dict) -> list[st
             lines.append(f'      related_bias_pin : "{recognised.pwell}";')
         lines.append("    }")
 
+    outputs = {pin: _output_timings(table, pin) for pin in recognised.outputs}
+
+    # OpenSTA applies default_max_transition to outputs only, so each input carries the
+    # largest slew of the tables it is related to
+    slews: dict[str, float] = {}
+    for timings in outputs.values():
+        for related, *_, edges in timings:
+            slews[related] = max([slews.get(related, 0.0), *(max(data["slews"]) for data in edges.values())])
+
     for pin in recognised.inputs:
         if pin not in table["capacitance"]:
             raise LibertyError(f"{cell}: no measured capacitance for input {pin}")
+        if pin not in slews:
+            raise LibertyError(f"{cell}: input {pin} has no timing group to take its max_transition from")
         charge = table["capacitance"][pin]
         rise, fall = charge["rise"], charge["fall"]
         lines += [f'    pin ("{pin}") {{', "      direction : input;",
                   f"      capacitance : {_number((rise + fall) / 2)};",
                   f"      rise_capacitance : {_number(rise)};",
                   f"      fall_capacitance : {_number(fall)};",
+                  f"      max_transition : {_number(slews[pin])};",
                   f'      related_power_pin : "{recognised.power}";',
                   f'      related_ground_pin : "{recognised.ground}";',
                   "    }"]
@@ -146,23 +159,54 @@ def cell_group(table: dict, recognised, area: float, templates: dict) -> list[st
                 raise LibertyError(f"{cell}: no driver-off capacitance for three-state output {pin}")
             lines += [f'      three_state : "{recognised.three_state[pin]}";',
                       f"      capacitance : {_number(table['output_capacitance'][pin])};"]
-        states = [s for s in table["states"] if s["pin"] == pin and s["timing_type"] == COMBINATIONAL]
-        groups: dict[tuple, list[dict]] = {}
-        for state in states:
-            groups.setdefault((state["related_pin"], state["timing_sense"], state["timing_type"]), []).append(state)
-            if state["when"]:
-                lines += _timing(state["related_pin"], state["timing_sense"], state["timing_type"],
-                                 state["when"], state["sdf_cond"], state["edges"], templates)
-        for (related, sense, timing_type), members in groups.items():
-            edges = slowest_edges(members, f"{timing_type} from {related}")
-            lines += _timing(related, sense, timing_type, None, None, edges, templates)
-        lines += _three_state_groups([s for s in table["states"] if s["pin"] == pin], templates)
+        timings = outputs[pin]
+        groups = []
+        for timing in timings:
+            groups += _timing(*timing, templates)
+
+        # Largest load of any table on the pin. A three-state index is the total net
+        # capacitance, and OpenSTA's check counts the pin's own capacitance too, so it goes as is.
+        largest = max(max(data["loads"]) for *_, edges in timings for data in edges.values())
+        lines.append(f"      max_capacitance : {_number(largest)};")
+        lines += groups
         lines.append("    }")
     lines.append("  }")
     return lines
 
 
-def _three_state_groups(states: list[dict], templates: dict) -> list[str]:
+def _output_timings(table: dict, pin: str) -> list[tuple]:
+    states = [s for s in table["states"] if s["pin"] == pin]
+    timings = _combinational_groups(states) + _three_state_groups(states)
+    if not timings:
+        raise LibertyError(f"{table['cell']}: output {pin} has no timing group to take its max_capacitance from")
+    for related, sense, _, when, _, edges in timings:
+        for edge, data in edges.items():
+            for key in ("slews", "loads"):
+                index = data.get(key)
+                if not index or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in index):
+                    raise LibertyError(f"arc {related} ({sense}, when {when}): the {edge} edge's {key} index "
+                                       f"is missing, empty or not numbers ({index!r})")
+    return timings
+
+
+def _combinational_groups(states: list[dict]) -> list[tuple]:
+    """A conditional group for each state with a `when`, then one default group per related pin and sense."""
+    timings = []
+    groups: dict[tuple, list[dict]] = {}
+    for state in states:
+        if state["timing_type"] != COMBINATIONAL:
+            continue
+        groups.setdefault((state["related_pin"], state["timing_sense"], state["timing_type"]), []).append(state)
+        if state["when"]:
+            timings.append((state["related_pin"], state["timing_sense"], state["timing_type"],
+                            state["when"], state["sdf_cond"], state["edges"]))
+    for (related, sense, timing_type), members in groups.items():
+        timings.append((related, sense, timing_type, None, None,
+                        slowest_edges(members, f"{timing_type} from {related}")))
+    return timings
+
+
+def _three_state_groups(states: list[dict]) -> list[tuple]:
     """One enable and one disable group per related pin, without `when`.
 
     Each state of a three-state group makes one output edge (an enable with the data
@@ -170,7 +214,7 @@ def _three_state_groups(states: list[dict], templates: dict) -> list[str]:
     slowest point by point. A disable's transitions are scalar zero, because a released
     output has no driven edge and OpenSTA would pass any other value on as Z's slew.
     """
-    lines = []
+    timings = []
     groups: dict[tuple, list[dict]] = {}
     for state in states:
         if state["timing_type"] in (ENABLE, DISABLE):
@@ -181,16 +225,26 @@ def _three_state_groups(states: list[dict], templates: dict) -> list[str]:
         if timing_type == DISABLE:
             for edge in edges.values():
                 edge["transition"] = 0.0
-        lines += _timing(related, sense, timing_type, None, None, edges, templates)
-    return lines
+        timings.append((related, sense, timing_type, None, None, edges))
+    return timings
 
 
 def library(condition: Condition, tables: list[dict], header: kitlib.KitHeader, recognised: dict,
-            areas: dict, generator: str = "tundra-arcs write") -> str:
+            areas: dict, generator: str = "tundra-arcs write", name: str | None = None,
+            netlists: str = "the kit's cell netlists") -> str:
     """Text of one condition's library from its cells' result tables (all complete).
 
-    generator names the command in the header comment.
+    generator names the command in the header comment, and netlists says there where the
+    cell netlists came from. name is the library's name, tundra_<condition> unless given.
     """
+    if name is None:
+        name = f"tundra_{condition.name}"
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise LibertyError(f"library name {name!r} is not a plain identifier")
+    words = netlists.split()
+    if not words:
+        raise LibertyError("no words given for where the netlists came from")
+
     templates: dict = {}
     cells: list[str] = []
     for table in tables:
@@ -200,11 +254,11 @@ def library(condition: Condition, tables: list[dict], header: kitlib.KitHeader, 
             raise LibertyError(f"{table['cell']}: table of {table['condition']} given for {condition.name}")
         cells += cell_group(table, recognised[table["cell"]], areas[table["cell"]], templates)
 
-    name = f"tundra_{condition.name}"
+    # The last two words of netlists start the second line, so the default wraps as it always has
     scale, unit = header.capacitive_load_unit
     comment = [
-        f"/* Generated by tundra-arcs ({generator}) from its own ngspice runs of the kit's",
-        "   cell netlists with the sky130 combined device models. Do not edit; rebuild instead.",
+        " ".join([f"/* Generated by tundra-arcs ({generator}) from its own ngspice runs of", *words[:-2]]),
+        f"   {' '.join(words[-2:])} with the sky130 combined device models. Do not edit; rebuild instead.",
         "   Delays run from the input's 50% point to the output's 50% point and transitions",
         "   are 20% to 80% times, under a linear input ramp from rail to rail. Pin capacitance",
         "   is the charge the input draws over a full switching edge divided by the supply.",
@@ -213,7 +267,8 @@ def library(condition: Condition, tables: list[dict], header: kitlib.KitHeader, 
     if methods:
         comment += [f"   This condition lies between the ITD grid's conditions, so every table value is",
                     f"   read from the grid's tables by a {', '.join(methods)}."]
-    settings = {tuple(table.get(name) for name in DISABLE_SETTINGS) for table in tables if "output_capacitance" in table}
+    settings = {tuple(table.get(setting) for setting in DISABLE_SETTINGS)
+                for table in tables if "output_capacitance" in table}
     if len(settings) > 1:
         raise LibertyError(f"cells of one library were measured with different disable settings {settings}")
     if settings:
@@ -256,7 +311,13 @@ def library(condition: Condition, tables: list[dict], header: kitlib.KitHeader, 
         f"  slew_upper_threshold_pct_rise : {_number(header.slew_upper_threshold_pct_rise)};",
         f"  slew_upper_threshold_pct_fall : {_number(header.slew_upper_threshold_pct_fall)};",
         f"  slew_derate_from_library : {_number(header.slew_derate_from_library)};",
-        "  default_max_transition : 1.5;",
+    ]
+
+    # A library without cells has no table and so no largest slew
+    if templates:
+        largest = max(max(slews) for slews, _ in templates)
+        lines.append(f"  default_max_transition : {_number(largest)};")
+    lines += [
         "  nom_process : 1;",
         f"  nom_temperature : {_number(condition.temperature)};",
         f"  nom_voltage : {_number(condition.voltage)};",

@@ -404,6 +404,11 @@ def use_netlists(folder: str | os.PathLike | None) -> None:
     _netlists = path
 
 
+def netlist_folder() -> Path | None:
+    """The folder chosen with :func:`use_netlists`, or None for the kit's SPICE."""
+    return _netlists
+
+
 def _full(name: str, kit: str) -> str:
     if kit not in _KITS:
         raise NetlistError(f"unknown kit {kit!r} (known: {', '.join(sorted(_KITS))})")

@@ -17,7 +17,7 @@ from pathlib import Path
 from . import characterise, disable_check, liberty
 from .arcs import DISABLE
 from .conditions import ConditionError, parse
-from .flow import CELLS, CI_CONDITIONS, CI_SAMPLE, by_condition
+from .flow import CELLS, CI_CONDITIONS, CI_SAMPLE, by_condition, read_table
 
 POINTS = ("first", "last")
 
@@ -89,8 +89,7 @@ def main(argv: list[str] | None = None) -> int:
         for name, cells in by_condition(chosen, args.conditions or CI_CONDITIONS).items():
             condition = parse(name)
             for cell in cells:
-                table = liberty.read_table(characterise.result_path(args.build / "results", condition,
-                                                                    characterise.full(cell)))
+                table = read_table(args.build, condition, cell)
                 if not any(state["timing_type"] == DISABLE for state in table["states"]):
                     continue
                 rows = check(table, args.build / "threestate" / name / characterise.short(cell), bound)

@@ -45,7 +45,14 @@ tundra-arcs run --cells clkbuf_8 --conditions tt_025C_1v80
 tundra-arcs write --conditions tt_037C_1v33
 ```
 
-`--netlists DIR` reads each cell from `DIR/<cell>.spice` in place of the kit's SPICE, for example the extracted netlists that `signoff extract` writes, whose capacitors are kept in the characterised netlist. Give such a run its own `--build`, because its result tables are filed by condition and cell as the kit's are. Every `run` appends its commit, command and the tasks it made or reused to `build/runs.jsonl`.
+`--netlists DIR` reads each cell from `DIR/<cell>.spice` in place of the kit's SPICE, for example the extracted netlists that `signoff extract` writes, whose capacitors are kept in the characterised netlist. Such a build is a variant and needs `--variant NAME` (today `kit_c`, the kit's cells on signoff's extracted netlists). A variant builds in `build/NAME/` and names its libraries with it, so the kit's files are never written over:
+
+```
+tundra-arcs run --variant kit_c --netlists build/kit_c/netlists --conditions tt_025C_1v80
+# writes build/kit_c/lib/tt_025C_1v80/tundra_kit_c_tt_025C_1v80.lib
+```
+
+Result tables are filed as `results/<full cell name>.<digest>/<condition>/<cell>.json`, where the digest is taken from the cell's `.subckt` text, so a table made on one netlist is never read for a cell of the same name on another. `tools/move_results.py --build DIR [--netlists DIR]` moves tables of the earlier `results/<condition>/<cell>.json` layout, each only when its input hash is the one the characteriser gives it now. Every `run` appends its commit, command and the tasks it made or reused to `runs.jsonl` in its build folder.
 
 With neither `--cells` nor `--conditions`, `run` takes the CI sample, and naming either takes every cell at every condition named. `write` takes a kit corner from the result tables of `run`, and any other condition from the surface of the ITD grid (`--grid release` by default, or `--grid ci`). A condition outside the grid stops with an error, because the surface never extrapolates. Refined conditions are named with a fraction where they need one (tt_n37p5C_1v225 is -37.5 C and 1.225 V).
 
@@ -73,6 +80,8 @@ Each transient runs with Gear integration and tight truncation and relative tole
 A three-state output gets its own bench, `decks/tristate.sp`. Its load index is the total net capacitance, because OpenSTA adds the output's own capacitance to its net, so the bench places the index less the output's driver-off capacitance. That capacitance is measured first at every condition, as the charge a rail-to-rail ramp draws with the driver off, averaged over the input states that release the output, and it is the output pin's `capacitance`. An enable edge starts with the output held at the other rail by a source that is released before the edge, so nothing loads the level it drives. A disable output does not move, so we time the driver letting go. The output is held by a 10 S source 10% of the swing from its driven rail (at 0.1 of the supply for cell_rise, 0 to Z, and at 0.9 for cell_fall, 1 to Z), and the driver carries a current into it until it turns off. The delay runs from the enable's 50% point to the moment the driver lets go, taken as the time its current spends above each share of its value before the edge from 5% to 15%, averaged over those shares. For a current that falls steadily this is its 10% point. The current is not monotonic. It rises above its start during the enable ramp, where TE_B's edge pushes charge into the node between the enable-gated and the output transistors, and on ebufn_2's 1 to Z edge it comes back to between 10% and 24% of its start after the ramp, when the TE_B inverter's edge kicks the output transistors' common gate. Any single crossing jumps wherever such a bump touches its level (the first fall through 10% after the last through half gave 99.0 ps at 0.0456 ns and 54.3 ps at 0.0531 ns at tt_n40C_1v20), while in the band the spike counts as on and no more and a bump adds only its time there. A disable edge is proved by its current rather than by a swing. It is a miss ("driver current below the floor") when the current before the edge is below 1 uA, and a miss ("driver current did not settle below 5%") when it is above 5% of its start at the window's end or in the second half of the window after the ramp, which is retried like any other. The floor sits below the weakest driver of the ITD grid (6.0 uA, 1 to Z at 1.20 V and -40 C) and keeps its 5% above the leakage of an off driver (at most 0.04 uA at 150 C). At 0.90 V and -40 C the 1 to Z driver carries 0.08 uA, so the searches report that edge as not switching there. The disable transitions are scalar zero, because a released output has no driven edge and OpenSTA would pass any other value on as Z's slew. The external load is still placed, and with the output held it moves the delay by well under a picosecond. signoff does not simulate disable groups, so `make disable` checks them against a second deck written apart from the bench, which holds Z with a true voltage source.
 
 The index grids start as the kit's. Each session also runs the centre of every grid cell, and a centre whose interpolated delay or transition is off by more than half the specification's arc bound splits the slew or load interval that bends most, for at most three sessions. The added points are printed by the run and kept in the result tables (`added_points`).
+
+A table is never read past its last point without a flag. Every output pin carries `max_capacitance`, the largest load of its tables (for a three-state output the largest total net capacitance, which is what OpenSTA's check counts), every input pin `max_transition`, the largest slew of the tables related to it, and the library `default_max_transition`, the largest slew of all, which OpenSTA applies to output slews.
 
 ## Kit corners
 
@@ -136,7 +145,7 @@ OpenSTA times each chain on our Liberty on both input edges, with the side input
 | `src/tundra_arcs/` | the package: `netlist.py` and `spice.lark` (reader), `recognise.py` and `logic.py`, `arcs.py`, `kitlib.py` (kit header and grids), `characterise.py`, `ngspice.py`, `grid.py` (ITD grid and refinement), `surface.py`, `ztc.py` (crossing voltage and temperature searches), `liberty.py`, `flow.py`, `cli.py`, and the own checks `threestate.py` with `disable_check.py`, `paths.py`, `timed_paths.py`, `sdf.py`, `ac_capacitance.py` and `confirm.py` |
 | `sta/` | the OpenSTA scripts of `make paths`, `make timed-paths` and `make sdf` |
 | `src/tundra_arcs/decks/` | SPICE deck templates |
-| `signoff/` | sign-off configurations (`tundra.toml` for the kit corners, `tundra-ff.toml` for CI's seven-cell ff_n40C_1v95 library, `tundra-grid.toml` for the ITD grid's off-grid conditions), their corner sets (`corners-ci.toml`, `corners-release.toml`, `grid-ci.toml`, `grid-release.toml`) and the open list `pending` |
+| `signoff/` | sign-off configurations (`tundra.toml` for the kit corners, `tundra-ff.toml` for CI's seven-cell ff_n40C_1v95 library, `tundra-grid.toml` for the ITD grid's off-grid conditions, `tundra-kit_c.toml` for the ss study's kit_c variant), the corner sets each takes (`corners-ci.toml`, `corners-complete.toml`, `corners-release.toml`, `corners-ff.toml`, `corners-kit_c-complete.toml`, `corners-kit_c-study.toml`, `grid-ci.toml`, `grid-release.toml`) and the open list `pending` |
 | `lib/samples/` | the committed tt_025C_1v80 library, generated by `make samples`, and the whole ITD grid's libraries at tt_037C_1v33 and tt_143C_1v23, generated by `make itd` and copied by `make itd-samples`; signoff compares each with the one it rebuilds (the grid's in its release run) |
 | `reports/arcs.md`, `reports/findings.md` | the derived arc list and its differences from the kit's arc list, generated by `make report` |
 | `reports/paths.md` | every timed path at every condition, OpenSTA against ngspice with the groups OpenSTA used, generated by `make timed-paths` |
