@@ -407,3 +407,8 @@ Changes made during the build
      - medium
      - Every output pin carries ``max_capacitance``, the largest load of any table written for it, combinational and three-state groups alike. A three-state index is the total net capacitance and OpenSTA's check counts Z's own capacitance too, so the index goes in as it is. ``default_max_transition`` is the largest slew of the library's tables, and every input pin carries ``max_transition``, the largest slew of the tables related to it, as the kit's Liberty does. A missing, empty or garbled index, an output with no timing group and an input related to none stop the writer.
      - ``tests/test_liberty.py`` (the largest load and slew over the arcs in both orders, a three-state pin whose largest load is in either group, garbled indexes). ``tests/test_max_capacitance.py`` runs OpenSTA on a21oi_1 and ebufn_2: a load 2 fF past ``max_capacitance`` is flagged and 2 fF inside is not, on Y and on Z, where ``set_load`` 0.1287 pF with Z's 2.83 fF reads 0.13153 pF against 0.13; an output slew 1% past ``default_max_transition`` is flagged and 1% inside is not; an input slew 1% past its pin's ``max_transition`` is flagged on a21oi_1's inputs only, and 1% inside on none. A missing ``sta`` or an unparsed line fails.
+   * - C45
+     - reports/ztc.md's four ebufn_2 disable rows came from searches with the earlier disable end (the first fall through 10% after the last through half), and the rest of the report from commits d8256a3 and eb83535, whose search files are no longer on the machine. Searched again with the band moment (C37), the disable fall with A high at the corner point (1.5 ns, 128 fF) gave a crossing at 1.045 V, 5 mV above the supply below which the edge stops switching at -40 C, so its confirmation has no delay at 0.945 V. The report writer took the missing spread of that failed confirmation for a garbled file and stopped.
+     - medium
+     - ``make ztc`` ran whole at 33ab5e2 (``python -m tundra_arcs.ztc release`` and ``python -m tundra_arcs.confirm release`` on six cores, 11,985 CPU s of searches and 4,979 of confirmations). Every figure that the report gives for the other seven cells came out as before. Of ebufn_2's disable rows the fall at the centre point moved from 1.200 to 1.262 V and the rise at the centre and corner from 1.184 to 1.180 V and from 1.768 to 1.758 V, all three confirmed. The fall at the corner point, which read none in range before, failed its confirmation (spread 0.503 ns at 1.045 V against 0.672 ns at 1.145 V, and at 0.945 V the driver carries 0.19 to 0.87 uA from -40 to 0 C, under the 1 uA floor), so it is left out of the table and stands in ``signoff/pending`` as ``plan:ztc:ebufn_2:disable``. The writer now takes a missing spread in a failed confirmation that gives its reason and lists it as none.
+     - ``make ztc`` at 33ab5e2 (reports/ztc.md). ``tests/test_ztc_report.py`` (a failed crossing confirmation without a spread below is listed, and a missing spread in a passed confirmation or one without a reason fails).

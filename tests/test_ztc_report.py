@@ -130,6 +130,31 @@ def test_crossing_without_confirmation_is_unconfirmed(build):
     assert ztc.tally(loaded[1])["passed"] == 3 and ztc.tally(loaded[1])["unconfirmed"] == 2
 
 
+def test_crossing_confirmation_that_could_not_run_below_is_listed(build):
+    def fail(data):
+        data["crossings"][0].update(spread_ns=[None, 0.0012, 0.0035], status="failed",
+                                    why=["no delay at 1.25 V, -40 C: did not settle"])
+
+    edit_confirmation(build, "xnor2_1", fail)
+    text = text_of(build)
+
+    assert "| failed |" in line(text, "| A->Y | rise |")
+    assert ("- `A->Y rise when !B at centre`, VZTC 1.350 V: the confirmation failed, with a spread over "
+            "temperature of none at 1.25 V, 0.0012 ns at 1.35 V, 0.0035 ns at 1.45 V (no delay at 1.25 V, -40 C: "
+            "did not settle)." in text)
+
+
+@pytest.mark.parametrize("status, why", [("passed", []), ("failed", [])])
+def test_missing_spread_without_a_failure_for_it_fails(build, tmp_path, capsys, status, why):
+    edit_confirmation(build, "xnor2_1",
+                      lambda data: data["crossings"][0].update(spread_ns=[None, 0.0012, 0.0035], status=status, why=why))
+
+    code, text = run(build, tmp_path)
+
+    assert code == 1 and text == ""
+    assert "lacks a spread without failing for it" in capsys.readouterr().err
+
+
 # summary
 
 def test_counts_by_hand(build):

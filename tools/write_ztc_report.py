@@ -185,10 +185,15 @@ def check_crossing(entry: dict) -> None:
     name = text(entry["name"], "crossing name")
     number(entry["vztc_v"], f"VZTC of {name}")
     supplies = numbers(entry["supplies_v"], f"supplies of the crossing of {name}")
-    if len(numbers(entry["spread_ns"], f"spreads of the crossing of {name}")) != len(supplies):
+    spreads = numbers(entry["spread_ns"], f"spreads of the crossing of {name}", nullable=True)
+    if len(spreads) != len(supplies):
         raise ValueError(f"crossing of {name} has not one spread a supply")
-    choice(entry["status"], f"crossing status of {name}", ("passed", "failed"))
-    strings(entry["why"], f"why of the crossing of {name}")
+    status = choice(entry["status"], f"crossing status of {name}", ("passed", "failed"))
+    why = strings(entry["why"], f"why of the crossing of {name}")
+
+    # a supply where the edge did not switch has no spread, and only a failed confirmation may say so
+    if None in spreads and (status != "failed" or not why):
+        raise ValueError(f"crossing of {name} lacks a spread without failing for it")
 
 
 # reading
@@ -481,7 +486,7 @@ def failed_figures(run: dict) -> list[str]:
                          f"the confirmation failed ({why}).")
         for crossing, state, entry in crossing_states(run, search):
             if state == "failed":
-                spreads = ", ".join(f"{spread:.4f} ns at {supply:g} V"
+                spreads = ", ".join(("none" if spread is None else f"{spread:.4f} ns") + f" at {supply:g} V"
                                     for supply, spread in zip(entry["supplies_v"], entry["spread_ns"]))
                 why = "; ".join(entry["why"])
                 items.append(f"{name}, VZTC {crossing['vztc_v']:.3f} V: the confirmation failed, with a spread "

@@ -3,7 +3,7 @@
 
 Each timed path is a fixed chain of library cells in one Verilog netlist, with every side input held at a state that sensitises its stage. OpenSTA times the chain on our Liberty with the side inputs under case analysis at zero input transition, and ngspice runs the same chain built from the kit's cell netlists at the Liberty's temperature and supply, with the same input ramp at the first pin, DC side inputs and the same capacitor at the end. Each stage is loaded by the next stage's transistors in ngspice and by its Liberty pin capacitance in OpenSTA. The path delay runs from the input's 50% point to the output's, and OpenSTA's must lie within 10% of ngspice's.
 
-The run at commit ee39b5b+dirty gave 12 passing and 0 failing paths (every edge of every chain counts once, and a path that could not be run counts as failed). It took 49 s of wall time.
+The run at commit 4d1e859 gave 12 passing and 0 failing paths (every edge of every chain counts once, and a path that could not be run counts as failed). It took 52 s of wall time.
 
 ## Chains
 

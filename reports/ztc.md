@@ -7,7 +7,7 @@ A supply column reads worst / best in C, and each temperature is followed by e w
 
 Points above 125 C extrapolate the sky130 device models.
 
-The files come from commits d8256a3 and eb83535, so each cell's section names its own.
+Every figure comes from commit 33ab5e2, and each cell's section names the commands.
 
 ## Summary
 
@@ -16,32 +16,32 @@ The searches count each edge and point once. A VZTC whose confirmation failed is
 | cell | searched | crossing | none in range, inverted | none in range, direct | failed | inside worst | inside best |
 |---|---|---|---|---|---|---|---|
 | clkbuf_8 | 4 | 1 | 3 | 0 | 0 | 0 | 1 |
-| ebufn_2 | 12 | 3 | 8 | 1 | 0 | 1 | 4 |
+| ebufn_2 | 12 | 3 | 8 | 0 | 1 | 1 | 5 |
 | fa_1 | 72 | 20 | 52 | 0 | 0 | 1 | 20 |
 | inv_1 | 4 | 2 | 2 | 0 | 0 | 1 | 0 |
 | mux2i_1 | 24 | 10 | 14 | 0 | 0 | 1 | 2 |
 | nand2_1 | 8 | 4 | 4 | 0 | 0 | 0 | 0 |
 | o2bb2ai_1 | 48 | 18 | 30 | 0 | 0 | 0 | 14 |
 | xnor2_1 | 16 | 6 | 10 | 0 | 0 | 1 | 3 |
-| total | 188 | 64 | 123 | 1 | 0 | 5 | 44 |
+| total | 188 | 64 | 123 | 0 | 1 | 5 | 45 |
 
 Confirmations count each supply, each VZTC and each supply below which an edge misses. Unconfirmed includes the ones the confirmation skipped. Seconds are CPU seconds.
 
 | cell | passed | failed | unconfirmed | search transients | search sessions | search seconds | confirmation transients | confirmation sessions | confirmation seconds |
 |---|---|---|---|---|---|---|---|---|---|
-| clkbuf_8 | 30 | 0 | 0 | 3,062 | 4 | 220 | 1,121 | 3 | 114 |
-| ebufn_2 | 93 | 0 | 0 | 11,017 | 5 | 396 | 6,738 | 3 | 1326 |
-| fa_1 | 546 | 2 | 0 | 59,580 | 24 | 7097 | 20,244 | 18 | 2542 |
-| inv_1 | 31 | 0 | 0 | 3,430 | 3 | 37 | 1,148 | 3 | 39 |
-| mux2i_1 | 190 | 0 | 0 | 20,506 | 7 | 706 | 6,846 | 6 | 331 |
-| nand2_1 | 62 | 0 | 0 | 7,116 | 3 | 118 | 2,296 | 3 | 71 |
-| o2bb2ai_1 | 371 | 1 | 0 | 37,524 | 13 | 1332 | 13,626 | 11 | 750 |
-| xnor2_1 | 123 | 1 | 0 | 12,447 | 4 | 418 | 4,542 | 6 | 233 |
-| total | 1446 | 4 | 0 | 154,682 | 63 | 10325 | 56,561 | 53 | 5406 |
+| clkbuf_8 | 30 | 0 | 0 | 3,062 | 4 | 240 | 1,121 | 3 | 106 |
+| ebufn_2 | 93 | 1 | 0 | 11,263 | 5 | 445 | 6,792 | 3 | 1219 |
+| fa_1 | 546 | 2 | 0 | 59,580 | 24 | 8040 | 20,244 | 18 | 2352 |
+| inv_1 | 31 | 0 | 0 | 3,430 | 3 | 41 | 1,148 | 3 | 45 |
+| mux2i_1 | 190 | 0 | 0 | 20,506 | 7 | 915 | 6,846 | 6 | 310 |
+| nand2_1 | 62 | 0 | 0 | 7,116 | 3 | 132 | 2,296 | 3 | 62 |
+| o2bb2ai_1 | 371 | 1 | 0 | 37,524 | 13 | 1640 | 13,626 | 11 | 669 |
+| xnor2_1 | 123 | 1 | 0 | 12,447 | 4 | 533 | 4,542 | 6 | 216 |
+| total | 1446 | 5 | 0 | 154,928 | 63 | 11985 | 56,615 | 53 | 4979 |
 
 ## clkbuf_8
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at 33ab5e2 by `python -m tundra_arcs.ztc release --keep-going --build /work/main/build --jobs 6` and confirmed at 33ab5e2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12 --build /work/main/build --jobs 6`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and conf
 
 ## ebufn_2
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at 33ab5e2 by `python -m tundra_arcs.ztc release --keep-going --build /work/main/build --jobs 6` and confirmed at 33ab5e2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12 --build /work/main/build --jobs 6`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -60,18 +60,22 @@ Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and conf
 | A->Z | fall | !TE_B | corner (1.5 ns, 128 fF) | none in range, inverted | - | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 142.469 i |
 | A->Z | rise | !TE_B | centre (0.122 ns, 10.7 fF) | none in range, inverted | below 0.905 V (did not settle at -40 C in 94.3 ns) | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e |
 | A->Z | rise | !TE_B | corner (1.5 ns, 128 fF) | none in range, inverted | below 0.990 V (did not settle at -40 C in 241 ns) | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e |
-| TE_B->Z | fall, disable | A | centre (0.122 ns, 10.7 fF) | 1.200 V (inverted below) | below 1.040 V (driver current below the floor at -40 C in 1.47 ns) | -40 e / 55.545 i | 150 e / -9.038 i | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e |
-| TE_B->Z | fall, disable | A | corner (1.5 ns, 128 fF) | none in range, direct | below 1.040 V (driver current below the floor at -40 C in 3.77 ns) | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e |
-| TE_B->Z | rise, disable | !A | centre (0.122 ns, 10.7 fF) | 1.184 V (inverted below) | - | flat | 150 e / -40 e | 150 e / -40 e | 149.75 i / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e |
-| TE_B->Z | rise, disable | !A | corner (1.5 ns, 128 fF) | 1.768 V (inverted below) | - | -40 e / 150 e | -40 e / 150 e | -40 e / 146.947 i | -40 e / 125.697 i | -40 e / 93.684 i | 150 e / 30.109 i | 150 e / -23.695 i |
+| TE_B->Z | fall, disable | A | centre (0.122 ns, 10.7 fF) | 1.262 V (inverted below) | below 1.040 V (driver current below the floor at -40 C in 1.47 ns) | -40 e / 62.266 i | 150 e / 4.796 i | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e |
+| TE_B->Z | fall, disable | A | corner (1.5 ns, 128 fF) | failed | below 1.040 V (driver current below the floor at -40 C in 3.77 ns) | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e |
+| TE_B->Z | rise, disable | !A | centre (0.122 ns, 10.7 fF) | 1.180 V (inverted below) | - | flat | 149.5 i / -40 e | 150 e / -40 e | 150 e / -39.6 i | 150 e / -40 e | 150 e / -40 e | 150 e / -40 e |
+| TE_B->Z | rise, disable | !A | corner (1.5 ns, 128 fF) | 1.758 V (inverted below) | - | -40 e / 150 e | -40 e / 150 e | -40 e / 148.25 i | -40 e / 121.42 i | -40 e / 90.137 i | 150 e / 27.47 i | 150 e / -21.595 i |
 | TE_B->Z | fall, enable | !A | centre (0.122 ns, 10.7 fF) | none in range, inverted | - | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e |
 | TE_B->Z | fall, enable | !A | corner (1.5 ns, 128 fF) | none in range, inverted | - | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 114.896 i |
 | TE_B->Z | rise, enable | A | centre (0.122 ns, 10.7 fF) | none in range, inverted | below 0.905 V (did not settle at -40 C in 94.3 ns) | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e |
 | TE_B->Z | rise, enable | A | corner (1.5 ns, 128 fF) | none in range, inverted | below 0.990 V (did not settle at -40 C in 241 ns) | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e | -40 e / 150 e |
 
+Left out of the table:
+
+- `TE_B->Z three_state_disable fall when A at corner`, VZTC 1.045 V: the confirmation failed, with a spread over temperature of none at 0.945 V, 0.5029 ns at 1.045 V, 0.6715 ns at 1.145 V (no delay at 0.945 V, -40 C: driver current below the floor (driver 0.1867 uA before the edge, 0.006646 uA at the end); no delay at 0.945 V, -20 C: driver current below the floor (driver 0.4436 uA before the edge, 0.0002985 uA at the end); no delay at 0.945 V, 0 C: driver current below the floor (driver 0.8747 uA before the edge, -0.0001065 uA at the end)).
+
 ## fa_1
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at 33ab5e2 by `python -m tundra_arcs.ztc release --keep-going --build /work/main/build --jobs 6` and confirmed at 33ab5e2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12 --build /work/main/build --jobs 6`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -155,7 +159,7 @@ Left out of the table:
 
 ## inv_1
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at 33ab5e2 by `python -m tundra_arcs.ztc release --keep-going --build /work/main/build --jobs 6` and confirmed at 33ab5e2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12 --build /work/main/build --jobs 6`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -166,7 +170,7 @@ Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and conf
 
 ## mux2i_1
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at 33ab5e2 by `python -m tundra_arcs.ztc release --keep-going --build /work/main/build --jobs 6` and confirmed at 33ab5e2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12 --build /work/main/build --jobs 6`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -197,7 +201,7 @@ Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and conf
 
 ## nand2_1
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at 33ab5e2 by `python -m tundra_arcs.ztc release --keep-going --build /work/main/build --jobs 6` and confirmed at 33ab5e2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12 --build /work/main/build --jobs 6`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -212,7 +216,7 @@ Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and conf
 
 ## o2bb2ai_1
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at 33ab5e2 by `python -m tundra_arcs.ztc release --keep-going --build /work/main/build --jobs 6` and confirmed at 33ab5e2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12 --build /work/main/build --jobs 6`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -271,7 +275,7 @@ Left out of the table:
 
 ## xnor2_1
 
-Searched at d8256a3 by `python -m tundra_arcs.ztc release --keep-going` and confirmed at eb83535 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12`.
+Searched at 33ab5e2 by `python -m tundra_arcs.ztc release --keep-going --build /work/main/build --jobs 6` and confirmed at 33ab5e2 by `python -m tundra_arcs.confirm release --keep-going --searches-per-session 12 --build /work/main/build --jobs 6`.
 
 | arc | edge | when | point | VZTC | stops switching | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V | 1.8 V | 1.95 V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -302,20 +306,20 @@ Each plot draws the delay of one search against supply, one line a grid temperat
 
 ![clkbuf_8 A->X rise when 1 at centre](ztc/clkbuf_8_A_X_rise_1_centre.png)
 
-clkbuf_8, `A->X rise when 1 at centre`, searched at d8256a3.
+clkbuf_8, `A->X rise when 1 at centre`, searched at 33ab5e2.
 
 ![fa_1 A->COUT rise when B&!CIN at centre](ztc/fa_1_A_COUT_rise_B_notCIN_centre.png)
 
-fa_1, `A->COUT rise when B&!CIN at centre`, searched at d8256a3.
+fa_1, `A->COUT rise when B&!CIN at centre`, searched at 33ab5e2.
 
 ![inv_1 A->Y fall when 1 at centre](ztc/inv_1_A_Y_fall_1_centre.png)
 
-inv_1, `A->Y fall when 1 at centre`, searched at d8256a3.
+inv_1, `A->Y fall when 1 at centre`, searched at 33ab5e2.
 
 ![xnor2_1 A->Y fall when !B at centre](ztc/xnor2_1_A_Y_fall_notB_centre.png)
 
-xnor2_1, `A->Y fall when !B at centre`, searched at d8256a3.
+xnor2_1, `A->Y fall when !B at centre`, searched at 33ab5e2.
 
 ![xnor2_1 A->Y rise when !B at centre](ztc/xnor2_1_A_Y_rise_notB_centre.png)
 
-xnor2_1, `A->Y rise when !B at centre`, searched at d8256a3.
+xnor2_1, `A->Y rise when !B at centre`, searched at 33ab5e2.
