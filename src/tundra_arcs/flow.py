@@ -3,13 +3,13 @@
 from __future__ import annotations
 
 import dataclasses
+import functools
 import hashlib
 import json
 import os
 import subprocess
 import sys
 import time
-import functools
 from datetime import datetime, timezone
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
@@ -188,12 +188,9 @@ def write_libraries(cells, conditions: list[Condition], build: Path, variant: st
         path = library_path(build, condition.name, variant)
         path.parent.mkdir(parents=True, exist_ok=True)
         header = kitlib.read_header(condition.name)
-        if variant:
-            text = liberty.library(condition, tables, header, recognised, areas,
-                                   name=library_name(condition.name, variant), netlists=VARIANTS[variant])
-        else:
-            text = liberty.library(condition, tables, header, recognised, areas)
-        path.write_text(text)
+        source = {"netlists": VARIANTS[variant]} if variant else {}
+        path.write_text(liberty.library(condition, tables, header, recognised, areas,
+                                        name=library_name(condition.name, variant), **source))
         (path.parent / "misses.json").write_text(json.dumps(left_out, indent=1) + "\n")
     verilog.write(recognised.values(), build / "verilog", ranges)
     return misses
