@@ -43,29 +43,11 @@ def test_cell_key_follows_the_netlist():
         Path("b/results") / extracted / "tt_025C_1v80" / "xnor2_1.json"
 
 
-def test_tasks_file_their_tables_by_cell_key(monkeypatch, tmp_path):
-    seen = []
+def test_tasks_file_their_tables_by_cell_key(tmp_path):
+    (task,) = flow.plan_tasks(["inv_1"], [CONDITION], tmp_path)
 
-    class Pool:
-        def __init__(self, max_workers):
-            pass
-
-        def __enter__(self):
-            return self
-
-        def __exit__(self, *args):
-            return False
-
-        def submit(self, function, task):
-            seen.append(task)
-            raise RuntimeError("stop")
-
-    monkeypatch.setattr(flow, "ProcessPoolExecutor", Pool)
-    with pytest.raises(RuntimeError):
-        flow.characterise_all(["inv_1"], [CONDITION], tmp_path)
-
-    assert seen[0].results == tmp_path / "results" / flow.cell_key("inv_1")
-    assert characterise.result_path(seen[0].results, CONDITION, seen[0].cell) == \
+    assert task.results == tmp_path / "results" / flow.cell_key("inv_1")
+    assert characterise.result_path(task.results, CONDITION, task.cell) == \
         flow.table_path(tmp_path, CONDITION, "inv_1")
 
 

@@ -143,13 +143,18 @@ def cost(task: characterise.Task) -> int:
     return len(task.edges) * len(read_cell(task.cell).devices) * len(task.conditions)
 
 
+def plan_tasks(cells, conditions: list[Condition], build: Path) -> list[characterise.Task]:
+    """One task a cell and condition, each filing its tables under its cell's key."""
+    chosen = []
+    for name, names in by_condition(cells, conditions).items():
+        for task in characterise.tasks_for(names, [parse(name)], build):
+            chosen.append(dataclasses.replace(task, results=build / "results" / cell_key(task.cell)))
+    return chosen
+
+
 def characterise_all(cells, conditions: list[Condition], build: Path, jobs: int | None = None) -> list[dict]:
     """Runs every task in a process pool, longest first, and prints a line as each one ends."""
-    tasks = []
-    for name, chosen in by_condition(cells, conditions).items():
-        for task in characterise.tasks_for(chosen, [parse(name)], build):
-            tasks.append(dataclasses.replace(task, results=build / "results" / cell_key(task.cell)))
-    tasks.sort(key=cost, reverse=True)
+    tasks = sorted(plan_tasks(cells, conditions, build), key=cost, reverse=True)
     jobs = min(jobs or workers(), len(tasks))
     reports: dict[int, dict] = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
