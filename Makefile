@@ -50,55 +50,55 @@ ss-study:
 	$(RUN) write --variant kit_c --netlists build/kit_c/netlists --cells $(KIT_C_CELLS) \
 		--conditions $(call written,signoff/corners-kit_c-study.toml)
 	signoff run signoff/tundra-kit_c.toml
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.sweep --corner $(STUDY) --build build --out build/sweep/$(STUDY).json
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.sweep --corner $(STUDY) --build build/kit_c \
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.analysis.sweep --corner $(STUDY) --build build --out build/sweep/$(STUDY).json
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.analysis.sweep --corner $(STUDY) --build build/kit_c \
 		--netlists build/kit_c/netlists --out build/kit_c/sweep/$(STUDY).json
 
 # CI piece of the ITD grid with its refinement, and Liberty on it and at signoff/grid-ci.toml's conditions
 grid:
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.grid ci
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.analysis.grid ci
 
 # the whole ITD grid of every cell, and Liberty on it and at signoff/grid-release.toml's conditions
 itd:
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.grid release
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.analysis.grid release
 	PYTHONPATH=src $(PYTHON) tools/write_itd_report.py
 
 # crossing voltage and worst and best temperature searches with both confirmations: the named
 # arcs of CI (ztc-ci, fails on any failed search or confirmation), or every edge of every cell
 # (ztc, which lists what failed in reports/ztc.md)
 ztc-ci:
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.ztc ci
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.confirm ci
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.analysis.ztc ci
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.checks.confirm ci
 
 ztc:
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.ztc release --keep-going
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.confirm release --keep-going --searches-per-session 12
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.analysis.ztc release --keep-going
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.checks.confirm release --keep-going --searches-per-session 12
 	PYTHONPATH=src $(PYTHON) tools/write_ztc_report.py --set release
 
 # disable delays of the three-state cells against their second, separately written deck
 disable:
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.threestate
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.checks.threestate
 
 # the paths through ebufn_2 in OpenSTA against ngspice, at 0.5 fF and 20 fF external load, every library
 paths:
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.paths build/lib/*/tundra_*.lib
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.checks.paths build/lib/*/tundra_*.lib
 
 # whole chains of cells in OpenSTA on our Liberty against ngspice on the kit netlists, within 10%;
 # reports/paths.md is written from the run even when a path fails, and the check's status is kept
 timed-paths:
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.timed_paths; status=$$?; \
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.checks.timed_paths; status=$$?; \
 	PYTHONPATH=src $(PYTHON) tools/write_paths_report.py && exit $$status
 
 # SDF of the mapped small design written and read back by OpenSTA at each CI condition (after make map)
 sdf:
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.sdf
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.checks.sdf
 
 # output step count against a run with 4000 points, every point of xnor2_1 at tt_025C_1v80
 steps:
 	PYTHONPATH=src $(PYTHON) tools/steps.py
 
 map:
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.mapping $(wildcard build/lib/*/tundra_*.lib build/grid/*/lib/*/tundra_*.lib)
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.checks.mapping $(wildcard build/lib/*/tundra_*.lib build/grid/*/lib/*/tundra_*.lib)
 
 discover:
 	$(RUN) discover clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 ebufn_2 inv_1 nand2_1

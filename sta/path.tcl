@@ -1,4 +1,4 @@
-# Arrival at z through one sky130_fd_sc_hd__ebufn_2, read by tundra_arcs.paths
+# Arrival at z through one sky130_fd_sc_hd__ebufn_2, read by tundra_arcs.checks.paths
 
 foreach name {TUNDRA_LIBERTY TUNDRA_VERILOG TUNDRA_SLEW TUNDRA_LOAD} {
     if {![info exists ::env($name)]} {

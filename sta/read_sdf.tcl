@@ -1,4 +1,4 @@
-# Reads SDF back onto its netlist in a fresh session and reports what it annotated, read by tundra_arcs.sdf
+# Reads SDF back onto its netlist in a fresh session and reports what it annotated, read by tundra_arcs.checks.sdf
 
 foreach name {TUNDRA_LIBERTY TUNDRA_VERILOG TUNDRA_TOP TUNDRA_SDF} {
     if {![info exists ::env($name)]} {

@@ -1,4 +1,4 @@
-# One timed path through a chain of cells, both input edges, read by tundra_arcs.timed_paths
+# One timed path through a chain of cells, both input edges, read by tundra_arcs.checks.timed_paths
 
 foreach name {TUNDRA_LIBERTY TUNDRA_VERILOG TUNDRA_SLEW TUNDRA_LOAD TUNDRA_SIDES TUNDRA_STAGES TUNDRA_EDGES} {
     if {![info exists ::env($name)]} {

@@ -1,4 +1,4 @@
-# SDF of a mapped netlist, and the delay calculation at the first instance of one cell, read by tundra_arcs.sdf
+# SDF of a mapped netlist, and the delay calculation at the first instance of one cell, read by tundra_arcs.checks.sdf
 
 foreach name {TUNDRA_LIBERTY TUNDRA_VERILOG TUNDRA_TOP TUNDRA_SLEW TUNDRA_LOAD TUNDRA_SDF TUNDRA_DIGITS TUNDRA_CELL} {
     if {![info exists ::env($name)]} {

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from tundra_arcs import ac_capacitance as module
-from tundra_arcs.ac_capacitance import CapacitanceError, ac_capacitance
+from tundra_arcs.checks import ac_capacitance as module
+from tundra_arcs.checks.ac_capacitance import CapacitanceError, ac_capacitance
 from tundra_arcs.conditions import Condition
 
 CONDITION = "tt_025C_1v80"

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from tundra_arcs import characterise, kitlib
-from tundra_arcs.disable_check import LEAD, DisableCheckError, Waves, measure
+from tundra_arcs.checks.disable_check import LEAD, DisableCheckError, Waves, measure
 
 I0 = 40e-6
 VDD = 1.8

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from tundra_arcs import confirm
-from tundra_arcs.confirm import (DENSE, ConfirmError, Edge, Run, judge_crossing, judge_point, judge_sweep,
+from tundra_arcs.checks import confirm
+from tundra_arcs.checks.confirm import (DENSE, ConfirmError, Edge, Run, judge_crossing, judge_point, judge_sweep,
                                  judge_switching, pick, settle_point)
 
 CASES = Path(__file__).parent / "cases" / "ztc"

@@ -211,8 +211,8 @@ class Tree:
                 "slew_ns": 0.1, "load_pf": 0.01,
                 "sections": {"tt": 400.0, "ss": supplies[4][1], "ff": 300.0, "sf": 350.0, "fs": 450.0},
                 "supplies": supplies}
-        write_json(path, {"generator": "tundra_arcs.sweep", "commit": "3333333",
-                          "command": "python -m tundra_arcs.sweep --corner ss_n40C_1v28",
+        write_json(path, {"generator": "tundra_arcs.analysis.sweep", "commit": "3333333",
+                          "command": "python -m tundra_arcs.analysis.sweep --corner ss_n40C_1v28",
                           "corner": "ss_n40C_1v28", "netlists": None if kind == "plain" else "/x/build/kit_c/netlists",
                           "edges": [edge]})
 

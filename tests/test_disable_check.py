@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from tundra_arcs.conditions import Condition
-from tundra_arcs.disable_check import (
+from tundra_arcs.checks.disable_check import (
     DisableCheckError,
     DisablePoint,
     Waves,

@@ -2,9 +2,9 @@
 
 import pytest
 
-from tundra_arcs import findings
+from tundra_arcs.checks import findings
 from tundra_arcs.arcs import ArcGroup, ArcState
-from tundra_arcs.findings import KIT_ONLY, OURS_ONLY, SENSE, Finding, FindingsError, compare, our_arcs
+from tundra_arcs.checks.findings import KIT_ONLY, OURS_ONLY, SENSE, Finding, FindingsError, compare, our_arcs
 from tundra_arcs.kitlib import KitArc, KitLibertyError
 
 

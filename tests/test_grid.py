@@ -8,10 +8,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from tundra_arcs import characterise, flow, grid
+from tundra_arcs import characterise, flow
+from tundra_arcs.analysis import grid
 from tundra_arcs.characterise import Edge
 from tundra_arcs.conditions import Condition
-from tundra_arcs.grid import GridError, Midpoint, check_off_grid, choose_splits, midpoint, midpoints
+from tundra_arcs.analysis.grid import GridError, Midpoint, check_off_grid, choose_splits, midpoint, midpoints
 
 BOUND = (5.0, 2.0)
 

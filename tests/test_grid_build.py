@@ -10,10 +10,11 @@ from concurrent.futures import Future
 import numpy
 import pytest
 
-from tundra_arcs import characterise, flow, grid, kitlib, ngspice, pointkey
+from tundra_arcs import characterise, flow, kitlib, ngspice
+from tundra_arcs.analysis import grid, pointkey
 from tundra_arcs.characterise import CharacteriseError
 from tundra_arcs.conditions import Condition
-from tundra_arcs.grid import GridError
+from tundra_arcs.analysis.grid import GridError
 from tundra_arcs.liberty import LibertyError
 
 CELL = "sky130_fd_sc_hd__inv_1"

@@ -328,11 +328,11 @@ def test_garbled_midpoint(build, tmp_path, capsys, row):
 # run
 
 def test_commands_as_a_list(build, tmp_path):
-    _, text = run(build, tmp_path, "--command", "python3 -m tundra_arcs.grid ci --base",
-                  "--command", "python3 -m tundra_arcs.grid ci")
+    _, text = run(build, tmp_path, "--command", "python3 -m tundra_arcs.analysis.grid ci --base",
+                  "--command", "python3 -m tundra_arcs.analysis.grid ci")
 
-    assert "The run was made by these commands:\n\n- `python3 -m tundra_arcs.grid ci --base`\n" \
-           "- `python3 -m tundra_arcs.grid ci`\n" in text
+    assert "The run was made by these commands:\n\n- `python3 -m tundra_arcs.analysis.grid ci --base`\n" \
+           "- `python3 -m tundra_arcs.analysis.grid ci`\n" in text
 
 
 def test_wall_time_from_the_start(build, tmp_path):

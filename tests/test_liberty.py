@@ -161,8 +161,8 @@ def test_header_names_the_generator_and_a_surface():
 
     assert "(tundra-arcs write)" in header_of([plain])
     assert "spline" not in header_of([plain])
-    text = header_of([between], generator="make itd, python3 -m tundra_arcs.grid release")
-    assert "(make itd, python3 -m tundra_arcs.grid release)" in text
+    text = header_of([between], generator="make itd, python3 -m tundra_arcs.analysis.grid release")
+    assert "(make itd, python3 -m tundra_arcs.analysis.grid release)" in text
     assert "by a not-a-knot cubic spline in supply then temperature." in text
 
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from tundra_arcs import mapping
-from tundra_arcs.mapping import MappingError
+from tundra_arcs.checks import mapping
+from tundra_arcs.checks.mapping import MappingError
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLE = ROOT / "lib" / "samples" / "tundra_tt_025C_1v80.lib"

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from tundra_arcs.conditions import Condition, parse
-from tundra_arcs.paths import (
+from tundra_arcs.checks.paths import (
     LOAD, PATH_NAMES, PATHS, SLEW, PathCheckError, compare, compare_one, main, parse_sta,
     parse_sta_lines, read_condition, run_sta, run_sta_slews, spice_delays,
 )

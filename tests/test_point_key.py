@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from tundra_arcs import characterise, grid, ngspice, pointkey
+from tundra_arcs import characterise, ngspice
+from tundra_arcs.analysis import grid, pointkey
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
 THREE_STATE = "sky130_fd_sc_hd__ebufn_2"

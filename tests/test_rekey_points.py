@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from tundra_arcs import characterise, grid, pointkey
+from tundra_arcs import characterise
+from tundra_arcs.analysis import grid, pointkey
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import rekey_points  # noqa: E402

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from tundra_arcs import characterise, grid, ngspice
+from tundra_arcs import characterise, ngspice
+from tundra_arcs.analysis import grid
 from tundra_arcs.characterise import source_key
 
 CELL = "sky130_fd_sc_hd__inv_1"

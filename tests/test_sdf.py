@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from tundra_arcs import sdf
-from tundra_arcs.sdf import (
+from tundra_arcs.checks import sdf
+from tundra_arcs.checks.sdf import (
     READ_SCRIPT, TOLERANCE, IoPath, SdfError, Table, agrees, bilinear, check, check_header, compare,
     compare_sdf, main, parse_read_log, parse_sdf, parse_write_log, pick, run_sta, timing_group,
 )

@@ -9,7 +9,7 @@ import pytest
 
 from tundra_arcs.characterise import CharacteriseError, bilinear
 from tundra_arcs.conditions import Condition
-from tundra_arcs.surface import SurfaceError, bracket, spline_weights, table_at, value_at, weights
+from tundra_arcs.analysis.surface import SurfaceError, bracket, spline_weights, table_at, value_at, weights
 
 # uneven axes, as in the kit's grids, so a wrong interval width shows
 SLEWS = [0.01, 0.05, 0.2, 1.5]

@@ -7,7 +7,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from tundra_arcs import characterise, kitlib, netlist, sweep
+from tundra_arcs import characterise, kitlib, netlist
+from tundra_arcs.analysis import sweep
 from tundra_arcs.conditions import parse
 
 CORNER = "ss_n40C_1v28"
@@ -307,8 +308,8 @@ def test_the_run_writes_every_key(tmp_path, monkeypatch):
     sweep.run(CORNER, tmp_path, out, None, 1, ["--corner", CORNER])
     data = json.loads(out.read_text())
     assert set(data) == KEYS
-    assert data["generator"] == "tundra_arcs.sweep"
-    assert data["command"] == f"python -m tundra_arcs.sweep --corner {CORNER}"
+    assert data["generator"] == "tundra_arcs.analysis.sweep"
+    assert data["command"] == f"python -m tundra_arcs.analysis.sweep --corner {CORNER}"
     assert data["commit"]
     assert (data["corner"], data["netlists"], data["sessions"]) == (CORNER, None, 18)
     assert len(data["edges"]) == len(sweep.EDGES)

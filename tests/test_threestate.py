@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from tundra_arcs import characterise, flow, liberty, threestate
+from tundra_arcs import characterise, flow, liberty
+from tundra_arcs.checks import threestate
 from tundra_arcs.arcs import DISABLE, ENABLE, derive_arcs
 from tundra_arcs.conditions import parse
 from tundra_arcs.netlist import read_cell

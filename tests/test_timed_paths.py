@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from tundra_arcs.conditions import parse
-from tundra_arcs.timed_paths import (
+from tundra_arcs.checks.timed_paths import (
     CHAINS, EDGES, INV, NAND_A, Chain, TimedPathError,
     check_chain, compare, compare_one, kit_subcircuits, parse_sta, read_library, read_spice, run,
     spice_paths, transient_deck, verilog,

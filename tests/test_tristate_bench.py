@@ -5,8 +5,9 @@ import math
 
 import pytest
 
-from tundra_arcs import characterise, disable_check, kitlib
-from tundra_arcs.ac_capacitance import ac_capacitance
+from tundra_arcs import characterise, kitlib
+from tundra_arcs.checks import disable_check
+from tundra_arcs.checks.ac_capacitance import ac_capacitance
 from tundra_arcs.arcs import DISABLE
 from tundra_arcs.conditions import parse
 from tundra_arcs.flow import CI_CONDITIONS

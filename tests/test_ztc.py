@@ -5,7 +5,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from tundra_arcs import characterise, ztc
+from tundra_arcs import characterise
+from tundra_arcs.analysis import ztc
 
 
 def make_search(point="centre"):

@@ -190,7 +190,7 @@ def test_commits_named_per_cell(build):
     text = text_of(build)
 
     assert "The files come from commits 3badc99 and 8261a91+dirty" in text
-    assert "Searched at 8261a91+dirty by `python -m tundra_arcs.ztc ci`" in text
+    assert "Searched at 8261a91+dirty by `python -m tundra_arcs.analysis.ztc ci`" in text
 
 
 # bad inputs
@@ -209,7 +209,7 @@ def test_missing_file_fails(build, tmp_path, capsys, folder):
 @pytest.mark.parametrize("change", [
     lambda data: "{\"generator\": ",
     lambda data: json.dumps({**data, "searches": {"A->Y": 1}}),
-    lambda data: json.dumps({**data, "generator": "tundra_arcs.confirm"}),
+    lambda data: json.dumps({**data, "generator": "tundra_arcs.checks.confirm"}),
 ])
 def test_garbled_search_fails(build, tmp_path, capsys, change):
     path = build / "ztc" / "ci" / "searches" / "xnor2_1.json"

@@ -13,7 +13,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
 
-from tundra_arcs import characterise, grid, pointkey  # noqa: E402
+from tundra_arcs import characterise  # noqa: E402
+from tundra_arcs.analysis import grid, pointkey  # noqa: E402
 
 
 def rekey(grid_set: grid.GridSet, build: Path) -> dict[str, int]:

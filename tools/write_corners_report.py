@@ -23,7 +23,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from report_file import listing, markdown_table, write_or_check
 
-from tundra_arcs import characterise, flow, sweep
+from tundra_arcs import characterise, flow
+from tundra_arcs.analysis import sweep
 from tundra_arcs.conditions import ConditionError, parse
 
 TOOL = "tools/write_corners_report.py"
@@ -363,7 +364,7 @@ def read_sweep(root: Path, kind: str) -> dict:
     shown = SWEEPS[kind]
     data = read_json(root / shown, shown, "sweep")
     try:
-        if data["generator"] != "tundra_arcs.sweep" or data["corner"] != STUDIED:
+        if data["generator"] != "tundra_arcs.analysis.sweep" or data["corner"] != STUDIED:
             raise ValueError(f"a sweep by {data['generator']!r} at {data['corner']!r}")
         if (data["netlists"] is None) != (kind == "plain"):
             raise ValueError(f"netlists {data['netlists']!r} for a sweep of {kind} netlists")

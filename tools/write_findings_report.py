@@ -12,7 +12,7 @@ from pathlib import Path
 
 from report_file import write_or_check
 
-from tundra_arcs.findings import REPORT_COMMAND, findings_markdown
+from tundra_arcs.checks.findings import REPORT_COMMAND, findings_markdown
 
 CELLS = ["clkbuf_8", "xnor2_1", "mux2i_1", "o2bb2ai_1", "fa_1", "ebufn_2", "inv_1", "nand2_1"]
 CORNER = "tt_025C_1v80"

@@ -22,7 +22,8 @@ from pathlib import Path
 
 from report_file import listing, markdown_table
 
-from tundra_arcs import characterise, grid, surface
+from tundra_arcs import characterise
+from tundra_arcs.analysis import grid, surface
 from tundra_arcs.conditions import Condition, ConditionError, parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -451,7 +452,7 @@ def report(args) -> str:
         lines += [f"- `{command}`" for command in args.command]
     else:
         lines += [f"No command was given to the report, so the set's build command is shown: "
-                  f"`python3 -m tundra_arcs.grid {args.set}`."]
+                  f"`python3 -m tundra_arcs.analysis.grid {args.set}`."]
     lines.append("")
     lines += markdown_table(["item", "value"], [
         ["commit", args.commit or commit_of_tree()],
@@ -680,7 +681,7 @@ def band_checks(folder: Path) -> list[str]:
         over = [row for row in rows if row["ratio"] is None or row["ratio"] > split_at]
         intervals = sorted({(row["kind"], tuple(row["interval"])) for row in over if row["kind"] != "centre"})
         lines = ["", "### Checks of a finished band", "",
-                 f"`python3 -m tundra_arcs.grid {folder.name} --check-temperatures "
+                 f"`python3 -m tundra_arcs.analysis.grid {folder.name} --check-temperatures "
                  f"{' '.join(f'{t:g}' for t in temperatures)}` ran the first round's direct runs at every "
                  f"midpoint between {temperatures[0]:g} and {temperatures[-1]:g} C, at every supply, "
                  f"and split nothing. Its last invocation ran {data['transients']} transients in "

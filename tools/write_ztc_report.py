@@ -20,7 +20,7 @@ from pathlib import Path
 from report_file import listing, markdown_table, write_or_check
 
 from tundra_arcs import characterise
-from tundra_arcs.ztc import SETS
+from tundra_arcs.analysis.ztc import SETS
 
 TOOL = "tools/write_ztc_report.py"
 MODELS_UP_TO = 125.0    # C
@@ -211,7 +211,7 @@ def read_json(path: Path, what: str):
 def read_search(path: Path, cell: str) -> dict:
     data = read_json(path, "search file")
     try:
-        check_run(data, "tundra_arcs.ztc", cell)
+        check_run(data, "tundra_arcs.analysis.ztc", cell)
         numbers(data["itd_supplies"], "ITD supplies")
         numbers(data["grid_temperatures"], "grid temperatures")
         names = set()
@@ -230,7 +230,7 @@ def read_confirmation(path: Path, cell: str, searches: dict[str, dict]) -> dict:
     """The confirmation, each entry checked against the search it names."""
     data = read_json(path, "confirmation file")
     try:
-        check_run(data, "tundra_arcs.confirm", cell)
+        check_run(data, "tundra_arcs.checks.confirm", cell)
         sweeps: dict[tuple[str, float], dict] = {}
         for sweep in records(data["sweeps"], "sweeps"):
             check_sweep(sweep)

@@ -7,7 +7,8 @@ import re
 import sys
 from pathlib import Path
 
-from . import characterise, flow, grid, kitlib, liberty, ngspice, recognise, surface, verilog
+from . import characterise, flow, kitlib, liberty, ngspice, recognise, verilog
+from .analysis import grid, surface
 from .conditions import Condition, ConditionError, parse
 from .netlist import NetlistError, cell_netlist, kit_netlist, use_netlists
 

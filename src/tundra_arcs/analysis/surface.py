@@ -13,9 +13,9 @@ from bisect import bisect_right
 import numpy
 from scipy.interpolate import CubicSpline
 
-from . import liberty
-from .characterise import DISABLE_SETTINGS, CharacteriseError, bilinear
-from .conditions import Condition
+from .. import liberty
+from ..characterise import DISABLE_SETTINGS, CharacteriseError, bilinear
+from ..conditions import Condition
 
 METHOD = "not-a-knot cubic spline in supply then temperature"
 

@@ -21,14 +21,14 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .conditions import Condition, parse
+from ..conditions import Condition, parse
 from .confirm import commit
 from .paths import PathCheckError, control_head, header_condition, kit_root, run_ngspice, run_tool
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 SCRIPT = ROOT / "sta" / "timed_paths.tcl"
 RESULTS = Path("build/timed_paths/results.json")
-COMMAND = "PYTHONPATH=src python3 -m tundra_arcs.timed_paths"
+COMMAND = "PYTHONPATH=src python3 -m tundra_arcs.checks.timed_paths"
 
 TOLERANCE = 0.10
 EDGES = ("rise", "fall")
@@ -572,7 +572,7 @@ def run(chains=CHAINS, liberty: dict[str, str] | None = None, work: Path = Path(
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
-        prog="python3 -m tundra_arcs.timed_paths",
+        prog="python3 -m tundra_arcs.checks.timed_paths",
         description="Time the fixed chains of cells in OpenSTA on our Liberty and in ngspice on the kit netlists.")
     parser.add_argument("--liberty", action="append", default=[], metavar="CONDITION=PATH",
                         help="Liberty of one condition in place of the built one")

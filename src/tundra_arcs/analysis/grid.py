@@ -24,12 +24,13 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, as_complete
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, flow, kitlib, liberty, pointkey, surface, verilog
-from .conditions import Condition, ConditionError, parse
-from .netlist import read_cell
-from .recognise import recognise
+from .. import characterise, flow, kitlib, liberty, verilog
+from . import pointkey, surface
+from ..conditions import Condition, ConditionError, parse
+from ..netlist import read_cell
+from ..recognise import recognise
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 SPLIT_AT = 0.5          # share of the arc bound above which a midpoint splits its interval
 
 
@@ -870,7 +871,7 @@ def write(grid: GridSet, conditions: list[Condition], build: Path = Path("build"
                     ranges.setdefault((cell, *key), []).append(low_high)
         path = library_path(grid, condition, build)
         path.parent.mkdir(parents=True, exist_ok=True)
-        generator = f"make {'grid' if grid.name == 'ci' else 'itd'}, python3 -m tundra_arcs.grid {grid.name}"
+        generator = f"make {'grid' if grid.name == 'ci' else 'itd'}, python3 -m tundra_arcs.analysis.grid {grid.name}"
         path.write_text(liberty.library(condition, tables, header, recognised, areas, generator))
         (path.parent / "misses.json").write_text(json.dumps(misses, indent=1) + "\n")
         left[condition.name] = misses
@@ -923,7 +924,7 @@ def check_part(grid: GridSet, temperatures: list[float], build: Path, jobs: int 
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m tundra_arcs.grid",
+    parser = argparse.ArgumentParser(prog="python -m tundra_arcs.analysis.grid",
                                      description="build an ITD grid set, refine it and write its Liberty")
     parser.add_argument("set", choices=sorted(SETS))
     parser.add_argument("--jobs", type=int, default=None)

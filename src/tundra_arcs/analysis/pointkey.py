@@ -14,7 +14,7 @@ import json
 import textwrap
 from pathlib import Path
 
-from . import characterise, ngspice
+from .. import characterise, ngspice
 
 # the deck is rendered here, whatever the store's own condition
 TEMPERATURE = 25.0

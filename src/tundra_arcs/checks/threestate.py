@@ -14,10 +14,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import characterise, disable_check, liberty
-from .arcs import DISABLE
-from .conditions import ConditionError, parse
-from .flow import CELLS, CI_CONDITIONS, CI_SAMPLE, by_condition, read_table
+from .. import characterise, liberty
+from . import disable_check
+from ..arcs import DISABLE
+from ..conditions import ConditionError, parse
+from ..flow import CELLS, CI_CONDITIONS, CI_SAMPLE, by_condition, read_table
 
 POINTS = ("first", "last")
 
@@ -74,7 +75,7 @@ def load_spread(table: dict) -> list[tuple[str, float, float, float, float, floa
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m tundra_arcs.threestate",
+    parser = argparse.ArgumentParser(prog="python3 -m tundra_arcs.checks.threestate",
                                      description="disable delays against their second simulation")
     parser.add_argument("--conditions", nargs="+", default=None,
                         help=f"default: {' '.join(CI_CONDITIONS)}")

@@ -24,14 +24,14 @@ from numbers import Real
 from pathlib import Path
 from string import Template
 
-from . import kitlib, logic, ngspice
-from .characterise import models_path, subckt_text
-from .netlist import read_cell
-from .recognise import recognise
+from .. import kitlib, logic, ngspice
+from ..characterise import models_path, subckt_text
+from ..netlist import read_cell
+from ..recognise import recognise
 
 KIT = "sky130_fd_sc_hd"
-DECK = Path(__file__).parent / "decks" / "sweep.sp"
-ROOT = Path(__file__).resolve().parents[2]
+DECK = Path(__file__).parents[1] / "decks" / "sweep.sp"
+ROOT = Path(__file__).resolve().parents[3]
 
 COMBINATIONAL = "combinational"
 ENABLE = "three_state_enable"
@@ -259,7 +259,7 @@ def read_search(path: Path) -> dict:
 
 def read_searches(folder: Path) -> list[tuple[Path, dict]]:
     if not folder.is_dir():
-        raise ConfirmError(f"{folder}: no such directory, run tundra_arcs.ztc first")
+        raise ConfirmError(f"{folder}: no such directory, run tundra_arcs.analysis.ztc first")
     paths = sorted(folder.glob("*.json"))
     if not paths:
         raise ConfirmError(f"{folder}: no search file")
@@ -1031,7 +1031,7 @@ def _line(cell: str, kind: str, record: dict) -> str:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="python -m tundra_arcs.confirm",
+    parser = argparse.ArgumentParser(prog="python -m tundra_arcs.checks.confirm",
                                      description="dense sweeps, crossing and switching checks of the "
                                                  "temperature searches")
     parser.add_argument("set", help="search set under build/ztc, such as ci or release")
@@ -1060,7 +1060,7 @@ def main(argv=None) -> int:
             print(f"confirm: session {name}: {result['error']}", file=sys.stderr)
         return 2
 
-    command = " ".join(["python -m tundra_arcs.confirm", *argv])
+    command = " ".join(["python -m tundra_arcs.checks.confirm", *argv])
     revision = commit()
     failed = checked = 0
     for plan in plans:
@@ -1076,7 +1076,7 @@ def main(argv=None) -> int:
                     outcomes[run.slot] = {"error": f"{session.name}: {result['error']}"}
                 else:
                     outcomes[run.slot] = {"points": result["points"][number]}
-        header = {"generator": "tundra_arcs.confirm", "commit": revision, "command": command,
+        header = {"generator": "tundra_arcs.checks.confirm", "commit": revision, "command": command,
                   "cell": plan.cell, "transients": totals["transients"],
                   "seconds": round(totals["seconds"], 1), "sessions": totals["sessions"]}
         record = cell_record(plan, outcomes, header)

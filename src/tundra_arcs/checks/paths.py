@@ -21,7 +21,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .conditions import Condition, ConditionError, parse
+from ..conditions import Condition, ConditionError, parse
 
 CELL = "sky130_fd_sc_hd__ebufn_2"
 PORTS = ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z")
@@ -33,7 +33,7 @@ POINTS = ((SLEW, LOAD), (0.35, 0.02))
 TOLERANCE = 0.05
 FLOOR_PS = 2.0
 
-SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "path.tcl"
+SCRIPT = Path(__file__).resolve().parents[3] / "sta" / "path.tcl"
 
 # transient stimulus (s)
 EDGE_START = 1e-9
@@ -444,7 +444,7 @@ def check_liberty(liberty: Path, work: Path, points=POINTS) -> list[dict]:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
-        prog="python3 -m tundra_arcs.paths",
+        prog="python3 -m tundra_arcs.checks.paths",
         description=f"Compare OpenSTA paths through {CELL} with ngspice on the kit netlist.")
     parser.add_argument("liberty", nargs="+", type=Path)
     parser.add_argument("--work", type=Path, default=Path("build/paths"),

@@ -19,7 +19,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-SYNTH = Path(__file__).resolve().parents[2] / "synth"
+SYNTH = Path(__file__).resolve().parents[3] / "synth"
 SCRIPT = SYNTH / "map.tcl"
 DESIGN = SYNTH / "small.v"
 TOP = "tundra_small"
@@ -258,7 +258,7 @@ def map_library(liberty: Path, build: Path = Path("build")) -> Mapping:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m tundra_arcs.mapping",
+    parser = argparse.ArgumentParser(prog="python3 -m tundra_arcs.checks.mapping",
                                      description="map synth/small.v with each Liberty in Yosys")
     parser.add_argument("libraries", nargs="+", type=Path)
     parser.add_argument("--build", type=Path, default=Path("build"))

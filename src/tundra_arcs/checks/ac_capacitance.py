@@ -10,7 +10,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from .conditions import Condition, parse
+from ..conditions import Condition, parse
 from .paths import CELL, PathCheckError, control_head, deck_head, run_ngspice
 
 # High enough for the capacitive current to swamp the off-state leakage, low

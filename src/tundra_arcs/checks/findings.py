@@ -14,11 +14,11 @@ import sys
 from dataclasses import dataclass, field
 from typing import Iterable, Sequence
 
-from . import kitlib, logic
-from .arcs import ArcGroup, ArcState, derive_arcs
-from .kitlib import KitArc
-from .netlist import read_cell
-from .recognise import recognise
+from .. import kitlib, logic
+from ..arcs import ArcGroup, ArcState, derive_arcs
+from ..kitlib import KitArc
+from ..netlist import read_cell
+from ..recognise import recognise
 
 __all__ = [
     "FindingsError",
@@ -267,7 +267,7 @@ def findings_markdown(cells: Sequence[str], corner: str = CORNER, kit: str = "sk
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m tundra_arcs.findings")
+    parser = argparse.ArgumentParser(prog="python3 -m tundra_arcs.checks.findings")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--kit", default="sky130_fd_sc_hd")

@@ -23,13 +23,14 @@ from pathlib import Path
 
 import numpy
 
-from . import characterise, flow, grid, kitlib, ngspice
-from .characterise import DeckTemplate
-from .conditions import Condition
-from .netlist import read_cell
-from .recognise import recognise
+from .. import characterise, flow, kitlib, ngspice
+from . import grid
+from ..characterise import DeckTemplate
+from ..conditions import Condition
+from ..netlist import read_cell
+from ..recognise import recognise
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 DECK = characterise.DECKS / "search.sp"
 
 TEMPERATURES = grid.SETS["release"].temperatures
@@ -644,7 +645,7 @@ def provenance(argv: list[str]) -> tuple[str, str]:
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise ZtcError(f"no git commit to name the run: {error}") from error
-    return commit + ("+dirty" if dirty else ""), " ".join(["python -m tundra_arcs.ztc", *argv])
+    return commit + ("+dirty" if dirty else ""), " ".join(["python -m tundra_arcs.analysis.ztc", *argv])
 
 
 def run(ztc: ZtcSet, build: Path, jobs: int | None, argv: list[str]) -> int:
@@ -676,7 +677,7 @@ def run(ztc: ZtcSet, build: Path, jobs: int | None, argv: list[str]) -> int:
         mine = sorted((r for r in reports if r["cell"] == pick.cell), key=lambda r: r["label"])
         searches = [s for r in mine for s in r["searches"]]
         data = {
-            "generator": "tundra_arcs.ztc", "commit": commit, "command": command,
+            "generator": "tundra_arcs.analysis.ztc", "commit": commit, "command": command,
             "cell": pick.cell, "process": ztc.process, "grid_corner": ztc.grid_corner,
             "grid_temperatures": list(TEMPERATURES), "itd_supplies": list(SUPPLIES), "scan_supplies": list(SCAN),
             "rounds": max(r["rounds"] for r in mine), "sessions": sum(r["sessions"] for r in mine),
@@ -734,7 +735,7 @@ def summary(cell: str, search: dict) -> str:
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="python -m tundra_arcs.ztc", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m tundra_arcs.analysis.ztc", description=__doc__.splitlines()[0])
     parser.add_argument("set", choices=sorted(SETS))
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--jobs", type=int)

@@ -16,8 +16,9 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, flow, kitlib, netlist, ngspice, ztc
-from .conditions import ConditionError, parse
+from .. import characterise, flow, kitlib, netlist, ngspice
+from . import ztc
+from ..conditions import ConditionError, parse
 
 SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 SUPPLY_STEP = 0.05
@@ -274,7 +275,7 @@ def assemble(results: list[dict], corner: str, edges=EDGES) -> list[dict]:
 def document(corner: str, netlists: Path | None, commit: str, command: str, records: list[dict],
              results: list[dict], wall: float) -> dict:
     return {
-        "generator": "tundra_arcs.sweep", "commit": commit, "command": command,
+        "generator": "tundra_arcs.analysis.sweep", "commit": commit, "command": command,
         "corner": corner, "netlists": None if netlists is None else str(netlists.resolve()),
         "sections": list(SECTIONS), "sessions": len(results),
         "transients": sum(result["transients"] for result in results),
@@ -303,7 +304,7 @@ def preflight(corner: str, build: Path, edges=EDGES) -> None:
 def run(corner: str, build: Path, out: Path, netlists: Path | None, jobs: int | None, argv: list[str],
         edges=EDGES) -> dict:
     commit, _ = ztc.provenance(argv)
-    command = " ".join(["python -m tundra_arcs.sweep", *argv])
+    command = " ".join(["python -m tundra_arcs.analysis.sweep", *argv])
     use_netlists(netlists)
     preflight(corner, build, edges)
     started = time.monotonic()
@@ -324,7 +325,7 @@ def run(corner: str, build: Path, out: Path, netlists: Path | None, jobs: int | 
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="python -m tundra_arcs.sweep", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m tundra_arcs.analysis.sweep", description=__doc__.splitlines()[0])
     parser.add_argument("--corner", required=True)
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--out", type=Path, required=True)

@@ -21,7 +21,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .flow import CI_CONDITIONS as CONDITIONS
+from ..flow import CI_CONDITIONS as CONDITIONS
 from .mapping import NETLIST, TOP
 
 CELL = "sky130_fd_sc_hd__xnor2_1"
@@ -35,7 +35,7 @@ TOLERANCE = 1e-6  # ns
 TIMESCALE = "1ns"
 TIMEOUT = 120  # s, each session
 
-STA_FOLDER = Path(__file__).resolve().parents[2] / "sta"
+STA_FOLDER = Path(__file__).resolve().parents[3] / "sta"
 WRITE_SCRIPT = STA_FOLDER / "write_sdf.tcl"
 READ_SCRIPT = STA_FOLDER / "read_sdf.tcl"
 
@@ -622,7 +622,7 @@ def compare_sdf(sdf: Path, liberty: Path, top: str, cell: str, instance: str, dr
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m tundra_arcs.sdf",
+    parser = argparse.ArgumentParser(prog="python3 -m tundra_arcs.checks.sdf",
                                      description="write SDF of the mapped small design in OpenSTA, read it "
                                                  "back and compare one IOPATH with its Liberty table")
     parser.add_argument("conditions", nargs="*", help=f"default {' and '.join(CONDITIONS)}")

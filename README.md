@@ -101,7 +101,7 @@ Across temperature and supply, `surface.py` reads each grid condition's table bi
 
 Each interval of temperature is checked at its midpoint at every grid supply, each interval of supply at every grid temperature, and each grid cell at its centre, by a direct run at the reference table points of every edge (the centre of the kit's index grid and its four corners) judged against the spline. Where the spline still misses half the arc bound, the interval is split, which adds the midpoint's temperature (or supply) to the whole grid, up to a fixed count of added conditions (12 for the CI piece, 40 for the whole grid). A grid-cell centre splits whichever axis misses more at the midpoints around it. A midpoint still over half the bound after that is printed and listed in the grid's state (`build/grid/<set>/grid.json`), and a cell whose grid cell still misses the whole bound is left out of the Liberty written inside it. So is a cell with a missed point at a grid condition, because no split mends a miss.
 
-The whole grid is a long run, and `make itd` resumes it from the stores and the checks on disk. `python3 -m tundra_arcs.grid release --base` runs only the base grid, `--no-refine` checks the grid and writes its Liberty without splitting any interval, and `--check-temperatures -40 -20 0` runs the midpoint checks on a finished band and prints them.
+The whole grid is a long run, and `make itd` resumes it from the stores and the checks on disk. `python3 -m tundra_arcs.analysis.grid release --base` runs only the base grid, `--no-refine` checks the grid and writes its Liberty without splitting any interval, and `--check-temperatures -40 -20 0` runs the midpoint checks on a finished band and prints them.
 
 The grid's Verilog models take their specify delays from the off-grid libraries only, because signoff reads them with those. A path whose tables share a value at every one of them gets the middle of that overlap. Where they share none, as fa_1's do between 1.21 V at -37 C and 1.93 V at -13 C (its A to SUM fall runs 1.64 to 2.92 ns at the first and 0.26 to 0.79 ns at the second), the path gets min:typ:max, the least, lower median and greatest of each condition's mid-range delay, and a simulator picks one with its delay-mode option (for example `+maxdelays`).
 
@@ -109,7 +109,7 @@ The off-grid conditions are the corners of `signoff/grid-ci.toml` and `signoff/g
 
 ## Crossing voltage and worst temperature
 
-For every sensitised state and output edge, `python3 -m tundra_arcs.ztc` finds at two table points (the centre of the kit's index grid and its corner of largest slew and load) the supply where the delay stops depending on temperature, and the slowest and fastest temperature at each ITD grid supply. A search point is measured by the characterisation bench itself, so its delay is the one a Liberty table would hold.
+For every sensitised state and output edge, `python3 -m tundra_arcs.analysis.ztc` finds at two table points (the centre of the kit's index grid and its corner of largest slew and load) the supply where the delay stops depending on temperature, and the slowest and fastest temperature at each ITD grid supply. A search point is measured by the characterisation bench itself, so its delay is the one a Liberty table would hold.
 
 The first round scans 0.90 to 1.95 V in 50 mV steps at the nine grid temperatures. An edge that misses at some supply (it does not switch, or does not settle in the bench's longest window) is narrowed to the least supply at which it switches at every grid temperature, and that supply is reported with the miss and the window. Above it, each sign change of the delay at 150 C less the delay at -40 C is narrowed to 5 mV on the supply with the least spread of delay over the grid temperatures, which is the crossing voltage (VZTC). An edge whose difference keeps one sign is "none in range", inverted when the hot delay is the smaller and direct otherwise. At each ITD supply the worst and the best temperature are bracketed from the grid temperatures and narrowed to 0.5 C, every local extreme close to the largest being followed, so a curve with two maxima and one that is slowest at an end and fastest inside are both found. A curve whose spread is within 1% or 1 ps is reported as flat.
 
@@ -142,7 +142,9 @@ OpenSTA times each chain on our Liberty on both input edges, with the side input
 
 | path | content |
 |---|---|
-| `src/tundra_arcs/` | the package: `netlist.py` and `spice.lark` (reader), `recognise.py` and `logic.py`, `arcs.py`, `kitlib.py` (kit header and grids), `characterise.py`, `ngspice.py`, `grid.py` (ITD grid and refinement), `surface.py`, `ztc.py` (crossing voltage and temperature searches), `liberty.py`, `flow.py`, `cli.py`, and the own checks `threestate.py` with `disable_check.py`, `paths.py`, `timed_paths.py`, `sdf.py`, `ac_capacitance.py` and `confirm.py` |
+| `src/tundra_arcs/` | the product's steps: `netlist.py` and `spice.lark` (reader), `recognise.py` and `logic.py`, `arcs.py`, `kitlib.py` (kit header and grids), `characterise.py`, `ngspice.py`, `conditions.py`, `liberty.py`, `verilog.py`, `discover.py`, `flow.py` and `cli.py` |
+| `src/tundra_arcs/analysis/` | the analysis over conditions: `grid.py` (ITD grid and refinement), `surface.py`, `pointkey.py`, `ztc.py` (crossing voltage and temperature searches) and `sweep.py` (the ss study's sweeps) |
+| `src/tundra_arcs/checks/` | our own checks, each a second simulation or a reading of a tool's output: `confirm.py`, `threestate.py` with `disable_check.py`, `ac_capacitance.py`, `paths.py`, `timed_paths.py`, `sdf.py`, `mapping.py` and `findings.py`. A check may import the product and the analysis; neither imports a check (tests/test_layout.py) |
 | `sta/` | the OpenSTA scripts of `make paths`, `make timed-paths` and `make sdf` |
 | `src/tundra_arcs/decks/` | SPICE deck templates |
 | `signoff/` | sign-off configurations (`tundra.toml` for the kit corners, `tundra-ff.toml` for CI's seven-cell ff_n40C_1v95 library, `tundra-grid.toml` for the ITD grid's off-grid conditions, `tundra-kit_c.toml` for the ss study's kit_c variant), the corner sets each takes (`corners-ci.toml`, `corners-complete.toml`, `corners-release.toml`, `corners-ff.toml`, `corners-kit_c-complete.toml`, `corners-kit_c-study.toml`, `grid-ci.toml`, `grid-release.toml`) and the open list `pending` |

@@ -5,7 +5,7 @@
 `tiny.sdf`, `write.out` and `read.out` are generated from them by
 
 ```
-PYTHONPATH=src python3 -m tundra_arcs.sdf --liberty tests/cases/sdf/tiny.lib --netlist tests/cases/sdf/tiny.v --top tundra_sdf_tiny --sdf tests/cases/sdf/tiny.sdf
+PYTHONPATH=src python3 -m tundra_arcs.checks.sdf --liberty tests/cases/sdf/tiny.lib --netlist tests/cases/sdf/tiny.v --top tundra_sdf_tiny --sdf tests/cases/sdf/tiny.sdf
 ```
 
 and the tests garble copies of them.
