@@ -8,8 +8,12 @@ STUDY = ss_n40C_1v28
 # the corners of a signoff corner file that have a library
 written = $(shell awk '/^name =/ {gsub(/"/, "", $$3); name = $$3} /^lib =/ {print name}' $(1))
 KIT_C_CELLS = clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 inv_1 nand2_1
+CELLS = clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 ebufn_2 inv_1 nand2_1
+FLAVOUR_CI_CELLS = xnor2_1 inv_1 nand2_1
+# each flavour cell read from its own netlist, like the kit cell it was made from
+own = $(foreach cell,$(2),--netlist tests/cases/flavours/$(1)/tundra_$(1)__$(cell).spice --like $(cell))
 
-.PHONY: all setup lib lib-one corners corners-run ss-study grid itd itd-samples ztc ztc-ci misses disable paths timed-paths sdf steps map discover test bench signoff signoff-ff signoff-grid ci samples report clean
+.PHONY: all setup lib lib-one flavour-netlists flavours-ci flavours-tt flavour-samples thresholds corners corners-run ss-study grid itd itd-samples ztc ztc-ci misses disable paths timed-paths sdf steps map discover test bench signoff signoff-ff signoff-grid ci samples report clean
 
 all: setup lib
 
@@ -102,6 +106,31 @@ map:
 
 discover:
 	$(RUN) discover clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 ebufn_2 inv_1 nand2_1
+
+# the committed flavour netlists against what tools/make_flavours.py writes from the kit's
+flavour-netlists:
+	$(PYTHON) tools/make_flavours.py --check
+
+# CI's lvt and svt cells at tt_025C_1v80, in build/lvt and build/svt
+flavours-ci: flavour-netlists
+	$(RUN) run --variant lvt $(call own,lvt,$(FLAVOUR_CI_CELLS)) --conditions tt_025C_1v80
+	$(RUN) run --variant svt $(call own,svt,$(FLAVOUR_CI_CELLS)) --conditions tt_025C_1v80
+
+flavour-samples: flavours-ci
+	cp build/lvt/lib/tt_025C_1v80/tundra_lvt_tt_025C_1v80.lib lib/samples/
+	cp build/svt/lib/tt_025C_1v80/tundra_svt_tt_025C_1v80.lib lib/samples/
+
+# all eight lvt and svt cells at tt_025C_1v80, in build/flavours, signed off
+flavours-tt: flavour-netlists
+	$(RUN) run --variant lvt $(call own,lvt,$(CELLS)) --conditions tt_025C_1v80 --build build/flavours
+	$(RUN) run --variant svt $(call own,svt,$(CELLS)) --conditions tt_025C_1v80 --build build/flavours
+	signoff run signoff/tundra-lvt.toml -D set=tt
+	signoff run signoff/tundra-svt.toml -D set=tt
+
+# the threshold of every device of the eight cells in each flavour, at -40, 25 and 150 C
+thresholds:
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.analysis.thresholds --kit sky130_fd_sc_hd --cells $(CELLS) \
+		--netlist $(wildcard tests/cases/flavours/*/*.spice) --out build/thresholds/thresholds.json
 
 report:
 	PYTHONPATH=src $(PYTHON) tools/write_arcs_report.py

@@ -33,8 +33,8 @@ Design review of the architecture
    * - R3
      - Every PMOS in the six cells is 0.15 um long, but the sky130 models have no pfet_01v8_lvt bin shorter than 0.35 um, so the first lvt run stops in ngspice without a valid model name.
      - high
-     - In the lvt flavour every PMOS is drawn at 0.35 um with its width scaled by 0.35/0.15, and the threshold is measured at the drawn length. Not built yet.
-     - Not built yet, pending row ``plan:flavours``. When built, an ngspice operating point of every re-targeted cell in the tests.
+     - In the lvt flavour every PMOS is drawn at 0.35 um with its width scaled by 0.35/0.15 and rounded to the 5 nm grid (1.00 um becomes 2.335 um, 0.94 um 2.195 um, 0.64 um 1.495 um and 0.42 um 0.98 um), and the threshold is measured at the drawn length. ``tools/make_flavours.py`` writes the lvt and svt netlists of the eight cells, changing only the model names, the lvt PMOS sizes and the ``.subckt`` name, and stops on a size outside what the flavour's models allow (an NMOS under 0.42 um, an lvt PMOS not drawn at 0.15 um in the kit) or a model it does not know.
+     - ``tests/test_flavours.py`` solves an ngspice operating point of all 16 flavour cells with both input levels and checks each driven output against the kit cell's logic. It also holds each limit just inside and just past it, and ``--check`` against a changed, a missing and an extra file. CI runs ``tools/make_flavours.py --check`` before the flavour build.
    * - R4
      - Read like the ITD grid, the CI sample came to 18 conditions and about 4 CPU hours. A single signoff configuration either failed CI on the kit corners it had not built or never judged the release.
      - high
@@ -172,8 +172,19 @@ Review of the third plan
    * - R20
      - The kit sample, a flavour and the ss study's extracted run would all write ``build/lib/tt_025C_1v80/tundra_tt_025C_1v80.lib``, and result tables were filed by the short cell name, so whichever build ran last owned the file and ``signoff/tundra.toml`` could judge extracted tables against plain netlists.
      - high
-     - A build on other netlists is a variant (``flow.VARIANTS``, today ``kit_c``). ``--netlists`` needs ``--variant`` and a variant needs ``--netlists``, so no other netlist reaches the kit's names. A variant builds in ``build/<variant>/`` and names its libraries ``tundra_<variant>_<condition>``, with its netlists named in the header comment (``build/kit_c/lib/tt_025C_1v80/tundra_kit_c_tt_025C_1v80.lib``). Every result table, the ITD grid's included, is filed under ``results/<full cell name>.<digest>/``, the digest taken from the cell's ``.subckt`` text, so a table is never read for a cell of the same name on another netlist. ``characterise.py`` was left as it was, so the input hashes of the finished tables, and the searches and checks keyed on them, stand. The 128 kit-corner tables and the 14 kit_c tables were moved by ``tools/move_results.py``, which moves a table only when its hash is the one the characteriser gives it now. Every signoff configuration takes its corners from a file of its own (``tundra-ff.toml`` now from ``corners-ff.toml``). The flavours are not built, so the test holds the kit and kit_c.
-     - ``tests/test_variants.py`` writes the kit and the kit_c library of one cell at tt_025C_1v80 into one build folder and finds two files with their own library names, the kit's unchanged byte for byte, and the kit's table not read for the variant's netlist. ``tests/test_move_results.py`` (a table of these inputs moves, one of other inputs or other netlists stays, one already at its place is kept, a garbled table, a table under another name and a missing folder fail). ``tests/test_cli.py`` fails ``--netlists`` without ``--variant``, a variant without its netlists and an unknown variant.
+     - A build on other netlists is a variant (``flow.VARIANTS`` names ``kit_c``, ``lvt`` and ``svt``, and a build of cells read with ``--netlist`` may take any plain lower-case name). ``--netlists`` or ``--netlist`` needs ``--variant``, and a variant needs one of them, so no other netlist reaches the kit's names. A variant builds in ``build/<variant>/`` and names its libraries ``tundra_<variant>_<condition>``, with its netlists named in the header comment (``build/kit_c/lib/tt_025C_1v80/tundra_kit_c_tt_025C_1v80.lib``). Every result table, the ITD grid's included, is filed under ``results/<full cell name>.<digest>/``, the digest taken from the cell's ``.subckt`` text, so a table is never read for a cell of the same name on another netlist. ``characterise.py`` was left as it was, so the input hashes of the finished tables, and the searches and checks keyed on them, stand. The 128 kit-corner tables and the 14 kit_c tables were moved by ``tools/move_results.py``, which moves a table only when its hash is the one the characteriser gives it now. Every signoff configuration takes its corners from a file of its own (``tundra-ff.toml`` now from ``corners-ff.toml``). The flavour cells have names of their own (``tundra_lvt__<cell>``), build in ``build/lvt/`` and ``build/svt/`` and are judged by ``signoff/tundra-lvt.toml`` and ``tundra-svt.toml``, whose cells and corners come from ``signoff/flavour-<flavour>-<set>.toml``.
+     - ``tests/test_own_cells.py`` writes the kit, lvt and svt libraries of clkbuf_8 at tt_025C_1v80 through the command line into one build folder and finds three files, each with its own library and cell names, the kit's unchanged byte for byte. ``tests/test_variants.py`` writes the kit and the kit_c library of one cell at tt_025C_1v80 into one build folder and finds two files with their own library names, the kit's unchanged byte for byte, and the kit's table not read for the variant's netlist. ``tests/test_move_results.py`` (a table of these inputs moves, one of other inputs or other netlists stays, one already at its place is kept, a garbled table, a table under another name and a missing folder fail). ``tests/test_cli.py`` fails ``--netlists`` without ``--variant``, a variant without its netlists and a variant name that is not a plain lower-case name.
+
+   * - R21
+     - The lvt ebufn_2's own Z capacitance lies above the kit's first load points (3.25 and 4.01 fF), so the bench's external load (the index less Z) is negative there and the build stops on an unrecognised results line.
+     - high
+     - A three-state cell read with ``--like`` keeps the kit cell's external loads. ``characterise.like_index`` measures the cell's and the kit cell's driver-off capacitance first, by a session with no points at every condition of the run, and the index is the kit's less the kit cell's capacitance plus the cell's own, each the largest over those conditions. The bench reports Z under each input state that releases it (``S`` lines, kept in the table as ``output_capacitance_states``) beside the average it places against, and the run prints both. At tt_025C_1v80 the lvt ebufn_2 holds 12.56 fF with A high and 2.71 fF with A low (7.64 fF on average) against 3.25 and 2.47 fF (2.86 fF) for the kit's cell, so its first loads are 8.03 and 8.79 fF. The svt cell holds 3.26 and 2.50 fF. These figures need the charge counted up to 1 ns after the ramp (C47).
+     - ``tests/test_own_cells.py``: the index at two conditions whose own and kit capacitances peak at opposite conditions, both ways round, kit cells and cells with no three-state output keeping the kit's index, and the bench's capacitance under each state against a separately written deck (an ideal source ramping Z) within 1%. The lvt and svt ebufn_2 ran at tt_025C_1v80 (``make flavours-tt``).
+   * - R23
+     - A two-stage edge plotted against the output device's threshold puts svt and hvt at the same place, because only the first stage's PMOS differs between them.
+     - medium
+     - ``recognise.switching_stages`` settles every stage output before and after an input edge and gives, in order from the input to the output, each stage whose output moves on the way to the arc's output: the net, its direction, the network that moves it (PMOS for a rise, NMOS for a fall) and its conducting devices with model and size. A moved net that gates nothing on that way is left out. A three-state output is given by the network that drives it after an enable and by the one that held it before a disable. ``tundra-arcs discover`` prints each edge's stages.
+     - ``tests/test_stage_devices.py``: clkbuf_8's X fall is PMOS then NMOS and its X rise NMOS then PMOS, inv_1's Y fall NMOS alone, two- and one-stage cases of xnor2_1, fa_1's SUM and COUT arcs, ebufn_2's data, enable and disable edges, each stage checked against the netlist, and the error cases (not an input, a wrong or missing side input, an edge that moves no output, a sequential cell).
 
 Changes made during the build
 -----------------------------
@@ -412,3 +423,38 @@ Changes made during the build
      - medium
      - ``make ztc`` ran whole at 33ab5e2 (``python -m tundra_arcs.ztc release`` and ``python -m tundra_arcs.confirm release`` on six cores, 11,985 CPU s of searches and 4,979 of confirmations). Every figure that the report gives for the other seven cells came out as before. Of ebufn_2's disable rows the fall at the centre point moved from 1.200 to 1.262 V and the rise at the centre and corner from 1.184 to 1.180 V and from 1.768 to 1.758 V, all three confirmed. The fall at the corner point, which read none in range before, failed its confirmation (spread 0.503 ns at 1.045 V against 0.672 ns at 1.145 V, and at 0.945 V the driver carries 0.19 to 0.87 uA from -40 to 0 C, under the 1 uA floor), so it is left out of the table and stands in ``signoff/pending`` as ``plan:ztc:ebufn_2:disable``. The writer now takes a missing spread in a failed confirmation that gives its reason and lists it as none.
      - ``make ztc`` at 33ab5e2 (reports/ztc.md). ``tests/test_ztc_report.py`` (a failed crossing confirmation without a spread below is listed, and a missing spread in a passed confirmation or one without a reason fails).
+   * - C46
+     - The plan's layout puts the analysis over conditions and our own checks in packages of their own, so that no product or analysis module can import a check. Two modules it does not list had to go somewhere: ``sweep`` (the ss study's sweeps over process section and supply) and ``findings`` (our arc list against the kit's).
+     - low
+     - ``sweep`` went to ``analysis/`` and ``findings`` to ``checks/``, with the plan's modules, in a commit of its own (6e0a3fb). ``characterise.py`` and ``ngspice.py`` were not touched by it, so no result table's input hash changed with the move. The constant-current threshold deck went to ``analysis/thresholds.py`` and its second simulation to ``checks/threshold_point.py``.
+     - ``tests/test_layout.py`` reads every module's imports, relative, absolute and inside functions, and fails on one from a product or analysis module into ``checks/``, with planted sources of each form.
+   * - C47
+     - The bench counted a three-state output's driver-off charge only up to 50 ps after its 100 ps ramp. Behind an on PMOS the internal node of ebufn_2's driver keeps charging after Z has stopped, so the lvt ebufn_2 read 11.06 fF with A high where the charge settles at 12.57 fF, and the kit's cell 1.68 fF where it settles at 2.23 fF at ss, -40 C and 1.20 V (a separately written deck, counting to 170 ps, 400 ps, 1 ns and 5 ns). The state with A low keeps creeping by leakage (the kit cell at tt_025C_1v80: 2.49, 2.55 and 2.58 fF at 170 ps, 1 ns and 5 ns).
+     - medium
+     - The charge is counted up to 1 ns after the ramp, in the bench and in the confirmations' deck, so the state with A high has settled. This changed the kit ebufn_2's Z capacitance at tt_025C_1v80 from 2.83 to 2.86 fF and, with it, every kit and grid table of the cell, and the committed sample was written again.
+     - ``tests/test_own_cells.py`` compares the bench's figure under each releasing state of the lvt ebufn_2 at tt_025C_1v80 (12.56 and 2.71 fF) with the separately written deck counted to the same time, within 1%.
+   * - C48
+     - A fast input edge can pull an output through a threshold by its gate-to-drain coupling before the output's own edge. The lvt xnor2_1's Y dips to 1.395 V at 36.7 ps when B falls in 10 ps with A high into 0.5 fF, below its 80% point, and falls through that point at 84.9 ps. The bench took the first crossing, so the fall transition read 92.5 ps at the smallest slew and 42.4 ps at the next, and four grid-cell centres missed by 12.7 to 25.5 ps after three refinement sessions.
+     - high
+     - The bench takes the last crossing of each threshold, which is the output's own edge whatever came before it, so a dip neither shortens a delay nor stretches a transition. The confirmations' sweep deck does the same. The lvt xnor2_1 at tt_025C_1v80 then has no miss.
+     - ``tests/test_own_cells.py`` runs that point through the bench and through a separately written deck that finds the dip below 80% and the last crossings, and the delay and transition agree within 1%. ``make flavours-tt``.
+   * - C49
+     - A result table with a missing key ended ``tundra-arcs write`` in a KeyError traceback.
+     - low
+     - ``liberty.read_table`` checks every field the writers read (the table's cell, condition, states, misses and capacitance, each state's pins, type, sense, ``when``, ``sdf_cond`` and edges, each edge's index and tables, each miss's point and reason) for presence and kind, and names the table and the field in one line.
+     - ``tests/test_own_cells.py`` writes through the command line with a table missing its misses, its states, a state's edges and an edge's delay, and with states of the wrong kind, each one line with exit 1.
+   * - C50
+     - The plan reads a cell's netlist from a file with ``--netlist`` and ``--like`` but leaves open how several cells are read in one run, what a file with two cells does, and what library name such a build takes.
+     - low
+     - ``--netlist FILE`` may repeat, each followed by its own ``--like CELL``. A file's one ``.subckt`` is its cell, or the one that ``--cells`` names. The ports must be the ``--like`` cell's pins, and an own cell may not take a kit name. Such a build needs ``--variant NAME``, any plain lower-case name, so its build folder and library names are its own. The Liberty header names, for each such cell, the kit cell whose area, thresholds and index grids it takes, and the three-state index it was given. A missing file, a file with no ``.subckt``, two cells and no name, a ``--like`` that names no kit cell and ports that differ each end in one line with exit 2.
+     - ``tests/test_own_cells.py`` (each of those errors, for all four commands where it applies, a port renamed in the file, an own cell under a kit name, the three separate libraries of R20), ``tests/test_cli.py`` and ``tests/test_variants.py`` (variant names).
+   * - C51
+     - The plan measures each device type's threshold by the constant-current method but gives no check of the deck that measures it.
+     - low
+     - ``analysis/thresholds.py`` sweeps one gate voltage over every device type of the cells in one session a temperature, each device with its own drain source, and finds where each drain current crosses 100 nA times W/L at 0.1 V. ``checks/threshold_point.py`` is a second, separately written simulation of the same definition: a bisection over single operating points with the rails as drawn. ``make thresholds`` writes every device type of the eight cells in the three flavours at -40, 25 and 150 C. At 25 C it gave 0.681 V for nfet_01v8 and 0.600 V for nfet_01v8_lvt at 0.65/0.15 um, and 0.872 V for pfet_01v8_hvt, 0.735 V for pfet_01v8 (1.0/0.15 um) and 0.340 V for pfet_01v8_lvt (2.335/0.35 um). Every threshold falls from -40 to 150 C.
+     - ``tests/test_thresholds.py``: the two simulations agree within 2 mV on nfet_01v8_lvt at 0.42/0.15 um and 25 C (0.04 mV apart, where a current off by a factor of 2 moves it by 33 mV), the flavours' order and the fall with temperature, and a results file with a missing device, a garbled number or a repeated line fails.
+   * - C52
+     - Three refinement sessions halve an interval of the kit's index at most twice, so a kink that lies deep inside one interval is still between points after them. The lvt fa_1's B to COUT fall transition with A high and CIN low bends between 0.2823 and 0.4665 ns of slew and missed there by 2.40 to 3.31 ps at tt_025C_1v80, and the lvt ebufn_2's enable rise with A high by 2.03 to 2.26 ps between 0.97 and 1.39 ns. Both cells were left out.
+     - medium
+     - After the three sessions, which split every grid cell whose centre misses half the bound, up to two more split only those whose centre still misses the whole bound (``characterise.MISS_ROUNDS``). A table within the bound after three sessions takes no more, so the kit's CI sample, whose centres all ended within 0.78 of the bound, runs as before. The ITD grid keeps its own three sessions.
+     - ``tests/test_characterise.py``: a centre just under and just over half and the whole bound, a step inside the kit's interval that the fourth and fifth sessions close in on, one that they do not reach and which stays a miss, and a table within half the bound that takes one session.

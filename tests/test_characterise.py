@@ -132,7 +132,7 @@ def curved_in_slew(s, l):
     return 0.1 + 50 * (s - 0.25) ** 2 + 2 * l
 
 
-def _split(delay, tmp_path, miss=None):
+def _split(delay, tmp_path, miss=None, share=0.5):
     edge = Edge(SimpleNamespace(related_pin="A", pin="Y", timing_type="combinational"), "rise", "rise")
     task = Task("sky130_fd_sc_hd__buf_1", "tt", (25.0,), (1.8,), "tt_025C_1v80", tmp_path, tmp_path, [edge])
     known = {}
@@ -145,7 +145,7 @@ def _split(delay, tmp_path, miss=None):
                 values["vend"] = 0.5
             known[(CORNER, 0, characterise._key(slew), characterise._key(load))] = values
     grids = {edge.pair: (SPLIT_SLEWS, SPLIT_LOADS)}
-    return characterise._splits(task, grids, known, HEADER, BOUND).get(edge.pair)
+    return characterise._splits(task, grids, known, HEADER, BOUND, share).get(edge.pair)
 
 
 def test_splits_pick_the_curved_axis(tmp_path):
@@ -162,6 +162,78 @@ def test_splits_survive_a_miss_elsewhere_on_the_grid(tmp_path):
     slew_cuts, _ = _split(curved_in_slew, tmp_path, miss=(0.4, 0.03))
 
     assert any(cut == pytest.approx(0.15) for cut in slew_cuts)
+
+
+def bowl(ratio):
+    """A delay curved in slew alone whose worst centre (0.25 ns, at 0.1 ns of delay) misses by ratio of the bound."""
+    return lambda s, l: 0.1 + 2 * ratio * (s - 0.25) ** 2
+
+
+@pytest.mark.parametrize("ratio, half, whole", [(0.45, False, False), (0.55, True, False), (0.9, True, False),
+                                                (1.1, True, True)])
+def test_after_the_first_sessions_only_a_centre_past_the_whole_bound_splits(tmp_path, ratio, half, whole):
+    at_half = _split(bowl(ratio), tmp_path)
+    at_whole = _split(bowl(ratio), tmp_path, share=1.0)
+
+    assert (at_half is not None) == half
+    assert (at_whole is not None) == whole
+    if whole:
+        assert at_whole == ({0.25}, set())
+
+
+def kinked(centre):
+    """A delay that steps up by 6 ps over 10 ps of slew around centre, inside the kit's interval of 0.1 to 0.5 ns."""
+    return lambda s, l: 0.03 + 0.006 / (1 + 2.718281828 ** (-(s - centre) / 0.0015)) + 0.5 * l
+
+
+def run_rounds(tmp_path, monkeypatch, delay):
+    """run_task on a fake session whose delay follows delay(slew, load); the sessions it took and its misses."""
+    edge = Edge(SimpleNamespace(related_pin="A", pin="Y", timing_type="combinational", timing_sense="positive_unate",
+                                when="", sdf_cond="", side=()), "rise", "rise")
+    task = Task("sky130_fd_sc_hd__buf_1", "tt", (25.0,), (1.8,), "tt_025C_1v80", tmp_path, tmp_path, [edge],
+                {edge.pair: ([0.1, 0.5, 0.9], [0.01, 0.03])})
+
+    def session(task, points, folder):
+        values = {}
+        for index, slew, load in points:
+            cross = characterise.START + characterise._ramp(HEADER, slew) / 2
+            t50 = cross + delay(slew, load) * 1e-9
+            values[(CORNER, index, characterise._key(slew), characterise._key(load))] = \
+                dict(RISE, t50=t50, t20=t50 - 5e-12, t80=t50 + 5e-12)
+        return values, len(points), 0.0
+
+    monkeypatch.setattr(characterise, "session", session)
+    monkeypatch.setattr(characterise, "subckt_text", lambda cell: "netlist")
+    monkeypatch.setattr(characterise, "inputs_hash", lambda task, netlist: "key")
+    monkeypatch.setattr(characterise.kitlib, "read_header", lambda corner: HEADER)
+    monkeypatch.setattr(characterise, "limits", lambda: BOUND)
+    report = characterise.run_task(task)
+    table = characterise.json.loads(characterise.result_path(tmp_path, CORNER, task.cell).read_text())
+    return report["sessions"], table["misses"], table["states"][0]["edges"]["rise"]["slews"]
+
+
+def test_a_kink_inside_one_interval_takes_the_sessions_after_the_first_three(tmp_path, monkeypatch):
+    # the halvings close in on 0.3125 ns: 0.3, then 0.4, 0.35 and 0.325, the last two past the first three sessions
+    sessions, misses, slews = run_rounds(tmp_path, monkeypatch, kinked(0.3125))
+
+    assert sessions == 5
+    assert misses == []
+    assert slews == pytest.approx([0.1, 0.3, 0.325, 0.35, 0.4, 0.5, 0.9])
+
+
+def test_a_kink_that_five_sessions_do_not_reach_is_a_miss(tmp_path, monkeypatch):
+    sessions, misses, slews = run_rounds(tmp_path, monkeypatch, kinked(0.30625))
+
+    assert sessions == 5
+    assert [(miss["slew"], miss["why"].split(" by ")[0]) for miss in misses] == \
+        [(pytest.approx(0.3125), "delay between points off")]
+    assert slews == pytest.approx([0.1, 0.3, 0.325, 0.35, 0.4, 0.5, 0.9])
+
+
+def test_a_table_within_half_the_bound_after_three_sessions_takes_no_more(tmp_path, monkeypatch):
+    sessions, misses, _ = run_rounds(tmp_path, monkeypatch, lambda s, l: 0.1 + 0.4 * s + 0.5 * l)
+
+    assert sessions == 1 and misses == []
 
 
 # a disable is proved by its driver's current, carried in vstart and vend in amperes

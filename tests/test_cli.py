@@ -216,13 +216,14 @@ def test_other_netlists_need_a_variant(kit, capsys, tmp_path, command):
 def test_a_variant_needs_its_netlists(kit, capsys, tmp_path, command):
     line = error_line(capsys, [command, "--cells", "xnor2_1", "--build", str(tmp_path), "--variant", "kit_c"])
 
-    assert line == "tundra-arcs: the kit_c variant reads its cells with --netlists DIR"
+    assert line == "tundra-arcs: the kit_c variant reads its cells with --netlists DIR or --netlist FILE"
 
 
-def test_unknown_variant(kit, capsys, tmp_path):
-    with pytest.raises(SystemExit) as stop:
-        main(["write", "--cells", "xnor2_1", "--build", str(tmp_path), "--variant", "nosuch",
-              "--netlists", str(EXTRACTED)])
+@pytest.mark.parametrize("variant", ["../kit", "Kit_C", "kit c", "1lvt"])
+def test_a_variant_that_is_not_a_plain_name_is_refused(kit, capsys, tmp_path, variant):
+    line = error_line(capsys, ["write", "--cells", "xnor2_1", "--build", str(tmp_path), "--variant", variant,
+                               "--netlists", str(EXTRACTED)])
 
-    assert stop.value.code == 2
-    assert "invalid choice: 'nosuch'" in capsys.readouterr().err
+    assert line == f"tundra-arcs: variant {variant!r} is not a plain lower-case name"
+
+

@@ -122,6 +122,36 @@ def test_capacitance_line_where_none_is_expected_fails():
         parse_results(CAPACITANCE, KEYS)
 
 
+STATES = CAPACITANCE.replace("O Z c=2.8E-15", "S Z A=0,TE_B=1 c=2.7E-15\nS Z A=1,TE_B=1 c=12.5E-15\nO Z c=7.6E-15")
+
+
+def test_state_capacitance_lines_are_read_by_condition_pin_and_state():
+    capacitances, states = {}, {}
+    parse_results(STATES, KEYS, capacitances=capacitances, states=states)
+
+    assert states == {(25.0, 1.8): {("Z", "A=0,TE_B=1"): pytest.approx(2.7e-15),
+                                    ("Z", "A=1,TE_B=1"): pytest.approx(12.5e-15)}}
+    assert capacitances == {(25.0, 1.8): {"Z": pytest.approx(7.6e-15)}}
+
+
+@pytest.mark.parametrize("text, message", [
+    (STATES.replace("S Z A=0,TE_B=1 c=2.7E-15", "S Z A=0,TE_B=1 c="), "not a number"),
+    (STATES.replace("S Z A=0,TE_B=1 c=2.7E-15", "S Z c=2.7E-15"), "needs a pin, a state and c="),
+    (STATES.replace("S Z A=0,TE_B=1 c=2.7E-15", "S Z A0 c=2.7E-15"), "needs a pin, a state and c="),
+    (STATES.replace("S Z A=0,TE_B=1 c=2.7E-15", "S Z A=0,TE_B=1 c=0"), "not positive"),
+    (STATES.replace("S Z A=1,TE_B=1", "S Z A=0,TE_B=1"), "second capacitance of Z under A=0,TE_B=1"),
+    ("S Z A=0,TE_B=1 c=2.7E-15\n" + STATES, "before any condition"),
+])
+def test_bad_state_capacitance_lines_fail(text, message):
+    with pytest.raises(NgspiceError, match=message):
+        parse_results(text, KEYS, capacitances={}, states={})
+
+
+def test_state_line_where_none_is_expected_fails():
+    with pytest.raises(NgspiceError, match="unrecognised line"):
+        parse_results(STATES, KEYS, capacitances={})
+
+
 # the kit's model section read as plain includes
 
 MODELS = Path(__file__).parent / "cases" / "models" / "models.lib.spice"

@@ -203,7 +203,8 @@ def test_main_takes_the_ci_sample(monkeypatch, tmp_path):
         for cell in cells:
             path = flow.table_path(tmp_path, parse(name), cell)
             path.parent.mkdir(parents=True, exist_ok=True)
-            data = dict(table(), condition=name) if cell == EBUFN else {"cell": cell, "states": []}
+            data = dict(table(), condition=name) if cell == EBUFN else \
+                {"cell": cell, "condition": name, "states": [], "misses": [], "capacitance": {}}
             path.write_text(json.dumps(data))
     asked = []
 

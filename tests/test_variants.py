@@ -28,8 +28,11 @@ def test_library_names():
     assert flow.library_name("tt_025C_1v80", "kit_c") == "tundra_kit_c_tt_025C_1v80"
     assert flow.library_path(Path("build/kit_c"), "ss_n40C_1v28", "kit_c") == \
         Path("build/kit_c/lib/ss_n40C_1v28/tundra_kit_c_ss_n40C_1v28.lib")
-    with pytest.raises(flow.MissesError, match="unknown variant 'nosuch'"):
-        flow.library_name("tt_025C_1v80", "nosuch")
+    assert flow.library_name("tt_025C_1v80", "lvt") == "tundra_lvt_tt_025C_1v80"
+    assert flow.library_name("tt_025C_1v80", "mycells") == "tundra_mycells_tt_025C_1v80"
+    for bad in ("../kit", "Lvt", "lvt svt", "_lvt"):
+        with pytest.raises(flow.MissesError, match="not a plain lower-case name"):
+            flow.library_name("tt_025C_1v80", bad)
 
 
 def test_cell_key_follows_the_netlist():

@@ -19,7 +19,7 @@ import os
 import time
 import tomllib
 from bisect import bisect_right
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from itertools import product
 from pathlib import Path
 from string import Template
@@ -27,7 +27,7 @@ from string import Template
 from . import kitlib, logic, ngspice
 from .arcs import COMBINATIONAL, DISABLE, ENABLE, derive_arcs
 from .conditions import Condition
-from .netlist import read_cell
+from .netlist import like, own_cells, read_cell
 from .recognise import recognise
 
 DECKS = Path(__file__).parent / "decks"
@@ -45,10 +45,19 @@ STEPS = 100             # least output points a window
 # edge, where a uniform step spends them on the flat parts of a long window.
 OPTIONS = "method=gear trtol=0.15 reltol=1e-5"
 ROUNDS = 3              # sessions a task, the first on the kit grid
+# Sessions after those, each only on the grid cells whose centre still misses the whole bound.
+# A kink that the kit's index puts inside one interval needs three halvings, and the first
+# three sessions give two: the lvt fa_1's B to COUT fall transition at tt_025C_1v80 bends
+# between 0.2823 and 0.4665 ns and missed there by 2.40 to 3.31 ps after them.
+MISS_ROUNDS = 2
 
 # three-state bench
 HOLD = 1e-3             # siemens, holds an output at its starting rail until just after t = 0
 CAPACITANCE_RAMP = 100e-12
+# The charge is counted for this long after the ramp. Behind an on PMOS the internal node of
+# ebufn_2's driver keeps charging after Z has stopped: 50 ps counted 11.06 of the lvt cell's
+# 12.57 fF with A high at tt_025C_1v80, and 1.68 of the kit cell's 2.23 fF at ss, -40 C, 1.20 V.
+CAPACITANCE_SETTLE = 1e-9
 
 # disable: the output is held HOLD_SHARE of the swing from its driven rail, and the delay ends
 # at the time the driver's current spends above each share of its value before the edge from
@@ -127,6 +136,7 @@ class Task:
     edges: list[Edge] = field(default_factory=list)
     grids: dict = field(default_factory=dict)
     label: str = ""
+    index: dict = field(default_factory=dict)
 
     @property
     def conditions(self) -> list[Condition]:
@@ -134,7 +144,7 @@ class Task:
 
     @property
     def name(self) -> str:
-        return f"{short(self.cell)}.{self.process}.{self.label or self.grid_corner}"
+        return f"{run_name(self.cell)}.{self.process}.{self.label or self.grid_corner}"
 
 
 def short(cell: str) -> str:
@@ -142,7 +152,14 @@ def short(cell: str) -> str:
 
 
 def full(cell: str) -> str:
-    return cell if cell.startswith(KIT + "__") else f"{KIT}__{cell}"
+    if cell.startswith(KIT + "__") or cell in own_cells():
+        return cell
+    return f"{KIT}__{cell}"
+
+
+def run_name(cell: str) -> str:
+    """The short name of a kit cell, and the whole name of a cell read from its own file."""
+    return short(cell) if cell.startswith(KIT + "__") else cell
 
 
 def output_edge(input_edge: str, sense: str) -> str:
@@ -180,12 +197,12 @@ def plan(cell: str, process: str, temperatures, supplies, grid_corner: str, buil
     name = full(cell)
     recognised = recognise(read_cell(name, kit=KIT))
     states, _ = derive_arcs(recognised)
-    kit_cell = kitlib.read_cell(name, grid_corner)
+    kit_cell = kitlib.read_cell(like(name), grid_corner)
     task = Task(
         cell=name, process=process,
         temperatures=tuple(sorted(temperatures)), supplies=tuple(supplies),
         grid_corner=grid_corner,
-        folder=build / "runs" / f"{short(name)}.{process}.{label or grid_corner}",
+        folder=build / "runs" / f"{run_name(name)}.{process}.{label or grid_corner}",
         results=build / "results", label=label,
     )
     for state in states:
@@ -199,6 +216,60 @@ def plan(cell: str, process: str, temperatures, supplies, grid_corner: str, buil
     if not task.edges:
         raise CharacteriseError(f"{name}: no arc to characterise")
     return task
+
+
+def driver_off_capacitance(task: Task, folder: Path) -> dict[str, dict[str, dict]]:
+    """Each three-state output's driver-off capacitance at every condition of the task, in pF:
+    the average over its releasing input states, which the bench places against, and each state's own."""
+    values, _, _ = session(task, [], folder)
+    measured: dict[str, dict[str, dict]] = {}
+    for condition in task.conditions:
+        for key, farads in values.items():
+            if key[0] != condition or key[1] != "capacitance":
+                continue
+            pin = measured.setdefault(condition.name, {}).setdefault(key[2], {"average": None, "states": {}})
+            if len(key) == 3:
+                pin["average"] = farads * 1e12
+            else:
+                pin["states"][key[3]] = farads * 1e12
+    return measured
+
+
+def like_index(tasks: list[Task], build: Path) -> list[Task]:
+    """The load index of three-state outputs of cells read with --like.
+
+    Such a cell keeps the kit cell's external loads, because its own output capacitance can
+    differ a lot from the kit cell's: its index is the kit's less the kit cell's driver-off
+    capacitance plus its own, each the largest over the conditions of the run. Both are
+    measured first, by a session with no points. Other tasks come back as they are.
+    """
+    chosen = [task for task in tasks if task.cell in own_cells()
+              and three_state_outputs(recognise(read_cell(task.cell, kit=KIT)))]
+    measured: dict[tuple[str, str], dict] = {}
+    for task in chosen:
+        kit_task = plan(like(task.cell), task.process, task.temperatures, task.supplies, task.grid_corner,
+                        build, task.label)
+        for side, each in (("own", task), ("kit", kit_task)):
+            folder = build / "runs" / f"{run_name(task.cell)}.{each.process}.{each.label or each.grid_corner}" / \
+                f"capacitance_{side}"
+            measured.setdefault((task.cell, side), {}).update(driver_off_capacitance(each, folder))
+
+    replaced = {}
+    for task in chosen:
+        own, kit = measured[(task.cell, "own")], measured[(task.cell, "kit")]
+        grids, index = dict(task.grids), {}
+        for pin in three_state_outputs(recognise(read_cell(task.cell, kit=KIT))):
+            own_largest = max(pins[pin]["average"] for pins in own.values())
+            kit_largest = max(pins[pin]["average"] for pins in kit.values())
+            for pair, (slews, loads) in task.grids.items():
+                if pair[1] == pin:
+                    grids[pair] = (list(slews), [round(load - kit_largest + own_largest, 7) for load in loads])
+            index[pin] = {"own_pf": round(own_largest, 7), "kit_pf": round(kit_largest, 7),
+                          "like": like(task.cell), "conditions": sorted(own),
+                          "own_states_pf": {name: pins[pin]["states"] for name, pins in sorted(own.items())},
+                          "kit_states_pf": {name: pins[pin]["states"] for name, pins in sorted(kit.items())}}
+        replaced[id(task)] = replace(task, grids=grids, index=index)
+    return [replaced.get(id(task), task) for task in tasks]
 
 
 def three_state_outputs(recognised) -> list[str]:
@@ -291,7 +362,7 @@ def _capacitance(recognised, floating: list[str]) -> list[str]:
     averaged over every input vector that releases the output.
     """
     lines = []
-    window = START + CAPACITANCE_RAMP + 50e-12
+    window = START + CAPACITANCE_RAMP + CAPACITANCE_SETTLE
     for pin in floating:
         node = pin.lower()
         vectors = floating_vectors(recognised, pin)
@@ -302,9 +373,12 @@ def _capacitance(recognised, floating: list[str]) -> list[str]:
         for vector in vectors:
             for name, value in vector.items():
                 lines.append(f"alter @v{name.lower()}_n[pwl] = [ 0 {value} 1 {value} ]")
+            state = ",".join(f"{name}={value}" for name, value in vector.items())
             lines += [f"tran {window / STEPS:.6g} {window:.6g}",
                       f"meas tran q integ i(vi{node}h) from=0 to={window:.6g}",
-                      "let csum = csum + abs(q)/$vdd_v",
+                      "let cstate = abs(q)/$vdd_v",
+                      f'echo "S {pin} {state} c=$&cstate" >> results.txt',
+                      "let csum = csum + cstate",
                       "destroy all"]
         lines += [f"let c_{node} = csum/{len(vectors)}",
                   f'echo "O {pin} c=$&c_{node}" >> results.txt',
@@ -398,10 +472,14 @@ def _body(task: Task, points, header, floating=(), outputs=()) -> list[str]:
             ]
             settled = f"(vstart < {CURRENT_FLOOR:g}) | ((t80 > 0) & (vend < {BAND_LOW:g}*vstart))"
         else:
+            # The last crossings, because a fast input edge can pull the output through a
+            # threshold by its gate-to-drain coupling before the output's own edge: the lvt
+            # xnor2_1's Y dips to 1.395 V at 36.7 ps from B's 10 ps fall with A high and 0.5 fF,
+            # below its 80% point, and falls through it at 84.9 ps.
             measures = [
-                f"  meas tran t50 when v({out})=$&th_out cross=1 td={START:.6g}",
-                f"  meas tran t20 when v({out})=$&th_lo cross=1 td={START:.6g}",
-                f"  meas tran t80 when v({out})=$&th_hi cross=1 td={START:.6g}",
+                f"  meas tran t50 when v({out})=$&th_out cross=last td={START:.6g}",
+                f"  meas tran t20 when v({out})=$&th_lo cross=last td={START:.6g}",
+                f"  meas tran t80 when v({out})=$&th_hi cross=last td={START:.6g}",
             ]
             settled = "(t50 > 0) & (t20 > 0) & (t80 > 0) & ((vend < rail_lo) | (vend > rail_hi))"
         lines += [
@@ -496,7 +574,8 @@ def inputs_hash(task: Task, netlist: str) -> str:
     plan_text = json.dumps([task.cell, task.process, task.temperatures, task.supplies, task.grid_corner,
                             sorted((list(k), [list(a) for a in v]) for k, v in task.grids.items()),
                             [(e.pair, e.state.when, e.input_edge) for e in task.edges],
-                            START, FIRST_SPAN, RAIL_MARGIN, RETRIES, STEPS, OPTIONS, ROUNDS, limits()])
+                            START, FIRST_SPAN, RAIL_MARGIN, RETRIES, STEPS, OPTIONS, ROUNDS, MISS_ROUNDS,
+                            limits()])
     for part in (template, code_key(), netlist, str(models),
                  str(models.stat().st_size), ngspice.model_section(task.process), ngspice.spiceinit(), plan_text):
         digest.update(part.encode())
@@ -529,7 +608,8 @@ def session(task: Task, points: list[tuple[int, float, float]], folder: Path) ->
     results = folder / "results.txt"
     text = results.read_text() if results.exists() else ""
     capacitances: dict = {}
-    parsed = ngspice.parse_results(text, KEYS, source=str(results), capacitances=capacitances)
+    by_state: dict = {}
+    parsed = ngspice.parse_results(text, KEYS, source=str(results), capacitances=capacitances, states=by_state)
 
     recognised = recognise(read_cell(task.cell, kit=KIT))
     floating = three_state_outputs(recognised)
@@ -551,6 +631,15 @@ def session(task: Task, points: list[tuple[int, float, float]], folder: Path) ->
                                     f"expected {sorted(floating)}")
         for pin, farads in measured.items():
             values[(condition, "capacitance", pin)] = farads
+        states = by_state.get((condition.temperature, condition.voltage), {})
+        for pin in floating:
+            wanted = sorted(",".join(f"{n}={v}" for n, v in vector.items())
+                            for vector in floating_vectors(recognised, pin))
+            if sorted(state for p, state in states if p == pin) != wanted:
+                raise CharacteriseError(f"{task.name}: driver-off capacitance of {pin} at {condition.name} "
+                                        f"reported for {sorted(s for p, s in states if p == pin)}, expected {wanted}")
+        for (pin, state), farads in states.items():
+            values[(condition, "capacitance", pin, state)] = farads
     # a point that used up its retries leaves the loop with tries one past the last run
     transients = sum(min(int(p.values["tries"]), RETRIES) + 1 for p in parsed)
     transients += sum(len(floating_vectors(recognised, pin)) for pin in floating) * len(task.conditions)
@@ -601,7 +690,9 @@ def run_task(task: Task, force: bool = False) -> dict:
     Round one runs the kit's grid and the centre of every grid cell. A centre whose
     interpolated delay or transition is off by more than half the bound splits the
     one of its slew and load intervals that bends most, and the next round runs the
-    new points only. Skipped when every result table exists with the same input hash.
+    new points only. After ROUNDS sessions only a centre off by more than the whole
+    bound splits, for at most MISS_ROUNDS more. Skipped when every result table exists
+    with the same input hash.
     """
     netlist = subckt_text(task.cell)
     digest = inputs_hash(task, netlist)
@@ -616,7 +707,7 @@ def run_task(task: Task, force: bool = False) -> dict:
     transients = 0
     seconds = 0.0
     sessions = 0
-    for round_number in range(ROUNDS):
+    for round_number in range(ROUNDS + MISS_ROUNDS):
         wanted = []
         for index, edge in enumerate(task.edges):
             slews, loads = grids[edge.pair]
@@ -632,8 +723,8 @@ def run_task(task: Task, force: bool = False) -> dict:
             transients += count
             seconds += spent
             sessions += 1
-        split = _splits(task, grids, known, header, bound)
-        if not split or round_number == ROUNDS - 1:
+        split = _splits(task, grids, known, header, bound, 0.5 if round_number < ROUNDS - 1 else 1.0)
+        if not split or round_number == ROUNDS + MISS_ROUNDS - 1:
             break
         for pair, (slew_cuts, load_cuts) in split.items():
             slews, loads = grids[pair]
@@ -678,8 +769,8 @@ def centre_errors(slews, loads, measured, centre, bound):
                 yield i, j, slew, load, name, guess, middle[name], error_ratio(guess, middle[name], bound)
 
 
-def _splits(task: Task, grids, known, header, bound) -> dict:
-    """Slew and load intervals to split, by pin pair, where a cell centre misses half the bound."""
+def _splits(task: Task, grids, known, header, bound, share: float = 0.5) -> dict:
+    """Slew and load intervals to split, by pin pair, where a cell centre misses a share of the bound."""
     split: dict = {}
     for condition in task.conditions:
         for index in range(len(task.edges)):
@@ -687,7 +778,7 @@ def _splits(task: Task, grids, known, header, bound) -> dict:
             measured = [[point(a, b)[0] for b in loads] for a in slews]
             for i, j, slew, load, name, _, _, ratio in centre_errors(slews, loads, measured,
                                                                     lambda s, l: point(s, l)[0], bound):
-                if ratio > 0.5:
+                if ratio > share:
                     table = [[None if m is None else m[name] for m in row] for row in measured]
                     cuts = split.setdefault(edge.pair, (set(), set()))
                     if bend(table, slews, i, j, axis=0) >= bend(table, slews, j, i, axis=1, other=loads):
@@ -789,7 +880,11 @@ def _condition_table(task: Task, condition: Condition, grids, known, header, bou
                                "loads": [l for l in loads if l not in task.grids[pair][1]]}
              for pair, (slews, loads) in grids.items()}
     output_capacitance = {key[2]: farads * 1e12 for key, farads in known.items()
-                          if key[0] == condition and key[1] == "capacitance"}
+                          if key[0] == condition and key[1] == "capacitance" and len(key) == 3}
+    by_state: dict = {}
+    for key, farads in known.items():
+        if key[0] == condition and key[1] == "capacitance" and len(key) == 4:
+            by_state.setdefault(key[2], {})[key[3]] = farads * 1e12
     table = {
         "cell": task.cell, "condition": condition.name, "process": condition.process,
         "temperature": condition.temperature, "voltage": condition.voltage,
@@ -798,8 +893,10 @@ def _condition_table(task: Task, condition: Condition, grids, known, header, bou
         "centre_error_ratio": worst_centre,
     }
     if output_capacitance:
-        table.update(output_capacitance=output_capacitance,
+        table.update(output_capacitance=output_capacitance, output_capacitance_states=by_state,
                      **dict(zip(DISABLE_SETTINGS, (HOLD_SHARE, CURRENT_SHARE, CURRENT_FLOOR * 1e6))))
+    if task.index:
+        table["three_state_index"] = task.index
     return table
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import characterise, flow, kitlib, liberty, ngspice, recognise, verilog
 from .analysis import grid, surface
 from .conditions import Condition, ConditionError, parse
-from .netlist import NetlistError, cell_netlist, kit_netlist, use_netlists
+from .netlist import NetlistError, cell_netlist, forget_own_cells, kit_netlist, own_cell, read_subckts, use_netlists
 
 KIT = characterise.KIT
 
@@ -34,8 +34,9 @@ def arguments() -> argparse.ArgumentParser:
     commands = parser.add_subparsers(dest="command", required=True)
 
     discover = commands.add_parser("discover", help="print pins, functions and arcs of cells")
-    discover.add_argument("cells", nargs="+")
+    discover.add_argument("cells", nargs="*", help="kit cells, or the cells to take from --netlist files")
     netlists_option(discover)
+    own_options(discover)
 
     for name, text in (("characterise", "run the ngspice sessions"),
                        ("write", "write Liberty from the result tables"),
@@ -48,6 +49,7 @@ def arguments() -> argparse.ArgumentParser:
         command.add_argument("--build", type=Path, default=Path("build"))
         command.add_argument("--jobs", type=int, default=None)
         netlists_option(command)
+        own_options(command)
         variant_option(command)
     commands.choices["run"].add_argument("--rerun-cells", nargs="+", default=None,
                                          help="characterise only these, then write every cell")
@@ -64,15 +66,48 @@ def arguments() -> argparse.ArgumentParser:
 
 
 def variant_option(command: argparse.ArgumentParser) -> None:
-    command.add_argument("--variant", choices=sorted(flow.VARIANTS), default="",
-                         help="build a variant other than the kit's cells on the kit's netlists, in "
-                              "BUILD/VARIANT with the variant's name in its library names")
+    command.add_argument("--variant", default="",
+                         help="build in BUILD/VARIANT with the variant's name in its library names: "
+                              f"{', '.join(sorted(flow.VARIANTS))}, or a plain name for cells read with --netlist")
 
 
 def netlists_option(command: argparse.ArgumentParser) -> None:
     command.add_argument("--netlists", type=Path, default=None, metavar="DIR",
                          help="read each cell from DIR/<full cell name>.spice, such as an extracted netlist, "
                               "in place of the kit's SPICE")
+
+
+def own_options(command: argparse.ArgumentParser) -> None:
+    command.add_argument("--netlist", action="append", type=Path, default=None, metavar="FILE",
+                         help="read a cell from its own SPICE file; repeat for more files")
+    command.add_argument("--like", action="append", default=None, metavar="CELL",
+                         help="the kit cell whose header, thresholds, index grids and area the cell of the "
+                              "--netlist FILE before it takes; one for each --netlist")
+
+
+def read_own_cells(args) -> list[str]:
+    """Reads each --netlist file's cell, the one of the named cells that it holds, or its only cell."""
+    files, likes = args.netlist or [], args.like or []
+    if likes and not files:
+        raise UsageError("--like names the kit cell that a --netlist FILE is like, and no --netlist was given")
+    if len(likes) != len(files):
+        raise UsageError(f"each --netlist FILE needs its own --like CELL ({len(files)} files, {len(likes)} --like)")
+    if files and getattr(args, "netlists", None) is not None:
+        raise UsageError("--netlist FILE and --netlists DIR do not mix")
+    wanted = list(args.cells or [])
+    names = []
+    for path, kit_cell in zip(files, likes):
+        if not path.is_file():
+            raise UsageError(f"{path}: no such netlist file")
+        held = list(read_subckts(path, strict=False))
+        named = [name for name in wanted if name in held]
+        if len(named) > 1:
+            raise UsageError(f"{path}: {', '.join(named)} chosen from one file; take one cell a file")
+        names.append(own_cell(path, kit_cell, named[0] if named else None).name)
+    unknown = [name for name in wanted if name not in names]
+    if files and unknown:
+        raise UsageError(f"{', '.join(unknown)}: in none of the --netlist files")
+    return names
 
 
 def check_kit(simulates: bool) -> None:
@@ -110,25 +145,42 @@ def check_liberty(conditions: list[Condition], command: str) -> None:
 
 def check(args) -> list[Condition]:
     """Everything the command line names, checked before any netlist is parsed or ngspice runs."""
-    # set on every call, so that a folder chosen once does not stay for the next command
+    # set on every call, so that a folder or file chosen once does not stay for the next command
     use_netlists(getattr(args, "netlists", None))
+    forget_own_cells()
 
     # a build on other netlists is a variant, so its libraries never take the kit's names
     variant = getattr(args, "variant", "")
+    files = getattr(args, "netlist", None)
     if args.command != "discover":
+        try:
+            flow.check_variant(variant)
+        except flow.MissesError as error:
+            raise UsageError(str(error)) from None
         if getattr(args, "netlists", None) is not None and not variant:
             raise UsageError("--netlists needs --variant, so that the libraries do not take the kit's names")
-        if variant and args.command != "misses" and args.netlists is None:
-            raise UsageError(f"the {variant} variant reads its cells with --netlists DIR")
+        if files and not variant:
+            raise UsageError("--netlist needs --variant, so that the build and libraries do not take the kit's names")
+        if variant and args.command != "misses" and args.netlists is None and not files:
+            raise UsageError(f"the {variant} variant reads its cells with --netlists DIR or --netlist FILE")
         if variant:
             args.build = args.build / variant
 
     if args.command == "discover":
         check_kit(simulates=False)
-        check_cells(args.cells)
+        own = read_own_cells(args)
+        if not args.cells and not own:
+            raise UsageError("name the cells, or give --netlist FILE")
+        check_cells([cell for cell in args.cells if cell not in own])
+        args.cells = own or args.cells
         return []
 
+    own = []
     if args.command != "misses":
+        check_kit(simulates=args.command != "write")
+        own = read_own_cells(args)
+        if own:
+            args.cells = own
         # the CI sample leaves fa_1 out of ff_n40C_1v95; naming either list takes every pair
         if args.cells is None and args.conditions is None:
             args.chosen = flow.CI_SAMPLE
@@ -145,8 +197,7 @@ def check(args) -> list[Condition]:
         cells += args.rerun_cells or []
         reruns = [parse(name) for name in args.rerun_conditions or []]
 
-    check_kit(simulates=args.command != "write")
-    check_cells(cells)
+    check_cells([cell for cell in cells if cell not in own])
     if args.command == "write":
         # a condition with no kit Liberty is written from the grid's surface
         return conditions

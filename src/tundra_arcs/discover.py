@@ -6,7 +6,7 @@ from typing import Iterable, Sequence
 
 from .arcs import count_states, derive_arcs
 from .netlist import read_cell
-from .recognise import pin_roles, recognise
+from .recognise import pin_roles, recognise, switching_stages
 
 __all__ = ["describe", "arcs_markdown", "REPORT_COMMAND"]
 
@@ -49,6 +49,16 @@ def describe(names: str | Iterable[str], kit: str = "sky130_fd_sc_hd") -> str:
             (s.related_pin, s.pin, s.timing_type, s.timing_sense, s.when or "-") for s in states
         ]
         out.extend(_table(rows, indent="    "))
+        out.append("  switching stages, input edge first, each stage's switching network in order:")
+        for s in states:
+            if s.timing_type == "combinational":
+                edges = ("rise", "fall")
+            else:
+                edges = ("rise",) if s.timing_sense == "positive_unate" else ("fall",)
+            for edge in edges:
+                stages = switching_stages(rec, s.related_pin, s.side, edge, s.pin)
+                out.append(f"    {s.related_pin} {edge} to {s.pin} ({s.timing_type}, {s.when or '-'}): "
+                           + ", ".join(f"{stage.net} {stage.direction} {stage.polarity}" for stage in stages))
     return "\n".join(out) + "\n"
 
 

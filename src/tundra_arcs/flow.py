@@ -7,6 +7,7 @@ import functools
 import hashlib
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -16,7 +17,7 @@ from pathlib import Path
 
 from . import characterise, kitlib, liberty, verilog
 from .conditions import Condition, parse
-from .netlist import netlist_folder, read_cell
+from .netlist import like, netlist_folder, own_cells, read_cell
 from .recognise import recognise
 
 # inv_1 and nand2_1 are beyond the six cells of the plan; abc needs an inverter and a
@@ -36,10 +37,15 @@ CI_SAMPLE = {
 
 # Builds other than the kit's cells on the kit's netlists, each with the words its Liberty
 # header uses for where the netlists came from. A variant's name is in every path under its
-# build folder and in its library names, so no two builds write the same file.
+# build folder and in its library names, so no two builds write the same file. Any other
+# plain name serves a build of cells read from files of their own.
 VARIANTS = {
     "kit_c": "signoff's extracted netlists of the kit's cells (parasitics c)",
+    "lvt": "the lvt flavour's cell netlists (nfet_01v8_lvt, and pfet_01v8_lvt at 0.35 um)",
+    "svt": "the svt flavour's cell netlists (nfet_01v8 and pfet_01v8)",
 }
+OWN_NETLISTS = "cell netlists read from files of their own"
+FOLDER_NETLISTS = "cell netlists read from a folder in place of the kit's SPICE"
 
 
 class MissesError(ValueError):
@@ -84,8 +90,8 @@ def record_run(build: Path, started: datetime, wall: float, reports: list[dict],
 
 
 def check_variant(variant: str) -> None:
-    if variant and variant not in VARIANTS:
-        raise MissesError(f"unknown variant {variant!r} (known: {', '.join(sorted(VARIANTS))})")
+    if variant and not re.fullmatch(r"[a-z][a-z0-9_]*", variant):
+        raise MissesError(f"variant {variant!r} is not a plain lower-case name")
 
 
 def library_name(condition: str, variant: str = "") -> str:
@@ -98,14 +104,15 @@ def library_path(build: Path, condition: str, variant: str = "") -> Path:
 
 
 @functools.cache
-def _digest(cell: str, netlists: Path | None) -> str:
+def _digest(cell: str, netlists: Path | None, own: Path | None) -> str:
     return hashlib.sha256(characterise.subckt_text(cell).encode()).hexdigest()[:12]
 
 
 def cell_key(cell: str) -> str:
     """The full cell name and a digest of the .subckt block it is read from."""
     name = characterise.full(cell)
-    return f"{name}.{_digest(name, netlist_folder())}"
+    own = own_cells().get(name)
+    return f"{name}.{_digest(name, netlist_folder(), own and own.path.resolve())}"
 
 
 def table_path(build: Path, condition: Condition, cell: str) -> Path:
@@ -149,12 +156,29 @@ def plan_tasks(cells, conditions: list[Condition], build: Path) -> list[characte
     for name, names in by_condition(cells, conditions).items():
         for task in characterise.tasks_for(names, [parse(name)], build):
             chosen.append(dataclasses.replace(task, results=build / "results" / cell_key(task.cell)))
-    return chosen
+    return characterise.like_index(chosen, build)
+
+
+def index_lines(task: characterise.Task) -> list[str]:
+    """What a three-state index read with --like was built from, a line an output."""
+    lines = []
+    for pin, index in task.index.items():
+        states = "; ".join(f"{name} " + ", ".join(f"{state} {value * 1e3:.2f}" for state, value in by_state.items())
+                           for name, by_state in index["own_states_pf"].items())
+        slews, loads = next(grid for pair, grid in task.grids.items() if pair[1] == pin)
+        lines.append(f"index {task.name} {pin}: own driver-off capacitance {index['own_pf'] * 1e3:.2f} fF, "
+                     f"{index['like']} {index['kit_pf'] * 1e3:.2f} fF (largest of {', '.join(index['conditions'])}), "
+                     f"first loads {', '.join(f'{load * 1e3:.3f}' for load in loads[:2])} fF; "
+                     f"by releasing state (fF): {states}")
+    return lines
 
 
 def characterise_all(cells, conditions: list[Condition], build: Path, jobs: int | None = None) -> list[dict]:
     """Runs every task in a process pool, longest first, and prints a line as each one ends."""
     tasks = sorted(plan_tasks(cells, conditions, build), key=cost, reverse=True)
+    for task in tasks:
+        for line in index_lines(task):
+            print(line, flush=True)
     jobs = min(jobs or workers(), len(tasks))
     reports: dict[int, dict] = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -174,7 +198,8 @@ def write_libraries(cells, conditions: list[Condition], build: Path, variant: st
     chosen = by_condition(cells, conditions)
     every = dict.fromkeys(characterise.full(c) for names in chosen.values() for c in names)
     recognised = {name: recognise(read_cell(name)) for name in every}
-    areas = {name: kitlib.read_area(name) for name in recognised}
+    areas = {name: kitlib.read_area(like(name)) for name in recognised}
+    likes = {name: like(name) for name in recognised if name in own_cells()}
     misses: dict[str, list[dict]] = {}
     ranges: dict[tuple, list[tuple[float, float]]] = {}
     for name, names in chosen.items():
@@ -193,9 +218,9 @@ def write_libraries(cells, conditions: list[Condition], build: Path, variant: st
         path = library_path(build, condition.name, variant)
         path.parent.mkdir(parents=True, exist_ok=True)
         header = kitlib.read_header(condition.name)
-        source = {"netlists": VARIANTS[variant]} if variant else {}
+        source = {"netlists": VARIANTS.get(variant) or (OWN_NETLISTS if likes else FOLDER_NETLISTS)} if variant else {}
         path.write_text(liberty.library(condition, tables, header, recognised, areas,
-                                        name=library_name(condition.name, variant), **source))
+                                        name=library_name(condition.name, variant), likes=likes, **source))
         (path.parent / "misses.json").write_text(json.dumps(left_out, indent=1) + "\n")
     verilog.write(recognised.values(), build / "verilog", ranges)
     return misses

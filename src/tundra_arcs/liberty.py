@@ -231,11 +231,12 @@ def _three_state_groups(states: list[dict]) -> list[tuple]:
 
 def library(condition: Condition, tables: list[dict], header: kitlib.KitHeader, recognised: dict,
             areas: dict, generator: str = "tundra-arcs write", name: str | None = None,
-            netlists: str = "the kit's cell netlists") -> str:
+            netlists: str = "the kit's cell netlists", likes: dict | None = None) -> str:
     """Text of one condition's library from its cells' result tables (all complete).
 
     generator names the command in the header comment, and netlists says there where the
     cell netlists came from. name is the library's name, tundra_<condition> unless given.
+    likes gives the kit cell that each cell read from a file of its own is like.
     """
     if name is None:
         name = f"tundra_{condition.name}"
@@ -279,7 +280,8 @@ def library(condition: Condition, tables: list[dict], header: kitlib.KitHeader, 
             "   Three-state outputs: the load index is the total net capacitance, the output's",
             "   own capacitance included, as OpenSTA adds it, so the bench places the index less",
             "   that capacitance. The output capacitance is the charge over a rail-to-rail ramp",
-            "   with the driver off. An enable starts with the output at the other rail and",
+            "   with the driver off, up to 1 ns after the ramp, averaged over the input states that",
+            "   release the output. An enable starts with the output at the other rail and",
             "   nothing loading it. A disable holds the output with a stiff source",
             f"   {hold * 100:g}% of the swing from its driven rail ({hold * 100:g}% of VPWR for cell_rise, 0 to Z,",
             f"   and {100 - hold * 100:g}% for cell_fall, 1 to Z), so the driver carries a current into it.",
@@ -291,6 +293,13 @@ def library(condition: Condition, tables: list[dict], header: kitlib.KitHeader, 
             "   it in the second half of the window after the enable ramp. A released output has no",
             "   driven edge, so the disable transitions are 0.",
         ]
+    written = {table["cell"]: table for table in tables}
+    for cell, kit_cell in sorted((likes or {}).items()):
+        if cell in written:
+            comment.append(f"   {cell} has no layout, so it takes the area, thresholds and index grids of {kit_cell}.")
+            for pin, index in sorted(written[cell].get("three_state_index", {}).items()):
+                comment.append(f"   Its {pin} index is the kit's less {index['kit_pf'] * 1e3:.2f} fF, the kit cell's own {pin} "
+                               f"capacitance, plus its own {index['own_pf'] * 1e3:.2f} fF.")
     comment[-1] += " */"
     lines = comment + [
         f'library ("{name}") {{',
@@ -344,10 +353,41 @@ def library(condition: Condition, tables: list[dict], header: kitlib.KitHeader, 
     return "\n".join(lines) + "\n"
 
 
+TABLE_KEYS = {"cell": str, "condition": str, "states": list, "misses": list, "capacitance": dict}
+STATE_KEYS = {"related_pin": str, "pin": str, "timing_type": str, "timing_sense": str, "when": (str, type(None)),
+              "sdf_cond": (str, type(None)), "edges": dict}
+EDGE_KEYS = {"slews": list, "loads": list, "delay": list, "transition": list}
+MISS_KEYS = ("arc", "edge", "slew", "load", "why")
+
+
+def _fields(data, keys, where: str) -> None:
+    if not isinstance(data, dict):
+        raise LibertyError(f"{where} is not a mapping")
+    for key, kind in keys.items():
+        if key not in data:
+            raise LibertyError(f"{where} has no {key}")
+        if not isinstance(data[key], kind):
+            raise LibertyError(f"{where}: {key} is not a {kind.__name__ if isinstance(kind, type) else kind[0].__name__}")
+
+
+def check_table(table, path) -> dict:
+    """A result table's fields that the writers read, each present and of its kind."""
+    _fields(table, TABLE_KEYS, f"{path}")
+    for number, state in enumerate(table["states"]):
+        where = f"{path}: state {number + 1}"
+        _fields(state, STATE_KEYS, where)
+        for name, edge in state["edges"].items():
+            _fields(edge, EDGE_KEYS, f"{where}, {name} edge")
+    for number, miss in enumerate(table["misses"]):
+        _fields(miss, dict.fromkeys(MISS_KEYS, object), f"{path}: miss {number + 1}")
+    return table
+
+
 def read_table(path: Path) -> dict:
     if not path.is_file():
         raise LibertyError(f"missing result table {path}")
     try:
-        return json.loads(path.read_text())
+        table = json.loads(path.read_text())
     except ValueError as error:
         raise LibertyError(f"{path}: {error}") from error
+    return check_table(table, path)

@@ -410,14 +410,79 @@ def netlist_folder() -> Path | None:
 
 
 def _full(name: str, kit: str) -> str:
+    if name in _files:
+        return name
     if kit not in _KITS:
         raise NetlistError(f"unknown kit {kit!r} (known: {', '.join(sorted(_KITS))})")
     return name if name.startswith(kit + "__") else f"{kit}__{name}"
 
 
+@dataclass(frozen=True)
+class OwnCell:
+    """A cell read from a netlist file of its own, and the kit cell whose header, grids and area it takes."""
+    name: str
+    path: Path
+    like: str
+
+
+_files: dict[str, OwnCell] = {}
+
+
+def own_cell(path: str | os.PathLike, like: str, name: str | None = None, kit: str = "sky130_fd_sc_hd") -> OwnCell:
+    """Reads a cell from its own netlist file and keeps it for :func:`read_cell`.
+
+    The file's one ``.subckt`` is the cell, or the one named. Its ports must be the pins
+    of the kit cell it is like. This is module state, as :func:`use_netlists` is."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist file")
+    parsed = _read(path)
+    names = list(parsed.cells)
+    if not names:
+        raise NetlistError(f"{path}: no .subckt in the file")
+    if name is None:
+        if len(names) > 1:
+            raise NetlistError(f"{path} holds {len(names)} cells ({', '.join(names)}); choose one with --cells")
+        name = names[0]
+    elif name not in parsed.cells:
+        raise NetlistError(f"{path}: no cell {name} (it holds {', '.join(names)})")
+    if name in parsed.problems:
+        raise parsed.problems[name]
+    full_like = like if like.startswith(kit + "__") else f"{kit}__{like}"
+    kit_cells = _read(kit_netlist(kit)).cells
+    if full_like not in kit_cells:
+        raise NetlistError(f"--like {like}: no such cell in {kit}")
+    ports, pins = sorted(parsed.cells[name].ports), sorted(kit_cells[full_like].ports)
+    if ports != pins:
+        raise NetlistError(f"{path}: {name} has ports {' '.join(ports)}, but {full_like} has pins {' '.join(pins)}")
+    if name.startswith(kit + "__"):
+        raise NetlistError(f"{path}: {name} takes a name of the kit's; an own cell needs a name of its own")
+    cell = OwnCell(name, path, full_like)
+    _files[name] = cell
+    return cell
+
+
+def forget_own_cells() -> None:
+    _files.clear()
+
+
+def own_cells() -> dict[str, OwnCell]:
+    """The cells read from files of their own, by name."""
+    return dict(_files)
+
+
+def like(name: str, kit: str = "sky130_fd_sc_hd") -> str:
+    """The kit cell whose header, grids and area a cell takes: its --like cell, or itself."""
+    if name in _files:
+        return _files[name].like
+    return _full(name, kit)
+
+
 def cell_netlist(name: str, kit: str = "sky130_fd_sc_hd") -> Path:
     """The file that :func:`read_cell` reads the cell from."""
     full = _full(name, kit)
+    if full in _files:
+        return _files[full].path
     if _netlists is None:
         return kit_netlist(kit)
     path = _netlists / f"{full}.spice"
@@ -434,6 +499,7 @@ def read_cell(name: str, kit: str = "sky130_fd_sc_hd") -> Cell:
     if full in parsed.problems:
         raise parsed.problems[full]
     if full not in parsed.cells:
-        where = f"kit {kit!r}" if _netlists is None else "the chosen netlist folder"
+        where = "its own file" if full in _files else \
+            f"kit {kit!r}" if _netlists is None else "the chosen netlist folder"
         raise NetlistError(f"{path}: cell {full} not found in {where}")
     return _copy(parsed.cells[full])

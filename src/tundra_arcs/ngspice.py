@@ -31,14 +31,15 @@ def parse_number(text: str, where: str) -> float:
 
 
 def parse_results(text: str, keys: tuple[str, ...], source: str = "results",
-                  capacitances: dict | None = None) -> list[Point]:
+                  capacitances: dict | None = None, states: dict | None = None) -> list[Point]:
     """Reads C (condition), R (point) and E (end) lines and nothing else.
 
     A crossing that the deck expects may be absent is preset to -1 there, so an
     empty value is a measurement that failed unexpectedly and fails here, as do a
     line of any other form, a missing or extra key and a missing end line. O lines
     (an output's driver-off capacitance) are read into capacitances by condition and
-    pin, and are an error where the caller expects none.
+    pin, and are an error where the caller expects none. S lines (the same capacitance under
+    one input state that releases the output) go into states by condition, pin and state.
     """
     points: list[Point] = []
     condition: tuple[float, float] | None = None
@@ -83,6 +84,18 @@ def parse_results(text: str, keys: tuple[str, ...], source: str = "results",
             if fields[1] in pins:
                 raise NgspiceError(f"{where}: second capacitance of {fields[1]} at one condition")
             pins[fields[1]] = value
+        elif kind == "S" and states is not None:
+            if condition is None:
+                raise NgspiceError(f"{where}: capacitance before any condition line")
+            if len(fields) != 4 or not fields[3].startswith("c=") or "=" not in fields[2]:
+                raise NgspiceError(f"{where}: state capacitance line needs a pin, a state and c=: {line!r}")
+            value = parse_number(_pair(fields[3], where)[1], where)
+            if value <= 0:
+                raise NgspiceError(f"{where}: capacitance of {fields[1]} is not positive: {value}")
+            held = states.setdefault(condition, {})
+            if (fields[1], fields[2]) in held:
+                raise NgspiceError(f"{where}: second capacitance of {fields[1]} under {fields[2]} at one condition")
+            held[(fields[1], fields[2])] = value
         else:
             raise NgspiceError(f"{where}: unrecognised line {line!r}")
     if not ended:

@@ -29,7 +29,16 @@ import networkx as nx
 from . import logic
 from .netlist import Cell, Device
 
-__all__ = ["RecognitionError", "Stage", "Recognised", "recognise", "pin_roles"]
+__all__ = [
+    "RecognitionError",
+    "Stage",
+    "Recognised",
+    "recognise",
+    "pin_roles",
+    "StageDevice",
+    "SwitchingStage",
+    "switching_stages",
+]
 
 Z = "Z"
 X = "X"
@@ -358,3 +367,138 @@ def recognise(cell: Cell) -> Recognised:
 
 def _vec_text(vec: Mapping[str, int]) -> str:
     return " ".join(f"{k}={v}" for k, v in vec.items())
+
+
+# --------------------------------------------------------------------------- switching stages
+
+
+@dataclass(frozen=True)
+class StageDevice:
+    name: str
+    model: str
+    width: float  # metres, drawn
+    length: float  # metres, drawn
+
+
+@dataclass(frozen=True)
+class SwitchingStage:
+    """One stage output net that an input edge moves, with the network that moves it."""
+
+    stage: int
+    net: str
+    direction: str  # rise or fall
+    polarity: str  # pmos or nmos, the network that drives or releases the net
+    devices: tuple  # of StageDevice, netlist order
+
+
+def _network(cell: Cell, net: str, rail: str, other_rail: str, values: Mapping) -> list[Device]:
+    """Devices on the paths that conduct from *net* to *rail* for settled *values*."""
+    on = nx.MultiGraph()
+    for d in cell.devices:
+        if other_rail not in (d.drain, d.source) and values[d.gate] == (1 if d.polarity == "n" else 0):
+            on.add_edge(d.drain, d.source, key=d.name)
+    if net not in on or rail not in on:
+        return []
+    found = set()
+    for path in nx.all_simple_edge_paths(on, net, rail):
+        found.update(k for _, _, k in path)
+    return [d for d in cell.devices if d.name in found]
+
+
+def _side_inputs(rec: Recognised, related_pin: str, side) -> dict[str, int]:
+    name = rec.cell.name
+    try:
+        held = dict(side)
+    except (TypeError, ValueError):
+        raise RecognitionError(f"{name}: side state {side!r} is not a set of pin values") from None
+    wrong = [p for p in held if p not in rec.inputs or p == related_pin]
+    missing = [p for p in rec.inputs if p != related_pin and p not in held]
+    if wrong or missing:
+        raise RecognitionError(
+            f"{name}: the side state must hold every input but {related_pin}"
+            + (f"; not side inputs {wrong}" if wrong else "")
+            + (f"; missing {missing}" if missing else "")
+        )
+    for p, v in held.items():
+        if v not in (0, 1):
+            raise RecognitionError(f"{name}: side input {p} must be 0 or 1, got {v!r}")
+    return held
+
+
+def switching_stages(
+    recognised: Recognised, related_pin: str, side, input_edge: str, pin: str | None = None
+) -> list[SwitchingStage]:
+    """The stage output nets that an edge on *related_pin* moves on its way to output *pin*.
+
+    Every stage output is settled before and after the edge. A moved net is kept when it
+    gates a device of the network that moves a kept net further on, so nets that change
+    but play no part in the output's edge are left out. The list is in stage order from
+    the input to the output. *side* holds the other inputs (a mapping or an arc state's
+    pairs); *pin* may be left out on a cell with one output."""
+    rec = recognised
+    name = rec.cell.name
+    if rec.sequential:
+        raise RecognitionError(f"{name} is sequential: no switching stages")
+    if related_pin not in rec.inputs:
+        raise RecognitionError(f"{name}: {related_pin} is not an input (inputs {rec.inputs})")
+    if input_edge not in ("rise", "fall"):
+        raise RecognitionError(f"{name}: not an edge: {input_edge!r}")
+    if pin is None:
+        if len(rec.outputs) != 1:
+            raise RecognitionError(f"{name}: name the output, one of {rec.outputs}")
+        pin = rec.outputs[0]
+    elif pin not in rec.outputs:
+        raise RecognitionError(f"{name}: {pin} is not an output (outputs {rec.outputs})")
+    held = _side_inputs(rec, related_pin, side)
+
+    # both sides of the edge
+    start = 0 if input_edge == "rise" else 1
+    before = _settle(name, rec.stages, {**held, related_pin: start}, rec.power, rec.ground)
+    after = _settle(name, rec.stages, {**held, related_pin: 1 - start}, rec.power, rec.ground)
+    position = {}
+    for st in rec.stages:
+        for k, net in enumerate(st.outputs):
+            if X in (before[net], after[net]):
+                raise RecognitionError(f"{name}: net {net} is not determined around the {related_pin} edge")
+            position[net] = (st.index, k)
+    if before[pin] == after[pin]:
+        raise RecognitionError(
+            f"{name}: a {related_pin} {input_edge} with {_vec_text(held) or 'no side inputs'} "
+            f"leaves {pin} at {before[pin]}"
+        )
+
+    moved = [net for net in position if before[net] != after[net]]
+    drivers = nx.DiGraph()
+    drivers.add_node(related_pin)
+    found: dict[str, SwitchingStage] = {}
+    for net in moved:
+        # A net that floats before the edge is given by the network that drives it after, and
+        # one that floats after by the network that held it, because those are the devices
+        # that switch. A release is named as Liberty names a disable (1 to Z is the fall).
+        level, values = (after[net], after) if after[net] != Z else (before[net], before)
+        if after[net] != Z:
+            direction = "rise" if level == 1 else "fall"
+        else:
+            direction = "fall" if level == 1 else "rise"
+        rail, other = (rec.power, rec.ground) if level == 1 else (rec.ground, rec.power)
+        devices = _network(rec.cell, net, rail, other, values)
+        found[net] = SwitchingStage(
+            stage=position[net][0],
+            net=net,
+            direction=direction,
+            polarity="pmos" if level == 1 else "nmos",
+            devices=tuple(StageDevice(d.name, d.model, d.width, d.length) for d in devices),
+        )
+        for d in devices:
+            if d.gate == related_pin or d.gate in moved:
+                drivers.add_edge(d.gate, net)
+
+    # nets on the way to the output
+    if pin not in drivers or not nx.has_path(drivers, related_pin, pin):
+        raise RecognitionError(f"{name}: no chain of moving nets from {related_pin} to {pin}")
+    kept = drivers.subgraph((nx.descendants(drivers, related_pin) & nx.ancestors(drivers, pin)) | {pin})
+    try:
+        order = list(nx.lexicographical_topological_sort(kept, key=lambda net: position[net]))
+    except nx.NetworkXUnfeasible:
+        raise RecognitionError(f"{name}: the nets moved by a {related_pin} edge drive each other") from None
+    return [found[net] for net in order]

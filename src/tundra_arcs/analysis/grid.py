@@ -362,7 +362,8 @@ def run_points(job: PointJob) -> dict:
             point = (index, characterise._key(slew), characterise._key(load))
             store["values"].setdefault(point, values[(condition, index, point[1], point[2])])
         for key, farads in values.items():
-            if key[0] == condition and key[1] == "capacitance":
+            # the average over releasing states; the states' own figures are not stored
+            if key[0] == condition and key[1] == "capacitance" and len(key) == 3:
                 store["values"].setdefault(("capacitance", key[2]), farads)
         store["transients"] += transients * share
         store["seconds"] += seconds * share

@@ -450,7 +450,7 @@ def read_session(text: str, blocks, name: str, source: str = "results.txt") -> t
     Every point must come back in the order asked for, under its own condition line, and
     nothing else may.
     """
-    parsed = ngspice.parse_results(text, characterise.KEYS, source=source, capacitances={})
+    parsed = ngspice.parse_results(text, characterise.KEYS, source=source, capacitances={}, states={})
     expected = sum(len(points) for _, _, points in blocks)
     if len(parsed) != expected:
         raise ZtcError(f"{name}: {len(parsed)} points reported, {expected} expected")

@@ -64,6 +64,7 @@ TAIL = 100e-12
 # three-state outputs
 HOLD = 1e-3
 CAPACITANCE_RAMP = 100e-12
+CAPACITANCE_SETTLE = 1e-9    # the charge keeps flowing after the ramp, as in the bench
 
 # A disable holds the output HELD_SHARE of the swing from its driven rail through a 10 S
 # conductance and ends at the time the driver's current spends above each share of its value
@@ -505,7 +506,7 @@ def _run_lines(number: int, run: Run, bench: CellBench, header) -> list[str]:
     if edge.pin in bench.floating:
         # the load index of a three-state output is its whole net, the output's own capacitance included
         vectors = bench.floating[edge.pin]
-        span = START + CAPACITANCE_RAMP + 50e-12
+        span = START + CAPACITANCE_RAMP + CAPACITANCE_SETTLE
         charges = " + ".join(f"abs(q{k})" for k in range(len(vectors)))
         lines += ["  option temp = $temp_c",
                   f"  tran {_n(span / POINTS)} {_n(span)} 0 {_n(span / POINTS)}",
@@ -599,7 +600,7 @@ def _window_lines(number: int, run: Run, header, driven: str, out: str, end: flo
         lines += [f"  let vstart = v({out})[0]", f"  let vend = v({out})[length(v({out}))-1]"]
         for name, level in levels.items():
             lines += [f"  let {name} = -1", f"  let th_{name} = {level}",
-                      f"  meas tran {name} when v({out})=$&th_{name} {direction}=1 td={_n(START)}"]
+                      f"  meas tran {name} when v({out})=$&th_{name} {direction}=last td={_n(START)}"]
     return lines + [f'  echo "S run={number} temp=$temp_c win=$&win tin=$&tin t50=$&t50 t20=$&t20 t80=$&t80 '
                     f'vstart=$&vstart vend=$&vend" >> results.txt',
                     "  destroy all",

@@ -32,7 +32,11 @@ Other targets:
 | `make timed-paths` | times the fixed list of cell chains in OpenSTA on our Liberty and in ngspice on the kit netlists, fails on any path more than 10% off, and writes `reports/paths.md` |
 | `make sdf` | OpenSTA writes SDF for the mapped small design at each CI condition and reads it back, failing on any warning, and one IOPATH entry is compared with our own interpolation of the table it came from |
 | `make steps` | compares every point of xnor2_1 at tt_025C_1v80 with a run of 4000 output points and fails above a tenth of the arc bound |
-| `make discover` | prints pins, functions and arcs of the eight cells |
+| `make flavours-ci` | checks the flavour netlists against `tools/make_flavours.py` and characterises the lvt and svt xnor2_1, inv_1 and nand2_1 at tt_025C_1v80 in `build/lvt/` and `build/svt/`, as CI does |
+| `make flavours-tt` | characterises all eight lvt and svt cells at tt_025C_1v80 in `build/flavours/` and signs them off (`signoff/tundra-lvt.toml` and `tundra-svt.toml` with `-D set=tt`) |
+| `make flavour-samples` | copies CI's lvt and svt libraries into `lib/samples/` after `make flavours-ci` |
+| `make thresholds` | measures the threshold of every device type of the eight cells in the three flavours at -40, 25 and 150 C into `build/thresholds/thresholds.json` |
+| `make discover` | prints pins, functions, arcs and each edge's switching stages of the eight cells |
 | `make report` | regenerates `reports/arcs.md` and `reports/findings.md` (our arcs against the kit's arc list) |
 | `make bench` | compares our characterisation speed with a bare ngspice deck of the same transients that loads the models through `.lib` (`tools/bench.py --help`); on commit 1fc7ad5 ours ran xnor2_1 at tt_025C_1v80 at 1.051 times the bare deck's rate |
 | `make signoff`, `make signoff-ff`, `make ci` | run the sign-off of the kit corners (`SET=ci` or `SET=release`), of the CI sample's ff_n40C_1v95 library, and `.ci/run` |
@@ -51,6 +55,16 @@ tundra-arcs write --conditions tt_037C_1v33
 tundra-arcs run --variant kit_c --netlists build/kit_c/netlists --conditions tt_025C_1v80
 # writes build/kit_c/lib/tt_025C_1v80/tundra_kit_c_tt_025C_1v80.lib
 ```
+
+`--netlist FILE` reads a cell from a SPICE file of its own, such as the project's flavour cells in `tests/cases/flavours/` or a user's cell. The cell is the file's one `.subckt`, or the one named with `--cells`. A new cell has no shipped Liberty, so `--like CELL` names the kit cell whose header, thresholds, driver waveform, index grids and area it takes; its ports must be that cell's pins. Give one `--like` after each `--netlist`. The arc list is still derived from the netlist. Such a build needs `--variant NAME` too, any plain lower-case name (`lvt` and `svt` for the flavours):
+
+```
+tundra-arcs run --variant lvt --conditions tt_025C_1v80 \
+    --netlist tests/cases/flavours/lvt/tundra_lvt__inv_1.spice --like inv_1
+# writes build/lvt/lib/tt_025C_1v80/tundra_lvt_tt_025C_1v80.lib
+```
+
+A three-state cell read this way keeps the kit cell's external loads. Its index is the kit's less the kit cell's driver-off capacitance at the output plus its own, each measured first by a session with no points and taken as the largest over the run's conditions. The run prints both with the capacitance under each input state that releases the output.
 
 Result tables are filed as `results/<full cell name>.<digest>/<condition>/<cell>.json`, where the digest is taken from the cell's `.subckt` text, so a table made on one netlist is never read for a cell of the same name on another. `tools/move_results.py --build DIR [--netlists DIR]` moves tables of the earlier `results/<condition>/<cell>.json` layout, each only when its input hash is the one the characteriser gives it now. Every `run` appends its commit, command and the tasks it made or reused to `runs.jsonl` in its build folder.
 
