@@ -113,8 +113,8 @@ flavour-netlists:
 
 # CI's lvt and svt cells at tt_025C_1v80, in build/lvt and build/svt
 flavours-ci: flavour-netlists
-	$(RUN) run --variant lvt $(call own,lvt,$(FLAVOUR_CI_CELLS)) --conditions tt_025C_1v80
-	$(RUN) run --variant svt $(call own,svt,$(FLAVOUR_CI_CELLS)) --conditions tt_025C_1v80
+	$(RUN) run --variant lvt $(call own,lvt,$(FLAVOUR_CI_CELLS)) --conditions tt_025C_1v80 $(if $(JOBS),--jobs $(JOBS))
+	$(RUN) run --variant svt $(call own,svt,$(FLAVOUR_CI_CELLS)) --conditions tt_025C_1v80 $(if $(JOBS),--jobs $(JOBS))
 
 flavour-samples: flavours-ci
 	cp build/lvt/lib/tt_025C_1v80/tundra_lvt_tt_025C_1v80.lib lib/samples/

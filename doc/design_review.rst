@@ -178,8 +178,8 @@ Review of the third plan
    * - R21
      - The lvt ebufn_2's own Z capacitance lies above the kit's first load points (3.25 and 4.01 fF), so the bench's external load (the index less Z) is negative there and the build stops on an unrecognised results line.
      - high
-     - A three-state cell read with ``--like`` keeps the kit cell's external loads. ``characterise.like_index`` measures the cell's and the kit cell's driver-off capacitance first, by a session with no points at every condition of the run, and the index is the kit's less the kit cell's capacitance plus the cell's own, each the largest over those conditions. The bench reports Z under each input state that releases it (``S`` lines, kept in the table as ``output_capacitance_states``) beside the average it places against, and the run prints both. At tt_025C_1v80 the lvt ebufn_2 holds 12.56 fF with A high and 2.71 fF with A low (7.64 fF on average) against 3.25 and 2.47 fF (2.86 fF) for the kit's cell, so its first loads are 8.03 and 8.79 fF. The svt cell holds 3.26 and 2.50 fF. These figures need the charge counted up to 1 ns after the ramp (C47).
-     - ``tests/test_own_cells.py``: the index at two conditions whose own and kit capacitances peak at opposite conditions, both ways round, kit cells and cells with no three-state output keeping the kit's index, and the bench's capacitance under each state against a separately written deck (an ideal source ramping Z) within 1%. The lvt and svt ebufn_2 ran at tt_025C_1v80 (``make flavours-tt``).
+     - A three-state cell read with ``--like`` keeps the kit cell's external loads. ``characterise.like_index`` measures the cell's and the kit cell's driver-off capacitance first, by a session with no points at every condition of the run, and the index is the kit's less the kit cell's capacitance plus the cell's own, each the largest over those conditions. The bench reports Z under each input state that releases it (``S`` lines, kept in the table as ``output_capacitance_states``) beside the average it places against, and the run prints both. At tt_025C_1v80 the lvt ebufn_2 holds 12.56 fF with A high and 2.71 fF with A low (7.64 fF on average) against 3.17 and 2.55 fF (2.86 fF) for the kit's cell, so its first loads are 8.03 and 8.79 fF where the kit's are 3.25 and 4.01 fF. The svt cell holds 3.26 and 2.50 fF (2.88 fF). These figures need the charge counted up to 1 ns after the ramp (C47).
+     - ``tests/test_own_cells.py``: the index at two conditions whose own and kit capacitances peak at opposite conditions, both ways round, kit cells and cells with no three-state output keeping the kit's index, and the bench's capacitance under each state against a separately written deck (an ideal source ramping Z) within 1%. The lvt and svt ebufn_2 ran at tt_025C_1v80 with no miss (``make flavours-tt`` at 8ad9079).
    * - R23
      - A two-stage edge plotted against the output device's threshold puts svt and hvt at the same place, because only the first stage's PMOS differs between them.
      - medium
@@ -454,7 +454,7 @@ Changes made during the build
      - ``analysis/thresholds.py`` sweeps one gate voltage over every device type of the cells in one session a temperature, each device with its own drain source, and finds where each drain current crosses 100 nA times W/L at 0.1 V. ``checks/threshold_point.py`` is a second, separately written simulation of the same definition: a bisection over single operating points with the rails as drawn. ``make thresholds`` writes every device type of the eight cells in the three flavours at -40, 25 and 150 C. At 25 C it gave 0.681 V for nfet_01v8 and 0.600 V for nfet_01v8_lvt at 0.65/0.15 um, and 0.872 V for pfet_01v8_hvt, 0.735 V for pfet_01v8 (1.0/0.15 um) and 0.340 V for pfet_01v8_lvt (2.335/0.35 um). Every threshold falls from -40 to 150 C.
      - ``tests/test_thresholds.py``: the two simulations agree within 2 mV on nfet_01v8_lvt at 0.42/0.15 um and 25 C (0.04 mV apart, where a current off by a factor of 2 moves it by 33 mV), the flavours' order and the fall with temperature, and a results file with a missing device, a garbled number or a repeated line fails.
    * - C52
-     - Three refinement sessions halve an interval of the kit's index at most twice, so a kink that lies deep inside one interval is still between points after them. The lvt fa_1's B to COUT fall transition with A high and CIN low bends between 0.2823 and 0.4665 ns of slew and missed there by 2.40 to 3.31 ps at tt_025C_1v80, and the lvt ebufn_2's enable rise with A high by 2.03 to 2.26 ps between 0.97 and 1.39 ns. Both cells were left out.
+     - Three refinement sessions halve an interval of the kit's index at most twice, so a kink that lies deep inside one interval is still between points after them. The lvt fa_1's B to COUT fall transition with A high and CIN low bends between 0.2823 and 0.4665 ns of slew and missed there by 2.40 to 3.31 ps at tt_025C_1v80, and the lvt ebufn_2's enable rise with A high by 2.03 to 2.26 ps between 0.97 and 1.39 ns, so both cells were left out of the first lvt library.
      - medium
-     - After the three sessions, which split every grid cell whose centre misses half the bound, up to two more split only those whose centre still misses the whole bound (``characterise.MISS_ROUNDS``). A table within the bound after three sessions takes no more, so the kit's CI sample, whose centres all ended within 0.78 of the bound, runs as before. The ITD grid keeps its own three sessions.
-     - ``tests/test_characterise.py``: a centre just under and just over half and the whole bound, a step inside the kit's interval that the fourth and fifth sessions close in on, one that they do not reach and which stays a miss, and a table within half the bound that takes one session.
+     - After the three sessions, which split every grid cell whose centre misses half the bound, up to two more split only those whose centre still misses the whole bound (``characterise.MISS_ROUNDS``). A table within the bound after three sessions takes no more, so the kit's CI sample, whose centres all ended within 0.78 of the bound, runs as before (the eight kit cells at tt_025C_1v80 ran the same 14,830 transients as at 63fc062). The ITD grid keeps its own three sessions. The lvt fa_1 and ebufn_2 each took a fourth session and have no miss.
+     - ``tests/test_characterise.py``: a centre just under and just over half and the whole bound, a step inside the kit's interval that the fourth and fifth sessions close in on, one that they do not reach and which stays a miss, and a table within half the bound that takes one session. ``make flavours-tt`` at 8ad9079.
