@@ -10,6 +10,7 @@ written = $(shell awk '/^name =/ {gsub(/"/, "", $$3); name = $$3} /^lib =/ {prin
 KIT_C_CELLS = clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 inv_1 nand2_1
 CELLS = clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 ebufn_2 inv_1 nand2_1
 FLAVOUR_CI_CELLS = xnor2_1 inv_1 nand2_1
+FLAVOURS ?= lvt svt
 # each flavour cell read from its own netlist, like the kit cell it was made from
 own = $(foreach cell,$(2),--netlist tests/cases/flavours/$(1)/tundra_$(1)__$(cell).spice --like $(cell))
 
@@ -111,10 +112,10 @@ discover:
 flavour-netlists:
 	$(PYTHON) tools/make_flavours.py --check
 
-# CI's lvt and svt cells at tt_025C_1v80, in build/lvt and build/svt
+# CI's lvt and svt cells at tt_025C_1v80, in build/lvt and build/svt (FLAVOURS=lvt for one)
 flavours-ci: flavour-netlists
-	$(RUN) run --variant lvt $(call own,lvt,$(FLAVOUR_CI_CELLS)) --conditions tt_025C_1v80 $(if $(JOBS),--jobs $(JOBS))
-	$(RUN) run --variant svt $(call own,svt,$(FLAVOUR_CI_CELLS)) --conditions tt_025C_1v80 $(if $(JOBS),--jobs $(JOBS))
+	$(foreach flavour,$(FLAVOURS),$(RUN) run --variant $(flavour) $(call own,$(flavour),$(FLAVOUR_CI_CELLS)) \
+		--conditions tt_025C_1v80 $(if $(JOBS),--jobs $(JOBS)) && ) true
 
 flavour-samples: flavours-ci
 	cp build/lvt/lib/tt_025C_1v80/tundra_lvt_tt_025C_1v80.lib lib/samples/

@@ -259,7 +259,8 @@ def run(cells=CI_SAMPLE, conditions=CI_CONDITIONS, build: Path = Path("build"), 
                 if points["slews"] or points["loads"]:
                     slews = ", ".join(f"{s:.4g}" for s in points["slews"]) or "none"
                     loads = ", ".join(f"{l * 1e3:.4g}" for l in points["loads"]) or "none"
-                    print(f"grid {condition.name} {characterise.short(cell)} {arc}: added slews {slews} ns, "
+                    name = characterise.run_name(characterise.full(cell))
+                    print(f"grid {condition.name} {name} {arc}: added slews {slews} ns, "
                           f"loads {loads} fF")
 
     misses = write_libraries(cells, parsed, build, variant)
