@@ -456,5 +456,5 @@ Changes made during the build
    * - C52
      - Three refinement sessions halve an interval of the kit's index at most twice, so a kink that lies deep inside one interval is still between points after them. The lvt fa_1's B to COUT fall transition with A high and CIN low bends between 0.2823 and 0.4665 ns of slew and missed there by 2.40 to 3.31 ps at tt_025C_1v80, and the lvt ebufn_2's enable rise with A high by 2.03 to 2.26 ps between 0.97 and 1.39 ns, so both cells were left out of the first lvt library.
      - medium
-     - After the three sessions, which split every grid cell whose centre misses half the bound, up to two more split only those whose centre still misses the whole bound (``characterise.MISS_ROUNDS``). A table within the bound after three sessions takes no more, so the kit's CI sample, whose centres all ended within 0.78 of the bound, runs as before (the eight kit cells at tt_025C_1v80 ran the same 14,830 transients as at 63fc062). The ITD grid keeps its own three sessions. The lvt fa_1 and ebufn_2 each took a fourth session and have no miss.
-     - ``tests/test_characterise.py``: a centre just under and just over half and the whole bound, a step inside the kit's interval that the fourth and fifth sessions close in on, one that they do not reach and which stays a miss, and a table within half the bound that takes one session. ``make flavours-tt`` at 8ad9079.
+     - After the three sessions, which split every grid cell whose centre misses half the bound, up to two more split only those whose centre still misses the whole bound (``characterise.MISS_ROUNDS``). A table within the bound after three sessions takes no more, so the kit's CI sample, whose centres all ended within 0.78 of the bound, runs as before (the eight kit cells at tt_025C_1v80 ran the same 14,830 transients as at 63fc062). The ITD grid keeps its own three sessions. The lvt fa_1 and ebufn_2 each took a fourth session and have no miss. ``make corners`` at 661fbf0 then made every kit corner without a miss, so ebufn_2 at ff_100C_1v95 and inv_1 and nand2_1 at ss_100C_1v40 and ss_100C_1v60 are back in their libraries (C41). With them ss_100C_1v60 measured 23.99% against the kit and joined the release set, which now holds 14 corners; ss_n40C_1v28 (29.09%) and ss_n40C_1v44 (25.38%) stay out.
+     - ``tests/test_characterise.py``: a centre just under and just over half and the whole bound, a step inside the kit's interval that the fourth and fifth sessions close in on, one that they do not reach and which stays a miss, and a table within half the bound that takes one session. ``make flavours-tt`` at 8ad9079, ``make corners`` at 661fbf0 (reports/corners.md).

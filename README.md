@@ -101,7 +101,7 @@ A table is never read past its last point without a flag. Every output pin carri
 
 `make corners` characterises every cell at the 16 corners for which the kit ships Liberty and signs them off twice. The measuring run (`-D set=complete`) judges every corner's library and gives each corner's median error against the kit. It fails where a median misses 25%, and that failure is the measurement. The release run (`-D set=release`) leaves such a corner out, because `signoff/corners-release.toml` gives it no library, and `signoff/pending` lists it with its median. The Verilog models are written again in between from the corners that stay, so that their specify delays lie inside the judged tables. `reports/corners.md` is generated from both runs and gives each corner's median and worst delay and slew error with the arc and point of the worst, the arcs check's counts, the cells and corners left out with their figures, and a plot of every corner's errors side by side.
 
-The run of 21 December 2026 (tables at b7b7661, sign-off as named in reports/corners.md) measured 10.84% to 11.95% at tt and ff and 21.05% to 28.99% at ss. ss_100C_1v60 (25.09%), ss_n40C_1v28 (28.99%) and ss_n40C_1v44 (25.36%) are left out, and 13 corners are in the release set. Our own centre check left ebufn_2 out of ff_100C_1v95 and inv_1 out of ss_100C_1v40.
+The run of 21 December 2026 with the bench of 8ad9079 (tables at 8ad9079 and 9ed71f8, sign-off at 661fbf0, as reports/corners.md names them) measured 10.84% to 11.87% at tt and ff and 21.05% to 29.09% at ss. ss_n40C_1v28 (29.09%) and ss_n40C_1v44 (25.38%) are left out, and 14 corners are in the release set. Every library holds all eight cells. The run before it, with tables at b7b7661, had also left out ss_100C_1v60 (25.09%) and lacked ebufn_2 at ff_100C_1v95 and inv_1 at ss_100C_1v40 after three refinement sessions; the sessions past those (design review C52) brought them in, and with inv_1 and nand2_1 in its library ss_100C_1v60 measured 23.99%.
 
 The ss study asks how much of the ss gap comes from the kit's layout parasitics. `make ss-study` runs seven cells again on signoff's extracted netlists (`signoff extract`, the kit_c build in `build/kit_c/`, signed off by `signoff/tundra-kit_c.toml` against the 10% bound for extracted netlists) and sweeps six edges over process section and supply at ss_n40C_1v28. The parasitics take the median of those cells from 29.6% to 18.1% at ss_n40C_1v28 and from 10.8% to 5.7% at tt_025C_1v80. What is left at ss follows the device models. There the kit's fall delays of inv_1 and nand2_1 are slower than every process section of the combined models, while their rise delays lie between tt and ss. ebufn_2 is not in the study yet, because its extracted Z capacitance (4.74 fF) lies above the kit's first two load points.
 
