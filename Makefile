@@ -102,8 +102,10 @@ sdf:
 steps:
 	PYTHONPATH=src $(PYTHON) tools/steps.py
 
+# every library CI writes; the flavour libraries are named, so a missing one fails
 map:
-	PYTHONPATH=src $(PYTHON) -m tundra_arcs.checks.mapping $(wildcard build/lib/*/tundra_*.lib build/grid/*/lib/*/tundra_*.lib)
+	PYTHONPATH=src $(PYTHON) -m tundra_arcs.checks.mapping $(wildcard build/lib/*/tundra_*.lib build/grid/*/lib/*/tundra_*.lib) \
+		$(foreach flavour,$(FLAVOURS),build/$(flavour)/lib/tt_025C_1v80/tundra_$(flavour)_tt_025C_1v80.lib)
 
 discover:
 	$(RUN) discover clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 ebufn_2 inv_1 nand2_1

@@ -53,14 +53,16 @@ def structural(swap_select: bool = False) -> str:
 
 # Yosys and abc on the committed sample
 
-def test_sample_maps_to_library_cells(tmp_path):
-    result = mapping.map_library(SAMPLE, tmp_path)
+@pytest.mark.parametrize("name", sorted(path.name for path in SAMPLE.parent.glob("tundra_*.lib")))
+def test_sample_maps_to_library_cells(tmp_path, name):
+    sample = SAMPLE.parent / name
+    result = mapping.map_library(sample, tmp_path)
 
-    assert result.condition == "tt_025C_1v80"
-    assert set(result.cells) <= mapping.library_cells(SAMPLE.read_text())[1]
+    assert result.condition == sample.stem.removeprefix("tundra_")
+    assert set(result.cells) <= mapping.library_cells(sample.read_text())[1]
     assert sum(result.cells.values()) > 0
     assert result.area > 0
-    assert (tmp_path / "synth" / "tt_025C_1v80" / mapping.NETLIST).is_file()
+    assert (tmp_path / "synth" / result.condition / mapping.NETLIST).is_file()
 
 
 def test_missing_liberty_fails(tmp_path):
