@@ -9,7 +9,7 @@ STUDY = ss_n40C_1v28
 written = $(shell awk '/^name =/ {gsub(/"/, "", $$3); name = $$3} /^lib =/ {print name}' $(1))
 KIT_C_CELLS = clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 inv_1 nand2_1
 CELLS = clkbuf_8 xnor2_1 mux2i_1 o2bb2ai_1 fa_1 ebufn_2 inv_1 nand2_1
-FLAVOUR_CI_CELLS = xnor2_1 inv_1 nand2_1
+FLAVOUR_CI_CELLS = clkbuf_8 xnor2_1 inv_1 nand2_1
 FLAVOURS ?= lvt svt
 # each flavour cell read from its own netlist, like the kit cell it was made from
 own = $(foreach cell,$(2),--netlist tests/cases/flavours/$(1)/tundra_$(1)__$(cell).spice --like $(cell))

@@ -221,8 +221,8 @@ Changes made during the build
    * - C5
      - Yosys could not map any design with the four characterised cells of the plan: abc warns that it finds no inverter and no two-input AND, NAND, OR or NOR gate in the library and then stops with a crash (status B), on a design as small as one XNOR.
      - high
-     - inv_1 and nand2_1 are characterised too, beyond the plan's six cells, and synth/small.v maps to inverters, NAND2, XNOR2 and MUX2I cells.
-     - make map (src/tundra_arcs/mapping.py) in CI on every written library, with the mapped netlist proven equal to the RTL, and tests/test_mapping.py.
+     - inv_1 and nand2_1 are characterised too, beyond the plan's six cells, and synth/small.v maps to inverters, NAND2, XNOR2 and MUX2I cells. abc also crashes on a library without a buffer, so CI's flavour set holds clkbuf_8 beside xnor2_1, inv_1 and nand2_1 (C53).
+     - ``make map`` (``tundra_arcs.checks.mapping``) in CI on every library that CI writes, the lvt and svt libraries included, with the mapped netlist proven equal to the RTL, and tests/test_mapping.py, which maps every committed sample.
    * - C6
      - fa_1 takes about 0.5 s a transient and has 36 edges, so its first session at tt_025C_1v80 had run 1469 of its 3060 points after about 13 minutes on one core. The CI budget cannot hold it beside the other cells.
      - medium
@@ -458,3 +458,8 @@ Changes made during the build
      - medium
      - After the three sessions, which split every grid cell whose centre misses half the bound, up to two more split only those whose centre still misses the whole bound (``characterise.MISS_ROUNDS``). A table within the bound after three sessions takes no more, so the kit's CI sample, whose centres all ended within 0.78 of the bound, runs as before (the eight kit cells at tt_025C_1v80 ran the same 14,830 transients as at 63fc062). The ITD grid keeps its own three sessions. The lvt fa_1 and ebufn_2 each took a fourth session and have no miss. ``make corners`` at 661fbf0 then made every kit corner without a miss, so ebufn_2 at ff_100C_1v95 and inv_1 and nand2_1 at ss_100C_1v40 and ss_100C_1v60 are back in their libraries (C41). With them ss_100C_1v60 measured 23.99% against the kit and joined the release set, which now holds 14 corners; ss_n40C_1v28 (29.09%) and ss_n40C_1v44 (25.38%) stay out.
      - ``tests/test_characterise.py``: a centre just under and just over half and the whole bound, a step inside the kit's interval that the fourth and fifth sessions close in on, one that they do not reach and which stays a miss, and a table within half the bound that takes one session. ``make flavours-tt`` at 8ad9079, ``make corners`` at 661fbf0 (reports/corners.md).
+   * - C53
+     - abc crashed mapping the lvt and svt CI libraries, which held no buffer, and ``make map`` never read them.
+     - high
+     - clkbuf_8 joins CI's flavour set.
+     - ``make map``, and tests/test_mapping.py on every sample and a buffer-less cut.

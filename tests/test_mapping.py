@@ -1,5 +1,6 @@
 """Yosys mapping of synth/small.v with our Liberty, and the checks on its log and netlist."""
 
+import re
 from collections import Counter
 from pathlib import Path
 
@@ -175,6 +176,45 @@ def test_stat_report():
 
     assert cells == {MUX: 6, O2BB2AI: 4, XNOR: 15}
     assert area == pytest.approx(226.4672)
+
+
+def without_cells(text: str, names: set[str]) -> str:
+    """The Liberty text with the named cell groups cut out."""
+    for match in reversed(list(re.finditer(r'\bcell\s*\(\s*"?([^\s")]+)"?\s*\)\s*\{', text))):
+        if match.group(1) not in names:
+            continue
+        depth, end = 0, match.end() - 1
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[end], 0)
+            if depth == 0:
+                break
+            end += 1
+        text = text[:match.start()] + text[end + 1:]
+    return text
+
+
+def test_library_without_buffer_fails_with_its_cause(tmp_path):
+    # ebufn_2 stays in, and abc does not take a three-state cell as its buffer
+    cut = tmp_path / "tundra_nobuffer.lib"
+    cut.write_text(without_cells(SAMPLE.read_text(), {"sky130_fd_sc_hd__clkbuf_8", MUX, O2BB2AI,
+                                                      "sky130_fd_sc_hd__fa_1"}))
+    assert mapping.library_cells(cut.read_text())[1] == {
+        XNOR, "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__ebufn_2"}
+
+    with pytest.raises(MappingError, match="killed by SIGSEGV; the library has no buffer, which abc"):
+        mapping.map_library(cut, tmp_path)
+
+
+def test_buffer_detection():
+    three_state = 'cell (e) { pin (Z) { direction : output; function : "A"; three_state : "TE_B"; } }'
+
+    assert mapping.has_buffer(SAMPLE.read_text())
+    assert mapping.has_buffer('cell (b) { pin (X) { function : "(A)"; } }')
+    assert not mapping.has_buffer(three_state)
+    assert mapping.has_buffer(three_state + ' cell (b) { pin (X) { function : "A"; } }')
+    assert mapping.has_buffer('cell (b) { pin (X) { function : "A"; } }' + three_state)
+    assert not mapping.has_buffer('cell (i) { pin (Y) { function : "!A"; } }')
+    assert not mapping.has_buffer("")
 
 
 def test_inverter_detection():

@@ -30,6 +30,7 @@ _LIBRARY = re.compile(r"\blibrary\s*\(\s*\"?([^\s\")]+)\"?\s*\)")
 _CELL = re.compile(r"\bcell\s*\(\s*\"?([^\s\")]+)\"?\s*\)")
 _FUNCTION = re.compile(r"\bfunction\s*:\s*\"([^\"]*)\"")
 _INVERTER = re.compile(r"\s*(!\s*\(?\s*\w+\s*\)?|\(?\s*\w+\s*\)?\s*')\s*")
+_BUFFER = re.compile(r"\s*\(?\s*\w+\s*\)?\s*")
 _ABC_STATUS = re.compile(r"ABC failed with status ([0-9A-Fa-f]+)")
 _ERROR = re.compile(r"^(ABC: )?(ERROR|Error)\b")
 _WARNING = re.compile(r"warning", re.IGNORECASE)
@@ -70,6 +71,17 @@ def library_cells(text: str) -> tuple[str | None, set[str]]:
 
 def has_inverter(text: str) -> bool:
     return any(_INVERTER.fullmatch(function) for function in _FUNCTION.findall(text))
+
+
+def has_buffer(text: str) -> bool:
+    # abc does not take a three-state cell such as ebufn_2 as its buffer
+    starts = [match.start() for match in _CELL.finditer(text)] + [len(text)]
+    for start, end in zip(starts, starts[1:]):
+        cell = text[start:end]
+        if "three_state" not in cell and any(_BUFFER.fullmatch(function)
+                                             for function in _FUNCTION.findall(cell)):
+            return True
+    return False
 
 
 def netlist_cells(text: str) -> Counter:
@@ -233,8 +245,12 @@ def map_library(liberty: Path, build: Path = Path("build")) -> Mapping:
                                                "TUNDRA_RUN": str(folder.resolve())})
     problems = _failure(result, log, liberty)
     if problems:
-        if abc_status(log.read_text() if log.exists() else "") and not has_inverter(text):
-            problems.append("the library has no inverter, which abc's mappers need")
+        if abc_status(log.read_text() if log.exists() else ""):
+            missing = [kind for kind, found in (("inverter", has_inverter(text)),
+                                                ("buffer", has_buffer(text))) if not found]
+            if missing:
+                problems.append(f"the library has no {' and no '.join(missing)}, "
+                                "which abc's mappers need")
         raise MappingError(f"{liberty}: {'; '.join(problems)} (see {log})")
     if not netlist.is_file():
         raise MappingError(f"{liberty}: Yosys wrote no mapped netlist (see {log})")

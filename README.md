@@ -17,7 +17,7 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make map` | Yosys maps `synth/small.v` with every written library and the netlist is proven equal to the RTL |
+| `make map` | Yosys maps `synth/small.v` with every library that CI writes (the CI sample, the grid piece and the lvt and svt libraries of `make flavours-ci`) and the netlist is proven equal to the RTL |
 | `make grid` | builds the CI piece of the ITD grid (clkbuf_8, nand2_1 and inv_1 at -40, -20, 0 and 25 C and 1.20, 1.30, 1.40 and 1.50 V) with its refinement, and writes Liberty at each of its conditions and at the off-grid conditions of `signoff/grid-ci.toml` |
 | `make itd` | the same for the whole ITD grid of every cell (tt, -40 to 150 C, 1.20 to 1.95 V) and the off-grid conditions of `signoff/grid-release.toml`, then writes `reports/itd.md`; it resumes where an interrupted run stopped |
 | `make itd-samples` | copies the whole grid's libraries at tt_037C_1v33 and tt_143C_1v23 into `lib/samples/` after `make itd` |
@@ -32,7 +32,7 @@ Other targets:
 | `make timed-paths` | times the fixed list of cell chains in OpenSTA on our Liberty and in ngspice on the kit netlists, fails on any path more than 10% off, and writes `reports/paths.md` |
 | `make sdf` | OpenSTA writes SDF for the mapped small design at each CI condition and reads it back, failing on any warning, and one IOPATH entry is compared with our own interpolation of the table it came from |
 | `make steps` | compares every point of xnor2_1 at tt_025C_1v80 with a run of 4000 output points and fails above a tenth of the arc bound |
-| `make flavours-ci` | checks the flavour netlists against `tools/make_flavours.py` and characterises the lvt and svt xnor2_1, inv_1 and nand2_1 at tt_025C_1v80 in `build/lvt/` and `build/svt/`, as CI does |
+| `make flavours-ci` | checks the flavour netlists against `tools/make_flavours.py` and characterises the lvt and svt clkbuf_8, xnor2_1, inv_1 and nand2_1 at tt_025C_1v80 in `build/lvt/` and `build/svt/`, as CI does |
 | `make flavours-tt` | characterises all eight lvt and svt cells at tt_025C_1v80 in `build/flavours/` and signs them off (`signoff/tundra-lvt.toml` and `tundra-svt.toml` with `-D set=tt`) |
 | `make flavour-samples` | copies CI's lvt and svt libraries into `lib/samples/` after `make flavours-ci` |
 | `make thresholds` | measures the threshold of every device type of the eight cells in the three flavours at -40, 25 and 150 C into `build/thresholds/thresholds.json` |
@@ -166,7 +166,7 @@ The same eight topologies are re-targeted to other devices as the project's own 
 
 `make thresholds` measures every device type of the eight cells in each flavour, at its drawn width and length, by the constant-current method (|Id| = 100 nA times W/L at |Vds| = 0.1 V) at -40, 25 and 150 C. At 25 C the NMOS thresholds are 0.681 V (nfet_01v8) and 0.600 V (nfet_01v8_lvt) at 0.65/0.15 um, and the PMOS 0.872 V (pfet_01v8_hvt), 0.735 V (pfet_01v8) at 1.0/0.15 um and 0.340 V (pfet_01v8_lvt) at 2.335/0.35 um (`make thresholds` at 8ad9079).
 
-The flavours build in `build/lvt/` and `build/svt/` with libraries of their own (`tundra_lvt_<condition>`), and `signoff/tundra-lvt.toml` and `tundra-svt.toml` judge them against the flavour netlists, three cells in CI (`set=ci`) and all eight with `set=tt` after `make flavours-tt`. The kit ships no table for these cells, so signoff's reference check has nothing to compare. `make flavours-tt` with the tables made at 8ad9079 characterised all eight cells of each flavour at tt_025C_1v80 with no miss: 15,127 transients in 1,265 CPU s for lvt and 14,417 in 987 CPU s for svt, against 14,830 in 1,011 CPU s for the kit's cells. lvt fa_1 and ebufn_2 took a fourth session each. signoff's arcs check passed 555 of 578 items for lvt and 562 of 578 for svt, and ended `SIGNOFF OPEN`: every other item is ebufn_2's delay or slew, which signoff runs with the index placed outside Z (design review R14), and stands under a `tool:` row with our bench's figure beside signoff's. The lvt ebufn_2 holds 12.56 fF at Z with A high and 2.71 fF with A low, so its index starts at 8.03 fF where the kit's starts at 3.25 fF.
+The flavours build in `build/lvt/` and `build/svt/` with libraries of their own (`tundra_lvt_<condition>`), and `signoff/tundra-lvt.toml` and `tundra-svt.toml` judge them against the flavour netlists, four cells in CI (`set=ci`, with clkbuf_8 because abc crashes on a library without a buffer) and all eight with `set=tt` after `make flavours-tt`. The kit ships no table for these cells, so signoff's reference check has nothing to compare. `make flavours-tt` with the tables made at 8ad9079 characterised all eight cells of each flavour at tt_025C_1v80 with no miss: 15,127 transients in 1,265 CPU s for lvt and 14,417 in 987 CPU s for svt, against 14,830 in 1,011 CPU s for the kit's cells. lvt fa_1 and ebufn_2 took a fourth session each. signoff's arcs check passed 555 of 578 items for lvt and 562 of 578 for svt, and ended `SIGNOFF OPEN`: every other item is ebufn_2's delay or slew, which signoff runs with the index placed outside Z (design review R14), and stands under a `tool:` row with our bench's figure beside signoff's. The lvt ebufn_2 holds 12.56 fF at Z with A high and 2.71 fF with A low, so its index starts at 8.03 fF where the kit's starts at 3.25 fF.
 
 ## Layout
 
