@@ -463,3 +463,8 @@ Changes made during the build
      - high
      - clkbuf_8 joins CI's flavour set.
      - ``make map``, and tests/test_mapping.py on every sample and a buffer-less cut.
+   * - C54
+     - The README did not say that the kit's SPICE netlists carry no layout parasitics, so our libraries could be taken for the laid-out cells.
+     - medium
+     - Its first paragraph says so and names the ``kit_c`` variant.
+     - ``make ss-study`` (reports/corners.md).

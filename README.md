@@ -1,6 +1,6 @@
 # tundra-arcs
 
-tundra-arcs characterises standard cells over temperature and supply from their transistor netlists alone. It reads a cell's SPICE subcircuit from the sky130 kit, works out the pin roles, the logic function and every timing arc, runs the arcs in ngspice and writes Liberty that OpenSTA and Yosys read. The aim is a library that shows, arc by arc, where the slow corner of the -40 to 150 C range lies at each supply, because near the zero-temperature-coefficient voltage it can sit at the cold end or inside the range.
+tundra-arcs characterises standard cells over temperature and supply from their transistor netlists alone. It reads a cell's SPICE subcircuit from the sky130 kit, works out the pin roles, the logic function and every timing arc, runs the arcs in ngspice and writes Liberty that OpenSTA and Yosys read. The kit's SPICE netlists carry no layout parasitics, so libraries written from them are fast for the laid-out cells, and the `kit_c` variant characterises extracted netlists. The aim is a library that shows, arc by arc, where the slow corner of the -40 to 150 C range lies at each supply, because near the zero-temperature-coefficient voltage it can sit at the cold end or inside the range.
 
 CI builds the method end to end on eight cells at two kit corners (tt_025C_1v80 and ff_n40C_1v95), and the release set characterises them at all 16 kit corners of sky130_fd_sc_hd: sky130_fd_sc_hd__clkbuf_8, xnor2_1, mux2i_1, o2bb2ai_1, fa_1 and the three-state buffer ebufn_2 of the plan, and inv_1 and nand2_1, which Yosys needs before it maps with the library. It also builds the ITD grid over temperature and supply, with a surface that writes Liberty at any condition inside it, and finds for every arc edge the supply where its delay stops depending on temperature and its slowest and fastest temperature at each grid supply. CI builds a piece of that grid, signs off Liberty written between its points, searches and confirms three named arc edges, and times whole paths in OpenSTA against ngspice. To keep CI near 40 minutes on two cores it characterises fa_1 at tt_025C_1v80 only, so the ff_n40C_1v95 library of CI holds the other seven cells and is signed off by a configuration of its own. Everything not built yet is listed in `signoff/pending`.
 
