@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from tundra_arcs import kitlib
 from tundra_arcs.checks import mapping
 from tundra_arcs.checks.mapping import MappingError
 
@@ -181,15 +182,8 @@ def test_stat_report():
 def without_cells(text: str, names: set[str]) -> str:
     """The Liberty text with the named cell groups cut out."""
     for match in reversed(list(re.finditer(r'\bcell\s*\(\s*"?([^\s")]+)"?\s*\)\s*\{', text))):
-        if match.group(1) not in names:
-            continue
-        depth, end = 0, match.end() - 1
-        while True:
-            depth += {"{": 1, "}": -1}.get(text[end], 0)
-            if depth == 0:
-                break
-            end += 1
-        text = text[:match.start()] + text[end + 1:]
+        if match.group(1) in names:
+            text = text[:match.start()] + text[kitlib._block(text, match.start()):]
     return text
 
 
